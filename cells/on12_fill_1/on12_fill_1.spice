@@ -1,0 +1,3 @@
+* on12_fill_1: wells, implants and rails only
+.subckt on12_fill_1 VGND VPWR
+.ends

@@ -1,0 +1,1 @@
+"""on12 PCells and template drawing on klayout.db."""

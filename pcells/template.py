@@ -1,0 +1,118 @@
+"""The on12 cell frame: boundary, wells, implants, rails, pins and GDS output."""
+
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from rowguard import rules as rule_table
+from pcells import geometry, library
+
+
+def load_rules(path=None):
+    return rule_table.load(path or library.DEFAULT_RULES)
+
+
+def new_cell(rules, name):
+    layout = kdb.Layout()
+    layout.dbu = rules.dbu
+    return layout, layout.create_cell(name)
+
+
+def frame(cell, rules, sites, kind="logic", hvtp=False, npc=False):
+    """Draw what every cell of a kind shares; kind is logic, tap or fill."""
+    if kind not in ("logic", "tap", "fill"):
+        raise geometry.SizeError(f"no cell kind '{kind}'")
+    width = round(sites * rules.site_width, 6)
+    height = rules.height
+    wells, implants, taps = rules["wells"], rules["implants"], rules["taps"]
+    box = geometry.box
+
+    box(cell, rules, "boundary", 0.0, 0.0, width, height)
+
+    # nwell, shared with the flipped row above
+    side = wells["tap_nwell_side_overhang"] if kind == "tap" else 0.0
+    box(cell, rules, "nwell", -side, wells["nwell_bottom"], width + side,
+        height + wells["nwell_top_overhang"])
+
+    # select implants
+    boundary = implants["select_boundary"]
+    bottom, top = -implants["edge_overhang"], height + implants["edge_overhang"]
+    if kind == "tap":
+        box(cell, rules, "nsdm", 0.0, bottom, width, taps["psdm_bottom"])
+        box(cell, rules, "psdm", 0.0, taps["psdm_bottom"], width, taps["psdm_top"])
+        box(cell, rules, "nsdm", 0.0, taps["psdm_top"], width, boundary)
+        box(cell, rules, "psdm", 0.0, boundary, width, taps["nsdm_bottom"])
+        box(cell, rules, "nsdm", 0.0, taps["nsdm_bottom"], width, taps["nsdm_top"])
+        box(cell, rules, "psdm", 0.0, taps["nsdm_top"], width, top)
+    else:
+        box(cell, rules, "nsdm", 0.0, bottom, width, boundary)
+        box(cell, rules, "psdm", 0.0, boundary, width, top)
+
+    # threshold bands
+    box(cell, rules, "lvtn", 0.0, implants["lvtn_bottom"], width, implants["lvtn_top"])
+    if hvtp:
+        box(cell, rules, "hvtp", 0.0, implants["hvtp_bottom"], width, implants["hvtp_top"])
+    if npc:
+        regions = rules["regions"]
+        box(cell, rules, "npc", 0.0, regions["npc_bottom"], width, regions["npc_top"])
+
+    library.place(cell, rules, "rails", {"sites": sites}, 0.0, 0.0)
+    power_pins(cell, rules, width)
+    return width
+
+
+def power_pins(cell, rules, width):
+    layout = cell.layout()
+    half = rules["rails"]["width"] / 2
+    for net, y in ((rules["rails"]["ground"], 0.0), (rules["rails"]["power"], rules.height)):
+        geometry.box(cell, rules, "met1_pin", 0.0, y - half, width, y + half)
+        label = layout.layer(*rules.layer("met1_label"))
+        cell.shapes(label).insert(kdb.Text(net, kdb.Trans(geometry.dbu(width / 2), geometry.dbu(y))))
+
+
+def pin(cell, rules, net, boxes, label_at=None):
+    """An li1 pin: drawn shapes, the pin layer over them, and a label."""
+    layout = cell.layout()
+    for shape in boxes:
+        geometry.box(cell, rules, "li1", *shape)
+        geometry.box(cell, rules, "li1_pin", *shape)
+    x1, y1, x2, y2 = boxes[0]
+    x, y = label_at or ((x1 + x2) / 2, (y1 + y2) / 2)
+    label = layout.layer(*rules.layer("li1_label"))
+    cell.shapes(label).insert(kdb.Text(net, kdb.Trans(geometry.dbu(x), geometry.dbu(y))))
+
+
+def write(layout, cell, path):
+    """Flatten the PCells, merge each drawn layer and write one top cell."""
+    cell.flatten(-1, True)
+    for index in layout.layer_indexes():
+        shapes = cell.shapes(index)
+        region = kdb.Region(shapes)
+        if region.is_empty():
+            continue
+        texts = [shape.text for shape in shapes.each() if shape.is_text()]
+        shapes.clear()
+        shapes.insert(region.merged())
+        for text in texts:
+            shapes.insert(text)
+    for other in [c.cell_index() for c in layout.each_cell() if c.cell_index() != cell.cell_index()]:
+        layout.delete_cell(other)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    options = kdb.SaveLayoutOptions()
+    options.format = "GDS2"
+    layout.write(str(path), options)
+
+
+def main(build):
+    """Command line of every generator: layout.py OUT.gds [RULES]."""
+    if len(sys.argv) not in (2, 3):
+        sys.stderr.write(f"usage: {sys.argv[0]} OUT.gds [RULES]\n")
+        sys.exit(2)
+    try:
+        rules = load_rules(sys.argv[2] if len(sys.argv) == 3 else None)
+        layout, cell = build(rules)
+        write(layout, cell, sys.argv[1])
+    except (rule_table.RuleError, geometry.SizeError) as error:
+        sys.stderr.write(f"{sys.argv[0]}: {error}\n")
+        sys.exit(2)

@@ -1,0 +1,1 @@
+"""rowguard: physical-view checks for standard-cell libraries."""

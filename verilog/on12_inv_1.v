@@ -1,0 +1,16 @@
+// on12_inv_1: written by verilog/write_verilog.py from cells/on12_inv_1/card.toml
+`timescale 1ns / 1ps
+`default_nettype none
+
+module on12_inv_1 (
+`ifdef USE_POWER_PINS
+    inout wire VPWR,
+    inout wire VGND,
+`endif
+    input wire A,
+    output wire Y
+);
+    assign Y = ~A;
+endmodule
+
+`default_nettype wire

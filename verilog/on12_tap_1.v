@@ -1,0 +1,13 @@
+// on12_tap_1: written by verilog/write_verilog.py from cells/on12_tap_1/card.toml
+`timescale 1ns / 1ps
+`default_nettype none
+
+module on12_tap_1 (
+`ifdef USE_POWER_PINS
+    inout wire VPWR,
+    inout wire VGND
+`endif
+);
+endmodule
+
+`default_nettype wire
