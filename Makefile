@@ -1,5 +1,6 @@
 # on12 library views and sign-off
-PYTHON ?= $(or $(PYTHON_EXE),python3)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 CELLS := $(sort $(notdir $(wildcard cells/on12_*)))
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -10,19 +11,25 @@ SOURCES := rules/on12.toml rowguard/rules.py $(wildcard pcells/*.py)
 
 all: gds lef verilog
 
+# one Python for the project, with klayout from the system where it has one
+$(PYTHON):
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet pytest==8.3.4
+	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet klayout==0.30.12
+
 gds: $(GDS)
 
-build/gds/%.gds: cells/%/layout.py cells/%/card.toml $(SOURCES)
+build/gds/%.gds: cells/%/layout.py cells/%/card.toml $(SOURCES) | $(PYTHON)
 	$(RUN) $< $@
 
 lef: build/lef/on12.lef
 
-build/lef/on12.lef: lef/write_lef.py $(GDS) $(CELLS:%=cells/%/card.toml)
+build/lef/on12.lef: lef/write_lef.py $(GDS) $(CELLS:%=cells/%/card.toml) | $(PYTHON)
 	$(RUN) lef/write_lef.py --out $@ $(GDS)
 
 verilog: $(VERILOG)
 
-build/verilog/%.v: verilog/write_verilog.py cells/%/card.toml
+build/verilog/%.v: verilog/write_verilog.py cells/%/card.toml | $(PYTHON)
 	$(RUN) verilog/write_verilog.py --out build/verilog cells/$*/card.toml
 
 # refresh the committed copies after a change
@@ -33,8 +40,8 @@ views: lef verilog
 signoff: all
 	signoff run signoff/on12.toml
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: | $(PYTHON)
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 clean:
 	rm -rf build/gds build/lef build/verilog

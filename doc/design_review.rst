@@ -1,0 +1,170 @@
+Design review
+=============
+
+The plan of the on12 library and its leakage-biased read bus was reviewed
+before design work started, and the findings below changed it. Each row gives
+the failing case, how much it matters, what the plan now does about it, and the
+test or run that covers it. Where the part that covers a row is not built yet,
+the row says so and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - Every local bus has five three-state drivers, and the Yosys step of
+       ORFS stops on them with "multiple conflicting drivers", so the block
+       never reaches a database.
+     - high
+     - The structural netlist is handed to ORFS with SYNTH_NETLIST_FILES and
+       Yosys does not run.
+     - Not built yet: the block build in CI and signoff's routed check
+       (``block:lbb_bus4x4``, ``on12:routed``).
+   * - R2
+     - Transient windows scaled from the FO1 inverter (25 ns at tt, 2.5 us at
+       ss) close long before on12_lbbpre_1 (2.8 ms at ss) or the GDI weak-1
+       arc (13 ms at ss) cross, which clips or drops tables.
+     - high
+     - Each arc and corner gets a pilot run that doubles its window, at most
+       12 times, and records it in the cell card. A pilot that never crosses
+       is an error. The restoring inverter of on12_gdimux2_1 is skewed to the
+       midpoint of the weak levels. Note that signoff's logic check now steps
+       every 25 us, which suits on12_inv_1 only, so each slow cell needs a
+       step of its own in its ``[[cell]]``.
+     - Not built yet: the characteriser test that every crossing lies inside
+       its window, and ``signoff run --only arcs,logic`` on on12_lbbpre_1 and
+       on12_gdimux2_1 at ss (``characteriser:liberty``).
+   * - R3
+     - A lowest-supply search with a fixed window of 20 times the 0.5 V delay
+       stops near 0.40 V for every cell, while the inverter's DC levels hold
+       to about 0.20 V, and three-state outputs float in half their vectors.
+     - high
+     - The window is 20 times the delay measured at each supply, three-state
+       outputs are judged only when driven, and a DC transfer-curve method
+       cross-checks on12_inv_1 within 20 mV.
+     - Not built yet: the pytest that compares both methods on on12_inv_1
+       (``characteriser:lowest_supply``).
+   * - R4
+     - A planted tap case at 6.005 um fails rowguard but passes both decks,
+       because Magic's deck grows tap reach to 15 um and KLayout's deck has no
+       latch-up rule.
+     - medium
+     - The rule table holds 15 um (LU.2, LU.3) as ``wells.tap_distance``,
+       measured as Magic grows tap reach. The planted pair sits at 15.000 and
+       15.005 um, and the block places taps every 14 um.
+     - The rule value is in ``rules/on12.toml`` now. Not built yet: the
+       planted pair and its deck comparison (``faults:tap_beyond_15um``,
+       ``rowguard:wells``).
+   * - R5
+     - ORFS defaults rewrite the netlist (a conb per mux, port buffers, buffer
+       removal in timing-driven placement), so the source-derived schematic
+       fails LVS.
+     - medium
+     - SKIP_REPAIR_TIE_FANOUT = 1, DONT_BUFFER_PORTS = 1,
+       GPL_TIMING_DRIVEN = 0, and no repair step.
+     - Not built yet: the test that the routed instances equal the source's
+       plus taps and fill, and the block's LVS (``block:lbb_bus4x4``).
+   * - R6
+     - With three zeros and one one the bus floats high (0.42 V at tt,
+       0.45 V at ss), just above a wake threshold at 90% of VDD, so
+       transition time reads 0 and wake latency has no crossing.
+     - high
+     - Transition time and wake latency are defined on the bus's own
+       excursion, and each corner's window comes from C_bus times the
+       excursion over the settled current.
+     - Not built yet: the study at ss with the planned window and one 10^4
+       times longer (``study:lbb_bus``).
+   * - R7
+     - Comparing idle (SLEEP = 0) with sleep (SLEEP = 1) flips the select
+       inverters and on12_buf_2, about 16 pA a bit at tt against a bus saving
+       of 22.6 pA, so break-even comes out about 3 times too long.
+     - medium
+     - SLEEP is held at 1 in all three states, and the precharged baseline is
+       PRE = 1 with SLEEP = 1.
+     - Not built yet: the precharged run with SLEEP at 0 and 1, difference
+       reported (``study:lbb_bus``).
+   * - R8
+     - The transition energy counts every source, but its hand check counts
+       only the bus, so the check is 4 to 6 times off.
+     - medium
+     - The energy is reported as a bus term and a control and output term,
+       each with its own hand calculation from extracted capacitances.
+     - Not built yet: the tt energy bench, each term within a factor of 2 of
+       its hand value (``study:lbb_bus``).
+   * - R9
+     - The CI budget had no row for the lowest-supply search or the deck
+       comparison, and at about 5 s of model loading per ngspice process the
+       search alone breaks the 60-minute limit on 2 cores.
+     - medium
+     - One ngspice process a sweep, budget rows for both steps, step times
+       printed by ``.ci/run``, and the budget measured pinned to two cores.
+     - ``.ci/run`` prints each step's wall time now. The search and the
+       deck comparison are not built yet (``characteriser:lowest_supply``,
+       ``rowguard:decks``).
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan raised three cases. Each was tried with the
+shortest ngspice run we could find, with the benches in ``benches/review/``
+and their figures in ``benches/review/results.md``. Note that in this kit's
+models ``sf`` is the fast-n, slow-p corner and ``fs`` the slow-n, fast-p one,
+the opposite of the comment at the top of ``sky130.lib.spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - C1
+     - The GDI mux depends on the balance of n against p, and no corner of
+       the plan skews them. A minimum GDI stage whose restoring inverter is
+       skewed to the midpoint of the ss_n40C weak levels reads the wrong
+       value at sf -40 C (weak 0 15 mV above the threshold), fs -40 C and
+       fs 100 C (weak 1 30 and 98 mV below it). In the mixed corners the
+       threshold and the weak level move the same way, so skewing alone
+       cannot mend it.
+     - high
+     - on12_gdimux2_1 must resolve both weak levels at sf and fs, -40 C and
+       100 C, as well as at tt and ss. The cell is not built yet, and the
+       rule stands in its pending row.
+     - ``benches/review/gdi_skew.sp`` at six corners. Not built yet:
+       the cell's own logic runs at the skewed corners
+       (``cells:on12_gdimux2_1``, ``characteriser:gdi_swing``).
+   * - C2
+     - The lowest working supply is searched only at ss_n40C, where DC
+       levels are best. on12_inv_1 keeps its levels down to 200 mV at
+       ss -40 C and 170 mV at tt 25 C, but needs 250 mV at ff 100 C, where
+       the off pfet leaks most against the on nfet.
+     - medium
+     - The search runs at ss_n40C, tt_025C and ff_100C, and each cell
+       publishes the highest supply found with its corner. The
+       characteriser is not built yet.
+     - ``benches/review/lowest_vdd.sp`` at three corners. Not built yet:
+       the search itself (``characteriser:lowest_supply``).
+   * - C3
+     - gmin of 1e-15 S could be a large part of the femtoampere currents
+       that set a floating bus at ss_n40C. On a bus of five off nfet ports
+       and two off pull-ups, 1e-15 S moved the ss -40 C current by 4.8% and
+       the level by 0.8 mV against 1e-18 S, far less than the 23% to 45%
+       feared, because that bus settles near ground (13 mV) at ss -40 C
+       rather than at 0.45 V. At tt 25 C it settles at 468 mV and moves by
+       0.2%.
+     - low
+     - signoff's runs now use gmin 1e-18 S. Leakage and floating-node runs
+       of the characteriser and the study will use 1e-18 S and repeat one
+       ss_n40C point at 1e-19 S, which agreed with 1e-18 S to 0.004% here.
+       Note that the minimal bus does not float to the plan's 0.45 V at ss,
+       which the study must settle.
+     - ``benches/review/gmin_bus.sp`` at tt and ss, three values of gmin.
+       Not built yet: the repeated point in the characteriser and the study
+       (``characteriser:leakage_gmin``, ``study:lbb_bus``).

@@ -1,0 +1,6 @@
+# a card whose output has no function
+name = "x"
+
+[[pin]]
+name = "Y"
+direction = "output"

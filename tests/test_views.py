@@ -1,0 +1,72 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+
+def run(root, *arguments):
+    return subprocess.run([sys.executable, *map(str, arguments)], capture_output=True, text=True,
+                          env={**os.environ, "PYTHONPATH": str(root)})
+
+
+@pytest.fixture(scope="module")
+def gds(root, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    for name in ("on12_inv_1", "on12_tap_1"):
+        result = run(root, root / "cells" / name / "layout.py", folder / f"{name}.gds")
+        assert result.returncode == 0, result.stderr
+    return folder
+
+
+def test_lef_macro(root, gds, tmp_path):
+    out = tmp_path / "on12.lef"
+    result = run(root, root / "lef" / "write_lef.py", "--out", out, gds / "on12_inv_1.gds", gds / "on12_tap_1.gds")
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert "SITE on12site\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE 0.460 BY 4.080 ;" in text
+    assert "MACRO on12_inv_1\n  CLASS CORE ;" in text
+    assert "  SIZE 1.380 BY 4.080 ;" in text
+    assert "MACRO on12_tap_1\n  CLASS CORE WELLTAP ;" in text
+    inverter = text[text.index("MACRO on12_inv_1"):text.index("END on12_inv_1")]
+    # pins in the schematic's port order
+    order = [line.split()[1] for line in inverter.splitlines() if line.startswith("  PIN ")]
+    assert order == ["A", "VGND", "VPWR", "Y"]
+    assert "RECT 0.605 1.365 0.775 2.035 ;" in inverter
+    assert "RECT 0.000 -0.240 1.380 0.240 ;" in inverter
+
+
+def test_lef_garbled_gds(root, tmp_path):
+    result = run(root, root / "lef" / "write_lef.py", "--out", tmp_path / "x.lef",
+                 root / "tests" / "cases" / "garbled.gds")
+    assert result.returncode == 2
+    assert "garbled.gds" in result.stderr
+    assert not (tmp_path / "x.lef").exists()
+
+
+def test_lef_missing_gds(root, tmp_path):
+    result = run(root, root / "lef" / "write_lef.py", "--out", tmp_path / "x.lef", tmp_path / "none.gds")
+    assert result.returncode == 2
+    assert "none.gds" in result.stderr
+
+
+def test_verilog(root, tmp_path):
+    result = run(root, root / "verilog" / "write_verilog.py", "--out", tmp_path,
+                 root / "cells" / "on12_inv_1" / "card.toml")
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "on12_inv_1.v").read_text()
+    assert "assign Y = ~A;" in text
+    assert "module on12_inv_1 (" in text
+
+
+def test_verilog_garbled_card(root, tmp_path):
+    result = run(root, root / "verilog" / "write_verilog.py", "--out", tmp_path,
+                 root / "tests" / "cases" / "rules" / "garbled.toml")
+    assert result.returncode == 2
+
+
+def test_verilog_output_without_function(root, tmp_path):
+    card = root / "tests" / "cases" / "cards" / "no_function.toml"
+    result = run(root, root / "verilog" / "write_verilog.py", "--out", tmp_path, card)
+    assert result.returncode == 2
+    assert "output Y has no function" in result.stderr

@@ -1,0 +1,81 @@
+# onyx-rowguard
+
+onyx-rowguard is a SKY130 standard-cell library for a leakage-biased read bus
+at 0.5 V, together with rowguard, a Python kit on klayout.db that checks the
+physical views of any cell library against a rule table. The library is
+called on12 after its template of 12 horizontal tracks. At 0.5 V every device
+works near or below threshold, so the cells use nfet_01v8_lvt pull-downs with
+pfet_01v8 pull-ups, and the slow corner is the cold one.
+
+## The on12 template
+
+Every number of the template is held once in `rules/on12.toml`, and the cell
+generators, the LEF writer and rowguard read it from there.
+
+| item | value |
+| --- | --- |
+| cell height | 4.08 um, 12 tracks of 0.34 um |
+| site | on12site, 0.46 x 4.08 um, CLASS CORE, SYMMETRY Y |
+| rails | VGND and VPWR on met1, 0.48 um wide on the bottom and top edges, li1 under them stitched by mcon every 0.46 um |
+| met1 tracks | y = 0.17 + 0.34 k; tracks 1 to 10 are free for signals |
+| li1 tracks | x = 0.23 + 0.46 i, one per site; every pin is centred on one |
+| nwell | bottom edge at 1.78 um in every cell, 0.19 um past the top edge |
+| implants | nsdm below 1.78 um and psdm above, both 0.19 um past the row edges; lvtn from 0 to 1.40 um over the whole width |
+| taps | none in logic cells; on12_tap_1 holds the ntap and the ptap, and no diffusion may lie more than 15 um from one (LU.2, LU.3) |
+
+Devices sit in two bands: nfets between 0.34 and 1.22 um and pfets between
+1.96 and 3.78 um. The gap keeps a pfet_01v8_hvt 0.74 um from any lvt gate, as
+Magic's lvtn.9 rule asks, and the poly contacts sit between the bands on met1
+track 4 under one npc strip. The transistors, taps, rails and contacts are our
+own klayout.db PCells in `pcells/`, which refuse any size that the kit's models
+do not cover (an nfet_01v8_lvt finger under 0.42 um, for example).
+
+## Cells
+
+| cell | function | devices | sites | area |
+| --- | --- | --- | --- | --- |
+| on12_inv_1 | Y = !A | nfet_01v8_lvt 0.42/0.15, pfet_01v8 1.00/0.15 | 3 | 5.63 um2 |
+| on12_tap_1 | ntap to VPWR, ptap to VGND | none | 1 | 1.88 um2 |
+| on12_fill_1 | wells, implants and rails | none | 1 | 1.88 um2 |
+| on12_fill_2 | wells, implants and rails | none | 2 | 3.75 um2 |
+
+The areas are signoff's `CELL.area_um2` figures from `signoff run
+signoff/on12.toml`. For comparison, sky130_fd_sc_hd__inv_1 is 3.75 um2 on its
+9-track site, so on12_inv_1 costs 1.5 times the area for the taller template.
+The pins are on li1. A is on track 1 and Y on track 2, and each crosses free
+met1 tracks where an mcon and a met1 landing fit.
+
+The mux, GDI mux, read port, precharge, buffer and tie cells of the plan are
+not drawn yet. They are listed with every other open item in `signoff/pending`.
+
+## Building and signing off
+
+The project needs these tools on PATH: `signoff` (the sign-off command), Magic,
+Netgen, ngspice and KLayout's Python module, with `PDK_ROOT` pointing at a
+folder that holds sky130A. From the repository's root,
+
+    make signoff    # build the GDS, LEF and Verilog, then run the whole sign-off
+    make test       # run the tests
+
+The first command writes everything under `build/` and ends with signoff's
+verdict. Only a last line of `SIGNOFF PASS` is signed off. A last line of
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
+`.ci/run` runs both commands from a clean build and prints the pending list
+and the time of each step.
+
+After a change to a generator or a card, `make views` refreshes the committed
+LEF and Verilog, which signoff's rebuilt check holds equal to the built ones.
+
+## Repository
+
+| folder | contents |
+| --- | --- |
+| rules/ | the on12 rule table |
+| pcells/ | PCells and the cell frame |
+| cells/NAME/ | generator, schematic and cell card of each cell |
+| lef/, verilog/ | committed views and their writers |
+| rowguard/ | the QA kit, so far the rule-table loader |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| benches/ | ngspice benches of our own |
+| doc/ | design review |
+| tests/ | pytest, with our inputs in tests/cases/ |
