@@ -34,12 +34,10 @@ def _require_grid(rules, name, value):
 
 # contacts
 
-def contact_count(rules, span, layer="licon"):
-    """Contacts that fit in a span with the one-direction enclosure on both ends."""
-    size = rules.kit("licon.1") if layer == "licon" else rules.kit("ct.1")
-    space = rules.kit("licon.2") if layer == "licon" else rules.kit("ct.2")
-    enclosure = rules.kit("licon.5c")
-    return max(0, int((span - 2 * enclosure + space) / (size + space) + 1e-6))
+def contact_count(rules, span):
+    """Diffusion licons that fit in a span with the one-direction enclosure at both ends."""
+    size, space = rules.kit("licon.1"), rules.kit("licon.2")
+    return max(0, int((span - 2 * rules.kit("licon.5c") + space) / (size + space) + 1e-6))
 
 
 def contacts(cell, rules, layer, cx, cy, rows=1, columns=1):
@@ -122,7 +120,10 @@ def fet_geometry(rules, device, w, l, fingers, x0=0.0, y0=0.0):
 
 def fet(cell, rules, device, w, l, fingers, x0=0.0, y0=0.0, poly_below=None, poly_above=None,
         li_columns=True):
-    """Draw a fingered transistor: diffusion, gates, contact columns and li1 over them."""
+    """Draw a fingered transistor: diffusion, gates, contact columns and li1 over them.
+
+    Implants, wells and the lvtn or hvtp marker belong to the cell frame, which draws them as bands.
+    """
     geometry = fet_geometry(rules, device, w, l, fingers, x0, y0)
     endcap = rules.kit("poly.8")
     poly_below = endcap if poly_below is None else poly_below

@@ -116,3 +116,10 @@ def main(build):
     except (rule_table.RuleError, geometry.SizeError) as error:
         sys.stderr.write(f"{sys.argv[0]}: {error}\n")
         sys.exit(2)
+
+
+def filler(rules, name, sites):
+    """A fill cell: the frame alone."""
+    layout, cell = new_cell(rules, name)
+    frame(cell, rules, sites, kind="fill")
+    return layout, cell

@@ -7,6 +7,8 @@ import tomllib
 import klayout.db as kdb
 import pytest
 
+from pcells import template
+
 CELLS = ["on12_inv_1", "on12_tap_1", "on12_fill_1", "on12_fill_2"]
 
 
@@ -21,7 +23,10 @@ def generator(root, name):
 def built(root, rules):
     cells = {}
     for name in CELLS:
-        layout, cell = generator(root, name).build(rules)
+        if "fill" in name:
+            layout, cell = template.filler(rules, name, int(name[-1]))
+        else:
+            layout, cell = generator(root, name).build(rules)
         cells[name] = (layout, cell, tomllib.loads((root / "cells" / name / "card.toml").read_text()))
     return cells
 

@@ -2,6 +2,7 @@ import klayout.db as kdb
 import pytest
 
 from pcells import geometry, library
+from rowguard import rules as rule_table
 
 DEVICES = ["nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt"]
 
@@ -162,3 +163,12 @@ def test_contact_array(rules):
     assert centres == [-0.18, 0.18]
     with pytest.raises(geometry.SizeError, match="rows = 0"):
         build(rules, "licon", {"rows": 0})
+
+
+def test_diffusion_follows_the_larger_rule(rules, tmp_path, table_text):
+    # licon.5a sets the diffusion end today; a larger poly.7 must take over
+    assert geometry.fet_geometry(rules, "nfet_01v8_lvt", 0.42, 0.15, 1).diff[2] == pytest.approx(0.46 + 0.125)
+    path = tmp_path / "on12.toml"
+    path.write_text(table_text.replace('"poly.7" = 0.25', '"poly.7" = 0.3'))
+    wide = geometry.fet_geometry(rule_table.load(path), "nfet_01v8_lvt", 0.42, 0.15, 1)
+    assert wide.diff[2] - (wide.gates[0] + 0.075) == pytest.approx(0.3)

@@ -1,7 +1,9 @@
+import importlib.util
 import os
 import subprocess
 import sys
 
+import klayout.db as kdb
 import pytest
 
 
@@ -70,3 +72,28 @@ def test_verilog_output_without_function(root, tmp_path):
     result = run(root, root / "verilog" / "write_verilog.py", "--out", tmp_path, card)
     assert result.returncode == 2
     assert "output Y has no function" in result.stderr
+
+
+def test_verilog_refuses_unknown_syntax(root):
+    spec = importlib.util.spec_from_file_location("write_verilog", root / "verilog" / "write_verilog.py")
+    write_verilog = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(write_verilog)
+    assert write_verilog.expression("!(A & B)") == "~(A & B)"
+    with pytest.raises(write_verilog.ViewError, match="A\\*B"):
+        write_verilog.expression("A*B")
+
+
+def test_lef_label_off_its_pin(root, gds, tmp_path):
+    layout = kdb.Layout()
+    layout.read(str(gds / "on12_inv_1.gds"))
+    cell = layout.top_cell()
+    labels = cell.shapes(layout.find_layer(67, 5))
+    for shape in list(labels.each()):
+        if shape.text.string == "A":
+            labels.erase(shape)
+    labels.insert(kdb.Text("A", kdb.Trans(100, 2500)))
+    moved = tmp_path / "on12_inv_1.gds"
+    layout.write(str(moved))
+    result = run(root, root / "lef" / "write_lef.py", "--out", tmp_path / "x.lef", moved)
+    assert result.returncode == 2
+    assert "label A lies on no li1_pin shape" in result.stderr
