@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan of the on12 library and its leakage-biased read bus was reviewed
-before design work started, and the findings below changed it. Each row gives
+A review of the plan of the on12 library and its leakage-biased read bus,
+held before design work started, found the cases below, and the plan was
+changed for each. Each row gives
 the failing case, how much it matters, what the plan now does about it, and the
 test or run that covers it. Where the part that covers a row is not built yet,
 the row says so and the part stands in ``signoff/pending``.

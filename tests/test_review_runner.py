@@ -31,6 +31,7 @@ def test_unfilled_placeholder(root, tmp_path):
 def test_filled_placeholder(root, tmp_path):
     result = run(root, tmp_path, "tests/cases/review/placeholder.sp", "tt", "LEVEL=1")
     assert result.returncode == 0, result.stderr
+    assert "level = 1" in result.stdout
 
 
 def test_garbled_deck(root, tmp_path):
@@ -45,3 +46,9 @@ def test_no_kit(root, tmp_path):
     result = run(root, tmp_path, "tests/cases/review/divider.sp", "tt", pdk=False)
     assert result.returncode != 0
     assert "PDK_ROOT" in result.stderr
+
+
+def test_silent_deck(root, tmp_path):
+    result = run(root, tmp_path, "tests/cases/review/silent.sp", "tt")
+    assert result.returncode == 1
+    assert "printed no figure" in result.stderr

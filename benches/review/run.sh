@@ -42,10 +42,14 @@ status=0
 (cd "$rundir" && ngspice -b deck.sp > log.txt 2>&1) || status=$?
 
 echo "# $name $corner $* ($rundir)"
-grep -E '^[[:space:]]*[A-Za-z_][A-Za-z0-9_.]*[[:space:]]*=[[:space:]]*[-+]?[0-9.]+([eE][-+]?[0-9]+)?[[:space:]]*$' "$rundir/log.txt" \
-    | sed -E 's/^[[:space:]]+//; s/[[:space:]]*=[[:space:]]*/ = /' || true
+figures=$(sed -nE '/^[[:space:]]*[A-Za-z_][A-Za-z0-9_.]*[[:space:]]*=[[:space:]]*[-+]?[0-9.]+([eE][-+]?[0-9]+)?[[:space:]]*$/{s/^[[:space:]]+//; s/[[:space:]]*=[[:space:]]*/ = /; p}' "$rundir/log.txt")
+[ -n "$figures" ] && echo "$figures"
 
 if [ $status -ne 0 ] || grep -qiE '^(error|fatal)|singular matrix|timestep too small' "$rundir/log.txt"; then
     echo "ngspice reported a problem, see $rundir/log.txt" >&2
+    exit 1
+fi
+if [ -z "$figures" ]; then
+    echo "the deck printed no figure, see $rundir/log.txt" >&2
     exit 1
 fi

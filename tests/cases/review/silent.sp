@@ -1,0 +1,5 @@
+* deck that runs and prints nothing
+v1 a 0 1
+r1 a 0 1k
+.op
+.end
