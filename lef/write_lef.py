@@ -10,7 +10,6 @@ import klayout.db as kdb
 from rowguard import rules as rule_table
 
 ROOT = Path(__file__).resolve().parents[1]
-CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 METALS = (("li1", "li1_pin", "li1_label"), ("met1", "met1_pin", "met1_label"))
 
 
@@ -51,7 +50,6 @@ def macro(rules, gds):
     if cell is None:
         raise ViewError(f"{gds}: no top cell")
     card = card_of(cell.name)
-    kind = "tap" if cell.name == rules["taps"]["cell"] else ("fill" if "fill" in cell.name else "core")
 
     def region(name):
         index = layout.find_layer(*rules.layer(name))
@@ -78,7 +76,7 @@ def macro(rules, gds):
             pins.setdefault(shape.text.string, []).append((drawn, kdb.Region(hit[0])))
 
     lines = [f"MACRO {cell.name}",
-             f"  CLASS {CLASSES.get(kind, 'CORE')} ;",
+             f"  CLASS {card.get('lef_class', 'CORE')} ;",
              f"  FOREIGN {cell.name} ;",
              "  ORIGIN 0.000 0.000 ;",
              f"  SIZE {um(boundary.width())} BY {um(boundary.height())} ;",

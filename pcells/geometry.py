@@ -118,8 +118,7 @@ def fet_geometry(rules, device, w, l, fingers, x0=0.0, y0=0.0):
                contact_rows=rows)
 
 
-def fet(cell, rules, device, w, l, fingers, x0=0.0, y0=0.0, poly_below=None, poly_above=None,
-        li_columns=True):
+def fet(cell, rules, device, w, l, fingers, x0=0.0, y0=0.0, poly_below=None, poly_above=None):
     """Draw a fingered transistor: diffusion, gates, contact columns and li1 over them.
 
     Implants, wells and the lvtn or hvtp marker belong to the cell frame, which draws them as bands.
@@ -137,8 +136,7 @@ def fet(cell, rules, device, w, l, fingers, x0=0.0, y0=0.0, poly_below=None, pol
     half = rules.kit("li.1") / 2
     for column in geometry.columns:
         contacts(cell, rules, "licon", column, _down(rules, y0 + w / 2), rows=geometry.contact_rows)
-        if li_columns:
-            box(cell, rules, "li1", column - half, geometry.li[0], column + half, geometry.li[1])
+        box(cell, rules, "li1", column - half, geometry.li[0], column + half, geometry.li[1])
     return geometry
 
 

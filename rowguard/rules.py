@@ -148,9 +148,8 @@ def load(path):
                 continue
             if not rules.on_grid(value):
                 raise RuleError(f"{path}: [{section}] {key} = {value} is off the {grid} um grid")
-    for section, table in (("kit_area", data["kit_area"]),):
-        for key, value in table.items():
-            _check_number(path, section, key, value)
+    for key, value in data["kit_area"].items():
+        _check_number(path, "kit_area", key, value)
 
     # template consistency
     if not math.isclose(template["height"], template["tracks"] * template["track_pitch"], abs_tol=1e-9):
