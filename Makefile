@@ -7,7 +7,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := rules/on12.toml rowguard/rules.py $(wildcard pcells/*.py)
 
-.PHONY: all gds lef verilog views signoff test clean
+.PHONY: all gds lef verilog views qa signoff test clean
 
 all: gds lef verilog
 
@@ -37,6 +37,14 @@ views: lef verilog
 	cp build/lef/on12.lef lef/on12.lef
 	cp $(VERILOG) verilog/
 
+# rowguard on every cell, its LEF, and a tap block at exactly the latch-up distance
+qa: all build/qa/tap_reach.gds
+	$(RUN) -m rowguard check --rules rules/on12.toml --gds $(GDS) --lef build/lef/on12.lef \
+		--block build/qa/tap_reach.gds --json build/qa/rowguard.json
+
+build/qa/tap_reach.gds: tests/cases/wells/tap_reach.py build/gds/on12_tap_1.gds build/gds/on12_inv_1.gds $(wildcard rowguard/*.py)
+	$(RUN) $< rules/on12.toml build/gds/on12_tap_1.gds build/gds/on12_inv_1.gds $@
+
 signoff: all
 	signoff run signoff/on12.toml
 
@@ -44,4 +52,4 @@ test: | $(PYTHON)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 clean:
-	rm -rf build/gds build/lef build/verilog
+	rm -rf build/gds build/lef build/verilog build/qa

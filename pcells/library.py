@@ -103,7 +103,7 @@ _registered = {}
 
 def register(rules=None):
     """Register the library once per rule table and return it."""
-    rules = rules or rule_table.load(DEFAULT_RULES)
+    rules = rules or rule_table.load(DEFAULT_RULES, generator=True)
     key = str(rules.path.resolve())
     if key in _registered:
         return _registered[key]

@@ -10,7 +10,7 @@ from pcells import geometry, library
 
 
 def load_rules(path=None):
-    return rule_table.load(path or library.DEFAULT_RULES)
+    return rule_table.load(path or library.DEFAULT_RULES, generator=True)
 
 
 def new_cell(rules, name):

@@ -6,33 +6,44 @@ from pathlib import Path
 
 KITS = ("sky130",)
 
+# what every library's table holds: the template that rowguard checks against
 REQUIRED = {
     "template": ["name", "kit", "grid", "height", "track_pitch", "tracks"],
     "site": ["name", "width", "height", "class", "symmetry"],
-    "rails": ["layer", "width", "li_width", "mcon_pitch", "mcon_offset", "ground", "power"],
-    "tracks": ["met1_offset", "met1_first_free", "met1_last_free", "li_offset"],
-    "wells": ["nwell_bottom", "nwell_top_overhang", "tap_nwell_side_overhang", "tap_distance"],
+    "rails": ["layer", "width", "ground", "power"],
+    "tracks": ["met1_offset", "met1_first_free", "met1_last_free", "li_offset", "pin_layer"],
+    "wells": ["nwell_bottom", "tap_distance"],
+    "taps": ["cell"],
+    "lef": ["metals"],
+    "layers": ["nwell", "dnwell", "diff", "tap", "poly", "licon", "li1", "li1_label", "li1_pin", "mcon",
+               "met1", "met1_label", "met1_pin", "nsdm", "psdm", "boundary"],
+    "kit": ["licon.1", "nwell.1", "nwell.2a"],
+}
+
+# what the on12 generators need on top
+GENERATOR = {
+    "rails": ["li_width", "mcon_pitch", "mcon_offset"],
+    "wells": ["nwell_top_overhang", "tap_nwell_side_overhang"],
     "implants": ["select_boundary", "edge_overhang", "lvtn_bottom", "lvtn_top", "hvtp_bottom", "hvtp_top"],
     "regions": ["n_bottom", "n_top", "p_bottom", "p_top", "poly_contact_y", "npc_bottom",
                 "npc_top", "edge_diff", "edge_poly", "edge_li", "edge_met1", "sd_pitch"],
-    "taps": ["cell", "width", "psdm_bottom", "psdm_top", "ptap_bottom", "ptap_top",
+    "taps": ["width", "psdm_bottom", "psdm_top", "ptap_bottom", "ptap_top",
              "nsdm_bottom", "nsdm_top", "ntap_bottom", "ntap_top"],
-    "layers": ["nwell", "diff", "tap", "poly", "licon", "li1", "li1_label", "li1_pin", "mcon",
-               "met1", "met1_label", "met1_pin", "nsdm", "psdm", "npc", "lvtn", "hvtp", "boundary"],
+    "layers": ["npc", "lvtn", "hvtp"],
     "kit": ["poly.1a", "poly.2", "poly.4", "poly.7", "poly.8", "difftap.1", "difftap.3",
-            "difftap.8", "difftap.9", "difftap.10", "difftap.11", "nwell.1", "licon.1",
-            "licon.2", "licon.5a", "licon.5c", "licon.7", "licon.8", "licon.8a", "licon.11",
-            "licon.14", "licon.9", "npc.1", "npc.encl", "li.1", "li.3", "li.5", "ct.1", "ct.2",
-            "m1.1", "m1.2", "m1.4", "m1.5", "nsd.5", "nsdm.1", "lvtn.1a", "lvtn.4b", "hvtp.4"],
+            "difftap.8", "difftap.9", "difftap.10", "difftap.11", "licon.2", "licon.5a",
+            "licon.5c", "licon.7", "licon.8", "licon.8a", "licon.11", "licon.14", "licon.9",
+            "npc.1", "npc.encl", "li.1", "li.3", "li.5", "ct.1", "ct.2", "m1.1", "m1.2", "m1.4",
+            "m1.5", "nsd.5", "nsdm.1", "lvtn.1a", "lvtn.4b", "hvtp.4"],
     "kit_area": ["li.6", "nsd.10b"],
 }
 DEVICE_KEYS = ["model", "polarity", "w_min", "w_max", "l_min", "l_max"]
 
 # sections whose numbers are not lengths on the grid
-OFF_GRID_SECTIONS = {"kit_area", "layers"}
+OFF_GRID_SECTIONS = {"kit_area", "layers", "lef"}
 TEXT_KEYS = {("template", "name"), ("template", "kit"), ("site", "name"), ("site", "class"),
              ("site", "symmetry"), ("rails", "layer"), ("rails", "ground"), ("rails", "power"),
-             ("taps", "cell"), ("devices", "model"), ("devices", "polarity")}
+             ("taps", "cell"), ("tracks", "pin_layer"), ("devices", "model"), ("devices", "polarity")}
 OFF_GRID_KEYS = {("template", "grid"), ("template", "tracks"),
                  ("tracks", "met1_first_free"), ("tracks", "met1_last_free")}
 
@@ -94,7 +105,17 @@ def _check_number(path, section, key, value):
         raise RuleError(f"{path}: [{section}] {key} must be a number, not {value!r}")
 
 
-def load(path):
+def _require(path, data, sections):
+    for section, keys in sections.items():
+        if not isinstance(data.get(section), dict):
+            raise RuleError(f"{path}: missing section [{section}]")
+        for key in keys:
+            if key not in data[section]:
+                raise RuleError(f"{path}: missing key '{key}' in [{section}]")
+
+
+def load(path, generator=False):
+    """Read and check a rule table; generator=True also asks for what the on12 generators draw from."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -106,12 +127,9 @@ def load(path):
         raise RuleError(f"{path}: not a valid rule table ({error})") from None
 
     # required keys
-    for section, keys in REQUIRED.items():
-        if not isinstance(data.get(section), dict):
-            raise RuleError(f"{path}: missing section [{section}]")
-        for key in keys:
-            if key not in data[section]:
-                raise RuleError(f"{path}: missing key '{key}' in [{section}]")
+    _require(path, data, REQUIRED)
+    if generator:
+        _require(path, data, GENERATOR)
     for name, device in data.get("devices", {}).items():
         for key in DEVICE_KEYS:
             if key not in device:
@@ -148,8 +166,15 @@ def load(path):
                 continue
             if not rules.on_grid(value):
                 raise RuleError(f"{path}: [{section}] {key} = {value} is off the {grid} um grid")
-    for key, value in data["kit_area"].items():
+    for key, value in data.get("kit_area", {}).items():
         _check_number(path, "kit_area", key, value)
+    metals = data["lef"]["metals"]
+    if not isinstance(metals, list) or not metals or not all(isinstance(name, str) for name in metals):
+        raise RuleError(f"{path}: [lef] metals must be a list of layer names, not {metals!r}")
+    for name in metals + [data["tracks"]["pin_layer"]]:
+        for suffix in ("", "_label", "_pin"):
+            if name + suffix not in data["layers"]:
+                raise RuleError(f"{path}: [layers] has no {name + suffix} for the metal {name}")
 
     # template consistency
     if not math.isclose(template["height"], template["tracks"] * template["track_pitch"], abs_tol=1e-9):

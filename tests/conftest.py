@@ -16,9 +16,46 @@ def root():
 
 @pytest.fixture(scope="session")
 def rules():
-    return rule_table.load(ROOT / "rules" / "on12.toml")
+    return rule_table.load(ROOT / "rules" / "on12.toml", generator=True)
 
 
 @pytest.fixture
 def table_text():
     return (ROOT / "rules" / "on12.toml").read_text()
+
+
+def python(root, *arguments, cwd=None):
+    """Run one of the project's scripts on this Python, with the project on the path."""
+    import os
+    import subprocess
+    return subprocess.run([sys.executable, *map(str, arguments)], capture_output=True, text=True, cwd=cwd,
+                          env={**os.environ, "PYTHONPATH": str(root)})
+
+
+@pytest.fixture(scope="session")
+def library(tmp_path_factory):
+    """Every on12 cell's GDS and the LEF written from them, built from the sources."""
+    folder = tmp_path_factory.mktemp("library")
+    names = sorted(path.name for path in (ROOT / "cells").glob("on12_*"))
+    for name in names:
+        result = python(ROOT, ROOT / "cells" / name / "layout.py", folder / f"{name}.gds")
+        assert result.returncode == 0, result.stderr
+    gds = [folder / f"{name}.gds" for name in names]
+    result = python(ROOT, ROOT / "lef" / "write_lef.py", "--out", folder / "on12.lef", *gds)
+    assert result.returncode == 0, result.stderr
+    return folder
+
+
+def pytest_collection_modifyitems(config, items):
+    """Listed misses still run; a pass of one fails the run, so the list is kept true."""
+    import tomllib
+    misses = {entry["test"]: entry["reason"]
+              for entry in tomllib.loads((ROOT / "tests" / "misses.toml").read_text()).get("miss", [])}
+    collected = {item.nodeid for item in items}
+    files = {name.split("::")[0] for name in collected}
+    stale = [name for name in misses if name.split("::")[0] in files and name not in collected]
+    if stale:
+        raise pytest.UsageError(f"tests/misses.toml lists tests that do not exist: {', '.join(stale)}")
+    for item in items:
+        if item.nodeid in misses:
+            item.add_marker(pytest.mark.xfail(reason=f"listed miss: {misses[item.nodeid]}", strict=True))

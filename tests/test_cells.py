@@ -46,14 +46,6 @@ def test_frame(built, rules, name):
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_on_grid(built, name):
-    layout, cell, _ = built[name]
-    for index in layout.layer_indexes():
-        shapes = kdb.Region(cell.begin_shapes_rec(index))
-        assert shapes.grid_check(5, 5).is_empty(), layout.get_info(index)
-
-
-@pytest.mark.parametrize("name", CELLS)
 def test_taps_only_in_tap_cell(built, rules, name):
     _, cell, _ = built[name]
     taps = region(cell, rules, "tap")

@@ -42,7 +42,20 @@ def test_missing_key(tmp_path, table_text):
 
 def test_missing_kit_rule(tmp_path, table_text):
     text = table_text.replace('"licon.11" = 0.055', "")
+    assert rule_table.load(write(tmp_path, text)).kit("nwell.1") == 0.84
     with pytest.raises(rule_table.RuleError, match=r"missing key 'licon.11' in \[kit\]"):
+        rule_table.load(write(tmp_path, text), generator=True)
+
+
+def test_missing_check_rule(tmp_path, table_text):
+    text = table_text.replace('"nwell.2a" = 1.27', "")
+    with pytest.raises(rule_table.RuleError, match=r"missing key 'nwell.2a' in \[kit\]"):
+        rule_table.load(write(tmp_path, text))
+
+
+def test_lef_metal_without_layers(tmp_path, table_text):
+    text = table_text.replace('metals = ["li1", "met1"]', 'metals = ["li1", "met2"]')
+    with pytest.raises(rule_table.RuleError, match=r"\[layers\] has no met2 for the metal met2"):
         rule_table.load(write(tmp_path, text))
 
 

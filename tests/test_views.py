@@ -39,8 +39,9 @@ def test_lef_macro(root, gds, tmp_path):
 
 
 def test_lef_garbled_gds(root, tmp_path):
-    result = run(root, root / "lef" / "write_lef.py", "--out", tmp_path / "x.lef",
-                 root / "tests" / "cases" / "garbled.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout\n")
+    result = run(root, root / "lef" / "write_lef.py", "--out", tmp_path / "x.lef", garbled)
     assert result.returncode == 2
     assert "garbled.gds" in result.stderr
     assert not (tmp_path / "x.lef").exists()

@@ -1,0 +1,3 @@
+from rowguard.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,104 @@
+"""lef_gds: each LEF macro against its GDS cell: SIZE, pins inside labelled shapes of their nets, OBS."""
+
+import klayout.db as kdb
+
+from rowguard.grid import length
+from rowguard.report import Finding
+
+NAME = "lef_gds"
+
+
+def check(rules, cells, macros):
+    findings, notes = [], []
+    for view in cells.values():
+        macro = macros.get(view.name)
+        if macro is None:
+            findings.append(Finding(view.name, NAME, "lef.macro", 0.0, 0.0, "no LEF macro of this name"))
+            continue
+        findings += size(rules, view, macro)
+        findings += pins(rules, view, macro)
+        findings += obstructions(rules, view, macro)
+    extra = sorted(set(macros) - set(cells))
+    if extra:
+        notes.append(f"LEF macros with no GDS cell, not judged: {', '.join(extra)}")
+    return findings, notes
+
+
+def size(rules, view, macro):
+    boundary = view.region(rules, "boundary").bbox()
+    if macro.size is None:
+        return [Finding(view.name, NAME, "lef.size", 0.0, 0.0, "the LEF macro has no SIZE")]
+    if boundary.empty():
+        return [Finding(view.name, NAME, "lef.size", 0.0, 0.0, "the GDS cell has no prBoundary to hold SIZE to")]
+    if macro.size == boundary:
+        return []
+    return [Finding(view.name, NAME, "lef.size", boundary.left / 1000, boundary.bottom / 1000,
+                    f"LEF SIZE {box_text(macro.size)} differs from the prBoundary {box_text(boundary)}")]
+
+
+def box_text(box):
+    return (f"{length(box.width())} x {length(box.height())} at "
+            f"({length(box.left)}, {length(box.bottom)})")
+
+
+def labelled(rules, view, metal):
+    """Drawn shapes of one metal that carry a label, by net."""
+    drawn = view.region(rules, metal).merged()
+    shapes = {}
+    for purpose in (f"{metal}_label", f"{metal}_pin"):
+        for net, point in view.texts(rules, purpose):
+            for polygon in drawn.each():
+                if polygon.inside(point):
+                    shapes.setdefault(net, kdb.Region()).insert(polygon)
+            shapes.setdefault(net, kdb.Region())
+    return {net: region.merged() for net, region in shapes.items()}
+
+
+def pins(rules, view, macro):
+    metals = rules["lef"]["metals"]
+    findings = []
+    nets = {metal: labelled(rules, view, metal) for metal in metals}
+    for net in sorted(macro.pins):
+        for metal, shapes in sorted(macro.pins[net].items()):
+            if metal not in metals:
+                box = shapes.bbox()
+                findings.append(Finding(view.name, NAME, "lef.metals", box.left / 1000, box.bottom / 1000,
+                                        f"LEF pin {net} is on {metal}, which is none of the rule table's metals"))
+                continue
+            own = nets[metal].get(net)
+            if own is None or own.is_empty():
+                box = shapes.bbox()
+                findings.append(Finding(view.name, NAME, "lef.pin", box.left / 1000, box.bottom / 1000,
+                                        f"LEF pin {net} on {metal} has no labelled {metal} shape of its net"))
+                continue
+            for piece in (shapes.merged() - own).each():
+                box = piece.bbox()
+                findings.append(Finding(view.name, NAME, "lef.pin", box.left / 1000, box.bottom / 1000,
+                                        f"LEF pin {net} on {metal} lies outside its labelled shape over "
+                                        f"{length(box.width())} x {length(box.height())} um"))
+
+    # labelled in the GDS but not in the LEF
+    for metal in metals:
+        for net in sorted(set(nets[metal]) - set(macro.pins)):
+            findings.append(Finding(view.name, NAME, "lef.pin", 0.0, 0.0,
+                                    f"{metal} label {net} has no LEF PIN"))
+    return findings
+
+
+def obstructions(rules, view, macro):
+    findings = []
+    for metal in sorted(macro.obstructions):
+        if metal not in rules["lef"]["metals"]:
+            box = macro.obstructions[metal].bbox()
+            findings.append(Finding(view.name, NAME, "lef.metals", box.left / 1000, box.bottom / 1000,
+                                    f"LEF OBS on {metal}, which is none of the rule table's metals"))
+    for metal in rules["lef"]["metals"]:
+        cover = macro.obstructions.get(metal, kdb.Region()).dup()
+        for shapes in macro.pins.values():
+            cover += shapes.get(metal, kdb.Region())
+        for piece in (view.region(rules, metal).merged() - cover.merged()).each():
+            box = piece.bbox()
+            findings.append(Finding(view.name, NAME, "lef.obs", box.left / 1000, box.bottom / 1000,
+                                    f"{metal} over {length(box.width())} x {length(box.height())} um is under "
+                                    "no LEF PIN or OBS"))
+    return findings

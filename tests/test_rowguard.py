@@ -1,0 +1,489 @@
+import json
+import os
+import subprocess
+
+import klayout.db as kdb
+import pytest
+
+from rowguard import cli, grid, row, views
+from rowguard.report import Finding
+
+CELLS = ["on12_fill_1", "on12_fill_2", "on12_inv_1", "on12_tap_1"]
+RULES = "rules/on12.toml"
+
+
+@pytest.fixture
+def check(root, capsys, monkeypatch):
+    monkeypatch.chdir(root)
+
+    def run(*arguments):
+        code = cli.main(["check", "--rules", RULES, *map(str, arguments)])
+        out, err = capsys.readouterr()
+        return code, out, err
+    return run
+
+
+def gds(library, **replaced):
+    return [replaced.get(name, library / f"{name}.gds") for name in CELLS]
+
+
+def edited(library, tmp_path, name, change):
+    layout = kdb.Layout()
+    layout.read(str(library / f"{name}.gds"))
+    change(layout, layout.top_cell())
+    out = tmp_path / f"{name}.gds"
+    layout.write(str(out))
+    return out
+
+
+def layer(layout, rules, name):
+    return layout.layer(*rules.layer(name))
+
+
+def findings(out):
+    return [line for line in out.splitlines() if line.startswith(("on12_", "tap_", "block"))]
+
+
+# the library as built
+
+def test_library_is_clean(check, library, tmp_path):
+    report = tmp_path / "report.json"
+    code, out, _ = check("--gds", *gds(library), "--lef", library / "on12.lef", "--json", report)
+    assert code == 0, out
+    assert out.splitlines()[-1] == "rowguard: PASS, grid, wells, lef_gds on 4 cells"
+    data = json.loads(report.read_text())
+    assert data["findings"] == []
+    assert {check: sorted(cells) for check, cells in data["judged"].items()} == {
+        "grid": CELLS, "wells": CELLS, "lef_gds": CELLS}
+    assert data["figures"]["on12_inv_1.LU.2_farthest_um"] == pytest.approx(0.845)
+
+
+def test_command_line(root, library):
+    result = subprocess.run([str(root / "bin" / "rowguard"), "check", "--rules", str(root / RULES),
+                             "--gds", *map(str, gds(library)), "--only", "grid"],
+                            capture_output=True, text=True, env={**os.environ, "PYTHON": os.sys.executable})
+    assert result.returncode == 0, result.stderr
+    assert "grid: 4 cells, 0 findings" in result.stdout
+
+
+def test_only_selects(check, library):
+    code, out, _ = check("--gds", *gds(library), "--only", "wells")
+    assert code == 0
+    assert "wells: 4 cells" in out and "grid:" not in out
+
+
+# grid
+
+@pytest.mark.parametrize("order", [(2001, 3002), (3002, 2001)])
+def test_off_grid_lowest_point_either_order(check, library, tmp_path, rules, order):
+    def change(layout, cell):
+        for x in order:
+            cell.shapes(layer(layout, rules, "met1")).insert(kdb.Box(x, 2000, x + 170, 2170))
+    code, out, _ = check("--gds", *gds(library, on12_inv_1=edited(library, tmp_path, "on12_inv_1", change)),
+                         "--only", "grid")
+    assert code == 1
+    [row] = findings(out)
+    assert "template.grid" in row
+    assert "8 points of layer 68/20 off the 0.005 um grid, the lowest-left at (2.001, 2.000)" in row
+
+
+def test_label_off_grid(check, library, tmp_path, rules):
+    def change(layout, cell):
+        cell.shapes(layer(layout, rules, "met1_label")).insert(kdb.Text("note", kdb.Trans(1001, 2000)))
+    code, out, _ = check("--gds", *gds(library, on12_inv_1=edited(library, tmp_path, "on12_inv_1", change)),
+                         "--only", "grid")
+    assert code == 1
+    assert "1 points of layer 68/5 off the 0.005 um grid" in out
+
+
+def boundary_to(rules, box):
+    def change(layout, cell):
+        shapes = cell.shapes(layer(layout, rules, "boundary"))
+        shapes.clear()
+        if box is not None:
+            shapes.insert(box)
+    return change
+
+
+@pytest.mark.parametrize("box, rule, text", [
+    (kdb.Box(0, 0, 1385, 4080), "site.width", "width 1.385 um is 3.011 sites"),
+    (kdb.Box(0, 0, 1375, 4080), "site.width", "width 1.375 um is 2.989 sites"),
+    (kdb.Box(0, 0, 1380, 4085), "template.height", "height 4.085 um, where the template is 4.080 um"),
+    (kdb.Box(0, 0, 1380, 4075), "template.height", "height 4.075 um"),
+    (kdb.Box(5, 0, 1385, 4080), "layers.boundary", "starts at (0.005, 0.000)"),
+    (None, "layers.boundary", "no prBoundary (235/4)"),
+])
+def test_frame_one_step_off(check, library, tmp_path, rules, box, rule, text):
+    cell = edited(library, tmp_path, "on12_inv_1", boundary_to(rules, box))
+    code, out, _ = check("--gds", *gds(library, on12_inv_1=cell), "--only", "grid")
+    assert code == 1
+    [row] = findings(out)
+    assert rule in row and text in row
+
+
+def shift_pin(rules, net, dx, move_shape=True):
+    def change(layout, cell):
+        labels = [shape for shape in cell.shapes(layer(layout, rules, "li1_label")).each()
+                  if shape.text.string == net]
+        point = kdb.Point(labels[0].text.x, labels[0].text.y)
+        if move_shape:
+            for name in ("li1", "li1_pin"):
+                shapes = cell.shapes(layer(layout, rules, name))
+                for shape in list(shapes.each()):
+                    if shape.polygon.inside(point):
+                        polygon = shape.polygon.moved(dx, 0)
+                        shapes.erase(shape)
+                        shapes.insert(polygon)
+        for shape in labels:
+            shape.text = shape.text.moved(dx, 0)
+    return change
+
+
+@pytest.mark.parametrize("dx, side", [(5, "right"), (-5, "left")])
+def test_pin_one_step_off_track(check, library, tmp_path, rules, dx, side):
+    cell = edited(library, tmp_path, "on12_inv_1", shift_pin(rules, "A", dx))
+    code, out, _ = check("--gds", *gds(library, on12_inv_1=cell), "--only", "grid")
+    assert code == 1
+    [row] = findings(out)
+    assert f"pin A is centred at x = {0.69 + dx / 1000:.3f} um, 0.005 um {side} of li1 track 1" in row
+
+
+def test_pin_label_moved_along_its_shape_passes(check, library, tmp_path, rules):
+    cell = edited(library, tmp_path, "on12_inv_1", shift_pin(rules, "A", 5, move_shape=False))
+    code, out, _ = check("--gds", *gds(library, on12_inv_1=cell), "--only", "grid")
+    assert code == 0, out
+
+
+def test_pin_label_on_no_shape(check, library, tmp_path, rules):
+    cell = edited(library, tmp_path, "on12_inv_1", shift_pin(rules, "A", 300, move_shape=False))
+    code, out, _ = check("--gds", *gds(library, on12_inv_1=cell), "--only", "grid")
+    assert code == 1
+    assert "pin A: its label lies on no li1 shape" in out
+
+
+# wells
+
+def test_nwell_notch_reported_once(check, library, tmp_path, rules):
+    def change(layout, cell):
+        cell.shapes(layer(layout, rules, "nwell")).insert(kdb.Box(0, 1775, 460, 1780))
+    code, out, _ = check("--gds", *gds(library, on12_inv_1=edited(library, tmp_path, "on12_inv_1", change)),
+                         "--only", "wells")
+    assert code == 1
+    [row] = findings(out)
+    assert "nwell bottom edge at y = 1.775 um" in row
+
+
+def block(rules, library, tmp_path, inverters, bridge=True, name="block"):
+    """A tap at x = 0 and inverters at the given x (um), with one nwell across unless bridge is false."""
+    cells = views.read_gds(gds(library))
+    placements = [("on12_tap_1", 0.0, False)] + [("on12_inv_1", x, False) for x in inverters]
+    if not inverters:
+        placements = []
+    layout, top, _ = row.place(rules, cells, placements or [("on12_inv_1", 5.0, False)], name)
+    if bridge and inverters:
+        top.shapes(layer(layout, rules, "nwell")).insert(kdb.Box(0, 1780, int(max(inverters) * 1000), 4270))
+    path = tmp_path / f"{name}.gds"
+    row.write(layout, path)
+    return path
+
+
+@pytest.mark.parametrize("inverters", [[4.0, 9.0], [9.0, 4.0]])
+def test_farthest_diffusion_either_order(check, library, tmp_path, rules, inverters):
+    report = tmp_path / "report.json"
+    code, out, _ = check("--gds", *gds(library), "--block", block(rules, library, tmp_path, inverters),
+                         "--only", "wells", "--json", report)
+    assert code == 0, out
+    figures = json.loads(report.read_text())["figures"]
+    assert figures["block.LU.2_farthest_um"] == pytest.approx(9.815)
+    assert figures["block.LU.3_farthest_um"] == pytest.approx(9.815)
+
+
+@pytest.mark.parametrize("inverters", [[14.19, 16.0], [16.0, 14.19]])
+def test_each_far_diffusion_reported_either_order(check, library, tmp_path, rules, inverters):
+    report = tmp_path / "report.json"
+    code, out, _ = check("--gds", *gds(library), "--block", block(rules, library, tmp_path, inverters),
+                         "--only", "wells", "--json", report)
+    assert code == 1
+    data = json.loads(report.read_text())
+    messages = sorted((item["rule"], item["message"].split(",")[0]) for item in data["findings"])
+    # the far inverter's diffusion is beyond on both sides of its gate
+    assert messages == [("LU.2", "n-diffusion 15.005 um from a tap licon centre"),
+                        ("LU.2", "n-diffusion 16.385 um from a tap licon centre"),
+                        ("LU.2", "n-diffusion 16.815 um from a tap licon centre"),
+                        ("LU.3", "p-diffusion 15.005 um from a tap licon centre"),
+                        ("LU.3", "p-diffusion 16.385 um from a tap licon centre"),
+                        ("LU.3", "p-diffusion 16.815 um from a tap licon centre")]
+    assert data["figures"]["block.LU.2_farthest_um"] == pytest.approx(16.815)
+
+
+def test_reach_stops_at_the_well_edge(check, library, tmp_path, rules):
+    code, out, _ = check("--gds", *gds(library), "--block", block(rules, library, tmp_path, [5.0], bridge=False),
+                         "--only", "wells")
+    assert code == 1
+    rows = findings(out)
+    assert len(rows) == 2
+    assert all("LU.3" in row and "p-diffusion no tap reaches it" in row for row in rows)
+
+
+def test_block_without_taps(check, library, tmp_path, rules):
+    code, out, _ = check("--gds", *gds(library), "--block", block(rules, library, tmp_path, []), "--only", "wells")
+    assert code == 1
+    assert "n-diffusion with no p-tap licon in the layout" in out
+    assert "p-diffusion with no n-tap licon in the layout" in out
+
+
+def test_mirrored_cell_finding_in_its_own_coordinates(library, rules):
+    cells = views.read_gds(gds(library))
+    _, _, placed = row.place(rules, cells, [("on12_tap_1", 0.0, False), ("on12_inv_1", 1.0, True)], "pair")
+    moved = row.attribute(Finding("pair", "wells", "LU.2", 1.335, 0.55, "far"), placed)
+    assert (moved.cell, moved.x) == ("on12_inv_1", pytest.approx(1.045))
+    assert "mirrored" in moved.message
+
+
+# lef_gds
+
+def lef_edit(library, tmp_path, old, new, count=1):
+    text = (library / "on12.lef").read_text()
+    assert old in text
+    path = tmp_path / "edited.lef"
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+def inverter_macro(library):
+    text = (library / "on12.lef").read_text()
+    return text[text.index("MACRO on12_inv_1"):text.index("END on12_inv_1")]
+
+
+def test_size_one_step_wide(check, library, tmp_path):
+    lef = lef_edit(library, tmp_path, "SIZE 1.380 BY 4.080", "SIZE 1.385 BY 4.080")
+    code, out, _ = check("--gds", *gds(library), "--lef", lef, "--only", "lef_gds")
+    assert code == 1
+    [row] = findings(out)
+    assert "LEF SIZE 1.385 x 4.080 at (0.000, 0.000) differs from the prBoundary 1.380 x 4.080" in row
+
+
+def test_pin_grown_one_step(check, library, tmp_path):
+    lef = lef_edit(library, tmp_path, "RECT 0.605 1.365 0.775 2.035", "RECT 0.605 1.365 0.775 2.040")
+    code, out, _ = check("--gds", *gds(library), "--lef", lef, "--only", "lef_gds")
+    assert code == 1
+    [row] = findings(out)
+    assert "LEF pin A on li1 lies outside its labelled shape over 0.170 x 0.005 um" in row
+
+
+def test_pin_on_another_net(check, library, tmp_path):
+    macro = inverter_macro(library)
+    start = macro.index("  PIN A")
+    wrong = macro[:start] + macro[start:].replace("  PIN A", "  PIN Q", 1).replace("  END A", "  END Q", 1)
+    path = tmp_path / "edited.lef"
+    path.write_text((library / "on12.lef").read_text().replace(macro, wrong))
+    code, out, _ = check("--gds", *gds(library), "--lef", path, "--only", "lef_gds")
+    assert code == 1
+    assert "LEF pin Q on li1 has no labelled li1 shape of its net" in out
+    assert "li1 label A has no LEF PIN" in out
+
+
+def test_obstruction_missing(check, library, tmp_path):
+    macro = inverter_macro(library)
+    bare = macro[:macro.index("  OBS")]
+    path = tmp_path / "edited.lef"
+    path.write_text((library / "on12.lef").read_text().replace(macro, bare))
+    code, out, _ = check("--gds", *gds(library), "--lef", path, "--only", "lef_gds")
+    assert code == 1
+    rows = findings(out)
+    assert len(rows) == 2
+    assert all("lef.obs" in row and "under no LEF PIN or OBS" in row for row in rows)
+
+
+def test_pin_on_a_metal_the_table_lacks(check, library, tmp_path):
+    macro = inverter_macro(library)
+    start = macro.index("  PIN A")
+    moved = macro[:start] + macro[start:].replace("LAYER li1 ;", "LAYER met2 ;", 1)
+    path = tmp_path / "edited.lef"
+    path.write_text((library / "on12.lef").read_text().replace(macro, moved))
+    code, out, _ = check("--gds", *gds(library), "--lef", path, "--only", "lef_gds")
+    assert code == 1
+    assert "LEF pin A is on met2, which is none of the rule table's metals" in out
+
+
+def test_macro_missing(check, library, tmp_path):
+    macro = inverter_macro(library) + "END on12_inv_1\n"
+    path = tmp_path / "edited.lef"
+    path.write_text((library / "on12.lef").read_text().replace(macro, ""))
+    code, out, _ = check("--gds", *gds(library), "--lef", path, "--only", "lef_gds")
+    assert code == 1
+    [row] = findings(out)
+    assert "on12_inv_1" in row and "no LEF macro of this name" in row
+
+
+def test_macro_without_gds_is_noted(check, library):
+    names = [name for name in CELLS if name != "on12_fill_2"]
+    code, out, _ = check("--gds", *[library / f"{name}.gds" for name in names], "--lef", library / "on12.lef",
+                         "--only", "lef_gds")
+    assert code == 0
+    assert "note: LEF macros with no GDS cell, not judged: on12_fill_2" in out
+
+
+# inputs that cannot be judged
+
+def test_missing_gds(check, library, tmp_path):
+    code, _, err = check("--gds", tmp_path / "none.gds", "--only", "grid")
+    assert code == 2
+    assert "none.gds: no such file" in err
+
+
+@pytest.mark.parametrize("content", [b"not a layout\n", None])
+def test_garbled_gds(check, library, tmp_path, content):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(content if content is not None else (library / "on12_inv_1.gds").read_bytes()[:300])
+    code, _, err = check("--gds", path, "--only", "grid")
+    assert code == 2
+    assert "garbled.gds: cannot be read" in err
+
+
+def test_gds_without_cells(check, tmp_path):
+    path = tmp_path / "empty.gds"
+    layout = kdb.Layout()
+    layout.write(str(path))
+    code, _, err = check("--gds", path, "--only", "grid")
+    assert code == 2
+    assert "empty.gds: holds no cell" in err
+
+
+def test_cell_in_two_files(check, library, tmp_path):
+    copy = tmp_path / "again.gds"
+    copy.write_bytes((library / "on12_inv_1.gds").read_bytes())
+    code, _, err = check("--gds", *gds(library), copy, "--only", "grid")
+    assert code == 2
+    assert "cell on12_inv_1 is in" in err
+
+
+@pytest.mark.parametrize("case, text", [
+    ("garbled.lef", "Not a floating-point value"),
+    ("truncated.lef", "Unexpected end of file"),
+    ("no_macro.lef", "no MACRO could be read"),
+])
+def test_unreadable_lef(check, root, library, case, text):
+    code, _, err = check("--gds", *gds(library), "--lef", root / "tests" / "cases" / "views" / case)
+    assert code == 2
+    assert case in err and text in err
+
+
+def test_missing_lef(check, library, tmp_path):
+    code, _, err = check("--gds", *gds(library), "--lef", tmp_path / "none.lef")
+    assert code == 2
+    assert "none.lef: no such file" in err
+
+
+def test_lef_needed_for_lef_gds(check, library):
+    code, _, err = check("--gds", *gds(library))
+    assert code == 2
+    assert "lef_gds needs --lef" in err
+
+
+def test_unknown_check(check, library):
+    code, _, err = check("--gds", *gds(library), "--only", "grid,drc")
+    assert code == 2
+    assert "--only takes checks from grid, wells, lef_gds" in err
+
+
+@pytest.mark.parametrize("case, text", [
+    ("garbled.toml", "not a valid rule table"),
+    ("truncated.toml", "missing section [site]"),
+])
+def test_unreadable_rule_table(root, library, capsys, case, text):
+    code = cli.main(["check", "--rules", str(root / "tests" / "cases" / "rules" / case), "--gds", *map(str, gds(library)),
+                     "--only", "grid"])
+    assert code == 2
+    assert case in capsys.readouterr().err
+
+
+def test_missing_rule_key(root, library, tmp_path, capsys, table_text):
+    path = tmp_path / "on12.toml"
+    path.write_text(table_text.replace("tap_distance = 15.0", ""))
+    code = cli.main(["check", "--rules", str(path), "--gds", *map(str, gds(library)), "--only", "wells"])
+    assert code == 2
+    assert "on12.toml: missing key 'tap_distance' in [wells]" in capsys.readouterr().err
+
+
+def test_unknown_kit_refused(library, tmp_path, capsys, table_text):
+    path = tmp_path / "on12.toml"
+    path.write_text(table_text.replace('kit = "sky130"', 'kit = "nokit"'))
+    code = cli.main(["check", "--rules", str(path), "--gds", *map(str, gds(library)), "--only", "grid"])
+    assert code == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+def test_tap_cell_missing(check, library):
+    code, _, err = check("--gds", library / "on12_inv_1.gds", "--only", "wells")
+    assert code == 2
+    assert "the tap cell on12_tap_1 is not among the GDS cells" in err
+
+
+def test_block_with_two_top_cells(check, library, tmp_path):
+    layout = kdb.Layout()
+    layout.create_cell("one")
+    layout.create_cell("two")
+    path = tmp_path / "two.gds"
+    layout.write(str(path))
+    code, _, err = check("--gds", *gds(library), "--block", path, "--only", "wells")
+    assert code == 2
+    assert "a block must have one top cell, not 2" in err
+
+
+def test_crash_is_no_pass(check, library, monkeypatch):
+    def broken(rules, cells):
+        raise ZeroDivisionError("planted")
+    monkeypatch.setattr(grid, "check", broken)
+    code, _, err = check("--gds", *gds(library), "--only", "grid")
+    assert code == 3
+    assert "crashed, so nothing was judged" in err
+
+
+def test_deep_nwell_is_not_judged(check, library, tmp_path, rules):
+    def change(layout, cell):
+        cell.shapes(layer(layout, rules, "dnwell")).insert(kdb.Box(0, 1000, 1380, 4080))
+    code, out, _ = check("--gds", *gds(library, on12_inv_1=edited(library, tmp_path, "on12_inv_1", change)),
+                         "--only", "wells")
+    assert code == 1
+    [row] = findings(out)
+    assert "LU.2.1" in row and "cannot judge tap reach" in row
+
+
+def test_twenty_cell_row_against_hand_figure(check, library, tmp_path, capsys):
+    """Taps at both ends of 18 inverters: licons at 0.230 and 25.530 um, midway 12.880 um.
+
+    The nearest diffusion edges to the midpoint are the gate sides of inverters 8 and 9,
+    at 12.545 and 13.215 um, so the farthest diffusion lies 12.545 - 0.230 = 12.315 um
+    from a licon centre.
+    """
+    out = tmp_path / "row20.gds"
+    code = cli.main(["row", "--rules", RULES, "--gds", *map(str, gds(library)), "--cells", "on12_inv_1",
+                     "--repeat", "18", "--name", "row20", "--out", str(out)])
+    assert code == 0
+    assert "rowguard: 20 cells" in capsys.readouterr().out
+    report = tmp_path / "report.json"
+    code, _, _ = check("--gds", *gds(library), "--block", out, "--only", "wells", "--json", report)
+    assert code == 0
+    figures = json.loads(report.read_text())["figures"]
+    assert figures["row20.LU.2_farthest_um"] == pytest.approx(12.315)
+    assert figures["row20.LU.3_farthest_um"] == pytest.approx(12.315)
+
+
+def test_row_of_unknown_cell(library, capsys, tmp_path, root, monkeypatch):
+    monkeypatch.chdir(root)
+    code = cli.main(["row", "--rules", RULES, "--gds", *map(str, gds(library)), "--cells", "on12_nand2_1",
+                     "--out", str(tmp_path / "x.gds")])
+    assert code == 2
+    assert "no cell on12_nand2_1 among the GDS cells" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new", [
+    ("  CLASS CORE ;\n  FOREIGN on12_inv_1 ;", "  CLAS CORE ;\n  FOREIGN on12_inv_1 ;"),
+    ("    DIRECTION INPUT ;", "    DIRECTION INPUT ;\n    PORTS A ;"),
+], ids=["class_misspelt", "stray_in_pin"])
+def test_lef_unknown_statement_refused(check, library, tmp_path, old, new):
+    lef = lef_edit(library, tmp_path, old, new)
+    code, _, err = check("--gds", *gds(library), "--lef", lef, "--only", "lef_gds")
+    assert code == 2
+    assert "edited.lef" in err
