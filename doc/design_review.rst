@@ -58,9 +58,14 @@ the row says so and the part stands in ``signoff/pending``.
      - The rule table holds 15 um (LU.2, LU.3) as ``wells.tap_distance``,
        measured as Magic grows tap reach. The planted pair sits at 15.000 and
        15.005 um, and the block places taps every 14 um.
-     - The rule value is in ``rules/on12.toml`` now. Not built yet: the
-       planted pair and its deck comparison (``faults:tap_beyond_15um``,
-       ``rowguard:wells``).
+     - The planted pair of rowguard's wells check: the tap block of
+       ``tests/cases/wells/tap_reach.py`` at 15.000 um passes
+       (``tests/test_planted.py::test_twin_inside_every_limit``), and
+       ``tests/cases/wells/tap_beyond_15um.patch`` at 15.005 um fails with
+       LU.2 and LU.3 (``tests/test_planted.py::test_planted_case_caught``,
+       and the ``tap_beyond_15um`` fault of ``signoff run``). Not built
+       yet: the comparison with ``signoff run --only drc`` on the same pair
+       (``rowguard:decks``).
    * - R5
      - ORFS defaults rewrite the netlist (a conb per mux, port buffers, buffer
        removal in timing-driven placement), so the source-derived schematic

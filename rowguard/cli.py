@@ -30,6 +30,8 @@ def run_check(arguments):
     checks = selected(arguments.only)
     if "lef_gds" in checks and not arguments.lef:
         raise UsageError("lef_gds needs --lef; leave it out with --only")
+    if arguments.block and "wells" not in checks:
+        raise UsageError("--block is judged by wells alone")
     rules = rule_table.load(arguments.rules)
     cells = views.read_gds(arguments.gds)
     macros = views.read_lef(arguments.lef) if arguments.lef else {}
@@ -47,8 +49,6 @@ def run_check(arguments):
         findings, figures = wells.check(rules, cells, blocks)
         report.add("wells", list(cells) + [block.name for block in blocks], findings)
         report.figures.update(figures)
-    elif blocks:
-        raise UsageError("--block is judged by wells alone")
     if "lef_gds" in checks:
         findings, notes = lef_gds.check(rules, cells, macros)
         report.add("lef_gds", list(cells), findings)

@@ -32,7 +32,11 @@ def check(rules, cells, blocks=()):
     if tap not in cells:
         raise rows.RowError(f"the tap cell {tap} is not among the GDS cells")
     for name in cells:
-        layout, top, placed = rows.build(rules, cells, [tap, name, tap], f"row_{name}")
+        try:
+            layout, top, placed = rows.build(rules, cells, [tap, name, tap], f"row_{name}")
+        except rows.RowError as error:
+            findings.append(Finding(name, NAME, "layers.boundary", 0.0, 0.0, f"no row could be built: {error}"))
+            continue
         found, worst = tap_distance(rules, layers(rules, layout, top), top.name)
         findings += [rows.attribute(item, placed) for item in found]
         figures.update({f"{name}.{key}": value for key, value in worst.items()})
@@ -117,6 +121,8 @@ class Taps:
                 high = middle
             else:
                 low = middle
+        if high - low > grid:
+            raise RuntimeError(f"the reach search stopped {high - low} dbu short of the grid")
         return high
 
 

@@ -163,14 +163,18 @@ def test_pin_label_on_no_shape(check, library, tmp_path, rules):
 
 # wells
 
-def test_nwell_notch_reported_once(check, library, tmp_path, rules):
+@pytest.mark.parametrize("name, box, text", [
+    ("nwell", kdb.Box(0, 1775, 460, 1780), "nwell bottom edge at y = 1.775 um"),
+    ("dnwell", kdb.Box(0, 1000, 1380, 4080), "deep nwell is drawn, and rowguard cannot judge tap reach in it"),
+])
+def test_one_wells_finding(check, library, tmp_path, rules, name, box, text):
     def change(layout, cell):
-        cell.shapes(layer(layout, rules, "nwell")).insert(kdb.Box(0, 1775, 460, 1780))
+        cell.shapes(layer(layout, rules, name)).insert(box)
     code, out, _ = check("--gds", *gds(library, on12_inv_1=edited(library, tmp_path, "on12_inv_1", change)),
                          "--only", "wells")
     assert code == 1
     [row] = findings(out)
-    assert "nwell bottom edge at y = 1.775 um" in row
+    assert text in row
 
 
 def block(rules, library, tmp_path, inverters, bridge=True, name="block"):
@@ -440,16 +444,6 @@ def test_crash_is_no_pass(check, library, monkeypatch):
     assert "crashed, so nothing was judged" in err
 
 
-def test_deep_nwell_is_not_judged(check, library, tmp_path, rules):
-    def change(layout, cell):
-        cell.shapes(layer(layout, rules, "dnwell")).insert(kdb.Box(0, 1000, 1380, 4080))
-    code, out, _ = check("--gds", *gds(library, on12_inv_1=edited(library, tmp_path, "on12_inv_1", change)),
-                         "--only", "wells")
-    assert code == 1
-    [row] = findings(out)
-    assert "LU.2.1" in row and "cannot judge tap reach" in row
-
-
 def test_twenty_cell_row_against_hand_figure(check, library, tmp_path, capsys):
     """Taps at both ends of 18 inverters: licons at 0.230 and 25.530 um, midway 12.880 um.
 
@@ -487,3 +481,56 @@ def test_lef_unknown_statement_refused(check, library, tmp_path, old, new):
     code, _, err = check("--gds", *gds(library), "--lef", lef, "--only", "lef_gds")
     assert code == 2
     assert "edited.lef" in err
+
+
+def test_cell_without_boundary_in_wells(check, library, tmp_path, rules):
+    cell = edited(library, tmp_path, "on12_inv_1", boundary_to(rules, None))
+    code, out, _ = check("--gds", *gds(library, on12_inv_1=cell), "--only", "wells")
+    assert code == 1
+    [row] = findings(out)
+    assert "no row could be built: on12_inv_1 has no prBoundary" in row
+
+
+def test_block_needs_wells(check, library, tmp_path, rules):
+    code, _, err = check("--gds", *gds(library), "--block", block(rules, library, tmp_path, [4.0]), "--only", "grid")
+    assert code == 2
+    assert "--block is judged by wells alone" in err
+
+
+# another library's template
+
+def nine_track_cell(tmp_path, name, pin_x):
+    """A two-site cell of the nine-track template: boundary, nwell and one li1 pin."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(235, 4)).insert(kdb.Box(0, 0, 920, 3060))
+    cell.shapes(layout.layer(64, 20)).insert(kdb.Box(0, 1320, 920, 3250))
+    cell.shapes(layout.layer(67, 20)).insert(kdb.Box(pin_x - 85, 500, pin_x + 85, 1500))
+    cell.shapes(layout.layer(67, 5)).insert(kdb.Text("A", kdb.Trans(pin_x, 1000)))
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_another_template(root, library, tmp_path, capsys):
+    rules = str(root / "tests" / "cases" / "rules" / "nine_track.toml")
+    cells = [nine_track_cell(tmp_path, "nine_tap_1", 230), nine_track_cell(tmp_path, "nine_buf_1", 690)]
+    assert cli.main(["check", "--rules", rules, "--gds", *map(str, cells), "--only", "grid,wells"]) == 0
+    capsys.readouterr()
+
+    # an on12 cell is too tall for it, and its nwell sits elsewhere
+    code = cli.main(["check", "--rules", rules, "--gds", *map(str, cells), str(library / "on12_fill_1.gds"),
+                     "--only", "grid,wells"])
+    out = capsys.readouterr().out
+    assert code == 1
+    assert "height 4.080 um, where the template is 3.060 um" in out
+    assert "nwell bottom edge at y = 1.780 um, where the template puts it at 1.320 um" in out
+
+
+def test_generator_sections_not_needed_by_rowguard(root):
+    from rowguard import rules as rule_table
+    path = root / "tests" / "cases" / "rules" / "nine_track.toml"
+    assert rule_table.load(path).height == 3.06
+    with pytest.raises(rule_table.RuleError, match=r"missing key 'li_width' in \[rails\]"):
+        rule_table.load(path, generator=True)

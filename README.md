@@ -48,20 +48,44 @@ met1 tracks where an mcon and a met1 landing fit.
 The mux, GDI mux, read port, precharge, buffer and tie cells of the plan are
 not drawn yet. They are listed with every other open item in `signoff/pending`.
 
+## rowguard
+
+rowguard reads a library's GDS and LEF through klayout.db and judges them
+against the rule table. Its checks so far are grid, wells and lef_gds, and
+doc/rowguard.rst says how each one measures. The abutment and pin-access
+checks are not built yet and stand in `signoff/pending`.
+
+| check | what it holds |
+| --- | --- |
+| grid | every shape and label on the manufacturing grid, a prBoundary at the origin a whole number of sites wide and one template high, every signal pin centred on an li1 track |
+| wells | the nwell bottom edge at the template's height in every cell, and no diffusion farther from a tap licon than LU.2 and LU.3 allow, measured as Magic's sky130A deck grows tap reach, in each cell between two taps and in any block |
+| lef_gds | LEF SIZE equal to the prBoundary, every LEF pin inside a labelled shape of its own net, every li1 and met1 shape under a PIN or OBS |
+
+    bin/rowguard check --rules rules/on12.toml --gds build/gds/*.gds --lef build/lef/on12.lef
+
+It exits with 0 when every selected check judged every cell and found
+nothing, 1 on any finding, and 2 on an input that it cannot read. `make qa`
+runs it on every on12 cell and on a tap block whose diffusion lies exactly
+at the latch-up distance from the taps. Each check's planted cases are patches under
+`tests/cases/`, and each is also a `[[fault]]` that signoff plants and must
+see caught.
+
 ## Building and signing off
 
 The project needs these tools on PATH: `signoff` (the sign-off command), Magic,
-Netgen, ngspice and KLayout's Python module, with `PDK_ROOT` pointing at a
+Netgen, ngspice, patch and KLayout's Python module, with `PDK_ROOT` pointing at a
 folder that holds sky130A. From the repository's root,
 
     make signoff    # build the GDS, LEF and Verilog, then run the whole sign-off
-    make test       # run the tests
+    make test       # run the tests, rowguard's planted cases among them
 
 The first command writes everything under `build/` and ends with signoff's
 verdict. Only a last line of `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
-`.ci/run` runs both commands from a clean build and prints the pending list
-and the time of each step.
+`.ci/run` runs both commands and `make qa` from a clean build, and prints
+the time of each step, the pending list and the test cases that are known to
+fail (`tests/misses.toml`). A listed miss still runs, and the tests fail once
+it passes.
 
 After a change to a generator or a card, `make views` refreshes the committed
 LEF and Verilog, which signoff's rebuilt check holds equal to the built ones.
@@ -74,8 +98,9 @@ LEF and Verilog, which signoff's rebuilt check holds equal to the built ones.
 | pcells/ | PCells and the cell frame |
 | cells/NAME/ | generator, schematic and cell card of each cell |
 | lef/, verilog/ | committed views and their writers |
-| rowguard/ | the QA kit, so far the rule-table loader |
+| rowguard/ | the QA kit: rule-table loader, GDS and LEF readers, report, checks and row builder |
+| bin/ | the `rowguard` command |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | benches/ | ngspice benches of our own |
-| doc/ | design review |
-| tests/ | pytest, with our inputs in tests/cases/ |
+| doc/ | design review, rowguard's reference |
+| tests/ | pytest, with our inputs and planted cases in tests/cases/ and the known misses in tests/misses.toml |
