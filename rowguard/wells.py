@@ -1,10 +1,4 @@
-"""wells: the nwell bottom edge of every cell, and the tap distance of rows and blocks.
-
-Tap reach is grown as Magic's sky130A deck grows it: from each tap licon in square steps of
-nwell.1 (p-taps) or nwell.2a (n-taps), and after each step cut back to the well the tap serves,
-so that reach never crosses a well edge. The last step makes up the distance from the licon
-centre.
-"""
+"""wells: the nwell bottom edge of every cell, and the tap distance of rows and blocks."""
 
 import math
 
@@ -77,7 +71,11 @@ def layers(rules, layout, top):
 
 
 def reach(contacts, well, step, total, inside):
-    """Contacts grown by total dbu in steps, each cut back to (inside) or out of (not inside) the well."""
+    """Contacts grown by total dbu in steps, each cut back to (inside) or out of (not inside) the well.
+
+    Magic's sky130A deck grows tap reach this way, in steps no wider than a well or a well gap,
+    so that reach never jumps a well edge. We copy it so that our verdicts can be held to its.
+    """
     region = contacts.dup()
     steps, rest = divmod(total, step)
     for size in [step] * steps + ([rest] if rest else []):
