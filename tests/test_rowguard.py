@@ -259,40 +259,41 @@ def inverter_macro(library):
     return text[text.index("MACRO on12_inv_1"):text.index("END on12_inv_1")]
 
 
-def test_size_one_step_wide(check, library, tmp_path):
-    lef = lef_edit(library, tmp_path, "SIZE 1.380 BY 4.080", "SIZE 1.385 BY 4.080")
+def macro_edit(library, tmp_path, change):
+    """The library LEF with the inverter's macro text passed through change."""
+    macro = inverter_macro(library)
+    path = tmp_path / "edited.lef"
+    path.write_text((library / "on12.lef").read_text().replace(macro, change(macro)))
+    return path
+
+
+@pytest.mark.parametrize("old, new, text", [
+    ("SIZE 1.380 BY 4.080", "SIZE 1.385 BY 4.080",
+     "LEF SIZE 1.385 x 4.080 at (0.000, 0.000) differs from the prBoundary 1.380 x 4.080"),
+    ("RECT 0.605 1.365 0.775 2.035", "RECT 0.605 1.365 0.775 2.040",
+     "LEF pin A on li1 lies outside its labelled shape over 0.170 x 0.005 um"),
+])
+def test_lef_one_step_off(check, library, tmp_path, old, new, text):
+    lef = lef_edit(library, tmp_path, old, new)
     code, out, _ = check("--gds", *gds(library), "--lef", lef, "--only", "lef_gds")
     assert code == 1
     [row] = findings(out)
-    assert "LEF SIZE 1.385 x 4.080 at (0.000, 0.000) differs from the prBoundary 1.380 x 4.080" in row
-
-
-def test_pin_grown_one_step(check, library, tmp_path):
-    lef = lef_edit(library, tmp_path, "RECT 0.605 1.365 0.775 2.035", "RECT 0.605 1.365 0.775 2.040")
-    code, out, _ = check("--gds", *gds(library), "--lef", lef, "--only", "lef_gds")
-    assert code == 1
-    [row] = findings(out)
-    assert "LEF pin A on li1 lies outside its labelled shape over 0.170 x 0.005 um" in row
+    assert text in row
 
 
 def test_pin_on_another_net(check, library, tmp_path):
-    macro = inverter_macro(library)
-    start = macro.index("  PIN A")
-    wrong = macro[:start] + macro[start:].replace("  PIN A", "  PIN Q", 1).replace("  END A", "  END Q", 1)
-    path = tmp_path / "edited.lef"
-    path.write_text((library / "on12.lef").read_text().replace(macro, wrong))
-    code, out, _ = check("--gds", *gds(library), "--lef", path, "--only", "lef_gds")
+    def rename(macro):
+        start = macro.index("  PIN A")
+        return macro[:start] + macro[start:].replace("  PIN A", "  PIN Q", 1).replace("  END A", "  END Q", 1)
+    code, out, _ = check("--gds", *gds(library), "--lef", macro_edit(library, tmp_path, rename), "--only", "lef_gds")
     assert code == 1
     assert "LEF pin Q on li1 has no labelled li1 shape of its net" in out
     assert "li1 label A has no LEF PIN" in out
 
 
 def test_obstruction_missing(check, library, tmp_path):
-    macro = inverter_macro(library)
-    bare = macro[:macro.index("  OBS")]
-    path = tmp_path / "edited.lef"
-    path.write_text((library / "on12.lef").read_text().replace(macro, bare))
-    code, out, _ = check("--gds", *gds(library), "--lef", path, "--only", "lef_gds")
+    lef = macro_edit(library, tmp_path, lambda macro: macro[:macro.index("  OBS")])
+    code, out, _ = check("--gds", *gds(library), "--lef", lef, "--only", "lef_gds")
     assert code == 1
     rows = findings(out)
     assert len(rows) == 2
@@ -300,21 +301,17 @@ def test_obstruction_missing(check, library, tmp_path):
 
 
 def test_pin_on_a_metal_the_table_lacks(check, library, tmp_path):
-    macro = inverter_macro(library)
-    start = macro.index("  PIN A")
-    moved = macro[:start] + macro[start:].replace("LAYER li1 ;", "LAYER met2 ;", 1)
-    path = tmp_path / "edited.lef"
-    path.write_text((library / "on12.lef").read_text().replace(macro, moved))
-    code, out, _ = check("--gds", *gds(library), "--lef", path, "--only", "lef_gds")
+    def move(macro):
+        start = macro.index("  PIN A")
+        return macro[:start] + macro[start:].replace("LAYER li1 ;", "LAYER met2 ;", 1)
+    code, out, _ = check("--gds", *gds(library), "--lef", macro_edit(library, tmp_path, move), "--only", "lef_gds")
     assert code == 1
     assert "LEF pin A is on met2, which is none of the rule table's metals" in out
 
 
 def test_macro_missing(check, library, tmp_path):
-    macro = inverter_macro(library) + "END on12_inv_1\n"
-    path = tmp_path / "edited.lef"
-    path.write_text((library / "on12.lef").read_text().replace(macro, ""))
-    code, out, _ = check("--gds", *gds(library), "--lef", path, "--only", "lef_gds")
+    lef = lef_edit(library, tmp_path, inverter_macro(library) + "END on12_inv_1\n", "")
+    code, out, _ = check("--gds", *gds(library), "--lef", lef, "--only", "lef_gds")
     assert code == 1
     [row] = findings(out)
     assert "on12_inv_1" in row and "no LEF macro of this name" in row
