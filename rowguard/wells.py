@@ -5,6 +5,7 @@ import math
 import klayout.db as kdb
 
 from rowguard import row as rows
+from rowguard.views import GdsCell
 from rowguard.grid import length, to_dbu
 from rowguard.report import Finding
 
@@ -31,12 +32,12 @@ def check(rules, cells, blocks=()):
         except rows.RowError as error:
             findings.append(Finding(name, NAME, "layers.boundary", 0.0, 0.0, f"no row could be built: {error}"))
             continue
-        found, worst = tap_distance(rules, layers(rules, layout, top), top.name)
+        found, worst = tap_distance(rules, layers(rules, GdsCell(top.name, None, layout, top)), top.name)
         findings += [rows.attribute(item, placed) for item in found]
         figures.update({f"{name}.{key}": value for key, value in worst.items()})
 
     for view in blocks:
-        found, worst = tap_distance(rules, layers(rules, view.layout, view.cell), view.name)
+        found, worst = tap_distance(rules, layers(rules, view), view.name)
         findings += found
         figures.update({f"{view.name}.{key}": value for key, value in worst.items()})
     return findings, figures
@@ -61,13 +62,9 @@ def nwell_edges(rules, view):
     return findings
 
 
-def layers(rules, layout, top):
-    def region(name):
-        index = layout.find_layer(*rules.layer(name))
-        return kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index)).merged()
-
+def layers(rules, view):
     names = ("diff", "tap", "poly", "licon", "li1", "nwell", "dnwell", "nsdm", "psdm")
-    return {name: region(name) for name in names}
+    return {name: view.region(rules, name).merged() for name in names}
 
 
 def reach(contacts, well, step, total, inside):

@@ -34,29 +34,11 @@ def test_missing_section(root):
         rule_table.load(root / "tests" / "cases" / "rules" / "truncated.toml")
 
 
-def test_missing_key(tmp_path, table_text):
-    text = table_text.replace("nwell_bottom = 1.78", "")
-    with pytest.raises(rule_table.RuleError, match=r"missing key 'nwell_bottom' in \[wells\]"):
-        rule_table.load(write(tmp_path, text))
-
-
 def test_missing_kit_rule(tmp_path, table_text):
     text = table_text.replace('"licon.11" = 0.055', "")
     assert rule_table.load(write(tmp_path, text)).kit("nwell.1") == 0.84
     with pytest.raises(rule_table.RuleError, match=r"missing key 'licon.11' in \[kit\]"):
         rule_table.load(write(tmp_path, text), generator=True)
-
-
-def test_missing_check_rule(tmp_path, table_text):
-    text = table_text.replace('"nwell.2a" = 1.27', "")
-    with pytest.raises(rule_table.RuleError, match=r"missing key 'nwell.2a' in \[kit\]"):
-        rule_table.load(write(tmp_path, text))
-
-
-def test_lef_metal_without_layers(tmp_path, table_text):
-    text = table_text.replace('metals = ["li1", "met1"]', 'metals = ["li1", "met2"]')
-    with pytest.raises(rule_table.RuleError, match=r"\[layers\] has no met2 for the metal met2"):
-        rule_table.load(write(tmp_path, text))
 
 
 def test_missing_device_key(tmp_path, table_text):
@@ -79,46 +61,28 @@ def test_off_grid(tmp_path, table_text, value):
         rule_table.load(write(tmp_path, text))
 
 
-def test_off_grid_kit_rule(tmp_path, table_text):
-    text = table_text.replace('"li.3" = 0.17', '"li.3" = 0.1725')
-    with pytest.raises(rule_table.RuleError, match=r"\[kit\] li.3 = 0.1725 is off"):
-        rule_table.load(write(tmp_path, text))
-
-
-def test_off_grid_device_limit(tmp_path, table_text):
-    text = table_text.replace("w_min = 0.42", "w_min = 0.4175", 1)
-    with pytest.raises(rule_table.RuleError, match=r"\[devices.nfet_01v8_lvt\] w_min = 0.4175 is off"):
-        rule_table.load(write(tmp_path, text))
-
-
 def test_area_needs_no_grid(rules):
     assert rules.area("li.6") == 0.0561
-
-
-def test_unknown_kit(tmp_path, table_text):
-    text = table_text.replace('kit = "sky130"', 'kit = "nokit"')
-    with pytest.raises(rule_table.RuleError, match="unknown kit 'nokit'"):
-        rule_table.load(write(tmp_path, text))
-
-
-def test_text_for_number(tmp_path, table_text):
-    text = table_text.replace("tap_distance = 15.0", 'tap_distance = "15"')
-    with pytest.raises(rule_table.RuleError, match=r"\[wells\] tap_distance must be a number"):
-        rule_table.load(write(tmp_path, text))
-
-
-def test_bad_layer(tmp_path, table_text):
-    text = table_text.replace("nwell = [64, 20]", "nwell = [64]")
-    with pytest.raises(rule_table.RuleError, match=r"\[layers\] nwell must be \[layer, datatype\]"):
-        rule_table.load(write(tmp_path, text))
-
-
-def test_height_against_tracks(tmp_path, table_text):
-    text = table_text.replace("tracks = 12", "tracks = 11")
-    with pytest.raises(rule_table.RuleError, match="is not 11 tracks"):
-        rule_table.load(write(tmp_path, text))
 
 
 def test_unknown_device(rules):
     with pytest.raises(rule_table.RuleError, match="no device 'nfet_01v8'"):
         rules.device("nfet_01v8")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("nwell_bottom = 1.78", "", r"missing key 'nwell_bottom' in \[wells\]"),
+    ('"nwell.2a" = 1.27', "", r"missing key 'nwell.2a' in \[kit\]"),
+    ('metals = ["li1", "met1"]', 'metals = ["li1", "met2"]', r"\[layers\] has no met2 for the metal met2"),
+    ('"li.3" = 0.17', '"li.3" = 0.1725', r"\[kit\] li.3 = 0.1725 is off"),
+    ("w_min = 0.42", "w_min = 0.4175", r"\[devices.nfet_01v8_lvt\] w_min = 0.4175 is off"),
+    ('kit = "sky130"', 'kit = "nokit"', "unknown kit 'nokit'"),
+    ("tap_distance = 15.0", 'tap_distance = "15"', r"\[wells\] tap_distance must be a number"),
+    ("nwell = [64, 20]", "nwell = [64]", r"\[layers\] nwell must be \[layer, datatype\]"),
+    ("tracks = 12", "tracks = 11", "is not 11 tracks"),
+], ids=["missing_key", "missing_check_rule", "lef_metal_without_layers", "off_grid_kit_rule",
+        "off_grid_device_limit", "unknown_kit", "text_for_number", "bad_layer", "height_against_tracks"])
+def test_refused_edit(tmp_path, table_text, old, new, message):
+    assert old in table_text
+    with pytest.raises(rule_table.RuleError, match=message):
+        rule_table.load(write(tmp_path, table_text.replace(old, new, 1)))

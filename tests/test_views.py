@@ -1,29 +1,15 @@
 import importlib.util
-import os
-import subprocess
-import sys
 
 import klayout.db as kdb
 import pytest
 
-
-def run(root, *arguments):
-    return subprocess.run([sys.executable, *map(str, arguments)], capture_output=True, text=True,
-                          env={**os.environ, "PYTHONPATH": str(root)})
+from conftest import python as run
 
 
-@pytest.fixture(scope="module")
-def gds(root, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    for name in ("on12_inv_1", "on12_tap_1"):
-        result = run(root, root / "cells" / name / "layout.py", folder / f"{name}.gds")
-        assert result.returncode == 0, result.stderr
-    return folder
-
-
-def test_lef_macro(root, gds, tmp_path):
+def test_lef_macro(root, library, tmp_path):
     out = tmp_path / "on12.lef"
-    result = run(root, root / "lef" / "write_lef.py", "--out", out, gds / "on12_inv_1.gds", gds / "on12_tap_1.gds")
+    result = run(root, root / "lef" / "write_lef.py", "--out", out,
+                 library / "on12_inv_1.gds", library / "on12_tap_1.gds")
     assert result.returncode == 0, result.stderr
     text = out.read_text()
     assert "SITE on12site\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE 0.460 BY 4.080 ;" in text
@@ -84,9 +70,9 @@ def test_verilog_refuses_unknown_syntax(root):
         write_verilog.expression("A*B")
 
 
-def test_lef_label_off_its_pin(root, gds, tmp_path):
+def test_lef_label_off_its_pin(root, library, tmp_path):
     layout = kdb.Layout()
-    layout.read(str(gds / "on12_inv_1.gds"))
+    layout.read(str(library / "on12_inv_1.gds"))
     cell = layout.top_cell()
     labels = cell.shapes(layout.find_layer(67, 5))
     for shape in list(labels.each()):
