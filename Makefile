@@ -7,7 +7,8 @@ GDS := $(CELLS:%=build/gds/%.gds)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := rules/on12.toml rowguard/rules.py $(wildcard pcells/*.py)
 
-.PHONY: all gds lef verilog views qa signoff test clean
+.PHONY: all gds lef verilog views qa decks signoff test clean
+.DELETE_ON_ERROR:
 
 all: gds lef verilog
 
@@ -45,11 +46,25 @@ qa: all build/qa/tap_reach.gds
 build/qa/tap_reach.gds: tests/cases/wells/tap_reach.py build/gds/on12_tap_1.gds build/gds/on12_inv_1.gds $(wildcard rowguard/*.py)
 	$(RUN) $< rules/on12.toml build/gds/on12_tap_1.gds build/gds/on12_inv_1.gds $@
 
-signoff: all
+# the kit's decks on every judged cell and planted copy, against rowguard's verdicts;
+# signoff ends FAIL here because the planted copies fail, so only its exit 2 (unreadable) stops make
+PLANTED := tests/cases/planted.toml $(wildcard tests/cases/*/*.patch) tests/cases/wells/tap_reach.py \
+	$(wildcard cells/*/*) $(wildcard rowguard/*.py) lef/write_lef.py tests/misses.toml signoff/decks.toml Makefile
+
+decks: build/decks/qa_report.rst
+
+build/decks/qa_report.rst: $(SOURCES) $(PLANTED) | qa
+	$(RUN) -m rowguard.planted --cases tests/cases/planted.toml --library build/qa/rowguard.json --out build/decks
+	rm -f build/signoff/decks/report.json
+	signoff run signoff/decks.toml --only drc -v > build/decks/signoff.txt; test $$? -le 1
+	$(RUN) -m rowguard decks --verdicts build/decks/rowguard.json --report build/signoff/decks/report.json \
+		--misses tests/misses.toml --out $@
+
+signoff: all decks
 	signoff run signoff/on12.toml
 
 test: | $(PYTHON)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 clean:
-	rm -rf build/gds build/lef build/verilog build/qa
+	rm -rf build/gds build/lef build/verilog build/qa build/decks

@@ -25,7 +25,7 @@ Every top cell of every ``--gds`` file is judged. ``--block`` names placed
 layouts, such as a routed block or a row from ``rowguard row``, whose tap
 distance is judged. ``--only grid,wells`` selects checks, and ``--json``
 writes the findings, the cells that each check judged, the figures and the
-notes. ``make qa`` runs all three checks on every on12 cell and its LEF, and
+notes. ``make qa`` runs all five checks on every on12 cell and its LEF, and
 on the tap block of the planted cases below.
 
 .. list-table::
@@ -75,9 +75,11 @@ its generators (``[implants]``, ``[regions]``, the tap geometry and most of
      - metals, the layers whose every shape must lie under a LEF PIN or OBS
    * - layers
      - nwell, dnwell, diff, tap, poly, licon, li1, mcon, met1, nsdm, psdm,
-       boundary, and the ``_label`` and ``_pin`` layers of each metal
+       lvtn, hvtp, boundary, and the ``_label`` and ``_pin`` layers of each
+       metal
    * - kit
-     - licon.1, nwell.1, nwell.2a
+     - licon.1, nwell.1, nwell.2a, ct.1, ct.2, m1.1, m1.2, m1.4, m1.5, and
+       the width and spacing rules of nsdm, psdm, lvtn and hvtp
 
 The checks
 ----------
@@ -122,14 +124,47 @@ LEF PIN. Every shape on the metals that ``[lef] metals`` names must lie under
 a PIN or an OBS of that metal, and a PIN or OBS on any other metal is a
 finding. A LEF macro with no GDS cell is named in a note and not judged.
 
+**abutment** places every pair of cells side by side, each as drawn (N) and
+mirrored about its vertical axis (FN), so a library of n cells gives 4n\ :sup:`2`
+joints. A finding names the pair as ``LEFT|RIGHT``, and its message starts
+with the two orientations and the joint's x in the pair's frame, where the
+left cell starts at 0. Three things are judged at each joint:
+
+1. Each rail must cover its full ``[rails] width`` on ``[rails] layer``
+   over half a site either side of the joint. Each side is judged on its
+   own, so a rail narrowed at one cell edge is reported on that side only.
+2. The nwell must span the same heights just left and just right of the
+   joint.
+3. The merged nwell, nsdm, psdm, lvtn and hvtp must keep the kit's width and
+   spacing rules (nwell.1 and nwell.2a, and 0.38 um for each implant). Only
+   a violation that neither cell has alone and that lies within the rule's
+   distance of the joint is reported, so a cell's own error is left to the
+   decks.
+
+**pin_access** finds each signal pin by its label, as grid does, and takes
+every crossing of an li1 track inside the cell with a free met1 track
+(``met1_first_free`` to ``met1_last_free``). A crossing is legal when an
+mcon of ct.1 centred there lies inside the pin's li1, keeps ct.2 from every
+other mcon of the cell, and has a met1 landing that lies inside the cell
+and keeps m1.2 from every met1 shape of another net, the rails included.
+The landing encloses the mcon by m1.5 on two opposite sides and by m1.4 on
+the other two, and both orientations are tried. A pin with no legal
+crossing gives one finding, which describes the crossing that came nearest
+to legal. Every pin's count of legal crossings is a figure,
+``CELL.PIN.access_points``, so the pins that pass are reported as well.
+The landing's area (m1.6) is not judged, because the router's wire adds to
+it.
+
 Planted cases
 -------------
 
-Each case is a patch under ``tests/cases/`` that the tests apply to a copy of
-the sources. The copy is built and checked, and it must give exactly the
-findings listed. The same copy without a patch is the twin inside every
-limit, and it must give none. Each patch is also a ``[[fault]]`` of
-``signoff/on12.toml`` that runs ``make qa`` in signoff's own copy.
+Each case is a patch under ``tests/cases/`` that is applied to a copy of
+the sources, and ``tests/cases/planted.toml`` lists them with every distinct
+finding that each must give. ``rowguard.planted`` copies the sources, applies
+the patch, runs ``make qa`` there and reads its report. The copy without a
+patch is the twin inside every limit, and it must give none. Each patch is
+also a ``[[fault]]`` of ``signoff/on12.toml`` that runs ``make qa`` in
+signoff's own copy.
 
 .. list-table::
    :header-rows: 1
@@ -141,13 +176,17 @@ limit, and it must give none. Each patch is also a ``[[fault]]`` of
    * - pin_off_track
      - ``grid/pin_off_track.patch``, pin A of on12_inv_1 and its poly contact
        5 nm right
-     - grid, tracks.li_offset, pin A centred 0.005 um right of li1 track 1
+     - grid, tracks.li_offset, pin A centred 0.005 um right of li1 track 1,
+       and pin_access, ct.1, because an mcon on the track no longer fits
    * - nwell_edge_high
      - ``wells/nwell_edge_high.patch``, the nwell of on12_inv_1 from 1.785 um
-     - wells, wells.nwell_bottom, edge at 1.785 um
+     - wells, wells.nwell_bottom, edge at 1.785 um, and abutment, at every
+       joint with a cell other than the tap, the step in the nwell and a
+       5 nm sliver of the one-site neighbour's nwell (nwell.1)
    * - nwell_edge_low
      - ``wells/nwell_edge_low.patch``, the nwell of on12_inv_1 from 1.775 um
-     - wells, wells.nwell_bottom, edge at 1.775 um
+     - wells, wells.nwell_bottom, edge at 1.775 um, and abutment, the step
+       in the nwell at every joint
    * - lef_pin_outside
      - ``lef/lef_pin_outside.patch``, the LEF writer moves pin A 5 nm right
      - lef_gds, lef.pin outside its shape by 0.005 um, and lef.obs for the
@@ -156,10 +195,39 @@ limit, and it must give none. Each patch is also a ``[[fault]]`` of
      - ``wells/tap_beyond_15um.patch``, the inverter of the tap block 5 nm
        farther from the tap
      - wells, LU.2 and LU.3 at 15.005 um
+   * - rail_narrowed
+     - ``abutment/rail_narrowed.patch``, the VPWR rail of on12_inv_1 5 nm
+       narrow over the half site at its right edge
+     - abutment, rails.width, on the inverter's side of every joint at its
+       right edge
+   * - pin_no_landing
+     - ``pin_access/pin_no_landing.patch``, a met1 strap from the VGND rail
+       of on12_inv_1 0.135 um from the landings of pin A
+     - pin_access, m1.2, pin A alone, while pin Y keeps its 10 crossings
 
 The tap block (``tests/cases/wells/tap_reach.py``) places on12_tap_1 and
 on12_inv_1 with one nwell across, so that the far edges of both diffusions
 lie exactly 15.000 um from the tap licon centres.
+
+Verdicts against the decks
+--------------------------
+
+``make decks`` holds rowguard's verdict on every cell it judges against the
+kit's KLayout deck and Magic's sky130A rules on the same cell. It builds each
+planted copy as above and renames the broken cell after its case (for
+example ``on12_inv_1_rail_narrowed``), with a LEF macro of the same name.
+``signoff/decks.toml`` lists the library, the tap block and every copy, and
+``signoff run signoff/decks.toml --only drc`` judges them, each row cell
+between taps. ``rowguard decks`` then reads signoff's report.json and writes
+the table of doc/qa_report.rst, which signoff's rebuilt check holds equal to
+the committed copy.
+
+A cell agrees when the three verdicts are the same. Each cell that does not
+must stand in ``tests/misses.toml`` as a ``[[deck]]`` entry with its reason,
+and a listed cell that agrees fails the comparison too. A report.json that is
+missing, unreadable or without a drc section, an item that signoff could not
+judge, and a judged cell with no item all stop the comparison with exit 2.
+CI prints the entries and their count.
 
 Limits
 ------
@@ -175,3 +243,10 @@ read. The two cases stand in ``tests/misses.toml`` as listed misses.
 The tracks of the grid check are the pin columns under the labels, so a pin
 whose label sits on a horizontal branch is judged by that branch. Blocks are
 judged for tap distance alone.
+
+pin_access takes the mcon's enclosure by li1 as zero on every side, as ct.4
+of the KLayout deck requires (in Magic an mcon carries its own li1), and it places
+landings only on li1 tracks, where the on12 platform's vertical met2 tracks
+lie. A pin that can only be reached between tracks is reported as having no
+legal landing. Pairs are judged one joint at a time, so an error that needs
+three cells in a row to appear is not found.

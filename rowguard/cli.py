@@ -4,10 +4,10 @@ import argparse
 import sys
 import traceback
 
-from rowguard import grid, lef_gds, row, rules as rule_table, views, wells
+from rowguard import abutment, decks, grid, lef_gds, pin_access, row, rules as rule_table, views, wells
 from rowguard.report import Report
 
-CHECKS = ("grid", "wells", "lef_gds")
+CHECKS = ("grid", "wells", "lef_gds", "abutment", "pin_access")
 INPUT = 2
 CRASH = 3
 
@@ -53,6 +53,12 @@ def run_check(arguments):
         findings, notes = lef_gds.check(rules, cells, macros)
         report.add("lef_gds", list(cells), findings)
         report.notes += notes
+    if "abutment" in checks:
+        report.add("abutment", list(cells), abutment.check(rules, cells))
+    if "pin_access" in checks:
+        findings, figures = pin_access.check(rules, cells)
+        report.add("pin_access", list(cells), findings)
+        report.figures.update(figures)
     return report
 
 
@@ -85,10 +91,15 @@ def parser():
     build.add_argument("--repeat", type=int, default=1, help="how often the list of cells is repeated")
     build.add_argument("--name", default="row")
     build.add_argument("--out", required=True)
+
+    commands.add_parser("decks", add_help=False, help="hold rowguard's verdicts against the decks' (see rowguard decks -h)")
     return main
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["decks"]:
+        return decks.main(argv[1:])
     arguments = parser().parse_args(argv)
     try:
         if arguments.command == "row":

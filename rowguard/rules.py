@@ -16,8 +16,9 @@ REQUIRED = {
     "taps": ["cell"],
     "lef": ["metals"],
     "layers": ["nwell", "dnwell", "diff", "tap", "poly", "licon", "li1", "li1_label", "li1_pin", "mcon",
-               "met1", "met1_label", "met1_pin", "nsdm", "psdm", "boundary"],
-    "kit": ["licon.1", "nwell.1", "nwell.2a"],
+               "met1", "met1_label", "met1_pin", "nsdm", "psdm", "lvtn", "hvtp", "boundary"],
+    "kit": ["licon.1", "nwell.1", "nwell.2a", "ct.1", "ct.2", "m1.1", "m1.2", "m1.4", "m1.5",
+            "nsdm.1", "nsdm.2", "psdm.1", "psdm.2", "lvtn.1a", "lvtn.2", "hvtp.1", "hvtp.2"],
 }
 
 # what the on12 generators need on top
@@ -29,12 +30,11 @@ GENERATOR = {
                 "npc_top", "edge_diff", "edge_poly", "edge_li", "edge_met1", "sd_pitch"],
     "taps": ["width", "psdm_bottom", "psdm_top", "ptap_bottom", "ptap_top",
              "nsdm_bottom", "nsdm_top", "ntap_bottom", "ntap_top"],
-    "layers": ["npc", "lvtn", "hvtp"],
+    "layers": ["npc"],
     "kit": ["poly.1a", "poly.2", "poly.4", "poly.7", "poly.8", "difftap.1", "difftap.3",
             "difftap.8", "difftap.9", "difftap.10", "difftap.11", "licon.2", "licon.5a",
             "licon.5c", "licon.7", "licon.8", "licon.8a", "licon.11", "licon.14", "licon.9",
-            "npc.1", "npc.encl", "li.1", "li.3", "li.5", "ct.1", "ct.2", "m1.1", "m1.2", "m1.4",
-            "m1.5", "nsd.5", "nsdm.1", "lvtn.1a", "lvtn.4b", "hvtp.4"],
+            "npc.1", "npc.encl", "li.1", "li.3", "li.5", "nsd.5", "lvtn.4b", "hvtp.4"],
     "kit_area": ["li.6", "nsd.10b"],
 }
 DEVICE_KEYS = ["model", "polarity", "w_min", "w_max", "l_min", "l_max"]

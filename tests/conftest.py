@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -59,3 +60,43 @@ def pytest_collection_modifyitems(config, items):
     for item in items:
         if item.nodeid in misses:
             item.add_marker(pytest.mark.xfail(reason=f"listed miss: {misses[item.nodeid]}", strict=True))
+
+
+# rowguard on the library and edited copies of its cells
+
+CELLS = ["on12_fill_1", "on12_fill_2", "on12_inv_1", "on12_tap_1"]
+RULES = "rules/on12.toml"
+
+
+@pytest.fixture
+def check(root, capsys, monkeypatch):
+    """rowguard check with the on12 rule table, from the project's root: code, stdout and stderr."""
+    from rowguard import cli
+    monkeypatch.chdir(root)
+
+    def run(*arguments):
+        code = cli.main(["check", "--rules", RULES, *map(str, arguments)])
+        out, err = capsys.readouterr()
+        return code, out, err
+    return run
+
+
+def gds(library, **replaced):
+    return [replaced.get(name, library / f"{name}.gds") for name in CELLS]
+
+
+def edited(library, tmp_path, name, change):
+    layout = kdb.Layout()
+    layout.read(str(library / f"{name}.gds"))
+    change(layout, layout.top_cell())
+    out = tmp_path / f"{name}.gds"
+    layout.write(str(out))
+    return out
+
+
+def layer(layout, rules, name):
+    return layout.layer(*rules.layer(name))
+
+
+def findings(out):
+    return [line for line in out.splitlines() if line.startswith(("on12_", "tap_", "block"))]

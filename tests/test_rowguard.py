@@ -8,40 +8,7 @@ import pytest
 from rowguard import cli, grid, row, views
 from rowguard.report import Finding
 
-CELLS = ["on12_fill_1", "on12_fill_2", "on12_inv_1", "on12_tap_1"]
-RULES = "rules/on12.toml"
-
-
-@pytest.fixture
-def check(root, capsys, monkeypatch):
-    monkeypatch.chdir(root)
-
-    def run(*arguments):
-        code = cli.main(["check", "--rules", RULES, *map(str, arguments)])
-        out, err = capsys.readouterr()
-        return code, out, err
-    return run
-
-
-def gds(library, **replaced):
-    return [replaced.get(name, library / f"{name}.gds") for name in CELLS]
-
-
-def edited(library, tmp_path, name, change):
-    layout = kdb.Layout()
-    layout.read(str(library / f"{name}.gds"))
-    change(layout, layout.top_cell())
-    out = tmp_path / f"{name}.gds"
-    layout.write(str(out))
-    return out
-
-
-def layer(layout, rules, name):
-    return layout.layer(*rules.layer(name))
-
-
-def findings(out):
-    return [line for line in out.splitlines() if line.startswith(("on12_", "tap_", "block"))]
+from conftest import CELLS, RULES, edited, findings, gds, layer
 
 
 # the library as built
@@ -50,11 +17,11 @@ def test_library_is_clean(check, library, tmp_path):
     report = tmp_path / "report.json"
     code, out, _ = check("--gds", *gds(library), "--lef", library / "on12.lef", "--json", report)
     assert code == 0, out
-    assert out.splitlines()[-1] == "rowguard: PASS, grid, wells, lef_gds on 4 cells"
+    assert out.splitlines()[-1] == "rowguard: PASS, grid, wells, lef_gds, abutment, pin_access on 4 cells"
     data = json.loads(report.read_text())
     assert data["findings"] == []
     assert {check: sorted(cells) for check, cells in data["judged"].items()} == {
-        "grid": CELLS, "wells": CELLS, "lef_gds": CELLS}
+        "grid": CELLS, "wells": CELLS, "lef_gds": CELLS, "abutment": CELLS, "pin_access": CELLS}
     assert data["figures"]["on12_inv_1.LU.2_farthest_um"] == pytest.approx(0.845)
 
 

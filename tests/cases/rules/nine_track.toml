@@ -53,9 +53,25 @@ met1_label = [68, 5]
 met1_pin = [68, 16]
 nsdm = [93, 44]
 psdm = [94, 20]
+lvtn = [125, 44]
+hvtp = [78, 44]
 boundary = [235, 4]
 
 [kit]
 "licon.1" = 0.17
 "nwell.1" = 0.84
 "nwell.2a" = 1.27
+"ct.1" = 0.17
+"ct.2" = 0.19
+"m1.1" = 0.14
+"m1.2" = 0.14
+"m1.4" = 0.03
+"m1.5" = 0.06
+"nsdm.1" = 0.38
+"nsdm.2" = 0.38
+"psdm.1" = 0.38
+"psdm.2" = 0.38
+"lvtn.1a" = 0.38
+"lvtn.2" = 0.38
+"hvtp.1" = 0.38
+"hvtp.2" = 0.38
