@@ -22,7 +22,7 @@ class Side:
 
     def __init__(self, rules, view, mirrored):
         left, self.width = rows.width_of(view, rules)
-        trans = kdb.Trans(kdb.Trans.M90, left + self.width, 0) if mirrored else kdb.Trans(-left, 0)
+        trans = rows.orientation(left, self.width, 0, mirrored)
         names = [rules["rails"]["layer"]] + [layer for layer, _, _ in WELL_RULES]
         self.layers = {name: view.region(rules, name).merged().transformed(trans) for name in names}
         self.markers = {}

@@ -41,23 +41,10 @@ def box_text(box):
             f"({length(box.left)}, {length(box.bottom)})")
 
 
-def labelled(rules, view, metal):
-    """Drawn shapes of one metal that carry a label, by net."""
-    drawn = view.region(rules, metal).merged()
-    shapes = {}
-    for purpose in (f"{metal}_label", f"{metal}_pin"):
-        for net, point in view.texts(rules, purpose):
-            for polygon in drawn.each():
-                if polygon.inside(point):
-                    shapes.setdefault(net, kdb.Region()).insert(polygon)
-            shapes.setdefault(net, kdb.Region())
-    return {net: region.merged() for net, region in shapes.items()}
-
-
 def pins(rules, view, macro):
     metals = rules["lef"]["metals"]
     findings = []
-    nets = {metal: labelled(rules, view, metal) for metal in metals}
+    nets = {metal: view.labelled(rules, metal) for metal in metals}
     for net in sorted(macro.pins):
         for metal, shapes in sorted(macro.pins[net].items()):
             if metal not in metals:

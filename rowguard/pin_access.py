@@ -42,15 +42,6 @@ def crossings(rules, boundary):
     return [(x, y) for x in xs if x > boundary.left for y in ys]
 
 
-def nets(region, labels, name):
-    """Polygons of a region that carry a label of the net, and the rest."""
-    own, other = kdb.Region(), kdb.Region()
-    points = [point for net, point in labels if net == name]
-    for polygon in region.each():
-        (own if any(polygon.inside(point) for point in points) else other).insert(polygon)
-    return own, other
-
-
 def landings(rules, x, y):
     """The two met1 landings of an mcon at (x, y): long side along x, and along y."""
     half = to_dbu(rules.kit("ct.1")) // 2
@@ -111,15 +102,15 @@ def judge(rules, view):
         return [Finding(view.name, NAME, "layers.boundary", 0.0, 0.0,
                         "no prBoundary, so no track of the cell is known and no pin is judged")], {}
     layer = rules["tracks"]["pin_layer"]
-    drawn = view.region(rules, layer).merged()
+    pins = view.labelled(rules, layer)
     mcons = view.region(rules, "mcon").merged()
     metal = view.region(rules, "met1").merged()
-    metal_labels = view.texts(rules, "met1_label") + view.texts(rules, "met1_pin")
+    nets = view.labelled(rules, "met1")
     points = crossings(rules, boundary)
     findings, counts = [], {}
     for name in sorted({net for net, _ in labels}):
-        pin, _ = nets(drawn, labels, name)
-        _, others = nets(metal, metal_labels, name)
+        pin = pins[name]
+        others = metal - nets.get(name, kdb.Region())
         attempts = [attempt(rules, x, y, pin, mcons, others, boundary) for x, y in points]
         legal = [item for item in attempts if item.legal]
         counts[name] = len(legal)

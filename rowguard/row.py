@@ -29,6 +29,11 @@ def width_of(view, rules):
     return box.left, box.width()
 
 
+def orientation(left, width, origin, mirrored):
+    """The transform that puts a cell's boundary at x = origin, as drawn or mirrored about its vertical axis."""
+    return kdb.Trans(kdb.Trans.M90, origin + left + width, 0) if mirrored else kdb.Trans(origin - left, 0)
+
+
 def place(rules, cells, placements, name):
     """Cells at given x (um), each as drawn or mirrored about its vertical axis; returns layout, top, placed."""
     layout = kdb.Layout()
@@ -45,11 +50,7 @@ def place(rules, cells, placements, name):
             copies[cell_name] = copy
         left, width = width_of(view, rules)
         origin = int(round(x * 1000))
-        if mirrored:
-            trans = kdb.Trans(kdb.Trans.M90, origin + left + width, 0)
-        else:
-            trans = kdb.Trans(origin - left, 0)
-        top.insert(kdb.CellInstArray(copies[cell_name].cell_index(), trans))
+        top.insert(kdb.CellInstArray(copies[cell_name].cell_index(), orientation(left, width, origin, mirrored)))
         placed.append(Placed(cell_name, origin, width, mirrored))
     return layout, top, placed
 

@@ -38,6 +38,19 @@ class GdsCell:
         return found
 
 
+    def labelled(self, rules, metal):
+        """Drawn shapes of one metal that carry a label on its label or pin datatype, merged by net."""
+        drawn = self.region(rules, metal).merged()
+        shapes = {}
+        for purpose in (f"{metal}_label", f"{metal}_pin"):
+            for net, point in self.texts(rules, purpose):
+                shapes.setdefault(net, kdb.Region())
+                for polygon in drawn.each():
+                    if polygon.inside(point):
+                        shapes[net].insert(polygon)
+        return {net: region.merged() for net, region in shapes.items()}
+
+
 @dataclass
 class LefMacro:
     name: str
