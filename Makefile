@@ -6,16 +6,21 @@ CELLS := $(sort $(notdir $(wildcard cells/on12_*)))
 GDS := $(CELLS:%=build/gds/%.gds)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := rules/on12.toml rowguard/rules.py $(wildcard pcells/*.py)
+# cells with an output are characterised; taps and fills only take area in the Liberty
+LOGIC := $(sort $(notdir $(patsubst %/card.toml,%,$(shell grep -l '^direction = "output"' cells/on12_*/card.toml))))
+CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/on12.limits.toml)
+LIBS := $(CORNERS:%=build/lib/on12_%.lib)
+TYPICAL := build/lib/on12_tt_025C_0v50.lib
 
-.PHONY: all gds lef verilog views qa decks signoff test clean
+.PHONY: all gds lef extract lib verilog views qa decks signoff test clean
 .DELETE_ON_ERROR:
 
-all: gds lef verilog
+all: gds lef lib verilog
 
 # one Python for the project, with klayout from the system where it has one
 $(PYTHON):
 	python3 -m venv --system-site-packages $(VENV)
-	$(PYTHON) -m pip install --no-cache-dir --quiet pytest==8.3.4
+	$(PYTHON) -m pip install --no-cache-dir --quiet pytest==8.3.4 liberty-parser==0.0.29
 	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet klayout==0.30.12
 
 gds: $(GDS)
@@ -28,18 +33,40 @@ lef: build/lef/on12.lef
 build/lef/on12.lef: lef/write_lef.py $(GDS) $(CELLS:%=cells/%/card.toml) | $(PYTHON)
 	$(RUN) lef/write_lef.py --out $@ $(GDS)
 
+# the netlists that signoff simulates, so the tables are taken on the same one
+extract: $(LOGIC:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds cells/%/%.spice signoff/on12.toml build/lef/on12.lef
+	signoff extract signoff/on12.toml $*
+
+# every corner in one run of the characteriser, which writes the cards' pilot windows too
+lib: build/lib/characterized
+
+build/lib/characterized: $(LOGIC:%=build/extracted/%.spice) $(CELLS:%=cells/%/card.toml) build/lef/on12.lef \
+		$(wildcard characterize/*.py) characterize/settings.toml signoff/on12.limits.toml signoff/pending | $(PYTHON)
+	rm -rf build/characterize
+	$(RUN) -m characterize --settings characterize/settings.toml --cards cells --netlists build/extracted \
+		--lef build/lef/on12.lef --cells $(CELLS) --out build/lib --cards-out build/cards \
+		--runs build/characterize --pending signoff/pending
+	touch $@
+
+$(LIBS): build/lib/characterized
+
 verilog: $(VERILOG)
 
-build/verilog/%.v: verilog/write_verilog.py cells/%/card.toml | $(PYTHON)
-	$(RUN) verilog/write_verilog.py --out build/verilog cells/$*/card.toml
+build/verilog/%.v: verilog/write_verilog.py cells/%/card.toml $(TYPICAL) | $(PYTHON)
+	$(RUN) verilog/write_verilog.py --out build/verilog --liberty $(TYPICAL) cells/$*/card.toml
 
-# refresh the committed copies after a change
-views: lef verilog
+# refresh the committed copies after a change; a card is copied only when its windows moved
+views: lef lib verilog
 	cp build/lef/on12.lef lef/on12.lef
+	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
+	for cell in $(LOGIC); do cmp -s build/cards/$$cell/card.toml cells/$$cell/card.toml || \
+		cp build/cards/$$cell/card.toml cells/$$cell/card.toml; done
 
 # rowguard on every cell, its LEF, and a tap block at exactly the latch-up distance
-qa: all build/qa/tap_reach.gds
+qa: gds lef build/qa/tap_reach.gds
 	$(RUN) -m rowguard check --rules rules/on12.toml --gds $(GDS) --lef build/lef/on12.lef \
 		--block build/qa/tap_reach.gds --json build/qa/rowguard.json
 
@@ -67,4 +94,4 @@ test: | $(PYTHON)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 clean:
-	rm -rf build/gds build/lef build/verilog build/qa build/decks
+	rm -rf build/gds build/lef build/extracted build/lib build/cards build/characterize build/verilog build/qa build/decks

@@ -34,12 +34,14 @@ the row says so and the part stands in ``signoff/pending``.
      - Each arc and corner gets a pilot run that doubles its window, at most
        12 times, and records it in the cell card. A pilot that never crosses
        is an error. The restoring inverter of on12_gdimux2_1 is skewed to the
-       midpoint of the weak levels. Note that signoff's logic check now steps
-       every 25 us, which suits on12_inv_1 only, so each slow cell needs a
-       step of its own in its ``[[cell]]``.
-     - Not built yet: the characteriser test that every crossing lies inside
-       its window, and ``signoff run --only arcs,logic`` on on12_lbbpre_1 and
-       on12_gdimux2_1 at ss (``characteriser:liberty``).
+       midpoint of the weak levels. signoff's logic check takes its step from
+       each corner's Liberty.
+     - The characteriser checks that every measured edge of every grid point
+       ends within 10% of its rail, and ``tests/test_characterize.py`` holds
+       the doubling limit (a pilot that settles at the 12th doubling passes,
+       one that needs a 13th fails). Not built yet: ``signoff run --only
+       arcs,logic`` on on12_lbbpre_1 and on12_gdimux2_1 at ss
+       (``cells:on12_lbbpre_1``, ``cells:on12_gdimux2_1``).
    * - R3
      - A lowest-supply search with a fixed window of 20 times the 0.5 V delay
        stops near 0.40 V for every cell, while the inverter's DC levels hold
@@ -111,9 +113,9 @@ the row says so and the part stands in ``signoff/pending``.
      - medium
      - One ngspice process a sweep, budget rows for both steps, step times
        printed by ``.ci/run``, and the budget measured pinned to two cores.
-     - ``.ci/run`` prints each step's wall time now. The search and the
-       deck comparison are not built yet (``characteriser:lowest_supply``,
-       ``rowguard:decks``).
+     - ``.ci/run`` prints each step's wall time, the characterisation and the
+       deck comparison among them. The search is not built yet
+       (``characteriser:lowest_supply``).
 
 Cases of the second review
 --------------------------
@@ -174,5 +176,69 @@ the opposite of the comment at the top of ``sky130.lib.spice``.
        Note that the minimal bus does not float to the plan's 0.45 V at ss,
        which the study must settle.
      - ``benches/review/gmin_bus.sp`` at tt and ss, three values of gmin.
-       Not built yet: the repeated point in the characteriser and the study
-       (``characteriser:leakage_gmin``, ``study:lbb_bus``).
+       The characteriser repeats one ss_n40C point of every cell. For
+       on12_inv_1 with A low the repeat misses by 22% (doc/characterize.rst),
+       so ``characteriser:leakage_gmin`` stays open. Not built yet: the
+       study's repeat (``study:lbb_bus``).
+
+Cases of the plan's second round
+--------------------------------
+
+The plan's second round of review, held after the skewed corners were locked,
+raised five more cases. Each row names the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - D1
+     - With Liberty at tt and ss only and no ``step_ns``, signoff gives each
+       vector 6 ns at the other five corners, and on12_inv_1 reads the wrong
+       rail at fs_100C and sf_n40C. A single long ``step_ns`` hid this.
+     - high
+     - Liberty at all seven corners, full grids at tt and ss and 9 points
+       at the others, and no ``step_ns``.
+     - ``signoff run signoff/on12.toml``: logic, liberty and arcs pass for
+       on12_inv_1 at all seven corners with no ``step_ns``.
+   * - D2
+     - One ``step_ns`` a cell cannot serve a three-state output at both
+       extremes: the read port needs about 24 us a vector at the cold skewed
+       corners, and at fs_100C its off gate leaks 5.1 nA into Z.
+     - high
+     - Per-corner steps from per-corner Liberty, and enable and disable arcs
+       with Z's capacitance taken with the driver off.
+     - The three-state path on a netlist of our own at all seven corners
+       (``tests/test_characterize_paths.py``). Not built yet: logic and arcs
+       of on12_rdtg_1 and on12_lbbpre_1 (``cells:on12_rdtg_1``,
+       ``cells:on12_lbbpre_1``).
+   * - D3
+     - A lowest-supply search at ss, tt and ff misses fs_100C, where
+       on12_inv_1 works only down to 0.46 V.
+     - medium
+     - Search all seven corners, one process a cell and corner, and publish
+       the highest with its corner. Size the inverter's nfet for fs_100C.
+     - Not built yet (``characteriser:lowest_supply``).
+   * - D4
+     - The DC grid behind the GDI margins falls back to a transient
+       operating point at sf_n40C, which reads a weak 0 of 162.6 mV where a
+       fresh deck gives 146.3 mV.
+     - medium
+     - Weak levels from a forced-node current crossing, and the chosen
+       sizing confirmed in transient at all seven corners.
+     - Not built yet (``cells:on12_gdimux2_1``,
+       ``characteriser:gdi_swing``).
+   * - D5
+     - abstol 1e-20 A stops transients with "timestep too small", and a
+       bench that cannot run fails CI.
+     - medium
+     - abstol 1e-20 A only in the DC leakage points and 1e-18 A in every
+       transient. Gear integration still stopped at 1e-18 A on the first
+       pilot at fs_n40C_0v50, so the transients use trapezoidal integration.
+     - Every deck kind (combinational, three-state, pass input) runs at all
+       seven corners in ``tests/test_characterize_paths.py``, and
+       on12_inv_1's at all seven in ``make lib``.

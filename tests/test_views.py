@@ -39,13 +39,47 @@ def test_lef_missing_gds(root, tmp_path):
     assert "none.gds" in result.stderr
 
 
+TYPICAL = "lib/on12_tt_025C_0v50.lib"
+
+
 def test_verilog(root, tmp_path):
-    result = run(root, root / "verilog" / "write_verilog.py", "--out", tmp_path,
+    result = run(root, root / "verilog" / "write_verilog.py", "--out", tmp_path, "--liberty", root / TYPICAL,
                  root / "cells" / "on12_inv_1" / "card.toml")
     assert result.returncode == 0, result.stderr
     text = (tmp_path / "on12_inv_1.v").read_text()
     assert "assign Y = ~A;" in text
     assert "module on12_inv_1 (" in text
+    assert "(A => Y) = (" in text
+
+
+def test_verilog_delays_are_the_middle_table_entries(root):
+    from liberty.parser import parse_liberty
+    spec = importlib.util.spec_from_file_location("write_verilog", root / "verilog" / "write_verilog.py")
+    write_verilog = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(write_verilog)
+    library = parse_liberty((root / TYPICAL).read_text())
+    paths = write_verilog.delays(library, "on12_inv_1")
+    cell = next(group for group in library.get_groups("cell") if group.args[0] == "on12_inv_1")
+    timing = cell.get_groups("pin")[1].get_groups("timing")[0]
+    rise, fall = (timing.get_group(f"cell_{edge}").get_array("values")[2][2] for edge in ("rise", "fall"))
+    assert paths[("A", "Y")] == {("combinational", "rise"): rise, ("combinational", "fall"): fall}
+    assert rise != fall
+
+
+def test_verilog_needs_liberty_for_a_cell_with_outputs(root, tmp_path):
+    result = run(root, root / "verilog" / "write_verilog.py", "--out", tmp_path,
+                 root / "cells" / "on12_inv_1" / "card.toml")
+    assert result.returncode == 2
+    assert "typical Liberty" in result.stderr
+
+
+def test_verilog_garbled_liberty(root, tmp_path):
+    result = run(root, root / "verilog" / "write_verilog.py", "--out", tmp_path,
+                 "--liberty", root / "tests" / "cases" / "views" / "garbled.lib",
+                 root / "cells" / "on12_inv_1" / "card.toml")
+    assert result.returncode == 2
+    assert "not readable Liberty" in result.stderr
+    assert not (tmp_path / "on12_inv_1.v").exists()
 
 
 def test_verilog_garbled_card(root, tmp_path):

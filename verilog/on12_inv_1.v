@@ -1,4 +1,4 @@
-// on12_inv_1: written by verilog/write_verilog.py from cells/on12_inv_1/card.toml
+// on12_inv_1: written by verilog/write_verilog.py from cells/on12_inv_1/card.toml and build/lib/on12_tt_025C_0v50.lib
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -11,6 +11,10 @@ module on12_inv_1 (
     output wire Y
 );
     assign Y = ~A;
+
+    specify
+        (A => Y) = (75.962, 79.345);
+    endspecify
 endmodule
 
 `default_nettype wire

@@ -1,0 +1,5 @@
+import sys
+
+from characterize.cli import main
+
+sys.exit(main())

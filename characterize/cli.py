@@ -1,0 +1,162 @@
+"""characterize: NLDM Liberty at every corner of a signoff configuration, from ngspice on extracted netlists."""
+
+import argparse
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from characterize import deck, library, liberty, ngspice, results
+
+GENERATOR = "characterize (python -m characterize)"
+PENDING_KEY = "characteriser:leakage_gmin"
+WINDOWS = "# pilot windows in ns per arc and corner, written by characterize"
+
+
+class RunError(Exception):
+    pass
+
+
+def characterise(task):
+    cell, corner, settings, runs = task
+    try:
+        experiments, text = deck.write(cell, corner, settings)
+        figures = ngspice.run(text, Path(runs) / cell.name / corner.name, corner.models)
+        return results.collect(cell, corner, settings, experiments, figures)
+    except results.ResultError as error:
+        raise RunError(str(error)) from None
+    except (ngspice.SimulationError, ValueError) as error:
+        raise RunError(f"{cell.name} at {corner.name}: {error}") from None
+
+
+def areas(lef_paths):
+    from rowguard.views import ReadError, read_lef
+    try:
+        macros = read_lef(lef_paths)
+    except ReadError as error:
+        raise RunError(str(error)) from None
+    found = {}
+    for name, macro in macros.items():
+        if macro.size is not None:
+            found[name] = macro.size.width() * macro.size.height() * 1e-6
+    return found
+
+
+def pending_rows(path):
+    if path is None:
+        return set()
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RunError(f"{path}: {error}") from None
+    return {line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith("#")}
+
+
+def gmin_verdict(checks, settings, listed):
+    """Every repeated point must agree; a miss may stand only while its pending row does."""
+    misses = [(name, check) for name, check in checks if check[2] > settings.gmin_agreement]
+    lines = []
+    for name, (first, again, difference) in checks:
+        lines.append(f"{name}: {first:.4g} W at the project's gmin, {again:.4g} W at {settings.gmin_check}, "
+                     f"{difference * 100:.2f}% apart (limit {settings.gmin_agreement * 100:g}%)")
+    if misses and PENDING_KEY not in listed:
+        raise RunError("repeated leakage points disagree: " + "; ".join(lines))
+    if checks and not misses and PENDING_KEY in listed:
+        raise RunError(f"every repeated leakage point agrees, so the pending row {PENDING_KEY} must go: "
+                       + "; ".join(lines))
+    return lines, bool(misses)
+
+
+def card_with_windows(cell, windows):
+    text = cell.card.read_text()
+    text = text.split(WINDOWS)[0].rstrip("\n") + "\n"
+    lines = ["", WINDOWS]
+    for family in sorted(windows):
+        lines.append(f'[window."{family}"]')
+        for corner, seconds in windows[family]:
+            lines.append(f"{corner} = {seconds * 1e9:.6g}")
+    return text + "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="characterize", description=__doc__)
+    parser.add_argument("--settings", required=True)
+    parser.add_argument("--cards", required=True, help="folder of CELL/card.toml")
+    parser.add_argument("--netlists", required=True, help="folder of CELL.spice from signoff extract")
+    parser.add_argument("--lef", required=True, nargs="+")
+    parser.add_argument("--cells", required=True, nargs="+")
+    parser.add_argument("--corners", nargs="+", help="a subset of the configuration's corners")
+    parser.add_argument("--out", required=True, help="folder for LIBRARY_CORNER.lib")
+    parser.add_argument("--cards-out", help="folder for CELL/card.toml with the pilot windows")
+    parser.add_argument("--runs", required=True, help="folder for one run folder a cell and corner")
+    parser.add_argument("--pending", help="the pending list that may hold a disagreeing gmin repeat")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    arguments = parser.parse_args(argv)
+    try:
+        return run(arguments)
+    except (RunError, library.SetupError, ngspice.SimulationError) as error:
+        sys.stderr.write(f"characterize: {error}\n")
+        return 1
+
+
+def run(arguments):
+    settings = library.settings(arguments.settings)
+    corners = library.corners(settings.config)
+    if arguments.corners:
+        unknown = set(arguments.corners) - {corner.name for corner in corners}
+        if unknown:
+            raise RunError(f"no corner {', '.join(sorted(unknown))} in {settings.config}")
+        corners = [corner for corner in corners if corner.name in arguments.corners]
+    size = areas(arguments.lef)
+
+    cells = []
+    for name in arguments.cells:
+        card = Path(arguments.cards) / name / "card.toml"
+        probe = library.cell(card)
+        netlist = Path(arguments.netlists) / f"{name}.spice" if probe.logic else None
+        found = library.cell(card, netlist)
+        if name not in size:
+            raise RunError(f"{name} has no SIZE in {' '.join(arguments.lef)}")
+        cells.append((found, size[name]))
+
+    tasks = [(cell, corner, settings, arguments.runs) for corner in corners for cell, _ in cells if cell.logic]
+    done = {}
+    with ProcessPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        futures = {pool.submit(characterise, task): task for task in tasks}
+        failures = []
+        for future, task in futures.items():
+            try:
+                done[(task[0].name, task[1].name)] = future.result()
+            except RunError as error:
+                failures.append(str(error))
+    if failures:
+        raise RunError("\n".join(failures))
+
+    checks = [(f"{result.cell.name} at {result.corner.name}", result.gmin)
+              for result in done.values() if result.gmin is not None]
+    lines, missed = gmin_verdict(checks, settings, pending_rows(arguments.pending))
+
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        entries = [(cell, area, done.get((cell.name, corner.name))) for cell, area in cells]
+        path = out / f"{settings.library}_{corner.name}.lib"
+        path.write_text(liberty.write(settings.library, corner, settings, entries, GENERATOR))
+        print(f"wrote {path}")
+
+    if arguments.cards_out:
+        for cell, _ in cells:
+            if not cell.logic:
+                continue
+            windows = {}
+            for corner in corners:
+                for family, seconds in done[(cell.name, corner.name)].windows.items():
+                    windows.setdefault(family, []).append((corner.name, seconds))
+            path = Path(arguments.cards_out) / cell.name / "card.toml"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(card_with_windows(cell, windows))
+            print(f"wrote {path}")
+
+    for line in lines:
+        print(f"leakage gmin repeat, {line}{' (open: ' + PENDING_KEY + ')' if missed else ''}")
+    return 0

@@ -1,0 +1,357 @@
+"""One ngspice deck a cell and corner: pilots, then every grid, then the leakage points."""
+
+from dataclasses import dataclass, field
+
+from characterize.logic import states, when
+
+HOLD_SIEMENS = 1e-3
+MAX_SEGMENTS = 8
+
+
+@dataclass
+class Measure:
+    kind: str           # delay, disable or charge
+    arc: int            # index into the cell's arcs; charge measures have none
+    related: str
+    output: str
+    direction: str      # of the output, or of Z for a disable (rise is 0 to Z)
+
+
+@dataclass
+class Segment:
+    levels: dict        # every input after this segment's edge
+    clamps: dict = field(default_factory=dict)     # output: (hold | pull | drive, level)
+    measure: Measure = None
+
+
+@dataclass
+class Experiment:
+    index: int
+    family: str         # experiments of one family share slews
+    output: str
+    initial: dict
+    initial_clamps: dict
+    segments: list
+
+
+def experiments(cell):
+    """Transients that cover every edge of every arc, one side state (or pair) each."""
+    found = []
+    arcs = cell.arcs()
+    enables = {}
+    for number, arc in enumerate(arcs):
+        if arc.kind == "combinational":
+            for state in states(sorted(arc.edges[0].state)):
+                up = [edge for edge in arc.edges if edge.state == state and edge.level == 1]
+                down = [edge for edge in arc.edges if edge.state == state and edge.level == 0]
+                if not up:
+                    continue
+                segments = [Segment({**state, arc.related: 1}, measure=Measure(
+                                "delay", number, arc.related, arc.output, up[0].direction)),
+                            Segment({**state, arc.related: 0}, measure=Measure(
+                                "delay", number, arc.related, arc.output, down[0].direction))]
+                found.append(Experiment(len(found), f"{arc.related}>{arc.output}", arc.output,
+                                        {**state, arc.related: 0}, {}, segments))
+        else:
+            enables.setdefault((arc.related, arc.output), {})[arc.kind] = number
+
+    for (related, output), numbers in enables.items():
+        enable, disable = (arcs[numbers[kind]] for kind in ("three_state_enable", "three_state_disable"))
+        rising = [edge for edge in enable.edges if edge.direction == "rise"]
+        falling = [edge for edge in enable.edges if edge.direction == "fall"]
+        if not rising or not falling:
+            raise ValueError(f"{cell.name}: {output} is not driven to both levels while {related} enables it")
+        on = enable.edges[0].level
+        off = 1 - on
+        for count in range(max(len(rising), len(falling))):
+            high = rising[count % len(rising)].state
+            low = falling[count % len(falling)].state
+            family = f"{related}>{output}"
+            segments = [
+                Segment({**high, related: on}, measure=Measure(
+                    "delay", numbers["three_state_enable"], related, output, "rise")),
+                Segment({**high, related: off}, {output: ("pull", 0)}, Measure(
+                    "disable", numbers["three_state_disable"], related, output, "fall")),
+                Segment({**low, related: off}, {output: ("hold", 1)}),
+                Segment({**low, related: on}, measure=Measure(
+                    "delay", numbers["three_state_enable"], related, output, "fall")),
+                Segment({**low, related: off}, {output: ("pull", 1)}, Measure(
+                    "disable", numbers["three_state_disable"], related, output, "rise")),
+                Segment({**low, related: off}, {output: ("hold", 0)}),
+                Segment({**low, related: off}, {output: ("drive", 1)}, Measure(
+                    "charge", None, related, output, "rise")),
+                Segment({**low, related: off}, {output: ("drive", 0)}, Measure(
+                    "charge", None, related, output, "fall")),
+            ]
+            found.append(Experiment(len(found), family, output, {**high, related: off},
+                                    {output: ("hold", 0)}, segments))
+    return found
+
+
+def node(name):
+    return name.lower()
+
+
+class Writer:
+    """Builds the control block; every vector that outlives a transient is declared before the first one."""
+
+    def __init__(self, cell, corner, settings, experiments):
+        self.cell, self.corner, self.settings = cell, corner, settings
+        self.experiments = experiments
+        self.vdd = corner.vdd
+        self.lines = []
+        self.kept = ["w", "ramp", "eps", "seglen", "tend", "tstop", "tmax", "gpull", "doubling", "crossed", "pick"]
+        self.kept += [f"s{index}" for index in range(1, MAX_SEGMENTS + 2)]
+        self.kept += [f"r{index}" for index in range(1, MAX_SEGMENTS + 1)]
+        self.kept += [f"q{index}" for index in range(1, MAX_SEGMENTS + 1)]
+        self.families = sorted({experiment.family for experiment in experiments})
+        self.clamped = sorted({output for experiment in experiments for output in experiment.initial_clamps})
+
+    def line(self, text=""):
+        self.lines.append(text)
+
+    # one transient of an experiment, with w and ramp already set
+
+    def run(self, experiment, load):
+        count = len(experiment.segments)
+        self.line("let eps = w / 10000")
+        self.line("let seglen = w + ramp")
+        self.line("let s1 = w / 100")
+        for index in range(2, count + 2):
+            self.line(f"let s{index} = s{index - 1} + seglen")
+        for index in range(1, count + 1):
+            self.line(f"let r{index} = s{index} + ramp")
+            self.line(f"let q{index} = s{index} + eps")
+        self.line(f"let tend = s{count + 1}")
+        self.line("let tstop = tend + eps")
+        self.line("let tmax = seglen / 200")
+
+        for pin in self.cell.inputs:
+            points = self._points(experiment.initial[pin] * self.vdd,
+                                  [segment.levels[pin] * self.vdd for segment in experiment.segments], "r")
+            self.line(f"alter @vi_{node(pin)}[pwl] = [ {points} ]")
+        for output in self.clamped:
+            modes = [segment.clamps.get(output) for segment in experiment.segments]
+            first = experiment.initial_clamps.get(output)
+            conductance = [self._siemens(mode) for mode in modes]
+            self.line(f"alter @vg_{node(output)}[pwl] = [ {self._points(self._siemens(first), conductance, 'q')} ]")
+            targets, ramped = [], []
+            level = first[1] * self.vdd if first else 0.0
+            for mode in modes:
+                if mode:
+                    level = mode[1] * self.vdd
+                targets.append(level)
+                ramped.append(bool(mode) and mode[0] == "drive")
+            first_level = first[1] * self.vdd if first else 0.0
+            self.line(f"alter @vt_{node(output)}[pwl] = [ {self._points(first_level, targets, ramped)} ]")
+        for output in self.cell.outputs:
+            value = load if output == experiment.output else self.settings.loads[0]
+            self.line(f"alter cl_{node(output)} = {value:.6g}")
+        self.line("tran $&tmax $&tstop 0 $&tmax")
+
+    def _siemens(self, mode):
+        if not mode:
+            return 0.0
+        return "gpull" if mode[0] == "pull" else HOLD_SIEMENS
+
+    def _points(self, first, values, ramp):
+        """PWL pairs: each change starts at its segment's edge and ends at r (ramp) or q (a step)."""
+        points = [("0", first)]
+        previous = first
+        for index, value in enumerate(values, start=1):
+            if value != previous:
+                end = ramp if isinstance(ramp, str) else ("r" if ramp[index - 1] else "q")
+                points += [(f"$&s{index}", previous), (f"$&{end}{index}", value)]
+                previous = value
+        return " ".join(f"{time} {self._value(value)}" for time, value in points)
+
+    @staticmethod
+    def _value(value):
+        return f"$&{value}" if isinstance(value, str) else f"{value:.6g}"
+
+    # measures
+
+    def settle(self, tag, experiment):
+        conditions = []
+        for index, segment in enumerate(experiment.segments, start=1):
+            measure = segment.measure
+            if not measure or measure.kind == "charge":
+                continue
+            name = f"{tag}_{index}_v"
+            self.line(f"meas tran {name} find v({node(measure.output)}) at=$&s{index + 1}")
+            share = self.settings.settle_share
+            if measure.kind == "delay":
+                high = measure.direction == "rise"
+            else:
+                high = measure.direction == "fall"
+            bound = (1 - share) * self.vdd if high else share * self.vdd
+            if measure.kind == "disable":
+                high = not high
+            conditions.append(f"({name} {'gt' if high else 'lt'} {bound:.6g})")
+        return " & ".join(conditions)
+
+    def edges(self, tag, experiment, quantities):
+        half = self.settings.delay_share * self.vdd
+        low, high = self.settings.slew_low * self.vdd, self.settings.slew_high * self.vdd
+        for index, segment in enumerate(experiment.segments, start=1):
+            measure = segment.measure
+            if not measure:
+                continue
+            name = f"{tag}_{index}"
+            start = f"td=$&s{index}"
+            output = node(measure.output)
+            if measure.kind == "charge":
+                if "charge" in quantities:
+                    self.line(f"meas tran {name}_z integ i(vm_{output}) from=$&s{index} to=$&s{index + 1}")
+                continue
+            previous = experiment.segments[index - 2].levels if index > 1 else experiment.initial
+            edge = "rise" if segment.levels[measure.related] > previous[measure.related] else "fall"
+            related = node(measure.related)
+            out = measure.direction
+            if measure.kind == "delay":
+                self.line(f"meas tran {name}_d trig v({related}) val={half:.6g} {edge}=1 {start} "
+                          f"targ v({output}) val={half:.6g} {out}=1 {start}")
+                first, second = (low, high) if out == "rise" else (high, low)
+                self.line(f"meas tran {name}_t trig v({output}) val={first:.6g} {out}=1 {start} "
+                          f"targ v({output}) val={second:.6g} {out}=1 {start}")
+            else:
+                share = self.settings.settle_share
+                moved, sense = ((1 - share) * self.vdd, "fall") if out == "fall" else (share * self.vdd, "rise")
+                self.line(f"meas tran {name}_d trig v({related}) val={half:.6g} {edge}=1 {start} "
+                          f"targ v({output}) val={moved:.6g} {sense}=1 {start}")
+            if "energy" in quantities:
+                for pin in self.cell.supplies:
+                    if pin.use == "power":
+                        self.line(f"meas tran {name}_e_{node(pin.name)} integ i(vs_{node(pin.name)}) "
+                                  f"from=$&s{index} to=$&s{index + 1}")
+                self.line(f"meas tran {name}_c integ i(vi_{related}) from=$&s{index} to=$&s{index + 1}")
+
+    # the whole deck
+
+    def pilot(self, experiment):
+        tag = f"p{experiment.index}"
+        start = self.cell.pilot_start or self.settings.pilot_start
+        self.line(f"* pilot {experiment.index}: {experiment.family} from {when(experiment.initial) or 'no side input'}")
+        self.line(f"let w = {start:.6g}")
+        self.line("let doubling = 0")
+        self.line("let crossed = 0")
+        self.line(f"while doubling le {self.settings.pilot_doublings}")
+        self.line("let ramp = w / 100")
+        self.line(f"let gpull = {self.settings.loads[-1]:.6g} / (2 * w)")
+        self.run(experiment, self.settings.loads[-1])
+        condition = self.settle(f"loop{experiment.index}", experiment)
+        self.line(f"if {condition}")
+        self.line("let crossed = 1")
+        self.line("break")
+        self.line("end")
+        self.line("let w = w * 2")
+        self.line("let doubling = doubling + 1")
+        self.line("end")
+        self.line(f"let {tag}_window = w")
+        self.line(f"let {tag}_crossed = crossed")
+        self.line(f"print {tag}_window {tag}_crossed")
+        self.line("if crossed eq 0")
+        self.line("quit")
+        self.line("end")
+        self.edges(tag, experiment, ())
+        slowest = f"{tag}_slew"
+        self.line(f"let {slowest} = 0")
+        for index, segment in enumerate(experiment.segments, start=1):
+            if segment.measure and segment.measure.kind == "delay":
+                self.line(f"let pick = {tag}_{index}_t")
+                self.line(f"if pick gt {slowest}")
+                self.line(f"let {slowest} = pick")
+                self.line("end")
+        self.line(f"print {slowest}")
+        self.kept += [f"{tag}_window", f"{tag}_crossed", slowest]
+
+    def grid(self, experiment):
+        slews, loads = self.settings.grid(self.corner.name)
+        family = f"f{self.families.index(experiment.family)}"
+        tag = f"p{experiment.index}"
+        span = self.settings.slew_high - self.settings.slew_low
+        self.line(f"* grid {experiment.index}")
+        self.line(f"let gpull = {self.settings.loads[-1]:.6g} / (2 * {tag}_window)")
+        for slew in slews:
+            for load in loads:
+                self.line(f"let ramp = {family}_slew * {self.settings.slew_factors[slew]:.6g} / {span:.6g}")
+                self.line(f"let w = {tag}_window + ramp")
+                self.run(experiment, self.settings.loads[load])
+                point = f"g{experiment.index}_{slew}{load}"
+                self.settle(point, experiment)
+                self.edges(point, experiment, ("energy", "charge"))
+
+    def leakage(self):
+        inputs = self.cell.inputs
+        self.line("* leakage")
+        self.line(f"option {self.settings.leakage_options}")
+        powers = [pin for pin in self.cell.supplies if pin.use == "power"]
+        for number, state in enumerate(states(inputs)):
+            self._operating_point(f"l{number}", state, powers)
+        if self.corner.name == self.settings.gmin_check_corner:
+            self.line(f"option {self.settings.gmin_check}")
+            self._operating_point("l0_gmin", states(inputs)[0], powers)
+
+    def _operating_point(self, tag, state, powers):
+        for pin, level in state.items():
+            self.line(f"alter vi_{node(pin)} dc = {level * self.vdd:.6g}")
+        self.line("op")
+        names = []
+        for pin in powers:
+            self.line(f"let {tag}_{node(pin.name)} = i(vs_{node(pin.name)})")
+            names.append(f"{tag}_{node(pin.name)}")
+        self.line(f"print {' '.join(names)}")
+
+    def text(self):
+        body = self.lines
+        self.lines = []
+        for experiment in self.experiments:
+            self.pilot(experiment)
+        for number, family in enumerate(self.families):
+            name = f"f{number}_slew"
+            self.kept.append(name)
+            self.line(f"let {name} = 0")
+            for experiment in self.experiments:
+                if experiment.family == family:
+                    self.line(f"if p{experiment.index}_slew gt {name}")
+                    self.line(f"let {name} = p{experiment.index}_slew")
+                    self.line("end")
+            self.line(f"print {name}")
+        for experiment in self.experiments:
+            self.grid(experiment)
+        self.leakage()
+        control = self.lines
+        self.lines = body
+        return self._circuit() + [".control", "set noaskquit"] + \
+            [f"let {name} = 0" for name in self.kept] + control + [".endc", ".end"]
+
+    def _circuit(self):
+        cell, corner = self.cell, self.corner
+        lines = [f"* {cell.name} at {corner.name}: pilots, grids and leakage, written by characterize",
+                 f'.lib "{corner.models}" {corner.process}',
+                 f".temp {corner.temp:g}",
+                 f".option {self.settings.options}",
+                 f'.include "{cell.netlist.resolve()}"']
+        for pin in cell.supplies:
+            level = self.vdd if pin.use == "power" else 0.0
+            lines.append(f"vs_{node(pin.name)} {node(pin.name)} 0 {level:g}")
+        for pin in cell.inputs:
+            lines.append(f"vi_{node(pin)} {node(pin)} 0 dc 0 pwl(0 0 1 0)")
+        for output in cell.outputs:
+            lines.append(f"cl_{node(output)} {node(output)} 0 {self.settings.loads[0]:.6g}")
+        for output in self.clamped:
+            name = node(output)
+            # a current of g (v - target) that is exactly zero while g is
+            lines += [f"b_{name} {name} m_{name} i=v(g_{name})*(v({name})-v(t_{name}))",
+                      f"vm_{name} m_{name} 0 0",
+                      f"vg_{name} g_{name} 0 dc 0 pwl(0 0 1 0)",
+                      f"vt_{name} t_{name} 0 dc 0 pwl(0 0 1 0)"]
+        lines.append(f"xdut {' '.join(node(port) for port in cell.ports)} {cell.name}")
+        return lines
+
+
+def write(cell, corner, settings):
+    found = experiments(cell)
+    if len(max((experiment.segments for experiment in found), key=len, default=[])) > MAX_SEGMENTS:
+        raise ValueError("an experiment has too many segments")
+    return found, "\n".join(Writer(cell, corner, settings, found).text()) + "\n"

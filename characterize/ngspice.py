@@ -1,0 +1,69 @@
+"""ngspice in batch mode, one thread, in a run folder of its own; figures read from its log."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S*)(.*)$", re.IGNORECASE)
+OURS = re.compile(r"^(p\d+|g\d+|f\d+|l\d+)_")
+TROUBLE = [re.compile(pattern, re.IGNORECASE) for pattern in (
+    r"^\s*error", r"\bfailed!", r"timestep too small", r"singular matrix", r"could not find a valid modelname",
+    r"warning from checkvalid", r"no such vector", r"gmin stepping failed", r"source stepping failed",
+    r"simulation\(s\) aborted", r"unknown parameter", r"unknown subckt", r"fatal")]
+
+
+class SimulationError(Exception):
+    pass
+
+
+def spiceinit(models):
+    """The kit's ngspice set-up, with one thread."""
+    kit = Path(models).parent / "spinit"
+    if not kit.is_file():
+        raise SimulationError(f"{kit}: the kit's spinit is missing")
+    return kit.read_text() + "\nset num_threads=1\n"
+
+
+def run(deck, folder, models, name="deck"):
+    """Run a deck in folder and return its figures, or raise with the log's first sign of trouble."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(models))
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    with open(log, "w") as output:
+        try:
+            status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
+                                    stderr=subprocess.STDOUT, env=environment).returncode
+        except FileNotFoundError:
+            raise SimulationError("ngspice is not on PATH") from None
+    text = log.read_text(errors="replace")
+    for line in text.splitlines():
+        if any(pattern.search(line) for pattern in TROUBLE):
+            raise SimulationError(f"{log}: {line.strip()}")
+    if status != 0:
+        raise SimulationError(f"{log}: ngspice ended with status {status}")
+    return figures(text, log)
+
+
+def figures(text, source="log"):
+    """Every 'name = value' line of ours; a value that is not a finite number is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or not OURS.match(match.group(1).lower()):
+            continue
+        name, value, rest = match.group(1).lower(), match.group(2), match.group(3)
+        try:
+            number = float(value)
+        except ValueError:
+            raise SimulationError(f"{source}: cannot read the figure in '{line.strip()}'") from None
+        if not math.isfinite(number) or (rest.strip() and not rest.lstrip().startswith(("targ=", "from=", "at="))):
+            raise SimulationError(f"{source}: cannot read the figure in '{line.strip()}'")
+        if name in found:
+            raise SimulationError(f"{source}: {name} is printed twice")
+        found[name] = number
+    return found

@@ -1,0 +1,181 @@
+"""Tables, capacitances and leakage of one cell and corner, from the figures its deck printed."""
+
+from dataclasses import dataclass, field
+
+from characterize.logic import states, when
+
+
+class ResultError(Exception):
+    pass
+
+
+@dataclass
+class Table:
+    slews: list         # s, 20% to 80% of the input edge
+    loads: list         # F
+    values: list        # [slew][load]
+
+
+@dataclass
+class ArcResult:
+    arc: object
+    tables: dict = field(default_factory=dict)     # cell_rise, rise_transition, rise_power, ...
+    states: dict = field(default_factory=dict)     # table name: side state picked at each point
+
+
+@dataclass
+class CellResult:
+    cell: object
+    corner: object
+    arcs: list
+    capacitance: dict       # pin: (rise, fall) in F
+    leakage: list           # (state, W)
+    windows: dict           # family: s
+    gmin: tuple = None      # (W at the project's gmin, W at the check's, relative difference)
+
+
+def slowest(candidates):
+    """The key with the longest delay; equal delays go to the first key in sorted order."""
+    if not candidates:
+        raise ResultError("no candidate to pick from")
+    return max(sorted(candidates, key=lambda pair: pair[0]), key=lambda pair: pair[1])[0]
+
+
+def _figure(figures, name, where):
+    if name not in figures:
+        raise ResultError(f"{where}: ngspice printed no {name}")
+    return figures[name]
+
+
+def collect(cell, corner, settings, experiments, figures):
+    where = f"{cell.name} at {corner.name}"
+    vdd = corner.vdd
+    arcs = cell.arcs()
+
+    # pilots
+    windows = {}
+    for experiment in experiments:
+        tag = f"p{experiment.index}"
+        crossed = _figure(figures, f"{tag}_crossed", where)
+        window = _figure(figures, f"{tag}_window", where)
+        if crossed != 1:
+            start = cell.pilot_start or settings.pilot_start
+            raise ResultError(f"{where}: the pilot of {experiment.family} from {when(experiment.initial)} did not "
+                              f"settle within {settings.pilot_doublings} doublings of {start * 1e9:g} ns "
+                              f"(last window {start * 2 ** settings.pilot_doublings * 1e9:g} ns)")
+        windows[experiment.family] = max(windows.get(experiment.family, 0.0), window)
+
+    # leakage by state
+    powers = [pin.name.lower() for pin in cell.supplies if pin.use == "power"]
+    leakage = []
+    by_state = {}
+    for number, state in enumerate(states(cell.inputs)):
+        watts = sum(-vdd * _figure(figures, f"l{number}_{name}", where) for name in powers)
+        if watts < 0:
+            raise ResultError(f"{where}: negative leakage, {watts:.3e} W, with {when(state)}")
+        leakage.append((state, watts))
+        by_state[tuple(sorted(state.items()))] = watts
+    gmin = None
+    if corner.name == settings.gmin_check_corner:
+        again = sum(-vdd * _figure(figures, f"l0_gmin_{name}", where) for name in powers)
+        gmin = (leakage[0][1], again, abs(leakage[0][1] - again) / abs(again) if again else float("inf"))
+
+    # grids
+    slews, loads = settings.grid(corner.name)
+    span = settings.slew_high - settings.slew_low
+    families = sorted({experiment.family for experiment in experiments})
+    family_slew = {family: _figure(figures, f"f{number}_slew", where) for number, family in enumerate(families)}
+
+    def point(experiment, slew, load):
+        return f"g{experiment.index}_{slew}{load}"
+
+    def previous_levels(experiment, index):
+        return experiment.segments[index - 2].levels if index > 1 else experiment.initial
+
+    def energy(experiment, index, slew, load):
+        segment = experiment.segments[index - 1]
+        prefix = f"{point(experiment, slew, load)}_{index}"
+        supplied = sum(-vdd * _figure(figures, f"{prefix}_e_{name}", where) for name in powers)
+        ramp = family_slew[experiment.family] * settings.slew_factors[slew] / span
+        length = _figure(figures, f"p{experiment.index}_window", where) + 2 * ramp
+        supplied -= by_state[tuple(sorted(segment.levels.items()))] * length
+        if segment.measure.kind == "delay" and segment.measure.direction == "rise":
+            supplied -= settings.loads[load] * vdd ** 2
+        return supplied
+
+    results = []
+    for number, arc in enumerate(arcs):
+        result = ArcResult(arc)
+        candidates = {"rise": [], "fall": []}
+        for experiment in experiments:
+            for index, segment in enumerate(experiment.segments, start=1):
+                if segment.measure and segment.measure.arc == number:
+                    candidates[segment.measure.direction].append((experiment, index))
+        for direction, found in candidates.items():
+            if not found:
+                continue
+            family = found[0][0].family
+            table_slews = [family_slew[family] * settings.slew_factors[slew] for slew in slews]
+            table_loads = [settings.loads[load] for load in loads]
+            names = {"delay": f"cell_{direction}", "slew": f"{direction}_transition",
+                     "energy": f"{direction}_power"}
+            if arc.kind == "three_state_disable":
+                names = {"delay": f"cell_{direction}"}
+            tables = {name: [] for name in names.values()}
+            picked = []
+            for slew in slews:
+                rows = {name: [] for name in names.values()}
+                picks = []
+                for load in loads:
+                    delays = []
+                    for experiment, index in found:
+                        prefix = f"{point(experiment, slew, load)}_{index}"
+                        delays.append(((experiment.index, index), _figure(figures, f"{prefix}_d", where)))
+                    key = slowest(delays)
+                    experiment, index = next(pair for pair in found if (pair[0].index, pair[1]) == key)
+                    prefix = f"{point(experiment, slew, load)}_{index}"
+                    rows[names["delay"]].append(_figure(figures, f"{prefix}_d", where))
+                    if "slew" in names:
+                        rows[names["slew"]].append(_figure(figures, f"{prefix}_t", where))
+                        rows[names["energy"]].append(energy(experiment, index, slew, load))
+                        settled = _figure(figures, f"{prefix}_v", where)
+                        target = vdd if direction == "rise" else 0.0
+                        if abs(settled - target) > settings.settle_share * vdd:
+                            raise ResultError(f"{where}: {prefix} ends at {settled:.3f} V, not near {target:g} V")
+                    picks.append(when(experiment.segments[index - 1].levels))
+                for name in tables:
+                    tables[name].append(rows[name])
+                picked.append(picks)
+            for name, values in tables.items():
+                result.tables[name] = Table(table_slews, table_loads, values)
+                result.states[name] = picked
+        results.append(result)
+
+    # pin capacitance, charge over swing at the middle slew and the least load
+    middle, least = slews[len(slews) // 2], loads[0]
+    capacitance = {}
+    for pin in cell.inputs + [output for output in cell.outputs if cell.pins[output].three_state]:
+        rises, falls = [], []
+        for experiment in experiments:
+            for index, segment in enumerate(experiment.segments, start=1):
+                measure = segment.measure
+                if not measure:
+                    continue
+                prefix = f"{point(experiment, middle, least)}_{index}"
+                if measure.kind == "charge" and measure.output == pin:
+                    charge = -_figure(figures, f"{prefix}_z", where)
+                    held = settings.loads[least] * vdd
+                    (rises if measure.direction == "rise" else falls).append(
+                        (charge - held if measure.direction == "rise" else -charge - held) / vdd)
+                elif measure.kind != "charge" and measure.related == pin:
+                    charge = -_figure(figures, f"{prefix}_c", where)
+                    rising = segment.levels[pin] > previous_levels(experiment, index)[pin]
+                    (rises if rising else falls).append((charge if rising else -charge) / vdd)
+        if not rises or not falls:
+            raise ResultError(f"{where}: pin {pin} is never switched, so it has no capacitance")
+        rise, fall = max(rises), max(falls)
+        if rise <= 0 or fall <= 0:
+            raise ResultError(f"{where}: pin {pin} takes {rise:.3e} F rising and {fall:.3e} F falling")
+        capacitance[pin] = (rise, fall)
+
+    return CellResult(cell, corner, results, capacitance, leakage, windows, gmin)

@@ -1,0 +1,125 @@
+Characterisation
+================
+
+The on12 Liberty is written by our own characteriser, ``characterize/``, from
+ngspice runs on the very netlist that signoff simulates: the one that
+``signoff extract signoff/on12.toml CELL`` writes to ``build/extracted/``. The
+kit's combined models are loaded with ``.lib`` at the corner's process, and
+every corner of the locked limits gets its own file, ``lib/on12_CORNER.lib``.
+signoff takes each corner's time per vector from that corner's tables, so no
+cell needs a ``step_ns``.
+
+Each cell and corner is one ngspice process in a run folder of its own, with
+one thread. It runs every pilot, then every grid, then the leakage points, so
+the models (about 4 s of each run) load once. A pool of workers, one per
+core that the process may use, shares the cell and corner pairs. The cell
+card says which pins there are, their functions and, for a three-state output,
+the condition under which it floats.
+
+Arcs and side states
+--------------------
+
+The arcs come from the card's functions. For each output and input, every
+state of the other inputs under which the input changes the output gives one
+transient with the input rising and then falling. A three-state output adds
+enable and disable arcs from each pin of its ``three_state`` condition. Every
+side state is simulated at every grid point, and each point of a table takes
+the side state with the longest delay, so a table is the slowest state that
+its arc allows. Equal delays go to the first state in name order, so the pick
+does not depend on the order of the runs.
+
+Windows
+-------
+
+A slow arc can take a thousand times longer than the inverter, so no window is
+scaled from another cell. Every transient is first run as a pilot at the
+largest load, with an input ramp of 1% of the window. The window starts at
+50 ns (a card may set its own ``pilot_start_ns``) and is doubled until every
+measured output ends its segment within 10% of its new rail, at most 12 times.
+A pilot that still has not settled is an error that names the arc and corner,
+and no Liberty is written. The window found is written into the card under
+``[window."A>Y"]`` in ns, and ``make views`` copies it back to ``cells/``.
+
+Tables
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Choice
+   * - driver
+     - a straight ramp, 0 to 100% in the table's slew divided by 0.6
+   * - delay, slew
+     - 50% of VDD in to 50% out; 20% to 80% of the output
+   * - loads
+     - 0.5, 1.2, 3, 7 and 16 fF at every corner
+   * - slews
+     - 0.05, 0.15, 0.4, 0.8 and 1.6 times the pilot's slowest output
+       transition, so each corner's range follows its own speed
+   * - grid
+     - all 25 points at tt_025C_0v50 and ss_n40C_0v50; the first, middle and
+       last slew and load (9 points) at the other five corners
+   * - energy
+     - charge from VPWR over the edge's segment times VDD, less the leakage
+       of the state after the edge over the segment, less C V\ :sup:`2` of
+       the load on a rising output
+   * - pin capacitance
+     - charge over swing at the middle slew and the least load, the larger
+       of the pin's edges in every side state that switches the output
+   * - leakage
+     - a DC operating point for every input state, at gmin 1e-18 S and
+       abstol 1e-20 A
+   * - units
+     - 1 ns, 1 fF, 1 fJ and 1 pW
+
+Transients run at gmin 1e-18 S, abstol 1e-18 A, chgtol 1e-18 C and reltol
+1e-4 with trapezoidal integration. With Gear integration the first pilot of
+on12_inv_1 at fs_n40C_0v50 stopped with "timestep too small" 3 ps into the
+run, on the input source's branch, and with trapezoidal integration the same
+deck ran and gave delays within 0.05% of Gear's at abstol 1e-17 A.
+
+Three-state outputs and pass inputs
+-----------------------------------
+
+An enable arc is one transient of eight segments. Z is held at the other rail
+by a strong clamp while the driver is off, so an enabled output always starts
+from the far rail. The clamp is released as the enable pin starts to move,
+and the delay runs from the enable's 50% point to Z's. After each enable the
+driver is turned off again with a weak pull towards the other rail, of
+conductance C\ :sub:`max` / (2 W) for the largest load C\ :sub:`max` and the
+pilot's window W, and the disable delay runs from the enable's 50% point to
+Z moving 10% of the swing. The last two segments drive Z from a source through
+the clamp while the driver is off, and the charge over swing, less the load's,
+is Z's capacitance. The clamp is a behavioural current source whose
+conductance is exactly zero while it is off, so it adds nothing to the
+femtoampere currents of a floating node at ss.
+
+A pass input (A0 and A1 of a transmission-gate mux) is switched only in side
+states that pass it to the output, so its capacitance is taken with the path
+on and includes the cell's own next stage. The tests in
+``tests/test_characterize_paths.py`` run both paths on netlists of our own
+under ``tests/cases/characterize/`` at all seven corners.
+
+The gmin repeat
+---------------
+
+At ss_n40C_0v50 the first input state is repeated at gmin 1e-19 S, and the two
+leakage figures must agree within 1%. For on12_inv_1 with A low they do not:
+the run of ``make lib`` that wrote the committed Liberty gives 2.96e-17 W at
+1e-18 S and 2.42e-17 W at 1e-19 S, 22% apart. The off nfet's current into
+VGND moves by only 1.2%, and no current flows in the input source, so the rest
+of the difference flows to ground through gmin itself, from nodes held at
+0.5 V. The characteriser prints the
+comparison, and fails unless the miss stands in ``signoff/pending`` as
+``characteriser:leakage_gmin`` (and fails too when that row stands with every
+repeat agreeing).
+
+Running it
+----------
+
+``make lib`` extracts every cell with an output, runs the characteriser on all
+seven corners and writes ``build/lib/``, and ``make verilog`` then takes each
+Verilog model's specify delays from the middle entry of the typical tables.
+On two cores (``taskset -c 0,1``), ``make lib`` takes 25 s for on12_inv_1.

@@ -1,0 +1,26 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO rc_buf
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 0.460 BY 4.080 ;
+  SITE on12site ;
+END rc_buf
+
+MACRO rc_slow
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 0.460 BY 4.080 ;
+  SITE on12site ;
+END rc_slow
+
+MACRO bad_model
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 0.460 BY 4.080 ;
+  SITE on12site ;
+END bad_model
+
+END LIBRARY
