@@ -36,7 +36,8 @@ build/lef/on12.lef: lef/write_lef.py $(GDS) $(CELLS:%=cells/%/card.toml) | $(PYT
 # the netlists that signoff simulates, so the tables are taken on the same one
 extract: $(LOGIC:%=build/extracted/%.spice)
 
-build/extracted/%.spice: build/gds/%.gds cells/%/%.spice signoff/on12.toml build/lef/on12.lef
+.SECONDEXPANSION:
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice signoff/on12.toml
 	signoff extract signoff/on12.toml $*
 
 # every corner in one run of the characteriser, which writes the cards' pilot windows too

@@ -98,7 +98,13 @@ def collect(cell, corner, settings, experiments, figures):
         supplied = sum(-vdd * _figure(figures, f"{prefix}_e_{name}", where) for name in powers)
         ramp = family_slew[experiment.family] * settings.slew_factors[slew] / span
         length = _figure(figures, f"p{experiment.index}_window", where) + 2 * ramp
-        supplied -= by_state[tuple(sorted(segment.levels.items()))] * length
+
+        # the old state leaks until the output crosses, the new one after
+        crossing = ramp * settings.delay_share + _figure(figures, f"{prefix}_d", where)
+        crossing = min(max(crossing, 0.0), length)
+        before = by_state[tuple(sorted(previous_levels(experiment, index).items()))]
+        after = by_state[tuple(sorted(segment.levels.items()))]
+        supplied -= before * crossing + after * (length - crossing)
         if segment.measure.kind == "delay" and segment.measure.direction == "rise":
             supplied -= settings.loads[load] * vdd ** 2
         return supplied

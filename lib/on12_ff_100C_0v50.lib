@@ -152,18 +152,18 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.501657, 4.01326, 16.053");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.477997, 0.478722, 0.476107", \
-            "0.474476, 0.475931, 0.474141", \
-            "0.531123, 0.517578, 0.494343" \
+            "0.475316, 0.475005, 0.467082", \
+            "0.461103, 0.460532, 0.453309", \
+            "0.491667, 0.470793, 0.433723" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.501657, 4.01326, 16.053");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0481984, -0.0400909, -0.0410739", \
-            "-0.0916208, -0.0821638, -0.0705008", \
-            "-0.103187, -0.114584, -0.12658" \
+            "-0.0437554, -0.0329406, -0.0203111", \
+            "-0.0747372, -0.0625923, -0.0372135", \
+            "-0.0459639, -0.0520564, -0.0499912" \
           );
         }
       }

@@ -152,18 +152,18 @@ library (on12_fs_100C_0v50) {
           index_1 ("15.4638, 123.71, 494.841");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.494968, 0.475988, 0.376513", \
-            "0.606018, 0.570663, 0.451168", \
-            "1.09008, 1.01013, 0.799009" \
+            "0.456186, 0.428776, 0.314363", \
+            "0.453446, 0.368327, 0.141513", \
+            "0.696362, 0.509983, 0.00327451" \
           );
         }
         fall_power (energy_template) {
           index_1 ("15.4638, 123.71, 494.841");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.228327, -0.282787, -0.582902", \
-            "-0.614307, -0.689572, -1.02728", \
-            "-1.83684, -1.94536, -2.36475" \
+            "-0.0964205, -0.068791, 0.0537019", \
+            "-0.023859, -0.0228172, 0.0525134", \
+            "0.328675, 0.311658, 0.282241" \
           );
         }
       }

@@ -152,18 +152,18 @@ library (on12_fs_n40C_0v50) {
           index_1 ("2203.52, 17628.1, 70512.5");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.432333, 0.433273, 0.432218", \
-            "0.429177, 0.432407, 0.431932", \
-            "0.437048, 0.434508, 0.432893" \
+            "0.432063, 0.432974, 0.431862", \
+            "0.427619, 0.430627, 0.429762", \
+            "0.432223, 0.428896, 0.425825" \
           );
         }
         fall_power (energy_template) {
           index_1 ("2203.52, 17628.1, 70512.5");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0538926, -0.0484998, -0.0409484", \
-            "-0.0658653, -0.0625055, -0.0574282", \
-            "-0.072146, -0.0722726, -0.0713272" \
+            "-0.0532598, -0.0474778, -0.0379233", \
+            "-0.0630818, -0.0593361, -0.0522586", \
+            "-0.0621086, -0.0617006, -0.0587611" \
           );
         }
       }

@@ -152,18 +152,18 @@ library (on12_sf_100C_0v50) {
           index_1 ("1.82004, 14.5603, 58.2412");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.432021, 0.438066, 0.444746", \
-            "0.424436, 0.425811, 0.433236", \
-            "0.484372, 0.469522, 0.446232" \
+            "0.43179, 0.437693, 0.443648", \
+            "0.42351, 0.424742, 0.431444", \
+            "0.481453, 0.466199, 0.44204" \
           );
         }
         fall_power (energy_template) {
           index_1 ("1.82004, 14.5603, 58.2412");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.00138615, 0.0038033, 0.0077866", \
-            "-0.0170572, -0.0114767, -0.000376536", \
-            "0.0279163, 0.014179, 0.00114571" \
+            "-0.0012581, 0.00395458, 0.00805515", \
+            "-0.0162849, -0.0106248, 0.000628163", \
+            "0.0304603, 0.0170089, 0.00451825" \
           );
         }
       }

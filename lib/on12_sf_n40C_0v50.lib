@@ -152,18 +152,18 @@ library (on12_sf_n40C_0v50) {
           index_1 ("2450.45, 19603.6, 78414.5");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.386056, 0.390151, 0.389526", \
-            "0.3802, 0.38197, 0.38642", \
-            "0.392197, 0.388712, 0.384167" \
+            "0.38615, 0.390301, 0.389965", \
+            "0.38063, 0.382455, 0.387193", \
+            "0.393699, 0.390337, 0.386095" \
           );
         }
         fall_power (energy_template) {
           index_1 ("2450.45, 19603.6, 78414.5");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.00751161, -0.00607001, -0.00526356", \
-            "-0.013854, -0.0106706, -0.00638183", \
-            "-0.0087327, -0.0103128, -0.0082873" \
+            "-0.00755022, -0.00611127, -0.00530939", \
+            "-0.0141053, -0.0109435, -0.00669132", \
+            "-0.00958923, -0.0112549, -0.00937459" \
           );
         }
       }

@@ -160,22 +160,22 @@ library (on12_ss_n40C_0v50) {
           index_1 ("1041.87, 3125.6, 8334.92, 16669.8, 33339.7");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.419703, 0.420288, 0.420903, 0.421318, 0.421568", \
-            "0.416843, 0.418138, 0.419353, 0.420253, 0.421008", \
-            "0.413488, 0.414763, 0.416333, 0.418243, 0.419593", \
-            "0.410762, 0.412247, 0.414437, 0.416142, 0.418132", \
-            "0.408435, 0.40956, 0.41207, 0.414015, 0.415985" \
+            "0.419703, 0.420288, 0.420903, 0.421317, 0.421566", \
+            "0.416842, 0.418137, 0.419352, 0.420251, 0.421005", \
+            "0.413485, 0.41476, 0.41633, 0.41824, 0.419589", \
+            "0.410758, 0.412243, 0.414432, 0.416137, 0.418126", \
+            "0.408428, 0.409552, 0.412062, 0.414006, 0.415975" \
           );
         }
         fall_power (energy_template) {
           index_1 ("1041.87, 3125.6, 8334.92, 16669.8, 33339.7");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "-0.00459631, -0.00363505, -0.00260302, -0.00179656, -0.00136266", \
-            "-0.00896872, -0.00727902, -0.00517757, -0.00331473, -0.00212819", \
-            "-0.0136068, -0.0119247, -0.00921701, -0.00621881, -0.00385549", \
-            "-0.0171654, -0.0152887, -0.0127815, -0.00939727, -0.00608467", \
-            "-0.0194911, -0.0185518, -0.0160146, -0.0128536, -0.00913953" \
+            "-0.00459586, -0.00363454, -0.00260235, -0.00179554, -0.00136086", \
+            "-0.00896777, -0.00727801, -0.0051764, -0.00331321, -0.00212588", \
+            "-0.0136046, -0.0119224, -0.00921459, -0.00621604, -0.00385193", \
+            "-0.0171612, -0.0152844, -0.0127771, -0.00939248, -0.0060791", \
+            "-0.019483, -0.0185436, -0.0160061, -0.0128448, -0.00912994" \
           );
         }
       }

@@ -160,22 +160,22 @@ library (on12_tt_025C_0v50) {
           index_1 ("9.0134, 27.0402, 72.1072, 144.214, 288.429");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.434851, 0.435566, 0.436891, 0.437721, 0.434816", \
-            "0.430339, 0.432144, 0.434339, 0.436394, 0.436229", \
-            "0.425267, 0.427272, 0.430172, 0.433222, 0.435242", \
-            "0.42291, 0.424385, 0.42751, 0.430275, 0.433475", \
-            "0.423755, 0.425045, 0.42593, 0.428535, 0.43105" \
+            "0.434734, 0.435429, 0.436704, 0.437422, 0.434268", \
+            "0.430117, 0.431902, 0.434046, 0.43599, 0.435575", \
+            "0.424781, 0.426765, 0.429615, 0.432554, 0.434324", \
+            "0.422036, 0.423472, 0.42653, 0.429183, 0.432133", \
+            "0.4222, 0.423414, 0.424165, 0.4266, 0.428863" \
           );
         }
         fall_power (energy_template) {
           index_1 ("9.0134, 27.0402, 72.1072, 144.214, 288.429");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "-0.0150564, -0.0132402, -0.0109223, -0.00916783, -0.00818668", \
-            "-0.0246664, -0.0214462, -0.0167831, -0.0127979, -0.0103349", \
-            "-0.034487, -0.0311069, -0.0257347, -0.0195862, -0.0145196", \
-            "-0.0398816, -0.0372873, -0.0325428, -0.0262925, -0.0197072", \
-            "-0.0426233, -0.0411656, -0.0379102, -0.0330539, -0.0265596" \
+            "-0.0149406, -0.0131065, -0.0107429, -0.00888764, -0.00768045", \
+            "-0.0244396, -0.0212012, -0.0164921, -0.0124057, -0.00971647", \
+            "-0.0339802, -0.0305821, -0.0251638, -0.018914, -0.0136206", \
+            "-0.0389325, -0.0363141, -0.031523, -0.0251713, -0.0183592", \
+            "-0.0408421, -0.0393373, -0.0360002, -0.0310336, -0.0243126" \
           );
         }
       }
