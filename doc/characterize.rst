@@ -63,8 +63,8 @@ Tables
        last slew and load (9 points) at the other five corners
    * - energy
      - charge from VPWR over the edge's segment times VDD, less the leakage
-       of the state after the edge over the segment, less C V\ :sup:`2` of
-       the load on a rising output
+       of the old state until the output's 50% crossing and of the new state
+       after it, less C V\ :sup:`2` of the load on a rising output
    * - pin capacitance
      - charge over swing at the middle slew and the least load, the larger
        of the pin's edges in every side state that switches the output
