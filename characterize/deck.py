@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from characterize.logic import states, when
 
 HOLD_SIEMENS = 1e-3
+SETTLE_AFTER_RAMP = 0.1     # of the ramp, for a driven Z that settles in picoseconds
 MAX_SEGMENTS = 8
 
 
@@ -100,10 +101,12 @@ class Writer:
         self.experiments = experiments
         self.vdd = corner.vdd
         self.lines = []
-        self.kept = ["w", "ramp", "eps", "seglen", "tend", "tstop", "tmax", "gpull", "doubling", "crossed", "pick"]
+        self.kept = ["w", "ramp", "eps", "seglen", "tend", "tstop", "tmax", "gpull", "gdrive", "doubling", "crossed", "pick"]
         self.kept += [f"s{index}" for index in range(1, MAX_SEGMENTS + 2)]
         self.kept += [f"r{index}" for index in range(1, MAX_SEGMENTS + 1)]
         self.kept += [f"q{index}" for index in range(1, MAX_SEGMENTS + 1)]
+        self.kept += [f"u{index}" for index in range(1, MAX_SEGMENTS + 1)]
+        self.kept += [f"a{index}" for index in range(1, MAX_SEGMENTS + 2)]
         self.families = sorted({experiment.family for experiment in experiments})
         self.clamped = sorted({output for experiment in experiments for output in experiment.initial_clamps})
 
@@ -122,9 +125,15 @@ class Writer:
         for index in range(1, count + 1):
             self.line(f"let r{index} = s{index} + ramp")
             self.line(f"let q{index} = s{index} + eps")
+            self.line(f"let u{index} = r{index} + ramp * {SETTLE_AFTER_RAMP:g}")
+        self.line("let a1 = 0")
+        for index in range(2, count + 2):
+            self.line(f"let a{index} = s{index} - seglen / 4")
         self.line(f"let tend = s{count + 1}")
         self.line("let tstop = tend + eps")
         self.line("let tmax = seglen / 200")
+        # a driven Z follows its step within a hundredth of the ramp, slowly enough to integrate smoothly
+        self.line(f"let gdrive = {self.settings.loads[-1]:.6g} * 100 / ramp")
 
         for pin in self.cell.inputs:
             points = self._points(experiment.initial[pin] * self.vdd,
@@ -135,15 +144,15 @@ class Writer:
             first = experiment.initial_clamps.get(output)
             conductance = [self._siemens(mode) for mode in modes]
             self.line(f"alter @vg_{node(output)}[pwl] = [ {self._points(self._siemens(first), conductance, 'q')} ]")
-            targets, ramped = [], []
+            # every target steps, so a driven Z settles in picoseconds and leaks at its new level at once
+            targets = []
             level = first[1] * self.vdd if first else 0.0
             for mode in modes:
                 if mode:
                     level = mode[1] * self.vdd
                 targets.append(level)
-                ramped.append(bool(mode) and mode[0] == "drive")
             first_level = first[1] * self.vdd if first else 0.0
-            self.line(f"alter @vt_{node(output)}[pwl] = [ {self._points(first_level, targets, ramped)} ]")
+            self.line(f"alter @vt_{node(output)}[pwl] = [ {self._points(first_level, targets, 'q')} ]")
         for output in self.cell.outputs:
             value = load if output == experiment.output else self.settings.loads[0]
             self.line(f"alter cl_{node(output)} = {value:.6g}")
@@ -152,15 +161,14 @@ class Writer:
     def _siemens(self, mode):
         if not mode:
             return 0.0
-        return "gpull" if mode[0] == "pull" else HOLD_SIEMENS
+        return {"pull": "gpull", "drive": "gdrive"}.get(mode[0], HOLD_SIEMENS)
 
-    def _points(self, first, values, ramp):
-        """PWL pairs: each change starts at its segment's edge and ends at r (ramp) or q (a step)."""
+    def _points(self, first, values, end):
+        """PWL pairs: each change starts at its segment's edge and ends at r (a ramp) or q (a step)."""
         points = [("0", first)]
         previous = first
         for index, value in enumerate(values, start=1):
             if value != previous:
-                end = ramp if isinstance(ramp, str) else ("r" if ramp[index - 1] else "q")
                 points += [(f"$&s{index}", previous), (f"$&{end}{index}", value)]
                 previous = value
         return " ".join(f"{time} {self._value(value)}" for time, value in points)
@@ -202,7 +210,7 @@ class Writer:
             output = node(measure.output)
             if measure.kind == "charge":
                 if "charge" in quantities:
-                    self.line(f"meas tran {name}_z integ i(vm_{output}) from=$&s{index} to=$&s{index + 1}")
+                    self.charge(name, "z", f"vm_{output}", index, f"u{index}")
                 continue
             previous = experiment.segments[index - 2].levels if index > 1 else experiment.initial
             edge = "rise" if segment.levels[measure.related] > previous[measure.related] else "fall"
@@ -224,7 +232,16 @@ class Writer:
                     if pin.use == "power":
                         self.line(f"meas tran {name}_e_{node(pin.name)} integ i(vs_{node(pin.name)}) "
                                   f"from=$&s{index} to=$&s{index + 1}")
-                self.line(f"meas tran {name}_c integ i(vi_{related}) from=$&s{index} to=$&s{index + 1}")
+                self.charge(name, "c", f"vi_{related}", index, f"s{index + 1}")
+
+    def charge(self, name, kind, source, index, end):
+        """A source's charge from the segment's edge to end, and its steady current before and after.
+
+        The steady currents are averages over the last quarter of each segment, because trapezoidal
+        integration rings from point to point in the current of an ideal source."""
+        self.line(f"meas tran {name}_{kind} integ i({source}) from=$&s{index} to=$&{end}")
+        self.line(f"meas tran {name}_{kind}0 avg i({source}) from=$&a{index} to=$&s{index}")
+        self.line(f"meas tran {name}_{kind}1 avg i({source}) from=$&a{index + 1} to=$&s{index + 1}")
 
     # the whole deck
 

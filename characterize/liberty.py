@@ -136,6 +136,9 @@ def logic_cell(result, area, settings):
             for table_name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 if table_name in arc_result.tables:
                     lines += table(table_name, "delay_template", arc_result.tables[table_name], NS, 8)
+                elif arc.kind == "three_state_disable" and table_name.endswith("transition"):
+                    # Z floats after a disable, so it has no transition of its own
+                    lines += [f"        {table_name} (scalar) {{", '          values ("0");', "        }"]
             lines.append("      }")
             if "rise_power" in arc_result.tables or "fall_power" in arc_result.tables:
                 lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']

@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass, field
 
+from characterize import deck
 from characterize.logic import states, when
 
 
@@ -157,9 +158,27 @@ def collect(cell, corner, settings, experiments, figures):
                 result.states[name] = picked
         results.append(result)
 
-    # pin capacitance, charge over swing at the middle slew and the least load
-    middle, least = slews[len(slews) // 2], loads[0]
+    # pin capacitance, charge over swing at the fastest slew and the least load
+    fastest, least = slews[0], loads[0]
     capacitance = {}
+
+    def switched(experiment, index, kind):
+        """Charge into a pin, less the steady current that flows through it before and after its switching.
+
+        An input's window is its whole segment, because the charge of the next stage follows the output, and
+        its steady current is taken to switch at the output's 50% crossing. A three-state output is stepped
+        through the clamp and settles in picoseconds, so it leaks at its new level over the whole window."""
+        prefix = f"{point(experiment, fastest, least)}_{index}"
+        ramp = family_slew[experiment.family] * settings.slew_factors[fastest] / span
+        before, after = (_figure(figures, f"{prefix}_{kind}{end}", where) for end in (0, 1))
+        if kind == "z":
+            steady = after * ramp * (1 + deck.SETTLE_AFTER_RAMP)
+        else:
+            length = _figure(figures, f"p{experiment.index}_window", where) + 2 * ramp
+            crossing = min(max(ramp * settings.delay_share + _figure(figures, f"{prefix}_d", where), 0.0), length)
+            steady = before * crossing + after * (length - crossing)
+        return -(_figure(figures, f"{prefix}_{kind}", where) - steady)
+
     for pin in cell.inputs + [output for output in cell.outputs if cell.pins[output].three_state]:
         rises, falls = [], []
         for experiment in experiments:
@@ -167,14 +186,13 @@ def collect(cell, corner, settings, experiments, figures):
                 measure = segment.measure
                 if not measure:
                     continue
-                prefix = f"{point(experiment, middle, least)}_{index}"
                 if measure.kind == "charge" and measure.output == pin:
-                    charge = -_figure(figures, f"{prefix}_z", where)
+                    charge = switched(experiment, index, "z")
                     held = settings.loads[least] * vdd
                     (rises if measure.direction == "rise" else falls).append(
                         (charge - held if measure.direction == "rise" else -charge - held) / vdd)
                 elif measure.kind != "charge" and measure.related == pin:
-                    charge = -_figure(figures, f"{prefix}_c", where)
+                    charge = switched(experiment, index, "c")
                     rising = segment.levels[pin] > previous_levels(experiment, index)[pin]
                     (rises if rising else falls).append((charge if rising else -charge) / vdd)
         if not rises or not falls:

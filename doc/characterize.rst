@@ -66,8 +66,10 @@ Tables
        of the old state until the output's 50% crossing and of the new state
        after it, less C V\ :sup:`2` of the load on a rising output
    * - pin capacitance
-     - charge over swing at the middle slew and the least load, the larger
-       of the pin's edges in every side state that switches the output
+     - charge over swing at the fastest slew and the least load, the larger
+       of the pin's edges in every side state that switches the output, less
+       the pin's steady current (the average over the last quarter of the
+       segments before and after, switched at the output's 50% crossing)
    * - leakage
      - a DC operating point for every input state, at gmin 1e-18 S and
        abstol 1e-20 A
@@ -90,17 +92,24 @@ and the delay runs from the enable's 50% point to Z's. After each enable the
 driver is turned off again with a weak pull towards the other rail, of
 conductance C\ :sub:`max` / (2 W) for the largest load C\ :sub:`max` and the
 pilot's window W, and the disable delay runs from the enable's 50% point to
-Z moving 10% of the swing. The last two segments drive Z from a source through
-the clamp while the driver is off, and the charge over swing, less the load's,
-is Z's capacitance. The clamp is a behavioural current source whose
-conductance is exactly zero while it is off, so it adds nothing to the
-femtoampere currents of a floating node at ss.
+Z moving 10% of the swing. The last two segments step Z through the clamp
+while the driver is off, with a conductance that lets Z settle within a
+hundredth of the ramp, and the charge over swing, less the load's and less
+the steady leakage at Z's new level, is Z's capacitance. The step keeps the
+window short, because at fs_100C the off gate leaks nanoamperes, and a ramped
+drive left a quarter of Z's charge in doubt. The clamp is a behavioural
+current source whose conductance is exactly zero while it is off, so it adds
+nothing to the femtoampere currents of a floating node at ss.
 
 A pass input (A0 and A1 of a transmission-gate mux) is switched only in side
 states that pass it to the output, so its capacitance is taken with the path
 on and includes the cell's own next stage. The tests in
 ``tests/test_characterize_paths.py`` run both paths on netlists of our own
-under ``tests/cases/characterize/`` at all seven corners.
+under ``tests/cases/characterize/`` at all seven corners, and compare Z's
+capacitance and A0's with a second measurement of their own. Z agrees within
+1% at every corner. A0 agrees within 1.2% except at fs_100C, where the off
+gate leaks about 5.6 nA from A0 into A1, and A0 reads 5.10 fF rising against
+4.80 fF. That case is a listed miss in ``tests/misses.toml``.
 
 The gmin repeat
 ---------------

@@ -93,9 +93,9 @@ library (on12_ff_100C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.99854;
-      rise_capacitance : 1.99738;
-      fall_capacitance : 1.99854;
+      capacitance : 1.99822;
+      rise_capacitance : 1.99822;
+      fall_capacitance : 1.99751;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }

@@ -93,9 +93,9 @@ library (on12_fs_100C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.94535;
-      rise_capacitance : 1.94535;
-      fall_capacitance : 1.94501;
+      capacitance : 1.94492;
+      rise_capacitance : 1.94492;
+      fall_capacitance : 1.94481;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }

@@ -93,9 +93,9 @@ library (on12_fs_n40C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.70873;
-      rise_capacitance : 1.70871;
-      fall_capacitance : 1.70873;
+      capacitance : 1.7087;
+      rise_capacitance : 1.7087;
+      fall_capacitance : 1.7083;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }

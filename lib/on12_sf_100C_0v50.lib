@@ -93,9 +93,9 @@ library (on12_sf_100C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.87686;
-      rise_capacitance : 1.87601;
-      fall_capacitance : 1.87686;
+      capacitance : 1.88877;
+      rise_capacitance : 1.8724;
+      fall_capacitance : 1.88877;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }

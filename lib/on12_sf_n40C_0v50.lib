@@ -93,9 +93,9 @@ library (on12_sf_n40C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.7517;
-      rise_capacitance : 1.75138;
-      fall_capacitance : 1.7517;
+      capacitance : 1.75197;
+      rise_capacitance : 1.75197;
+      fall_capacitance : 1.75188;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }

@@ -93,9 +93,9 @@ library (on12_ss_n40C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.67039;
-      rise_capacitance : 1.67039;
-      fall_capacitance : 1.67015;
+      capacitance : 1.66983;
+      rise_capacitance : 1.66983;
+      fall_capacitance : 1.66983;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }

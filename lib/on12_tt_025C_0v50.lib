@@ -93,9 +93,9 @@ library (on12_tt_025C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.77282;
-      rise_capacitance : 1.77271;
-      fall_capacitance : 1.77282;
+      capacitance : 1.77209;
+      rise_capacitance : 1.77158;
+      fall_capacitance : 1.77209;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }

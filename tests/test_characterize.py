@@ -222,7 +222,7 @@ def test_inverter_run_collects(inverter_run):
     ("g0_01_1_v", 0.26, "not near 0 V"),
     ("g0_01_2_v", 0.44, "not near 0.5 V"),
     ("l1_vpwr", 1e-12, "negative leakage"),
-    ("g0_10_1_c", 1e-16, "pin A takes"),
+    ("g0_00_1_c", 1e-16, "pin A takes"),
 ])
 def test_spoiled_figure(inverter_run, name, value, message):
     cell, corner, settings, experiments, figures = inverter_run
