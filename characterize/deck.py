@@ -320,8 +320,6 @@ class Writer:
         self.line(f"print {' '.join(names)}")
 
     def text(self):
-        body = self.lines
-        self.lines = []
         for experiment in self.experiments:
             self.pilot(experiment)
         for number, family in enumerate(self.families):
@@ -337,10 +335,8 @@ class Writer:
         for experiment in self.experiments:
             self.grid(experiment)
         self.leakage()
-        control = self.lines
-        self.lines = body
         return self._circuit() + [".control", "set noaskquit"] + \
-            [f"let {name} = 0" for name in self.kept] + control + [".endc", ".end"]
+            [f"let {name} = 0" for name in self.kept] + self.lines + [".endc", ".end"]
 
     def _circuit(self):
         cell, corner = self.cell, self.corner
