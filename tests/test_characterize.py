@@ -219,9 +219,9 @@ def test_inverter_run_collects(inverter_run):
 
 @pytest.mark.parametrize("name, value, message", [
     ("p0_crossed", 0.0, "did not settle within 12 doublings"),
-    ("g0_01_1_v", 0.26, "not near 0 V"),
-    ("g0_01_2_v", 0.44, "not near 0.5 V"),
-    ("l1_vpwr", 1e-12, "negative leakage"),
+    ("g0_01_1_v", 0.0501, "not near 0 V"),
+    ("g0_01_2_v", 0.4499, "not near 0.5 V"),
+    ("l1_vpwr", 1e-30, "negative leakage"),
     ("g0_00_1_c", 1e-16, "pin A takes"),
 ])
 def test_spoiled_figure(inverter_run, name, value, message):
@@ -231,6 +231,13 @@ def test_spoiled_figure(inverter_run, name, value, message):
     spoiled[name] = value
     with pytest.raises(results.ResultError, match=message):
         results.collect(cell, corner, settings, experiments, spoiled)
+
+
+@pytest.mark.parametrize("name, value", [("g0_01_1_v", 0.0499), ("g0_01_2_v", 0.4501)])
+def test_settled_just_inside(inverter_run, name, value):
+    cell, corner, settings, experiments, figures = inverter_run
+    spoiled = {**figures, name: value}
+    results.collect(cell, corner, settings, experiments, spoiled)
 
 
 def test_missing_figure(inverter_run):
