@@ -187,15 +187,13 @@ class Writer:
                 continue
             name = f"{tag}_{index}_v"
             self.line(f"meas tran {name} find v({node(measure.output)}) at=$&s{index + 1}")
-            share = self.settings.settle_share
+            high, low = (1 - self.settings.settle_share) * self.vdd, self.settings.settle_share * self.vdd
             if measure.kind == "delay":
-                high = measure.direction == "rise"
+                bound = f"gt {high:.6g}" if measure.direction == "rise" else f"lt {low:.6g}"
             else:
-                high = measure.direction == "fall"
-            bound = (1 - share) * self.vdd if high else share * self.vdd
-            if measure.kind == "disable":
-                high = not high
-            conditions.append(f"({name} {'gt' if high else 'lt'} {bound:.6g})")
+                # a disabled Z has left its driven rail
+                bound = f"lt {high:.6g}" if measure.direction == "fall" else f"gt {low:.6g}"
+            conditions.append(f"({name} {bound})")
         return " & ".join(conditions)
 
     def edges(self, tag, experiment, quantities):
@@ -271,16 +269,20 @@ class Writer:
         self.line("quit")
         self.line("end")
         self.edges(tag, experiment, ())
-        slowest = f"{tag}_slew"
-        self.line(f"let {slowest} = 0")
-        for index, segment in enumerate(experiment.segments, start=1):
-            if segment.measure and segment.measure.kind == "delay":
-                self.line(f"let pick = {tag}_{index}_t")
-                self.line(f"if pick gt {slowest}")
-                self.line(f"let {slowest} = pick")
-                self.line("end")
-        self.line(f"print {slowest}")
-        self.kept += [f"{tag}_window", f"{tag}_crossed", slowest]
+        self.maximum(f"{tag}_slew", [f"{tag}_{index}_t" for index, segment in enumerate(experiment.segments, start=1)
+                                     if segment.measure and segment.measure.kind == "delay"])
+        self.kept += [f"{tag}_window", f"{tag}_crossed"]
+
+    def maximum(self, name, vectors):
+        """A kept vector set to the largest of others, and printed."""
+        self.kept.append(name)
+        self.line(f"let {name} = 0")
+        for vector in vectors:
+            self.line(f"let pick = {vector}")
+            self.line(f"if pick gt {name}")
+            self.line(f"let {name} = pick")
+            self.line("end")
+        self.line(f"print {name}")
 
     def grid(self, experiment):
         slews, loads = self.settings.grid(self.corner.name)
@@ -323,15 +325,8 @@ class Writer:
         for experiment in self.experiments:
             self.pilot(experiment)
         for number, family in enumerate(self.families):
-            name = f"f{number}_slew"
-            self.kept.append(name)
-            self.line(f"let {name} = 0")
-            for experiment in self.experiments:
-                if experiment.family == family:
-                    self.line(f"if p{experiment.index}_slew gt {name}")
-                    self.line(f"let {name} = p{experiment.index}_slew")
-                    self.line("end")
-            self.line(f"print {name}")
+            self.maximum(f"f{number}_slew", [f"p{experiment.index}_slew" for experiment in self.experiments
+                                             if experiment.family == family])
         for experiment in self.experiments:
             self.grid(experiment)
         self.leakage()

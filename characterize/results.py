@@ -93,16 +93,20 @@ def collect(cell, corner, settings, experiments, figures):
     def previous_levels(experiment, index):
         return experiment.segments[index - 2].levels if index > 1 else experiment.initial
 
+    def timing(experiment, slew, prefix):
+        """The ramp and length of a segment, and when its output crosses 50%, from the segment's start."""
+        ramp = family_slew[experiment.family] * settings.slew_factors[slew] / span
+        length = _figure(figures, f"p{experiment.index}_window", where) + 2 * ramp
+        crossing = ramp * settings.delay_share + _figure(figures, f"{prefix}_d", where)
+        return ramp, length, min(max(crossing, 0.0), length)
+
     def energy(experiment, index, slew, load):
         segment = experiment.segments[index - 1]
         prefix = f"{point(experiment, slew, load)}_{index}"
         supplied = sum(-vdd * _figure(figures, f"{prefix}_e_{name}", where) for name in powers)
-        ramp = family_slew[experiment.family] * settings.slew_factors[slew] / span
-        length = _figure(figures, f"p{experiment.index}_window", where) + 2 * ramp
 
         # the old state leaks until the output crosses, the new one after
-        crossing = ramp * settings.delay_share + _figure(figures, f"{prefix}_d", where)
-        crossing = min(max(crossing, 0.0), length)
+        _, length, crossing = timing(experiment, slew, prefix)
         before = by_state[tuple(sorted(previous_levels(experiment, index).items()))]
         after = by_state[tuple(sorted(segment.levels.items()))]
         supplied -= before * crossing + after * (length - crossing)
@@ -169,13 +173,12 @@ def collect(cell, corner, settings, experiments, figures):
         its steady current is taken to switch at the output's 50% crossing. A three-state output is stepped
         through the clamp and settles in picoseconds, so it leaks at its new level over the whole window."""
         prefix = f"{point(experiment, fastest, least)}_{index}"
-        ramp = family_slew[experiment.family] * settings.slew_factors[fastest] / span
         before, after = (_figure(figures, f"{prefix}_{kind}{end}", where) for end in (0, 1))
         if kind == "z":
+            ramp = family_slew[experiment.family] * settings.slew_factors[fastest] / span
             steady = after * ramp * (1 + deck.SETTLE_AFTER_RAMP)
         else:
-            length = _figure(figures, f"p{experiment.index}_window", where) + 2 * ramp
-            crossing = min(max(ramp * settings.delay_share + _figure(figures, f"{prefix}_d", where), 0.0), length)
+            _, length, crossing = timing(experiment, fastest, prefix)
             steady = before * crossing + after * (length - crossing)
         return -(_figure(figures, f"{prefix}_{kind}", where) - steady)
 

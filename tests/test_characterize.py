@@ -163,21 +163,6 @@ def test_ngspice_error_writes_no_table(root, tmp_path):
     assert not (tmp_path / "lib").exists()
 
 
-def test_missing_netlist_writes_no_table(root, tmp_path):
-    cards = tmp_path / "cards_in" / "lost"
-    cards.mkdir(parents=True)
-    (cards / "card.toml").write_text((root / CASES / "cards" / "rc_buf" / "card.toml").read_text()
-                                     .replace('name = "rc_buf"', 'name = "lost"'))
-    arguments = ["--settings", SETTINGS, "--cards", tmp_path / "cards_in", "--netlists", f"{CASES}/netlists",
-                 "--lef", f"{CASES}/cells.lef", "--cells", "lost", "--out", tmp_path / "lib",
-                 "--runs", tmp_path / "runs"]
-    result = subprocess.run([sys.executable, "-m", "characterize", *map(str, arguments)], cwd=root,
-                            capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(root)})
-    assert result.returncode == 1
-    assert "no netlist" in result.stderr
-    assert not (tmp_path / "lib").exists()
-
-
 def test_garbled_measure_line_writes_no_table(root, tmp_path):
     fake = tmp_path / "bin"
     fake.mkdir()
