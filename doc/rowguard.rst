@@ -122,7 +122,10 @@ pin shape must lie inside a drawn shape of the same metal that carries a
 label of the pin's own net, and every labelled net of a metal must have a
 LEF PIN. Every shape on the metals that ``[lef] metals`` names must lie under
 a PIN or an OBS of that metal, and a PIN or OBS on any other metal is a
-finding. A LEF macro with no GDS cell is named in a note and not judged.
+finding. Each macro's PIN and OBS are read from its own shapes, so a macro
+without OBS has none, even when another macro of the same LEF file has OBS
+on many layers. A LEF macro with no GDS cell is named in a note and not
+judged.
 
 **abutment** places every pair of cells side by side, each as drawn (N) and
 mirrored about its vertical axis (FN), so a library of n cells gives 4n\ :sup:`2`

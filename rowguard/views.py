@@ -116,9 +116,12 @@ def read_lef(paths, dbu=0.001):
             for index in layout.layer_indexes():
                 name = layout.get_info(index).name
                 shapes = cell.shapes(index)
+                # Skip the layers that this macro leaves empty, because every macro of the file
+                # shares the layout's layers, and an empty OBS layer would still be judged.
+                if shapes.is_empty():
+                    continue
                 if name == "OUTLINE":
-                    box = kdb.Region(shapes).bbox()
-                    macro.size = None if box.empty() else box
+                    macro.size = kdb.Region(shapes).bbox()
                     continue
                 metal, _, purpose = name.rpartition(".")
                 if purpose == "OBS":

@@ -292,6 +292,62 @@ def test_macro_without_gds_is_noted(check, library):
     assert "note: LEF macros with no GDS cell, not judged: on12_fill_2" in out
 
 
+# several macros in one LEF
+
+def two_cells(tmp_path, rules):
+    """The GDS of tests/cases/lef/two_macros.lef: pin A on li1 in both, and one more li1 shape in the first."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    for name, width in (("macro_with_obs", 920), ("macro_without_obs", 460)):
+        cell = layout.create_cell(name)
+        cell.shapes(layer(layout, rules, "boundary")).insert(kdb.Box(0, 0, width, 4080))
+        for purpose in ("li1", "li1_pin"):
+            cell.shapes(layer(layout, rules, purpose)).insert(kdb.Box(145, 1000, 315, 2000))
+        cell.shapes(layer(layout, rules, "li1_label")).insert(kdb.Text("A", kdb.Trans(230, 1500)))
+        if name == "macro_with_obs":
+            cell.shapes(layer(layout, rules, "li1")).insert(kdb.Box(605, 1000, 775, 2000))
+    path = tmp_path / "two_macros.gds"
+    layout.write(str(path))
+    return path
+
+
+def findings_by_cell(report):
+    found = {}
+    for item in json.loads(report.read_text())["findings"]:
+        found.setdefault(item["cell"], []).append((item["rule"], item["message"]))
+    return found
+
+
+def test_macros_keep_their_own_obstructions(root):
+    macros = views.read_lef([root / "tests" / "cases" / "lef" / "two_macros.lef"])
+    assert sorted(macros["macro_with_obs"].obstructions) == ["li1", "met2"]
+    assert macros["macro_without_obs"].obstructions == {}
+    assert {net: sorted(shapes) for net, shapes in macros["macro_without_obs"].pins.items()} == {"A": ["li1"]}
+
+
+def test_macro_without_obs_beside_one_with(check, root, tmp_path, rules):
+    report = tmp_path / "report.json"
+    lef = root / "tests" / "cases" / "lef" / "two_macros.lef"
+    code, _, _ = check("--gds", two_cells(tmp_path, rules), "--lef", lef, "--only", "lef_gds", "--json", report)
+    assert code == 1
+    assert findings_by_cell(report) == {
+        "macro_with_obs": [("lef.metals", "LEF OBS on met2, which is none of the rule table's metals")]}
+
+
+def test_missing_obstruction_beside_a_macro_without(check, root, tmp_path, rules):
+    lef = tmp_path / "edited.lef"
+    text = (root / "tests" / "cases" / "lef" / "two_macros.lef").read_text()
+    old = "    LAYER li1 ;\n      RECT 0.605 1.000 0.775 2.000 ;\n"
+    assert old in text
+    lef.write_text(text.replace(old, ""))
+    report = tmp_path / "report.json"
+    code, _, _ = check("--gds", two_cells(tmp_path, rules), "--lef", lef, "--only", "lef_gds", "--json", report)
+    assert code == 1
+    assert findings_by_cell(report) == {
+        "macro_with_obs": [("lef.metals", "LEF OBS on met2, which is none of the rule table's metals"),
+                           ("lef.obs", "li1 over 0.170 x 1.000 um is under no LEF PIN or OBS")]}
+
+
 # inputs that cannot be judged
 
 def test_missing_gds(check, library, tmp_path):
