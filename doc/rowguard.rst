@@ -72,7 +72,8 @@ its generators (``[implants]``, ``[regions]``, the tap geometry and most of
    * - taps
      - cell, the library's tap cell
    * - lef
-     - metals, the layers whose every shape must lie under a LEF PIN or OBS
+     - metals, the layers whose every shape must lie under a LEF PIN or OBS,
+       and whose pin shapes are judged against their drawing
    * - layers
      - nwell, dnwell, diff, tap, poly, licon, li1, mcon, met1, nsdm, psdm,
        lvtn, hvtp, boundary, and the ``_label`` and ``_pin`` layers of each
@@ -126,6 +127,24 @@ finding. Each macro's PIN and OBS are read from its own shapes, so a macro
 without OBS has none, even when another macro of the same LEF file has OBS
 on many layers. A LEF macro with no GDS cell is named in a note and not
 judged.
+
+lef_gds also judges the GDS pin shapes, the pin datatype of each of those
+metals (``li1_pin`` and ``met1_pin`` in on12). Our LEF writer takes its
+pin rectangles from these shapes, and both of the kit's decks read them as
+metal, so a pin shape that has come off its metal is a fault even when the
+drawing is right. A pin shape belongs to every net whose label, on the
+metal's label or pin datatype, lies inside it or on its edge. It must lie
+on drawn metal of the same layer that carries a label of its net, and it
+must not overlap metal labelled with another net. Each piece that does not
+is a finding under the rule of the pin layer (``layers.li1_pin`` or
+``layers.met1_pin``), with its size::
+
+    pin Y on li1 lies off its labelled li1 over 0.005 x 3.400 um
+    pin A on li1 overlaps li1 of net Y over 0.170 x 0.200 um
+
+A pin shape that holds no label gives ``li1 pin shape of 0.170 x 1.000 um
+carries no label of any net``. A pin shape exactly flush with the edge of
+its metal passes, as every pin shape of the on12 cells does.
 
 **abutment** places every pair of cells side by side, each as drawn (N) and
 mirrored about its vertical axis (FN), so a library of n cells gives 4n\ :sup:`2`
@@ -207,6 +226,12 @@ signoff's own copy.
      - ``pin_access/pin_no_landing.patch``, a met1 strap from the VGND rail
        of on12_inv_1 0.135 um from the landings of pin A
      - pin_access, m1.2, pin A alone, while pin Y keeps its 10 crossings
+   * - pin_shape_off_metal
+     - ``lef/pin_shape_off_metal.patch``, the li1 pin shape (67/16) of pin Y
+       of on12_inv_1 5 nm right, with its li1 and label in place
+     - lef_gds, layers.li1_pin, a strip of 0.005 x 3.400 um off Y's li1, and
+       lef.pin for the same strip, because the LEF writer takes pin Y from
+       that shape
 
 The tap block (``tests/cases/wells/tap_reach.py``) places on12_tap_1 and
 on12_inv_1 with one nwell across, so that the far edges of both diffusions
@@ -242,6 +267,11 @@ klayout.db's LEF reader skips a LEF statement that it does not know, such as
 ``CLAS`` for ``CLASS`` or a stray statement inside a PIN, with no error or
 warning. rowguard therefore judges such a macro by the geometry that was
 read. The two cases stand in ``tests/misses.toml`` as listed misses.
+
+Pin shapes are judged on the metals of ``[lef] metals`` alone, so a pin
+shape on poly or met2 is not judged. The decks pass a pin shape that lies
+off its li1, because to them it is li1, so the planted copy of
+pin_shape_off_metal stands in ``tests/misses.toml``.
 
 The tracks of the grid check are the pin columns under the labels, so a pin
 whose label sits on a horizontal branch is judged by that branch. Blocks are

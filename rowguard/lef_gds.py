@@ -1,4 +1,5 @@
-"""lef_gds: each LEF macro against its GDS cell: SIZE, pins inside labelled shapes of their nets, OBS."""
+"""lef_gds: each LEF macro against its GDS cell (SIZE, pins inside labelled shapes of their nets, OBS), and
+the cell's pin shapes on metal of their own nets."""
 
 import klayout.db as kdb
 
@@ -18,6 +19,7 @@ def check(rules, cells, macros):
         findings += size(rules, view, macro)
         findings += pins(rules, view, macro)
         findings += obstructions(rules, view, macro)
+        findings += pin_shapes(rules, view)
     extra = sorted(set(macros) - set(cells))
     if extra:
         notes.append(f"LEF macros with no GDS cell, not judged: {', '.join(extra)}")
@@ -89,3 +91,38 @@ def obstructions(rules, view, macro):
                                     f"{metal} over {length(box.width())} x {length(box.height())} um is under "
                                     "no LEF PIN or OBS"))
     return findings
+
+
+def pin_shapes(rules, view):
+    """Each pin-purpose shape on drawn metal of its own layer that carries a label of its net."""
+    findings = []
+    for metal in rules["lef"]["metals"]:
+        purpose = f"{metal}_pin"
+        rule = f"layers.{purpose}"
+        nets = view.labelled(rules, metal)
+        labels = view.texts(rules, f"{metal}_label") + view.texts(rules, purpose)
+        for shape in view.region(rules, purpose).merged().each():
+            pin = kdb.Region(shape)
+            owners = sorted({net for net, point in labels if shape.inside(point)})
+            if not owners:
+                box = shape.bbox()
+                findings.append(Finding(view.name, NAME, rule, box.left / 1000, box.bottom / 1000,
+                                        f"{metal} pin shape of {length(box.width())} x {length(box.height())} um "
+                                        "carries no label of any net"))
+            for net in owners:
+                others = kdb.Region()
+                for other in sorted(set(nets) - {net}):
+                    others += nets[other]
+                    for piece in (pin & nets[other]).each():
+                        findings.append(over(view, rule, piece,
+                                             f"pin {net} on {metal} overlaps {metal} of net {other}"))
+                for piece in (pin - nets[net] - others).each():
+                    findings.append(over(view, rule, piece, f"pin {net} on {metal} lies off its labelled {metal}"))
+    return findings
+
+
+def over(view, rule, piece, message):
+    """A finding at a piece's lowest-left corner, with the size of its box."""
+    box = piece.bbox()
+    return Finding(view.name, NAME, rule, box.left / 1000, box.bottom / 1000,
+                   f"{message} over {length(box.width())} x {length(box.height())} um")

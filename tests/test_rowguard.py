@@ -292,6 +292,94 @@ def test_macro_without_gds_is_noted(check, library):
     assert "note: LEF macros with no GDS cell, not judged: on12_fill_2" in out
 
 
+# GDS pin shapes
+
+def shapes_of(layout, rules, name):
+    return layout.top_cell().shapes(layer(layout, rules, name))
+
+
+def move_pin_shape(rules, right, dx):
+    """The li1 pin shape whose right edge is at x = right (dbu), moved dx along x."""
+    def change(layout, cell):
+        shapes = cell.shapes(layer(layout, rules, "li1_pin"))
+        [shape] = [shape for shape in shapes.each() if shape.bbox().right == right]
+        polygon = shape.polygon.moved(dx, 0)
+        shapes.erase(shape)
+        shapes.insert(polygon)
+    return change
+
+
+def test_pin_shape_flush_with_its_metal_passes(check, library, rules):
+    layout = kdb.Layout()
+    layout.read(str(library / "on12_inv_1.gds"))
+    drawn = kdb.Region(shapes_of(layout, rules, "li1")).merged()
+    [pin] = [shape.polygon for shape in shapes_of(layout, rules, "li1_pin").each() if shape.bbox().right == 1235]
+    # Y's pin shape is the whole of its li1, so every edge is flush
+    assert (kdb.Region(pin) - drawn).is_empty()
+    assert [polygon for polygon in drawn.each() if polygon.bbox().right == 1235] == [pin]
+    code, out, _ = check("--gds", *gds(library), "--lef", library / "on12.lef", "--only", "lef_gds")
+    assert code == 0, out
+
+
+@pytest.mark.parametrize("dx, texts", [
+    (5, ["pin Y on li1 lies off its labelled li1 over 0.005 x 3.400 um"]),
+    (-5, ["pin Y on li1 lies off its labelled li1 over 0.005 x 0.330 um",
+          "pin Y on li1 lies off its labelled li1 over 0.005 x 1.010 um",
+          "pin Y on li1 lies off its labelled li1 over 0.005 x 2.060 um"]),
+], ids=["right", "left"])
+def test_pin_shape_one_step_off_its_metal(check, library, tmp_path, rules, dx, texts):
+    cell = edited(library, tmp_path, "on12_inv_1", move_pin_shape(rules, 1235, dx))
+    code, out, _ = check("--gds", *gds(library, on12_inv_1=cell), "--lef", library / "on12.lef", "--only", "lef_gds")
+    assert code == 1
+    rows = findings(out)
+    assert all("layers.li1_pin" in row for row in rows)
+    assert sorted(row.split("  ")[-1] for row in rows) == texts
+
+
+@pytest.mark.parametrize("label, text", [
+    ("A", "pin A on li1 lies off its labelled li1 over 0.170 x 1.000 um"),
+    (None, "li1 pin shape of 0.170 x 1.000 um carries no label of any net"),
+], ids=["labelled", "unlabelled"])
+def test_pin_shape_over_no_metal(check, library, tmp_path, rules, label, text):
+    def change(layout, cell):
+        cell.shapes(layer(layout, rules, "li1_pin")).insert(kdb.Box(50, 1000, 220, 2000))
+        if label:
+            cell.shapes(layer(layout, rules, "li1_pin")).insert(kdb.Text(label, kdb.Trans(135, 1500)))
+    cell = edited(library, tmp_path, "on12_inv_1", change)
+    code, out, _ = check("--gds", *gds(library, on12_inv_1=cell), "--lef", library / "on12.lef", "--only", "lef_gds")
+    assert code == 1
+    [row] = findings(out)
+    assert "layers.li1_pin" in row and text in row
+
+
+def test_pin_shape_over_another_net(check, library, tmp_path, rules):
+    # Y's own pin shape is taken away first, because A's would merge with it
+    def change(layout, cell):
+        shapes = cell.shapes(layer(layout, rules, "li1_pin"))
+        [shape] = [shape for shape in shapes.each() if shape.bbox().right == 1235]
+        shapes.erase(shape)
+        shapes.insert(kdb.Box(1065, 2300, 1235, 2500))
+        shapes.insert(kdb.Text("A", kdb.Trans(1150, 2400)))
+    cell = edited(library, tmp_path, "on12_inv_1", change)
+    code, out, _ = check("--gds", *gds(library, on12_inv_1=cell), "--lef", library / "on12.lef", "--only", "lef_gds")
+    assert code == 1
+    [row] = findings(out)
+    assert "layers.li1_pin" in row and "pin A on li1 overlaps li1 of net Y over 0.170 x 0.200 um" in row
+
+
+def test_met1_pin_shape_off_its_rail(check, library, tmp_path, rules):
+    def change(layout, cell):
+        shapes = cell.shapes(layer(layout, rules, "met1_pin"))
+        [shape] = [shape for shape in shapes.each() if shape.bbox().bottom == 3840]
+        box = shape.box
+        shapes.erase(shape)
+        shapes.insert(box.moved(0, 5))
+    cell = edited(library, tmp_path, "on12_inv_1", change)
+    code, out, _ = check("--gds", *gds(library, on12_inv_1=cell), "--lef", library / "on12.lef", "--only", "lef_gds")
+    assert code == 1
+    assert "pin VPWR on met1 lies off its labelled met1 over 1.380 x 0.005 um" in out
+
+
 # several macros in one LEF
 
 def two_cells(tmp_path, rules):

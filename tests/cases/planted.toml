@@ -127,3 +127,19 @@ figures = { "on12_inv_1.A.access_points" = 0, "on12_inv_1.Y.access_points" = 10 
 check = "pin_access"
 rule = "m1.2"
 message = "pin A has no legal landing at any of its 2 crossings; at the nearest, (0.690, 1.530), the met1 landing lies 0.135 um from other met1, under m1.2 (0.140 um)"
+
+# the LEF writer takes Y's rectangles from the moved pin shape, so the LEF pin is off too
+[[case]]
+name = "pin_shape_off_metal"
+patch = "tests/cases/lef/pin_shape_off_metal.patch"
+cell = "on12_inv_1"
+
+[[case.finding]]
+check = "lef_gds"
+rule = "layers.li1_pin"
+message = "pin Y on li1 lies off its labelled li1 over 0.005 x 3.400 um"
+
+[[case.finding]]
+check = "lef_gds"
+rule = "lef.pin"
+message = "LEF pin Y on li1 lies outside its labelled shape over 0.005 x 3.400 um"

@@ -71,7 +71,7 @@ one measures.
 | --- | --- |
 | grid | every shape and label on the manufacturing grid, a prBoundary at the origin a whole number of sites wide and one template high, every signal pin centred on an li1 track |
 | wells | the nwell bottom edge at the template's height in every cell, and no diffusion farther from a tap licon than LU.2 and LU.3 allow, measured as Magic's sky130A deck grows tap reach, in each cell between two taps and in any block |
-| lef_gds | LEF SIZE equal to the prBoundary, every LEF pin inside a labelled shape of its own net, every li1 and met1 shape under a PIN or OBS |
+| lef_gds | LEF SIZE equal to the prBoundary, every LEF pin inside a labelled shape of its own net, every li1 and met1 shape under a PIN or OBS, every GDS pin shape on li1 or met1 that carries a label of its own net |
 | abutment | every pair of cells side by side in both flips, with each rail at full width across the joint, the nwell at the same heights on both sides, and no width or spacing error of the wells and implants that the joint adds |
 | pin_access | every signal pin with at least one crossing of an li1 track and a free met1 track where a legal mcon and met1 landing fit, clear of the cell's other met1 |
 
