@@ -1,6 +1,7 @@
 """characterize: NLDM Liberty at every corner of a signoff configuration, from ngspice on extracted netlists."""
 
 import argparse
+import math
 import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -19,14 +20,51 @@ class RunError(Exception):
 
 def characterise(task):
     cell, corner, settings, runs = task
+    folder = Path(runs) / cell.name / corner.name
     try:
-        experiments, text = deck.write(cell, corner, settings)
-        figures = ngspice.run(text, Path(runs) / cell.name / corner.name, corner.models)
-        return results.collect(cell, corner, settings, experiments, figures)
+        experiments, points, text, described = deck.write(cell, corner, settings)
+        figures = ngspice.run(text, folder, corner.models, points=described)
+        results.pilots(cell, corner, settings, experiments, figures)
+        readings = results.operating_points(cell, corner, points, figures)
+        readings.update(resolve(cell, corner, settings, points, readings, folder))
+        return results.collect(cell, corner, settings, experiments, figures, points, readings)
     except results.ResultError as error:
         raise RunError(str(error)) from None
     except (ngspice.SimulationError, ValueError) as error:
         raise RunError(f"{cell.name} at {corner.name}: {error}") from None
+
+
+def instances_for(settings, current, instances):
+    """Instances whose summed current should reach twice the resolved current, judged from the last reading."""
+    reading = max(abs(current), settings.resolved / 100 / instances)
+    return min(settings.instances, max(instances + 1, math.ceil(2 * settings.resolved / reading)))
+
+
+def resolve(cell, corner, settings, points, readings, folder):
+    """Leakage points below the resolved current, measured again on instances of the cell in parallel.
+
+    Each round is sized from the smallest current still below the limit, and a point that is still below
+    it at the most instances, or after the last round, is an error."""
+    low = [point for point in points if abs(readings[point.tag].total) / corner.vdd < settings.resolved]
+    found = {}
+    instances = 1
+    for number in range(settings.rounds):
+        if not low:
+            return found
+        current = min(abs(found.get(point.tag, readings[point.tag]).total) for point in low) / corner.vdd
+        if instances == settings.instances:
+            break
+        instances = instances_for(settings, current, instances)
+        text, described = deck.parallel(cell, corner, settings, low, instances)
+        figures = ngspice.run(text, folder / f"parallel{number}", corner.models, points=described)
+        found.update(results.operating_points(cell, corner, low, figures, instances))
+        low = [point for point in low if abs(found[point.tag].total) * instances / corner.vdd < settings.resolved]
+    if low:
+        worst = min(low, key=lambda point: abs(found[point.tag].total))
+        raise results.ResultError(
+            f"{cell.name} at {corner.name}: {worst.what} sums to {abs(found[worst.tag].total) * instances / corner.vdd:.3g} A "
+            f"on {instances} instances, below the {settings.resolved:g} A that is read directly")
+    return found
 
 
 def areas(lef_paths):
@@ -159,4 +197,7 @@ def run(arguments):
 
     for line in lines:
         print(f"leakage gmin repeat, {line}{' (open: ' + PENDING_KEY + ')' if missed else ''}")
+    for (cell, corner), result in sorted(done.items()):
+        for what, count in result.parallel.items():
+            print(f"leakage of {cell} at {corner}, {what}: measured on {count} instances in parallel")
     return 0

@@ -1,5 +1,6 @@
-"""One ngspice deck a cell and corner: pilots, then every grid, then the leakage points."""
+"""One ngspice deck a cell and corner: pilot starts, pilots, every grid, then the leakage points."""
 
+import itertools
 from dataclasses import dataclass, field
 
 from characterize.logic import states, when
@@ -23,6 +24,18 @@ class Segment:
     levels: dict        # every input after this segment's edge
     clamps: dict = field(default_factory=dict)     # output: (hold | pull | drive, level)
     measure: Measure = None
+
+
+@dataclass
+class Point:
+    """A DC operating point: inputs at state, each held output at its level through the clamp."""
+    tag: str
+    state: dict
+    holds: dict         # output: level, as a share of VDD
+    what: str           # for messages
+
+    def figure(self, name):
+        return f"{self.tag}_{name}"
 
 
 @dataclass
@@ -89,6 +102,25 @@ def experiments(cell):
     return found
 
 
+def leakage_points(cell, settings, corner):
+    """Every input state, with each disabled three-state output held at 0 and at VDD in turn.
+
+    At the gmin check's corner the points of the first state are repeated at the check's gmin."""
+    found = []
+    for number, state in enumerate(states(cell.inputs)):
+        disabled = [output for output in cell.outputs
+                    if cell.pins[output].three_state and cell.pins[output].three_state(state)]
+        for levels in itertools.product((0, 1), repeat=len(disabled)):
+            holds = dict(zip(disabled, levels))
+            tag = f"l{number}" + (f"_h{''.join(map(str, levels))}" if disabled else "")
+            held = ", ".join(f"{output} held at {level * corner.vdd:g} V" for output, level in holds.items())
+            found.append(Point(tag, state, holds, f"leakage with {when(state)}" + (f", {held}" if held else "")))
+    if corner.name == settings.gmin_check_corner:
+        found += [Point(f"{point.tag}_gmin", point.state, point.holds, f"{point.what}, at {settings.gmin_check}")
+                  for point in found if point.tag.split("_")[0] == "l0"]
+    return found
+
+
 def node(name):
     return name.lower()
 
@@ -101,14 +133,17 @@ class Writer:
         self.experiments = experiments
         self.vdd = corner.vdd
         self.lines = []
-        self.kept = ["w", "ramp", "eps", "seglen", "tend", "tstop", "tmax", "gpull", "gdrive", "doubling", "crossed", "pick"]
+        self.kept = ["w", "ramp", "eps", "seglen", "tend", "tstop", "tmax", "gpull", "gdrive", "doubling", "crossed",
+                     "pick", "refused"]
         self.kept += [f"s{index}" for index in range(1, MAX_SEGMENTS + 2)]
         self.kept += [f"r{index}" for index in range(1, MAX_SEGMENTS + 1)]
         self.kept += [f"q{index}" for index in range(1, MAX_SEGMENTS + 1)]
         self.kept += [f"u{index}" for index in range(1, MAX_SEGMENTS + 1)]
         self.kept += [f"a{index}" for index in range(1, MAX_SEGMENTS + 2)]
         self.families = sorted({experiment.family for experiment in experiments})
-        self.clamped = sorted({output for experiment in experiments for output in experiment.initial_clamps})
+        # every output has a clamp, which is exactly open while its conductance is zero
+        self.clamped = list(cell.outputs)
+        self.points = {}
 
     def line(self, text=""):
         self.lines.append(text)
@@ -177,6 +212,25 @@ class Writer:
     def _value(value):
         return f"$&{value}" if isinstance(value, str) else f"{value:.6g}"
 
+    # DC points
+
+    def operating_point(self, point):
+        """Inputs and clamps set by their DC values, then op; the log marks the point for its messages."""
+        self.points[point.tag] = point.what
+        self.line(f"echo point {point.tag}")
+        for pin, level in point.state.items():
+            self.line(f"alter vi_{node(pin)} dc = {level * self.vdd:.6g}")
+        for output in self.clamped:
+            held = output in point.holds
+            self.line(f"alter vg_{node(output)} dc = {HOLD_SIEMENS if held else 0:g}")
+            self.line(f"alter vt_{node(output)} dc = {point.holds.get(output, 0) * self.vdd:.6g}")
+        self.line("op")
+        self.line("echo point done")
+
+    def reset_clamps(self):
+        for output in self.clamped:
+            self.line(f"alter vg_{node(output)} dc = 0")
+
     # measures
 
     def settle(self, tag, experiment):
@@ -243,11 +297,51 @@ class Writer:
 
     # the whole deck
 
+    def starts(self):
+        """Each pilot's first window: the largest load taken to VDD/2 by the on-current of the output's path.
+
+        The on-current is the current into the output held at VDD/2 in the state after each measured edge,
+        and the slowest edge of an experiment sets its start."""
+        charge = self.settings.loads[-1] * self.vdd * self.settings.delay_share
+        self.line("let refused = 0")
+        for experiment in self.experiments:
+            tag = f"p{experiment.index}"
+            start = f"{tag}_start"
+            self.kept.append(start)
+            self.line(f"let {start} = 0")
+            currents = []
+            for index, segment in enumerate(experiment.segments, start=1):
+                measure = segment.measure
+                if not measure or measure.kind != "delay":
+                    continue
+                point = Point(f"{tag}_{index}", segment.levels, {measure.output: self.settings.delay_share},
+                              f"pilot start of {experiment.family}, {measure.output} {measure.direction} "
+                              f"with {when(segment.levels)}")
+                self.operating_point(point)
+                current = f"{tag}_{index}_on"
+                sign = "" if measure.direction == "rise" else "-"
+                self.kept.append(current)
+                currents.append(current)
+                self.line(f"let {current} = {sign}i(vm_{node(measure.output)})")
+                self.line(f"if {current} gt 0")
+                self.line(f"let pick = {charge:.6g} / {current}")
+                self.line(f"if pick gt {start}")
+                self.line(f"let {start} = pick")
+                self.line("end")
+                self.line("else")
+                self.line("let refused = 1")
+                self.line("end")
+            self.line(f"print {start} {' '.join(currents)}")
+        self.reset_clamps()
+        # a path that drives no current has no start, and collect names it
+        self.line("if refused gt 0")
+        self.line("quit")
+        self.line("end")
+
     def pilot(self, experiment):
         tag = f"p{experiment.index}"
-        start = self.cell.pilot_start or self.settings.pilot_start
         self.line(f"* pilot {experiment.index}: {experiment.family} from {when(experiment.initial) or 'no side input'}")
-        self.line(f"let w = {start:.6g}")
+        self.line(f"let w = {tag}_start")
         self.line("let doubling = 0")
         self.line("let crossed = 0")
         self.line(f"while doubling le {self.settings.pilot_doublings}")
@@ -264,14 +358,15 @@ class Writer:
         self.line("end")
         self.line(f"let {tag}_window = w")
         self.line(f"let {tag}_crossed = crossed")
-        self.line(f"print {tag}_window {tag}_crossed")
+        self.line(f"let {tag}_doublings = doubling")
+        self.line(f"print {tag}_window {tag}_crossed {tag}_doublings")
         self.line("if crossed eq 0")
         self.line("quit")
         self.line("end")
         self.edges(tag, experiment, ())
         self.maximum(f"{tag}_slew", [f"{tag}_{index}_t" for index, segment in enumerate(experiment.segments, start=1)
                                      if segment.measure and segment.measure.kind == "delay"])
-        self.kept += [f"{tag}_window", f"{tag}_crossed"]
+        self.kept += [f"{tag}_window", f"{tag}_crossed", f"{tag}_doublings"]
 
     def maximum(self, name, vectors):
         """A kept vector set to the largest of others, and printed."""
@@ -300,28 +395,33 @@ class Writer:
                 self.settle(point, experiment)
                 self.edges(point, experiment, ("energy", "charge"))
 
-    def leakage(self):
-        inputs = self.cell.inputs
+    def leakage(self, points):
+        """DC points at the leakage options; a repeat (tag ending _gmin) runs at the check's gmin."""
         self.line("* leakage")
         self.line(f"option {self.settings.leakage_options}")
-        powers = [pin for pin in self.cell.supplies if pin.use == "power"]
-        for number, state in enumerate(states(inputs)):
-            self._operating_point(f"l{number}", state, powers)
-        if self.corner.name == self.settings.gmin_check_corner:
+        repeats = [point for point in points if point.tag.endswith("_gmin")]
+        for point in [point for point in points if point not in repeats]:
+            self._leakage_point(point)
+        if repeats:
             self.line(f"option {self.settings.gmin_check}")
-            self._operating_point("l0_gmin", states(inputs)[0], powers)
+            for point in repeats:
+                self._leakage_point(point)
 
-    def _operating_point(self, tag, state, powers):
-        for pin, level in state.items():
-            self.line(f"alter vi_{node(pin)} dc = {level * self.vdd:.6g}")
-        self.line("op")
+    def _leakage_point(self, point):
+        self.operating_point(point)
         names = []
-        for pin in powers:
-            self.line(f"let {tag}_{node(pin.name)} = i(vs_{node(pin.name)})")
-            names.append(f"{tag}_{node(pin.name)}")
+        for pin in self.cell.supplies:
+            if pin.use == "power":
+                names.append(point.figure(node(pin.name)))
+                self.line(f"let {names[-1]} = i(vs_{node(pin.name)})")
+        for output in point.holds:
+            names += [point.figure(f"i{node(output)}"), point.figure(f"v{node(output)}")]
+            self.line(f"let {names[-2]} = i(vm_{node(output)})")
+            self.line(f"let {names[-1]} = v({node(output)})")
         self.line(f"print {' '.join(names)}")
 
-    def text(self):
+    def text(self, points):
+        self.starts()
         for experiment in self.experiments:
             self.pilot(experiment)
         for number, family in enumerate(self.families):
@@ -329,13 +429,16 @@ class Writer:
                                              if experiment.family == family])
         for experiment in self.experiments:
             self.grid(experiment)
-        self.leakage()
-        return self._circuit() + [".control", "set noaskquit"] + \
+        self.leakage(points)
+        return self.deck("pilots, grids and leakage")
+
+    def deck(self, title, instances=1):
+        return self._circuit(title, instances) + [".control", "set noaskquit"] + \
             [f"let {name} = 0" for name in self.kept] + self.lines + [".endc", ".end"]
 
-    def _circuit(self):
+    def _circuit(self, title, instances):
         cell, corner = self.cell, self.corner
-        lines = [f"* {cell.name} at {corner.name}: pilots, grids and leakage, written by characterize",
+        lines = [f"* {cell.name} at {corner.name}: {title}, written by characterize",
                  f'.lib "{corner.models}" {corner.process}',
                  f".temp {corner.temp:g}",
                  f".option {self.settings.options}",
@@ -354,12 +457,30 @@ class Writer:
                       f"vm_{name} m_{name} 0 0",
                       f"vg_{name} g_{name} 0 dc 0 pwl(0 0 1 0)",
                       f"vt_{name} t_{name} 0 dc 0 pwl(0 0 1 0)"]
-        lines.append(f"xdut {' '.join(node(port) for port in cell.ports)} {cell.name}")
+        ports = " ".join(node(port) for port in cell.ports)
+        if instances == 1:
+            lines.append(f"xdut {ports} {cell.name}")
+        else:
+            # ngspice ignores m on a subcircuit, so every instance is written out
+            lines += [f"xdut{number} {ports} {cell.name}" for number in range(instances)]
         return lines
 
 
 def write(cell, corner, settings):
+    """The cell's deck, its experiments, and the leakage points it measures."""
     found = experiments(cell)
     if len(max((experiment.segments for experiment in found), key=len, default=[])) > MAX_SEGMENTS:
         raise ValueError("an experiment has too many segments")
-    return found, "\n".join(Writer(cell, corner, settings, found).text()) + "\n"
+    points = leakage_points(cell, settings, corner)
+    writer = Writer(cell, corner, settings, found)
+    text = "\n".join(writer.text(points)) + "\n"
+    return found, points, text, writer.points
+
+
+def parallel(cell, corner, settings, points, instances):
+    """Leakage points again on instances copies of the cell in parallel, to lift a small current above
+    the solver's resolution."""
+    writer = Writer(cell, corner, settings, [])
+    writer.leakage(points)
+    text = "\n".join(writer.deck(f"leakage on {instances} instances in parallel", instances)) + "\n"
+    return text, writer.points

@@ -88,7 +88,6 @@ class Settings:
     slew_factors: list
     full_grid: list
     reduced: list
-    pilot_start: float
     pilot_doublings: int
     delay_share: float
     slew_low: float
@@ -99,6 +98,9 @@ class Settings:
     gmin_check_corner: str
     gmin_check: str
     gmin_agreement: float
+    resolved: float         # A, the least current that a leakage point is read at directly
+    instances: int          # the most instances of a cell measured in parallel
+    rounds: int             # parallel runs at most, each sized from the last
 
     def grid(self, corner):
         """Indexes of the slews and loads that a corner is characterised at."""
@@ -116,16 +118,21 @@ def settings(path):
             loads=[value * 1e-15 for value in table["loads_ff"]],
             slew_factors=list(table["slew_factors"]),
             full_grid=list(table["full_grid"]), reduced=list(table["reduced"]),
-            pilot_start=table["pilot_start_ns"] * 1e-9, pilot_doublings=int(table["pilot_doublings"]),
+            pilot_doublings=int(table["pilot_doublings"]),
             delay_share=table["delay_share"], slew_low=table["slew_low"], slew_high=table["slew_high"],
             settle_share=table["settle_share"],
             options=spice["options"], leakage_options=spice["leakage"],
             gmin_check_corner=spice["gmin_check_corner"], gmin_check=spice["gmin_check"],
-            gmin_agreement=spice["gmin_agreement"])
+            gmin_agreement=spice["gmin_agreement"],
+            resolved=spice["resolved_a"], instances=int(spice["parallel_instances"]),
+            rounds=int(spice["parallel_rounds"]))
     except KeyError as error:
         raise SetupError(f"{path}: no {error.args[0]}") from None
     if sorted(result.loads) != result.loads or sorted(result.slew_factors) != result.slew_factors:
         raise SetupError(f"{path}: loads and slews must rise")
+    if result.resolved <= 0 or result.instances < 2 or result.rounds < 1:
+        raise SetupError(f"{path}: resolved_a, parallel_instances and parallel_rounds must be positive, "
+                         "with at least two instances")
     if any(index >= min(len(result.loads), len(result.slew_factors)) for index in result.reduced):
         raise SetupError(f"{path}: a reduced index lies beyond the grid")
     return result
@@ -147,7 +154,6 @@ class Cell:
     ports: list
     pins: dict
     netlist: Path = None
-    pilot_start: float = None
     windows: dict = field(default_factory=dict)
 
     @property
@@ -194,9 +200,8 @@ def cell(card_path, netlist=None):
         raise SetupError(f"{card_path}: ports {' '.join(ports)} are not the pins {' '.join(sorted(pins))}")
     if not any(pin.use == "power" for pin in pins.values()):
         raise SetupError(f"{card_path}: no power pin")
-    start = card.get("characterize", {}).get("pilot_start_ns")
     result = Cell(card["name"], Path(card_path), ports, pins, Path(netlist) if netlist else None,
-                  None if start is None else start * 1e-9, card.get("window", {}))
+                  card.get("window", {}))
     if result.netlist is not None and not result.netlist.is_file():
         raise SetupError(f"{result.name}: no netlist at {result.netlist}")
     try:

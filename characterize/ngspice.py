@@ -11,7 +11,8 @@ OURS = re.compile(r"^(p\d+|g\d+|f\d+|l\d+)_")
 TROUBLE = [re.compile(pattern, re.IGNORECASE) for pattern in (
     r"^\s*error", r"\bfailed!", r"timestep too small", r"singular matrix", r"could not find a valid modelname",
     r"warning from checkvalid", r"no such vector", r"gmin stepping failed", r"source stepping failed",
-    r"simulation\(s\) aborted", r"unknown parameter", r"unknown subckt", r"fatal")]
+    r"simulation\(s\) aborted", r"unknown parameter", r"unknown subckt", r"fatal", r"transient op started")]
+POINT = re.compile(r"^point (\S+)\s*$")
 
 
 class SimulationError(Exception):
@@ -26,8 +27,11 @@ def spiceinit(models):
     return kit.read_text() + "\nset num_threads=1\n"
 
 
-def run(deck, folder, models, name="deck"):
-    """Run a deck in folder and return its figures, or raise with the log's first sign of trouble."""
+def run(deck, folder, models, name="deck", points=None):
+    """Run a deck in folder and return its figures, or raise with the log's first sign of trouble.
+
+    points maps the tag of each 'echo point TAG' line to what that operating point is, so trouble after
+    the marker is reported against it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(models))
@@ -41,12 +45,25 @@ def run(deck, folder, models, name="deck"):
         except FileNotFoundError:
             raise SimulationError("ngspice is not on PATH") from None
     text = log.read_text(errors="replace")
-    for line in text.splitlines():
-        if any(pattern.search(line) for pattern in TROUBLE):
-            raise SimulationError(f"{log}: {line.strip()}")
+    trouble(text, log, points or {})
     if status != 0:
         raise SimulationError(f"{log}: ngspice ended with status {status}")
     return figures(text, log)
+
+
+def trouble(text, source="log", points=None):
+    """Raise on the first line that shows an error, a stepping failure or a fall-back to a transient op."""
+    points = points or {}
+    where = None
+    for line in text.splitlines():
+        marker = POINT.match(line)
+        if marker:
+            tag = marker.group(1)
+            where = None if tag == "done" else points.get(tag, tag)
+            continue
+        if any(pattern.search(line) for pattern in TROUBLE):
+            at = f" at the operating point of {where}" if where else ""
+            raise SimulationError(f"{line.strip()}{at} ({source})")
 
 
 def figures(text, source="log"):

@@ -25,6 +25,14 @@ class ArcResult:
 
 
 @dataclass
+class Reading:
+    """One leakage point: the power of the supplies alone, and of every source with the holds."""
+    supply: float           # W
+    total: float            # W
+    instances: int = 1
+
+
+@dataclass
 class CellResult:
     cell: object
     corner: object
@@ -33,6 +41,7 @@ class CellResult:
     leakage: list           # (state, W)
     windows: dict           # family: s
     gmin: tuple = None      # (W at the project's gmin, W at the check's, relative difference)
+    parallel: dict = field(default_factory=dict)    # what: instances, for points measured in parallel
 
 
 def slowest(candidates):
@@ -48,38 +57,96 @@ def _figure(figures, name, where):
     return figures[name]
 
 
-def collect(cell, corner, settings, experiments, figures):
-    where = f"{cell.name} at {corner.name}"
-    vdd = corner.vdd
-    arcs = cell.arcs()
+def operating_points(cell, corner, points, figures, instances=1):
+    """Each leakage point's powers, divided by the instances that it was measured on.
 
-    # pilots
+    Every source's delivered power is booked: the supplies at VDD, and each hold at its node's voltage."""
+    where = f"{cell.name} at {corner.name}"
+    powers = [pin.name.lower() for pin in cell.supplies if pin.use == "power"]
+    found = {}
+    for point in points:
+        supply = sum(-corner.vdd * _figure(figures, point.figure(name), where) for name in powers)
+        held = sum(-_figure(figures, point.figure(f"v{output.lower()}"), where) *
+                   _figure(figures, point.figure(f"i{output.lower()}"), where) for output in point.holds)
+        found[point.tag] = Reading(supply / instances, (supply + held) / instances, instances)
+    return found
+
+
+def state_key(state):
+    return tuple(sorted(state.items()))
+
+
+def hold_key(holds):
+    return tuple(sorted(holds.items()))
+
+
+def pilots(cell, corner, settings, experiments, figures):
+    """Each family's window, once every pilot has a start and has settled."""
+    where = f"{cell.name} at {corner.name}"
+    for experiment in experiments:
+        tag = f"p{experiment.index}"
+        for index, segment in enumerate(experiment.segments, start=1):
+            measure = segment.measure
+            if measure and measure.kind == "delay":
+                current = _figure(figures, f"{tag}_{index}_on", where)
+                if current <= 0:
+                    raise ResultError(f"{where}: with {when(segment.levels)} the path to {measure.output} drives "
+                                      f"{current:.3e} A toward its {measure.direction} at VDD/2, so the pilot of "
+                                      f"{experiment.family} has no start")
+
     windows = {}
     for experiment in experiments:
         tag = f"p{experiment.index}"
+        start = _figure(figures, f"{tag}_start", where)
         crossed = _figure(figures, f"{tag}_crossed", where)
         window = _figure(figures, f"{tag}_window", where)
         if crossed != 1:
-            start = cell.pilot_start or settings.pilot_start
             raise ResultError(f"{where}: the pilot of {experiment.family} from {when(experiment.initial)} did not "
-                              f"settle within {settings.pilot_doublings} doublings of {start * 1e9:g} ns "
-                              f"(last window {start * 2 ** settings.pilot_doublings * 1e9:g} ns)")
+                              f"settle within {settings.pilot_doublings} doublings of {start * 1e9:.4g} ns "
+                              f"(last window {start * 2 ** settings.pilot_doublings * 1e9:.4g} ns)")
         windows[experiment.family] = max(windows.get(experiment.family, 0.0), window)
+    return windows
 
-    # leakage by state
+
+def collect(cell, corner, settings, experiments, figures, points, readings):
+    where = f"{cell.name} at {corner.name}"
+    vdd = corner.vdd
+    arcs = cell.arcs()
     powers = [pin.name.lower() for pin in cell.supplies if pin.use == "power"]
+
+    windows = pilots(cell, corner, settings, experiments, figures)
+
+    # leakage by state, the larger of a disabled output's holds
     leakage = []
-    by_state = {}
-    for number, state in enumerate(states(cell.inputs)):
-        watts = sum(-vdd * _figure(figures, f"l{number}_{name}", where) for name in powers)
+    supplied = {}
+    repeated = {}
+    for point in points:
+        reading = readings[point.tag]
+        if point.tag.endswith("_gmin"):
+            repeated.setdefault(state_key(point.state), []).append(reading.total)
+            continue
+        supplied[(state_key(point.state), hold_key(point.holds))] = reading.supply
+    for state in states(cell.inputs):
+        watts = max(readings[point.tag].total for point in points
+                    if point.state == state and not point.tag.endswith("_gmin"))
         if watts < 0:
             raise ResultError(f"{where}: negative leakage, {watts:.3e} W, with {when(state)}")
         leakage.append((state, watts))
-        by_state[tuple(sorted(state.items()))] = watts
     gmin = None
     if corner.name == settings.gmin_check_corner:
-        again = sum(-vdd * _figure(figures, f"l0_gmin_{name}", where) for name in powers)
+        again = max(repeated.get(state_key(leakage[0][0]), [None]) or [None])
+        if again is None:
+            raise ResultError(f"{where}: no leakage point repeated at {settings.gmin_check}")
         gmin = (leakage[0][1], again, abs(leakage[0][1] - again) / abs(again) if again else float("inf"))
+
+    def supply_power(levels, clamps):
+        """Supply power in a state, with each disabled output where its clamp left it."""
+        key = state_key(levels)
+        holds = [held for (state, held) in supplied if state == key]
+        for held in holds:
+            if all(clamps.get(output) == level for output, level in held):
+                return supplied[(key, held)]
+        return max(supplied[(key, held)] for held in holds)
 
     # grids
     slews, loads = settings.grid(corner.name)
@@ -92,6 +159,10 @@ def collect(cell, corner, settings, experiments, figures):
 
     def previous_levels(experiment, index):
         return experiment.segments[index - 2].levels if index > 1 else experiment.initial
+
+    def previous_clamps(experiment, index):
+        modes = experiment.segments[index - 2].clamps if index > 1 else experiment.initial_clamps
+        return {output: mode[1] for output, mode in modes.items()}
 
     def timing(experiment, slew, prefix):
         """The ramp and length of a segment, and when its output crosses 50%, from the segment's start."""
@@ -107,8 +178,8 @@ def collect(cell, corner, settings, experiments, figures):
 
         # the old state leaks until the output crosses, the new one after
         _, length, crossing = timing(experiment, slew, prefix)
-        before = by_state[tuple(sorted(previous_levels(experiment, index).items()))]
-        after = by_state[tuple(sorted(segment.levels.items()))]
+        before = supply_power(previous_levels(experiment, index), previous_clamps(experiment, index))
+        after = supply_power(segment.levels, {})
         supplied -= before * crossing + after * (length - crossing)
         if segment.measure.kind == "delay" and segment.measure.direction == "rise":
             supplied -= settings.loads[load] * vdd ** 2
@@ -205,4 +276,5 @@ def collect(cell, corner, settings, experiments, figures):
             raise ResultError(f"{where}: pin {pin} takes {rise:.3e} F rising and {fall:.3e} F falling")
         capacitance[pin] = (rise, fall)
 
-    return CellResult(cell, corner, results, capacitance, leakage, windows, gmin)
+    parallel = {point.what: readings[point.tag].instances for point in points if readings[point.tag].instances > 1}
+    return CellResult(cell, corner, results, capacitance, leakage, windows, gmin, parallel)

@@ -10,8 +10,8 @@ signoff takes each corner's time per vector from that corner's tables, so no
 cell needs a ``step_ns``.
 
 Each cell and corner is one ngspice process in a run folder of its own, with
-one thread. It runs every pilot, then every grid, then the leakage points, so
-the models (about 4 s of each run) load once. A pool of workers, one per
+one thread. It runs every pilot's start, every pilot, every grid and then the
+leakage points, so the models (about 4 s of each run) load once. A pool of workers, one per
 core that the process may use, shares the cell and corner pairs. The cell
 card says which pins there are, their functions and, for a three-state output,
 the condition under which it floats.
@@ -31,14 +31,34 @@ does not depend on the order of the runs.
 Windows
 -------
 
-A slow arc can take a thousand times longer than the inverter, so no window is
-scaled from another cell. Every transient is first run as a pilot at the
-largest load, with an input ramp of 1% of the window. The window starts at
-50 ns (a card may set its own ``pilot_start_ns``) and is doubled until every
-measured output ends its segment within 10% of its new rail, at most 12 times.
-A pilot that still has not settled is an error that names the arc and corner,
-and no Liberty is written. The window found is written into the card under
-``[window."A>Y"]`` in ns, and ``make views`` copies it back to ``cells/``.
+A slow arc can take a thousand times longer than the inverter, and one arc's
+speed moves by orders of magnitude between corners, so no window is scaled
+from another cell or corner. Every transient is first run as a pilot at the
+largest load, with an input ramp of 1% of the window. The pilot starts at the
+time that the output's own path takes to carry the largest load to VDD/2:
+
+.. math::
+
+   W_0 = \frac{C_{max} \, V_{DD} / 2}{I_{on}}
+
+where I\ :sub:`on` is the current that the cell drives into its output when
+the output is held at VDD/2 by the clamp, in the input state after the edge.
+It is a DC operating point at the corner, taken in the same ngspice run, and
+the slowest measured edge of a transient sets its start. A path that drives no
+current toward its edge, or the wrong way, is an error. The window is then
+doubled until every measured output ends its segment within 10% of its new
+rail, at most 12 times. A pilot that still has not settled is an error that
+names the arc and corner, and no Liberty is written. The window found is
+written into the card under ``[window."A>Y"]`` in ns, and ``make views``
+copies it back to ``cells/``.
+
+The start is close to the 50% delay at the largest load, so a pilot settles at
+its first or second doubling. For on12_inv_1, in the run of ``make lib`` that
+wrote the committed Liberty, the start was 36.4 us at
+sf_n40C_0v50 against a slowest 50% delay of 30.2 us, and 228 ns at fs_100C_0v50
+against 214 ns. A resistor of 650 Mohm into the largest test load of 2 fF
+starts at exactly RC, 1.3 us, and settles at the second doubling
+(``tests/test_characterize.py``).
 
 Tables
 ------
@@ -71,8 +91,9 @@ Tables
        the pin's steady current (the average over the last quarter of the
        segments before and after, switched at the output's 50% crossing)
    * - leakage
-     - a DC operating point for every input state, at gmin 1e-18 S and
-       abstol 1e-20 A
+     - a DC operating point for every input state, at gmin 1e-22 S and
+       abstol 1e-20 A, with a disabled three-state output held at each rail
+       in turn and the larger power reported
    * - units
      - 1 ns, 1 fF, 1 fJ and 1 pW
 
@@ -111,19 +132,51 @@ capacitance and A0's with a second measurement of their own. Z agrees within
 gate leaks about 5.6 nA from A0 into A1, and A0 reads 5.10 fF rising against
 4.80 fF. That case is a listed miss in ``tests/misses.toml``.
 
+Leakage
+-------
+
+Off currents at the cold corners are femtoamperes and below, so the leakage
+points run at gmin 1e-22 S, far under the 1e-18 S of the transients. At
+1e-18 S on12_inv_1 with A low at ss_n40C_0v50 read 2.96e-17 W, and at 1e-19 S
+2.42e-17 W, because most of the difference was current through gmin itself
+from nodes held at 0.5 V.
+
+Every power source is booked. A disabled three-state output has no DC path,
+so left open its level, and the leakage booked to it, would be wherever the
+solver lands. In each disabled state the output is held through the clamp at
+0 and then at VDD, the power of the supplies and of the hold is added up, and
+the larger of the two is the state's leakage. An off transmission gate leaks
+toward its stored bit, so with the bit at 0 the hold at VDD is the larger and
+with the bit at 1 the hold at 0. The test netlist ``ts_buf`` shows this at
+tt_025C_0v50, where the difference between its two holds matches the off gate
+alone within 2%. The energy of an enable edge takes off the supply's leakage
+with Z where its clamp left it.
+
+ngspice reads branch currents in steps of about 2.7e-20 A. A current of
+1e-20 A reads 0 or 5.4e-20 A at any gmin, and a repeat at a lower gmin cannot
+see that. A point whose current is below 3e-18 A is therefore measured again
+on many instances of the cell in parallel, written out one by one because
+ngspice ignores ``m`` on a subcircuit, and the sum is divided back. The count
+aims at twice 3e-18 A from the last reading, a reading under a hundredth of
+the limit counts as that hundredth, and at most three rounds of up to 2,000
+instances are run. A point that is still under the limit is an error. The
+characteriser prints each point that it measured in parallel.
+
+An operating point whose log shows a gmin or source stepping failure, or a
+fall-back to a transient operating point, is refused, and the message names
+the cell, the corner and the point (its input state and holds). Each point is
+marked in the log so that the message can name it.
+
 The gmin repeat
 ---------------
 
-At ss_n40C_0v50 the first input state is repeated at gmin 1e-19 S, and the two
-leakage figures must agree within 1%. For on12_inv_1 with A low they do not:
-the run of ``make lib`` that wrote the committed Liberty gives 2.96e-17 W at
-1e-18 S and 2.42e-17 W at 1e-19 S, 22% apart. The off nfet's current into
-VGND moves by only 1.2%, and no current flows in the input source, so the rest
-of the difference flows to ground through gmin itself, from nodes held at
-0.5 V. The characteriser prints the
-comparison, and fails unless the miss stands in ``signoff/pending`` as
+At ss_n40C_0v50 the points of the first input state are repeated at gmin
+1e-23 S, and the two leakage figures must agree within 1%. The characteriser
+prints the comparison, and fails unless a miss stands in ``signoff/pending`` as
 ``characteriser:leakage_gmin`` (and fails too when that row stands with every
-repeat agreeing).
+repeat agreeing). For on12_inv_1 with A low the run of ``make lib`` that wrote
+the committed Liberty gave 2.407e-17 W at 1e-22 S and 2.418e-17 W at 1e-23 S, 0.45% apart, so the
+row is gone.
 
 Running it
 ----------

@@ -38,10 +38,10 @@ the row says so and the part stands in ``signoff/pending``.
        each corner's Liberty.
      - The characteriser checks that every measured edge of every grid point
        ends within 10% of its rail, and ``tests/test_characterize.py`` holds
-       the doubling limit (a pilot that settles at the 12th doubling passes,
-       one that needs a 13th fails). Not built yet: ``signoff run --only
-       arcs,logic`` on on12_lbbpre_1 and on12_gdimux2_1 at ss
-       (``cells:on12_lbbpre_1``, ``cells:on12_gdimux2_1``).
+       the doubling limit on an RC case (it settles at the 2nd doubling with
+       a limit of two, and fails with a limit of one). Not built yet:
+       ``signoff run --only arcs,logic`` on on12_lbbpre_1 and on12_gdimux2_1
+       at ss (``cells:on12_lbbpre_1``, ``cells:on12_gdimux2_1``).
    * - R3
      - A lowest-supply search with a fixed window of 20 times the 0.5 V delay
        stops near 0.40 V for every cell, while the inverter's DC levels hold
@@ -170,16 +170,17 @@ the opposite of the comment at the top of ``sky130.lib.spice``.
        rather than at 0.45 V. At tt 25 C it settles at 468 mV and moves by
        0.2%.
      - low
-     - signoff's runs now use gmin 1e-18 S. Leakage and floating-node runs
-       of the characteriser and the study will use 1e-18 S and repeat one
-       ss_n40C point at 1e-19 S, which agreed with 1e-18 S to 0.004% here.
-       Note that the minimal bus does not float to the plan's 0.45 V at ss,
-       which the study must settle.
+     - signoff's runs and our transients use gmin 1e-18 S. Leakage points,
+       off currents and floating levels are DC points at gmin 1e-22 S, and
+       one ss_n40C point of each cell or bench is repeated at 1e-23 S (E4
+       below). Note that the minimal bus does not float to the plan's 0.45 V
+       at ss, which the study must settle.
      - ``benches/review/gmin_bus.sp`` at tt and ss, three values of gmin.
-       The characteriser repeats one ss_n40C point of every cell. For
-       on12_inv_1 with A low the repeat misses by 22% (doc/characterize.rst),
-       so ``characteriser:leakage_gmin`` stays open. Not built yet: the
-       study's repeat (``study:lbb_bus``).
+       The characteriser repeats the first input state of every cell at
+       ss_n40C, and on12_inv_1 with A low agrees within 1% at 1e-22 against
+       1e-23 S (doc/characterize.rst), where it missed by 22% at 1e-18
+       against 1e-19 S. Not built yet: the study's repeat
+       (``study:lbb_bus``).
 
 Cases of the plan's second round
 --------------------------------
@@ -242,3 +243,65 @@ raised five more cases. Each row names the test or run that now covers it.
      - Every deck kind (combinational, three-state, pass input) runs at all
        seven corners in ``tests/test_characterize_paths.py``, and
        on12_inv_1's at all seven in ``make lib``.
+
+Cases of the third round
+------------------------
+
+The third round of review came after the QA kit and the characteriser had
+landed, before the read port, the precharge device, the block and the study.
+The three cases below are the characteriser's, and each is covered now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - E3
+     - A disabled three-state output has no DC path, so an open Z settles
+       wherever the solver lands. A lone off pfet_01v8_hvt at ss_n40C gave
+       Z = 0.204 V and a VPWR current of 1.26e-11 A with no warning, and that
+       would be booked as the state's leakage.
+     - high
+     - In every disabled state Z is held at 0 and then at VDD through the
+       clamp, the power of every source is booked, and the larger is
+       reported. An operating point with a stepping failure or a fall-back
+       to a transient op is refused, with the cell, corner and point named.
+     - ``tests/test_characterize_paths.py::test_three_state_leakage_holds_each_rail``
+       (ts_buf at tt, both orders of the larger hold, and the off gate alone
+       as the second figure), and the refusal tests in
+       ``tests/test_characterize.py`` (each log message, and a whole run that
+       meets one).
+   * - E4
+     - Cold off currents lie below the solver's resolution. An off precharge
+       device at ss_n40C reads 0 to 1.08e-19 A in steps of 2.7e-20 A, where
+       its own terminal currents give 1.1e-20 A, and a repeat at a lower
+       gmin reads the same. Device lines without ad, as, pd and ps get a
+       junction floor of about 1e-14 A.
+     - high
+     - Leakage at gmin 1e-22 S, the repeat at 1e-23 S, and a point below
+       3e-18 A measured again on instances of the cell in parallel, written
+       out, and divided back. Hand-written device lines carry their drawn
+       junction areas.
+     - ``tests/test_characterize.py``: eight inverters in parallel read the
+       single inverter's leakage within 1%, a resolved limit just above and
+       just below one state's current sends exactly that state to the
+       parallel run, and a limit of instances that cannot reach it fails.
+       The repeat of every cell at ss_n40C in ``make lib``.
+   * - E5
+     - Every pilot started at 50 ns and doubled at most 12 times, to
+       204.8 us. The devices of sky130_fd_sc_hd__inv_1 need 19.3 ms at
+       ss_n40C and 74 ms at sf_n40C at 16 fF, and a precharge device's
+       on-current spans about 2^22 over the corners, so no single start
+       serves.
+     - high
+     - Each arc's pilot starts at each corner from C_load times VDD/2 over
+       the on-current of its path, a DC point with the output held at VDD/2,
+       within the same 12 doublings.
+     - ``tests/test_characterize.py``: an RC case starts at exactly RC and
+       settles at its second doubling, and a path that drives the wrong way
+       has no start. on12_inv_1's start lies within one doubling of its
+       slowest 50% delay at sf_n40C and fs_100C, in the same file.

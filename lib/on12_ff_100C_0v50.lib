@@ -93,9 +93,9 @@ library (on12_ff_100C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.99822;
-      rise_capacitance : 1.99822;
-      fall_capacitance : 1.99751;
+      capacitance : 1.99881;
+      rise_capacitance : 1.99881;
+      fall_capacitance : 1.99804;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -110,60 +110,60 @@ library (on12_ff_100C_0v50) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("0.501657, 4.01326, 16.053");
+          index_1 ("0.501639, 4.01311, 16.0524");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.676814, 1.10005, 3.26772", \
-            "2.11725, 2.94474, 5.16361", \
-            "2.73642, 5.7295, 11.3795" \
+            "0.679221, 1.10027, 3.26686", \
+            "2.11831, 2.95116, 5.16494", \
+            "2.7386, 5.73108, 11.3799" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("0.501657, 4.01326, 16.053");
+          index_1 ("0.501639, 4.01311, 16.0524");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.479282, 1.13219, 4.48499", \
-            "1.57231, 1.76665, 4.49088", \
-            "5.64753, 6.59578, 7.53701" \
+            "0.484496, 1.12519, 4.48541", \
+            "1.56602, 1.76382, 4.49018", \
+            "5.64429, 6.59521, 7.53658" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("0.501657, 4.01326, 16.053");
+          index_1 ("0.501639, 4.01311, 16.0524");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.39647, 2.50213, 8.06143", \
-            "3.55087, 4.6486, 10.2501", \
-            "9.99235, 12.1587, 17.9013" \
+            "1.39346, 2.49888, 8.05825", \
+            "3.55224, 4.64885, 10.2516", \
+            "9.99048, 12.1667, 17.9034" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("0.501657, 4.01326, 16.053");
+          index_1 ("0.501639, 4.01311, 16.0524");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.07843, 2.52252, 10.0331", \
-            "1.18862, 2.52172, 10.0335", \
-            "3.66889, 4.17203, 10.0424" \
+            "1.0784, 2.52098, 10.0327", \
+            "1.17865, 2.52238, 10.0329", \
+            "3.65901, 4.16279, 10.0381" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("0.501657, 4.01326, 16.053");
+          index_1 ("0.501639, 4.01311, 16.0524");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.475316, 0.475005, 0.467082", \
-            "0.461103, 0.460532, 0.453309", \
-            "0.491667, 0.470793, 0.433723" \
+            "0.47539, 0.476939, 0.468084", \
+            "0.46082, 0.460581, 0.455585", \
+            "0.491692, 0.470845, 0.434408" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("0.501657, 4.01326, 16.053");
+          index_1 ("0.501639, 4.01311, 16.0524");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0437554, -0.0329406, -0.0203111", \
-            "-0.0747372, -0.0625923, -0.0372135", \
-            "-0.0459639, -0.0520564, -0.0499912" \
+            "-0.0436626, -0.0291471, -0.0190899", \
+            "-0.0749362, -0.0626593, -0.0371994", \
+            "-0.046229, -0.0519368, -0.049946" \
           );
         }
       }

@@ -93,9 +93,9 @@ library (on12_fs_100C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.94492;
-      rise_capacitance : 1.94492;
-      fall_capacitance : 1.94481;
+      capacitance : 1.94504;
+      rise_capacitance : 1.94459;
+      fall_capacitance : 1.94504;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -110,60 +110,60 @@ library (on12_fs_100C_0v50) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("15.4638, 123.71, 494.841");
+          index_1 ("15.4636, 123.708, 494.834");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.2256, 4.29314, 9.72864", \
-            "-47.5735, -29.4651, 9.58637", \
-            "-269.1, -230.373, -122.813" \
+            "1.2086, 4.30068, 9.72634", \
+            "-47.5282, -29.5078, 9.52553", \
+            "-269.102, -230.428, -122.819" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("15.4638, 123.71, 494.841");
+          index_1 ("15.4636, 123.708, 494.834");
           index_2 ("0.5, 3, 16");
           values ( \
-            "6.11088, 6.7103, 7.33318", \
-            "33.7461, 42.7011, 54.0083", \
-            "85.5145, 112.979, 172.109" \
+            "6.06989, 6.70708, 7.34543", \
+            "33.5877, 42.8162, 54.0437", \
+            "85.5926, 113.101, 172.167" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("15.4638, 123.71, 494.841");
+          index_1 ("15.4636, 123.708, 494.834");
           index_2 ("0.5, 3, 16");
           values ( \
-            "35.1123, 64.9833, 218.763", \
-            "111.763, 139.529, 289.826", \
-            "375.627, 408.923, 550.828" \
+            "35.1405, 64.9862, 218.78", \
+            "111.781, 139.505, 289.806", \
+            "375.592, 408.928, 550.813" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("15.4638, 123.71, 494.841");
+          index_1 ("15.4636, 123.708, 494.834");
           index_2 ("0.5, 3, 16");
           values ( \
-            "33.9176, 78.2905, 309.272", \
-            "35.9644, 78.3246, 309.272", \
-            "71.9327, 98.3778, 309.268" \
+            "33.9341, 78.3, 309.269", \
+            "35.945, 78.3405, 309.284", \
+            "71.8048, 98.4965, 309.302" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("15.4638, 123.71, 494.841");
+          index_1 ("15.4636, 123.708, 494.834");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.456186, 0.428776, 0.314363", \
-            "0.453446, 0.368327, 0.141513", \
-            "0.696362, 0.509983, 0.00327451" \
+            "0.456247, 0.428745, 0.314869", \
+            "0.45337, 0.368577, 0.137569", \
+            "0.696478, 0.50949, 0.00661145" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("15.4638, 123.71, 494.841");
+          index_1 ("15.4636, 123.708, 494.834");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0964205, -0.068791, 0.0537019", \
-            "-0.023859, -0.0228172, 0.0525134", \
-            "0.328675, 0.311658, 0.282241" \
+            "-0.0964152, -0.0687353, 0.0533805", \
+            "-0.0238088, -0.0228568, 0.0524915", \
+            "0.328576, 0.311688, 0.282251" \
           );
         }
       }

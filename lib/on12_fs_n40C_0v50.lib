@@ -74,14 +74,14 @@ library (on12_fs_n40C_0v50) {
   }
   cell (on12_inv_1) {
     area : 5.6304;
-    cell_leakage_power : 0.0448455;
+    cell_leakage_power : 0.0448423;
     leakage_power () {
       when : "!A";
-      value : 2.10335e-05;
+      value : 1.56125e-05;
     }
     leakage_power () {
       when : "A";
-      value : 0.08967;
+      value : 0.089669;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -93,9 +93,9 @@ library (on12_fs_n40C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.7087;
-      rise_capacitance : 1.7087;
-      fall_capacitance : 1.7083;
+      capacitance : 1.70835;
+      rise_capacitance : 1.70833;
+      fall_capacitance : 1.70835;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -110,60 +110,60 @@ library (on12_fs_n40C_0v50) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("2203.52, 17628.1, 70512.5");
+          index_1 ("2203.51, 17628.1, 70512.4");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1177.14, 1496.59, 2136.67", \
-            "2684.54, 5156.73, 9514.34", \
-            "-4942.84, 3834.37, 20080.3" \
+            "1177, 1502.7, 2062.05", \
+            "2696.51, 5165.28, 9517.19", \
+            "-4937.63, 3834.85, 20088.9" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("2203.52, 17628.1, 70512.5");
+          index_1 ("2203.51, 17628.1, 70512.4");
           index_2 ("0.5, 3, 16");
           values ( \
-            "629.876, 686.458, 1195.06", \
-            "4878.97, 5297.83, 5716.51", \
-            "17720.7, 19596.7, 21854.6" \
+            "626.162, 679.113, 1263.71", \
+            "4881.92, 5277.5, 5711.8", \
+            "17701.8, 19588.7, 21834.6" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("2203.52, 17628.1, 70512.5");
+          index_1 ("2203.51, 17628.1, 70512.4");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5221.97, 9564.56, 31907.7", \
-            "16358.4, 20663.6, 42975.3", \
-            "53203.7, 59166.4, 81409.9" \
+            "5221.68, 9563.97, 31908.2", \
+            "16354.8, 20668, 42977.5", \
+            "53222.8, 59169.4, 81416.5" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("2203.52, 17628.1, 70512.5");
+          index_1 ("2203.51, 17628.1, 70512.4");
           index_2 ("0.5, 3, 16");
           values ( \
-            "4732.28, 11080.5, 44069.8", \
-            "4815.53, 11081.5, 44069.9", \
-            "11155.7, 13556.8, 44068.8" \
+            "4736.47, 11080.5, 44070.3", \
+            "4828.59, 11082.2, 44070.1", \
+            "11144.5, 13523.3, 44066.6" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("2203.52, 17628.1, 70512.5");
+          index_1 ("2203.51, 17628.1, 70512.4");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.432063, 0.432974, 0.431862", \
-            "0.427619, 0.430627, 0.429762", \
-            "0.432223, 0.428896, 0.425825" \
+            "0.432069, 0.432935, 0.154174", \
+            "0.427239, 0.428818, 0.424898", \
+            "0.43224, 0.429613, 0.426996" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("2203.52, 17628.1, 70512.5");
+          index_1 ("2203.51, 17628.1, 70512.4");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0532598, -0.0474778, -0.0379233", \
-            "-0.0630818, -0.0593361, -0.0522586", \
-            "-0.0621086, -0.0617006, -0.0587611" \
+            "-0.0531591, -0.0474062, -0.0478039", \
+            "-0.0633132, -0.059427, -0.0524254", \
+            "-0.0620457, -0.0616857, -0.0586999" \
           );
         }
       }

@@ -93,9 +93,9 @@ library (on12_sf_100C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.88877;
-      rise_capacitance : 1.8724;
-      fall_capacitance : 1.88877;
+      capacitance : 1.87924;
+      rise_capacitance : 1.87924;
+      fall_capacitance : 1.8765;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -113,36 +113,36 @@ library (on12_sf_100C_0v50) {
           index_1 ("1.82004, 14.5603, 58.2412");
           index_2 ("0.5, 3, 16");
           values ( \
-            "4.34968, 7.97003, 26.4034", \
-            "11.4243, 15.0449, 33.4557", \
-            "25.7114, 36.0029, 58.1097" \
+            "4.34694, 7.96972, 26.405", \
+            "11.4353, 15.0502, 33.4603", \
+            "25.72, 36.0071, 58.111" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("1.82004, 14.5603, 58.2412");
           index_2 ("0.5, 3, 16");
           values ( \
-            "3.98969, 9.21882, 36.401", \
-            "5.66175, 9.4957, 36.4006", \
-            "18.758, 22.2713, 38.288" \
+            "3.99218, 9.21916, 36.4007", \
+            "5.65297, 9.49627, 36.4007", \
+            "18.75, 22.2676, 38.2804" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("1.82004, 14.5603, 58.2412");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.74089, 2.33185, 5.31494", \
-            "7.51307, 9.53855, 13.4248", \
-            "16.1837, 23.4537, 37.2592" \
+            "1.74077, 2.32659, 5.31469", \
+            "7.51805, 9.55189, 13.4286", \
+            "16.2006, 23.4453, 37.2612" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("1.82004, 14.5603, 58.2412");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.626337, 1.40864, 5.51766", \
-            "3.48367, 3.8289, 5.9045", \
-            "12.8827, 14.6385, 16.3633" \
+            "0.626122, 1.40647, 5.51247", \
+            "3.48246, 3.81213, 5.88105", \
+            "12.879, 14.6349, 16.3575" \
           );
         }
       }
@@ -152,18 +152,18 @@ library (on12_sf_100C_0v50) {
           index_1 ("1.82004, 14.5603, 58.2412");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.43179, 0.437693, 0.443648", \
-            "0.42351, 0.424742, 0.431444", \
-            "0.481453, 0.466199, 0.44204" \
+            "0.429603, 0.438501, 0.156456", \
+            "0.423302, 0.42502, 0.421411", \
+            "0.481561, 0.466321, 0.442257" \
           );
         }
         fall_power (energy_template) {
           index_1 ("1.82004, 14.5603, 58.2412");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0012581, 0.00395458, 0.00805515", \
-            "-0.0162849, -0.0106248, 0.000628163", \
-            "0.0304603, 0.0170089, 0.00451825" \
+            "-0.00259935, 0.00418066, 0.00730017", \
+            "-0.0167804, -0.0105912, 0.000650098", \
+            "0.0303314, 0.0167881, 0.00459441" \
           );
         }
       }

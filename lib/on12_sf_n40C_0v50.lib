@@ -74,14 +74,14 @@ library (on12_sf_n40C_0v50) {
   }
   cell (on12_inv_1) {
     area : 5.6304;
-    cell_leakage_power : 0.00660432;
+    cell_leakage_power : 0.00660117;
     leakage_power () {
       when : "!A";
-      value : 0.0131471;
+      value : 0.0131419;
     }
     leakage_power () {
       when : "A";
-      value : 6.15825e-05;
+      value : 6.04985e-05;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -93,9 +93,9 @@ library (on12_sf_n40C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.75197;
-      rise_capacitance : 1.75197;
-      fall_capacitance : 1.75188;
+      capacitance : 1.75174;
+      rise_capacitance : 1.75156;
+      fall_capacitance : 1.75174;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -110,60 +110,60 @@ library (on12_sf_n40C_0v50) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("2450.45, 19603.6, 78414.5");
+          index_1 ("2450.49, 19603.9, 78415.6");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5118.33, 9390.49, 31454", \
-            "16544.7, 20755.4, 42767.9", \
-            "49441.4, 58784.9, 81933.9" \
+            "5118.08, 9391.04, 31453.2", \
+            "16545.5, 20754.9, 42771.9", \
+            "49436, 58776.8, 81932.6" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("2450.45, 19603.6, 78414.5");
+          index_1 ("2450.49, 19603.9, 78415.6");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5279.45, 12340.2, 49008.6", \
-            "6370.68, 12409.4, 49008.1", \
-            "19261.3, 21547.4, 49474.7" \
+            "5287.68, 12340.4, 49009.4", \
+            "6371.29, 12414.8, 49008.4", \
+            "19248, 21540.8, 49472.2" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("2450.45, 19603.6, 78414.5");
+          index_1 ("2450.49, 19603.9, 78415.6");
           index_2 ("0.5, 3, 16");
           values ( \
-            "908.868, 1111.3, 1460.59", \
-            "2873.09, 4523.01, 7314.98", \
-            "111.328, 6649.23, 17745.7" \
+            "910.577, 1110.36, 1461.95", \
+            "2889.29, 4527.41, 7306", \
+            "124.471, 6655.74, 17754.2" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("2450.45, 19603.6, 78414.5");
+          index_1 ("2450.49, 19603.9, 78415.6");
           index_2 ("0.5, 3, 16");
           values ( \
-            "368.219, 396.984, 428.953", \
-            "3080.97, 3237.76, 3399.19", \
-            "12325.7, 12927.7, 13392.7" \
+            "364.428, 401.067, 430.89", \
+            "3054.69, 3226.71, 3388.5", \
+            "12299.2, 12927.3, 13393.1" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("2450.45, 19603.6, 78414.5");
+          index_1 ("2450.49, 19603.9, 78415.6");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.38615, 0.390301, 0.389965", \
-            "0.38063, 0.382455, 0.387193", \
-            "0.393699, 0.390337, 0.386095" \
+            "0.386114, 0.39031, 0.113428", \
+            "0.380569, 0.382399, 0.381937", \
+            "0.393584, 0.390086, 0.386394" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("2450.45, 19603.6, 78414.5");
+          index_1 ("2450.49, 19603.9, 78415.6");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.00755022, -0.00611127, -0.00530939", \
-            "-0.0141053, -0.0109435, -0.00669132", \
-            "-0.00958923, -0.0112549, -0.00937459" \
+            "-0.00763078, -0.00612159, -0.00529914", \
+            "-0.0134775, -0.0107958, -0.00648194", \
+            "-0.00991712, -0.0109759, -0.00962744" \
           );
         }
       }

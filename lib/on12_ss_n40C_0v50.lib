@@ -74,14 +74,14 @@ library (on12_ss_n40C_0v50) {
   }
   cell (on12_inv_1) {
     area : 5.6304;
-    cell_leakage_power : 0.000106686;
+    cell_leakage_power : 0.000103487;
     leakage_power () {
       when : "!A";
-      value : 2.95987e-05;
+      value : 2.40693e-05;
     }
     leakage_power () {
       when : "A";
-      value : 0.000183772;
+      value : 0.000182905;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -93,9 +93,9 @@ library (on12_ss_n40C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.66983;
-      rise_capacitance : 1.66983;
-      fall_capacitance : 1.66983;
+      capacitance : 1.66988;
+      rise_capacitance : 1.66988;
+      fall_capacitance : 1.66972;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -110,72 +110,72 @@ library (on12_ss_n40C_0v50) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("1041.87, 3125.6, 8334.92, 16669.8, 33339.7");
+          index_1 ("1041.86, 3125.58, 8334.88, 16669.8, 33339.5");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "2463.7, 3017.53, 4432.36, 7565.71, 14607", \
-            "3827.36, 4381.21, 5796.96, 8932.98, 15975.9", \
-            "7251.3, 7801.25, 9216.35, 12353, 19397.4", \
-            "12412.9, 13213.7, 14704.6, 17834.1, 24877.9", \
-            "20942.9, 22472.9, 25185.2, 28812.2, 35845.2" \
+            "2463.84, 3017.06, 4432.28, 7564.92, 14587.4", \
+            "3826.83, 4381.18, 5798.34, 8933.98, 15974.4", \
+            "7252.9, 7804.89, 9218.99, 12355.4, 19400.3", \
+            "12413.9, 13214.8, 14703.8, 17835.9, 24880.4", \
+            "20939.5, 22473.2, 25188.3, 28815, 35846" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("1041.87, 3125.6, 8334.92, 16669.8, 33339.7");
+          index_1 ("1041.86, 3125.58, 8334.88, 16669.8, 33339.5");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "2309.56, 3144.48, 5297.15, 10079.2, 20837", \
-            "2309.41, 3146.9, 5297.11, 10078.6, 20836.9", \
-            "2590.07, 3274.42, 5298.71, 10078.2, 20836.5", \
-            "4103.9, 4458.23, 5883.98, 10109, 20836.3", \
-            "7974.34, 8312.33, 8908.15, 11602.5, 20918.5" \
+            "2310.03, 3146.55, 5298.26, 10079.5, 20837.2", \
+            "2309.61, 3146.06, 5297.85, 10079.2, 20837.1", \
+            "2584.55, 3271.97, 5298.98, 10079, 20837", \
+            "4093.95, 4454.12, 5877.38, 10114.3, 20836.8", \
+            "7974.77, 8318.41, 8909.23, 11591.6, 20915.1" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("1041.87, 3125.6, 8334.92, 16669.8, 33339.7");
+          index_1 ("1041.86, 3125.58, 8334.88, 16669.8, 33339.5");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "2063.54, 2465.46, 3486.9, 5751.43, 10837.3", \
-            "3575.07, 3977.8, 5002.79, 7269.82, 12357.9", \
-            "7371.64, 7771.81, 8798.18, 11067.5, 16159.5", \
-            "13374.2, 13853.6, 14880.7, 17151, 22243.8", \
-            "24357.2, 25308.6, 26963.1, 29335.7, 34425" \
+            "2063.88, 2464.29, 3487.15, 5749.57, 10837.5", \
+            "3575.46, 3976.22, 5002.93, 7269.64, 12358.2", \
+            "7372.96, 7772.29, 8797.9, 11067.8, 16159.9", \
+            "13382, 13856.8, 14885.3, 17152.4, 22247.1", \
+            "24360.4, 25314.1, 26966.9, 29334.4, 34424.8" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("1041.87, 3125.6, 8334.92, 16669.8, 33339.7");
+          index_1 ("1041.86, 3125.58, 8334.88, 16669.8, 33339.5");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1630.93, 2223.16, 3742.66, 7123.94, 14729.3", \
-            "1631.15, 2223.35, 3743.71, 7123.73, 14729", \
-            "1721.31, 2250.07, 3744.43, 7123.42, 14728.6", \
-            "2454.12, 2777.19, 3928.68, 7125.7, 14728.2", \
-            "4884.37, 5019.35, 5444.79, 7656.68, 14731.3" \
+            "1630.66, 2222.74, 3744.15, 7124.02, 14729.5", \
+            "1632.08, 2221.59, 3743.88, 7124.22, 14729.2", \
+            "1716.22, 2249.01, 3744.09, 7124.15, 14729.5", \
+            "2457.04, 2771.07, 3916.52, 7124.84, 14729.4", \
+            "4882.38, 5022.85, 5440.35, 7649.14, 14730.6" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("1041.87, 3125.6, 8334.92, 16669.8, 33339.7");
+          index_1 ("1041.86, 3125.58, 8334.88, 16669.8, 33339.5");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.419703, 0.420288, 0.420903, 0.421317, 0.421566", \
-            "0.416842, 0.418137, 0.419352, 0.420251, 0.421005", \
-            "0.413485, 0.41476, 0.41633, 0.41824, 0.419589", \
-            "0.410758, 0.412243, 0.414432, 0.416137, 0.418126", \
-            "0.408428, 0.409552, 0.412062, 0.414006, 0.415975" \
+            "0.419729, 0.420189, 0.420823, 0.421063, 0.166592", \
+            "0.417018, 0.418163, 0.419283, 0.420347, 0.342001", \
+            "0.413396, 0.414741, 0.416651, 0.418401, 0.417969", \
+            "0.410804, 0.412109, 0.414498, 0.416368, 0.418377", \
+            "0.408364, 0.409564, 0.412288, 0.414498, 0.416221" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("1041.87, 3125.6, 8334.92, 16669.8, 33339.7");
+          index_1 ("1041.86, 3125.58, 8334.88, 16669.8, 33339.5");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "-0.00459586, -0.00363454, -0.00260235, -0.00179554, -0.00136086", \
-            "-0.00896777, -0.00727801, -0.0051764, -0.00331321, -0.00212588", \
-            "-0.0136046, -0.0119224, -0.00921459, -0.00621604, -0.00385193", \
-            "-0.0171612, -0.0152844, -0.0127771, -0.00939248, -0.0060791", \
-            "-0.019483, -0.0185436, -0.0160061, -0.0128448, -0.00912994" \
+            "-0.00469711, -0.00366286, -0.00260698, -0.0017861, -0.00151093", \
+            "-0.00877805, -0.00741834, -0.00516212, -0.0033526, -0.00219506", \
+            "-0.0137972, -0.0119861, -0.00920966, -0.006228, -0.00385031", \
+            "-0.0171474, -0.01536, -0.0127918, -0.00941201, -0.0060833", \
+            "-0.0198315, -0.0183848, -0.015826, -0.012784, -0.00911242" \
           );
         }
       }

@@ -93,9 +93,9 @@ library (on12_tt_025C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.77209;
-      rise_capacitance : 1.77158;
-      fall_capacitance : 1.77209;
+      capacitance : 1.77219;
+      rise_capacitance : 1.77219;
+      fall_capacitance : 1.77083;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -110,72 +110,72 @@ library (on12_tt_025C_0v50) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("9.0134, 27.0402, 72.1072, 144.214, 288.429");
+          index_1 ("9.01343, 27.0403, 72.1074, 144.215, 288.43");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "21.0971, 25.9338, 38.229, 65.4229, 126.475", \
-            "31.8475, 36.6831, 48.9985, 76.2113, 137.283", \
-            "58.7639, 63.6943, 75.9615, 103.189, 164.289", \
-            "93.2635, 102.763, 119.166, 146.405, 207.515", \
-            "139.402, 158.124, 190.738, 232.269, 293.971" \
+            "21.0961, 25.9338, 38.2299, 65.4253, 124.118", \
+            "31.8462, 36.6847, 49.0051, 76.2199, 136.758", \
+            "58.7734, 63.693, 75.981, 103.198, 164.296", \
+            "93.2645, 102.79, 119.162, 146.402, 207.521", \
+            "139.436, 158.154, 190.785, 232.284, 293.976" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("9.0134, 27.0402, 72.1072, 144.214, 288.429");
+          index_1 ("9.01343, 27.0403, 72.1074, 144.215, 288.43");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "19.5663, 26.8171, 45.4824, 86.9543, 180.268", \
-            "19.5785, 26.8219, 45.4817, 86.9523, 180.266", \
-            "25.5789, 30.4362, 46.1849, 86.9493, 180.265", \
-            "48.4033, 49.9403, 57.992, 89.657, 180.263", \
-            "96.4436, 99.7359, 104.272, 117.409, 186.125" \
+            "19.5628, 26.8224, 45.4851, 86.9597, 180.268", \
+            "19.5729, 26.8272, 45.4845, 86.9583, 180.267", \
+            "25.5585, 30.4057, 46.1603, 86.9552, 180.265", \
+            "48.3695, 49.8767, 57.9725, 89.6642, 180.264", \
+            "96.4355, 99.7356, 104.305, 117.385, 186.11" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("9.0134, 27.0402, 72.1072, 144.214, 288.429");
+          index_1 ("9.01343, 27.0403, 72.1074, 144.215, 288.43");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "20.7699, 25.148, 36.324, 60.9319, 116.147", \
-            "32.8809, 37.3, 48.5494, 73.2513, 128.538", \
-            "63.6942, 68.0957, 79.3449, 104.108, 159.497", \
-            "111.683, 117.551, 128.935, 153.691, 209.125", \
-            "194.747, 206.248, 226.21, 253.154, 308.523" \
+            "20.7577, 25.1559, 36.3194, 60.9183, 116.152", \
+            "32.8764, 37.3152, 48.5561, 73.2608, 128.552", \
+            "63.6985, 68.1101, 79.3543, 104.13, 159.518", \
+            "111.715, 117.538, 128.964, 153.711, 209.142", \
+            "194.707, 206.284, 226.203, 253.152, 308.534" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("9.0134, 27.0402, 72.1072, 144.214, 288.429");
+          index_1 ("9.01343, 27.0403, 72.1074, 144.215, 288.43");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "16.558, 22.6424, 38.3439, 73.2279, 151.72", \
-            "16.5361, 22.6399, 38.3405, 73.2304, 151.721", \
-            "17.7584, 23.0448, 38.3416, 73.2333, 151.719", \
-            "27.6862, 30.1639, 40.9889, 73.2293, 151.73", \
-            "55.8306, 57.3978, 60.7168, 80.9434, 151.731" \
+            "16.5455, 22.6486, 38.3438, 73.2298, 151.72", \
+            "16.5394, 22.6557, 38.3456, 73.2315, 151.72", \
+            "17.7353, 23.0465, 38.3515, 73.2243, 151.721", \
+            "27.5777, 30.2511, 40.9665, 73.2392, 151.724", \
+            "55.8292, 57.4191, 60.5868, 80.9148, 151.739" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("9.0134, 27.0402, 72.1072, 144.214, 288.429");
+          index_1 ("9.01343, 27.0403, 72.1074, 144.215, 288.43");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.434734, 0.435429, 0.436704, 0.437422, 0.434268", \
-            "0.430117, 0.431902, 0.434046, 0.43599, 0.435575", \
-            "0.424781, 0.426765, 0.429615, 0.432554, 0.434324", \
-            "0.422036, 0.423472, 0.42653, 0.429183, 0.432133", \
-            "0.4222, 0.423414, 0.424165, 0.4266, 0.428863" \
+            "0.434499, 0.435654, 0.436918, 0.437597, 0.136327", \
+            "0.430141, 0.431921, 0.434311, 0.4359, 0.329802", \
+            "0.424975, 0.426795, 0.42967, 0.432718, 0.429733", \
+            "0.422146, 0.423947, 0.42639, 0.429468, 0.432413", \
+            "0.422465, 0.422823, 0.42408, 0.42636, 0.429017" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("9.0134, 27.0402, 72.1072, 144.214, 288.429");
+          index_1 ("9.01343, 27.0403, 72.1074, 144.215, 288.43");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "-0.0149406, -0.0131065, -0.0107429, -0.00888764, -0.00768045", \
-            "-0.0244396, -0.0212012, -0.0164921, -0.0124057, -0.00971647", \
-            "-0.0339802, -0.0305821, -0.0251638, -0.018914, -0.0136206", \
-            "-0.0389325, -0.0363141, -0.031523, -0.0251713, -0.0183592", \
-            "-0.0408421, -0.0393373, -0.0360002, -0.0310336, -0.0243126" \
+            "-0.0153217, -0.012884, -0.0106774, -0.00890337, -0.0100436", \
+            "-0.0245219, -0.0212644, -0.0165305, -0.0123856, -0.0102577", \
+            "-0.0338166, -0.030712, -0.0251731, -0.0188982, -0.0136386", \
+            "-0.0388853, -0.0363111, -0.0315707, -0.0251689, -0.0183562", \
+            "-0.0408197, -0.0394297, -0.0359792, -0.031032, -0.024272" \
           );
         }
       }

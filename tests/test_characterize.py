@@ -1,5 +1,6 @@
 import copy
 import os
+import re
 import stat
 import subprocess
 import sys
@@ -13,8 +14,8 @@ CASES = "tests/cases/characterize_cli"
 SETTINGS = f"{CASES}/settings.toml"
 
 
-def characterize(root, tmp_path, *cells, corners=("tt_025C_0v50",), path=None):
-    arguments = ["--settings", SETTINGS, "--cards", f"{CASES}/cards", "--netlists", f"{CASES}/netlists",
+def characterize(root, tmp_path, *cells, corners=("tt_025C_0v50",), path=None, settings=SETTINGS):
+    arguments = ["--settings", settings, "--cards", f"{CASES}/cards", "--netlists", f"{CASES}/netlists",
                  "--lef", f"{CASES}/cells.lef", "--cells", *cells, "--corners", *corners,
                  "--out", tmp_path / "lib", "--cards-out", tmp_path / "cards", "--runs", tmp_path / "runs"]
     environment = {**os.environ, "PYTHONPATH": str(root)}
@@ -140,19 +141,50 @@ def test_figures_garbled(line):
 
 # whole runs of the command
 
-def test_pilot_crosses_at_the_last_doubling(root, tmp_path):
-    result = characterize(root, tmp_path, "rc_buf")
+def settings_with(root, tmp_path, **values):
+    """The test settings with some keys replaced, written to tmp_path."""
+    text = (root / SETTINGS).read_text()
+    for key, value in values.items():
+        text, count = re.subn(rf"^{key} = .*$", f"{key} = {value}", text, flags=re.M)
+        assert count == 1, key
+    path = tmp_path / "settings.toml"
+    path.write_text(text)
+    return path
+
+
+def log_figure(path, name):
+    return float(re.search(rf"^{name}\s*=\s*(\S+)", path.read_text(), re.M).group(1))
+
+
+# 650 Mohm from A, and the largest load of the test settings
+RC_OHMS = 650e6
+RC_LOAD = 2e-15
+
+
+@pytest.mark.parametrize("doublings", [2, 1])
+def test_pilot_of_an_rc_starts_at_r_times_c(root, tmp_path, doublings):
+    """The pilot starts at C V/2 over (V/2)/R, which is RC, and 90% of the swing needs 2.3 RC of 2.15 fF,
+    so the window that settles is the second doubling, and a limit of one doubling fails."""
+    settings = settings_with(root, tmp_path, pilot_doublings=doublings)
+    result = characterize(root, tmp_path, "rc_buf", settings=settings)
+    log = tmp_path / "runs" / "rc_buf" / "tt_025C_0v50" / "deck.log"
+    assert log_figure(log, "p0_start") == pytest.approx(RC_OHMS * RC_LOAD, rel=1e-3)
+    if doublings == 1:
+        assert result.returncode == 1
+        assert "rc_buf at tt_025C_0v50" in result.stderr and "within 1 doublings of 1300 ns" in result.stderr
+        assert not (tmp_path / "lib").exists()
+        return
     assert result.returncode == 0, result.stderr
-    assert (tmp_path / "lib" / "probe_tt_025C_0v50.lib").is_file()
     card = (tmp_path / "cards" / "rc_buf" / "card.toml").read_text()
-    assert 'tt_025C_0v50 = 4096' in card
+    window = float(re.search(r"^tt_025C_0v50 = (\S+)$", card, re.M).group(1))
+    assert window == pytest.approx(4 * RC_OHMS * RC_LOAD * 1e9, rel=1e-3), card
 
 
-def test_pilot_that_needs_a_thirteenth_doubling(root, tmp_path):
-    result = characterize(root, tmp_path, "rc_slow")
+def test_pilot_against_its_path_has_no_start(root, tmp_path):
+    result = characterize(root, tmp_path, "wrong_sense")
     assert result.returncode == 1
-    assert "rc_slow at tt_025C_0v50" in result.stderr
-    assert "A>Y" in result.stderr and "12 doublings" in result.stderr
+    assert "wrong_sense at tt_025C_0v50: with A the path to Y drives -" in result.stderr
+    assert "has no start" in result.stderr
     assert not (tmp_path / "lib").exists()
 
 
@@ -189,13 +221,18 @@ def inverter_run(root, tmp_path_factory):
     corner = next(item for item in library.corners(root / settings.config, root) if item.name == "tt_025C_0v50")
     subprocess.run(["make", "-s", "extract"], cwd=root, check=True, capture_output=True)
     cell = library.cell(root / "cells" / "on12_inv_1" / "card.toml", root / "build" / "extracted" / "on12_inv_1.spice")
-    experiments, text = deck.write(cell, corner, settings)
-    figures = ngspice.run(text, tmp_path_factory.mktemp("inverter"), corner.models)
-    return cell, corner, settings, experiments, figures
+    experiments, points, text, described = deck.write(cell, corner, settings)
+    figures = ngspice.run(text, tmp_path_factory.mktemp("inverter"), corner.models, points=described)
+    return cell, corner, settings, experiments, points, figures
+
+
+def collect(cell, corner, settings, experiments, points, figures):
+    readings = results.operating_points(cell, corner, points, figures)
+    return results.collect(cell, corner, settings, experiments, figures, points, readings)
 
 
 def test_inverter_run_collects(inverter_run):
-    result = results.collect(*inverter_run)
+    result = collect(*inverter_run)
     table = result.arcs[0].tables["cell_fall"]
     assert len(table.values) == 2 and len(table.values[0]) == 2
     assert table.values[0][0] < table.values[0][1]
@@ -208,28 +245,114 @@ def test_inverter_run_collects(inverter_run):
     ("g0_01_2_v", 0.4499, "not near 0.5 V"),
     ("l1_vpwr", 1e-30, "negative leakage"),
     ("g0_00_1_c", 1e-16, "pin A takes"),
+    ("p0_1_on", 0.0, "drives 0.000e[+]00 A toward its fall at VDD/2"),
+    ("p0_2_on", -1e-15, "drives -1.000e-15 A toward its rise at VDD/2"),
 ])
 def test_spoiled_figure(inverter_run, name, value, message):
-    cell, corner, settings, experiments, figures = inverter_run
+    cell, corner, settings, experiments, points, figures = inverter_run
     spoiled = copy.deepcopy(figures)
     assert name in spoiled
     spoiled[name] = value
     with pytest.raises(results.ResultError, match=message):
-        results.collect(cell, corner, settings, experiments, spoiled)
+        collect(cell, corner, settings, experiments, points, spoiled)
 
 
-@pytest.mark.parametrize("name, value", [("g0_01_1_v", 0.0499), ("g0_01_2_v", 0.4501)])
+@pytest.mark.parametrize("name, value", [("g0_01_1_v", 0.0499), ("g0_01_2_v", 0.4501), ("p0_1_on", 1e-30)])
 def test_settled_just_inside(inverter_run, name, value):
-    cell, corner, settings, experiments, figures = inverter_run
+    cell, corner, settings, experiments, points, figures = inverter_run
     spoiled = {**figures, name: value}
-    results.collect(cell, corner, settings, experiments, spoiled)
+    collect(cell, corner, settings, experiments, points, spoiled)
 
 
 def test_missing_figure(inverter_run):
-    cell, corner, settings, experiments, figures = inverter_run
+    cell, corner, settings, experiments, points, figures = inverter_run
     spoiled = {name: value for name, value in figures.items() if name != "f0_slew"}
     with pytest.raises(results.ResultError, match="printed no f0_slew"):
-        results.collect(cell, corner, settings, experiments, spoiled)
+        collect(cell, corner, settings, experiments, points, spoiled)
+
+
+# leakage in parallel
+
+def test_parallel_reading_agrees_with_single(inverter_run, tmp_path):
+    """Both states of on12_inv_1 at tt resolve on one instance, so eight in parallel must read the same."""
+    cell, corner, settings, experiments, points, figures = inverter_run
+    single = results.operating_points(cell, corner, points, figures)
+    text, described = deck.parallel(cell, corner, settings, points, 8)
+    assert text.count(f" {cell.name}\n") == 8
+    found = results.operating_points(cell, corner, points, ngspice.run(text, tmp_path, corner.models, points=described), 8)
+    for point in points:
+        assert found[point.tag].total == pytest.approx(single[point.tag].total, rel=0.01), point.what
+        assert found[point.tag].instances == 8
+
+
+# on12_inv_1 at tt: A low draws about 2.28e-13 A and A high about 8.4e-12 A
+@pytest.mark.parametrize("resolved, parallel", [(2.29e-13, ["l0"]), (2.27e-13, []), (1e-11, ["l0", "l1"])])
+def test_points_below_the_resolved_current_go_parallel(inverter_run, tmp_path, resolved, parallel):
+    cell, corner, settings, experiments, points, figures = inverter_run
+    settings = copy.deepcopy(settings)
+    settings.resolved = resolved
+    readings = results.operating_points(cell, corner, points, figures)
+    found = cli.resolve(cell, corner, settings, points, readings, tmp_path)
+    assert sorted(found) == parallel
+    for tag in parallel:
+        assert found[tag].total * found[tag].instances / corner.vdd >= resolved
+        assert found[tag].total == pytest.approx(readings[tag].total, rel=0.01)
+
+
+def test_parallel_limited_by_instances(inverter_run, tmp_path):
+    cell, corner, settings, experiments, points, figures = inverter_run
+    settings = copy.deepcopy(settings)
+    settings.resolved, settings.instances = 1e-11, 2
+    readings = results.operating_points(cell, corner, points, figures)
+    with pytest.raises(results.ResultError, match="leakage with !A sums to .* A on 2 instances, below the 1e-11 A"):
+        cli.resolve(cell, corner, settings, points, readings, tmp_path)
+
+
+@pytest.mark.parametrize("current, instances, expected", [
+    (1e-19, 1, 60),             # twice 3e-18 over the reading
+    (1e-20, 1, 200),            # under a hundredth of the limit counts as that hundredth
+    (0.0, 1, 200),
+    (1e-21, 600, 2000),         # never past the most
+    (1e-17, 1, 2),              # always one more than before
+])
+def test_instances_for(settings, current, instances, expected):
+    assert cli.instances_for(settings, current, instances) == expected
+
+
+# operating points refused from the log
+
+POINTS = {"l1_h0": "leakage with A&!EN, Z held at 0 V"}
+
+
+@pytest.mark.parametrize("line", ["Warning: Dynamic gmin stepping failed", "Warning: source stepping failed",
+                                  "Note: Transient op started", "True gmin stepping failed"])
+def test_operating_point_trouble_names_the_point(line):
+    text = f"point l1_h0\n{line}\npoint done\n"
+    with pytest.raises(ngspice.SimulationError, match="at the operating point of leakage with A&!EN, Z held at 0 V"):
+        ngspice.trouble(text, "deck.log", POINTS)
+
+
+def test_trouble_after_a_point_is_not_laid_on_it():
+    with pytest.raises(ngspice.SimulationError) as error:
+        ngspice.trouble("point l1_h0\npoint done\nError: timestep too small\n", "deck.log", POINTS)
+    assert "operating point" not in str(error.value)
+
+
+def test_clean_points_pass():
+    ngspice.trouble("point l1_h0\nDynamic gmin stepping completed\npoint done\n", "deck.log", POINTS)
+
+
+def test_stepping_failure_refused_with_cell_state_and_corner(root, tmp_path):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    script = fake / "ngspice"
+    script.write_text("#!/bin/sh\necho 'point l0'\necho 'Warning: Dynamic gmin stepping failed'\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    result = characterize(root, tmp_path, "rc_buf", path=fake)
+    assert result.returncode == 1
+    assert "rc_buf at tt_025C_0v50: Warning: Dynamic gmin stepping failed at the operating point of leakage " \
+        "with !A" in result.stderr
+    assert not (tmp_path / "lib").exists()
 
 
 def test_card_windows_replace_the_old_ones(root, tmp_path):
@@ -240,3 +363,20 @@ def test_card_windows_replace_the_old_ones(root, tmp_path):
     second = cli.card_with_windows(cell, {"A>Y": [("tt_025C_0v50", 2e-6)]})
     assert second.count(cli.WINDOWS) == 1
     assert "tt_025C_0v50 = 2000" in second and "= 1000" not in second
+
+
+# pilot starts on the inverter
+
+@pytest.mark.parametrize("corner_name", ["sf_n40C_0v50", "fs_100C_0v50"])
+def test_inverter_start_within_one_doubling_of_its_crossing(root, tmp_path, corner_name):
+    """The start estimates the 50% delay at the largest load, so it must lie within a factor of 2 of the
+    pilot's slowest delay at two corners whose speeds differ by about 150 times."""
+    settings = library.settings(root / SETTINGS)
+    corner = next(item for item in library.corners(root / settings.config, root) if item.name == corner_name)
+    subprocess.run(["make", "-s", "extract"], cwd=root, check=True, capture_output=True)
+    cell = library.cell(root / "cells" / "on12_inv_1" / "card.toml", root / "build" / "extracted" / "on12_inv_1.spice")
+    experiments, points, text, described = deck.write(cell, corner, settings)
+    figures = ngspice.run(text, tmp_path, corner.models, points=described)
+    slowest = max(figures["p0_1_d"], figures["p0_2_d"])
+    assert 0.5 < figures["p0_start"] / slowest < 2.0, (figures["p0_start"], slowest)
+    assert figures["p0_doublings"] <= 2

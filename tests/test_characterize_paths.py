@@ -183,7 +183,7 @@ def test_every_corner_written(request, name, fixture):
         f"{SETTINGS.library}_{corner}.lib" for corner in NAMES)
     for corner in NAMES:
         log = (run.runs / name / corner / "deck.log").read_text()
-        assert re.search(r"^l0_vpwr\s*=", log, re.M), f"{corner}: the deck stopped before its leakage points"
+        assert re.search(r"^l0(_h\d+)?_vpwr\s*=", log, re.M), f"{corner}: the deck stopped before its leakage points"
         library_group = liberty(run.libs / f"{SETTINGS.library}_{corner}.lib")
         assert library_group.args == [f"{SETTINGS.library}_{corner}"]
         cell = one(library_group, "cell", name)
@@ -276,3 +276,69 @@ def test_missing_netlist(tmp_path):
     assert run.code == 1
     assert f"tg_mux2: no netlist at {empty / 'tg_mux2.spice'}" in run.stderr
     assert not run.libs.exists()
+
+
+# three-state leakage, with Z held at each rail
+
+def hold_readings(run, corner):
+    """The total power of each hold of a disabled state, from the characteriser's own log, in pW."""
+    log = (run.runs / "ts_buf" / corner.name / "deck.log").read_text()
+    figures = {name: float(value) for name, value in re.findall(r"^(l\d_h\d_\w+)\s*=\s*(\S+)", log, re.M)}
+    found = {}
+    for tag in ("l0_h0", "l0_h1", "l2_h0", "l2_h1"):
+        watts = -corner.vdd * figures[f"{tag}_vpwr"] - figures[f"{tag}_vz"] * figures[f"{tag}_iz"]
+        found[tag] = watts * 1e12
+    return found
+
+
+def gate_deck(corner):
+    """ts_buf's off transmission gate alone, D at 0 and Z at VDD, then Z at 0; every source's power."""
+    vdd = corner.vdd
+    devices = [line for line in (CASES / "netlists" / "ts_buf.spice").read_text().splitlines()
+               if line.startswith(("XNT", "XPT"))]
+    assert len(devices) == 2
+    others = f"- {vdd:g} * i(vpwr) - {vdd:g} * i(venb)"
+    return "\n".join([
+        f"* ts_buf's off transmission gate at {corner.name}",
+        f'.lib "{corner.models}" {corner.process}',
+        f".temp {corner.temp:g}",
+        f".option {SETTINGS.options} {SETTINGS.leakage_options}",
+        *devices,
+        f"vz z 0 {vdd:g}", "vd d 0 0", "ven en 0 0", f"venb enb 0 {vdd:g}", f"vpwr vpwr 0 {vdd:g}", "vgnd vgnd 0 0",
+        ".control",
+        "op",
+        f"let gate_high = - {vdd:g} * i(vz) {others}",
+        "print gate_high",
+        "alter vz dc = 0",
+        "op",
+        f"let gate_low = {others}",
+        "print gate_low",
+        ".endc", ".end"]) + "\n"
+
+
+def test_three_state_leakage_holds_each_rail(three_state, tmp_path):
+    """A disabled Z leaks through the off gate toward the stored bit's rail, so the hold at the other rail
+    is the larger, and that is what Liberty reports. The gate's share is checked against the gate alone."""
+    corner = next(corner for corner in CORNERS if corner.name == "tt_025C_0v50")
+    holds = hold_readings(three_state, corner)
+    cell = three_state.cell(corner.name, "ts_buf")
+    written = {text(group, "when"): float(group["value"]) for group in cell.get_groups("leakage_power")}
+
+    # the larger in both orders: A low stores 0 and leaks from a Z at VDD, A high the other way
+    assert holds["l0_h1"] > 1.5 * holds["l0_h0"] and holds["l2_h0"] > 1.5 * holds["l2_h1"], holds
+    assert written["!A&!EN"] == pytest.approx(holds["l0_h1"], rel=1e-4)
+    assert written["A&!EN"] == pytest.approx(holds["l2_h0"], rel=1e-4)
+
+    folder = tmp_path / "gate"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(ngspice.spiceinit(corner.models))
+    (folder / "gate.sp").write_text(gate_deck(corner))
+    result = subprocess.run(["ngspice", "-b", "gate.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    assert result.returncode == 0, result.stdout + result.stderr
+    gate = {name: float(value) * 1e12 for name, value in re.findall(r"^(gate_\w+)\s*=\s*(\S+)", result.stdout, re.M)}
+    assert set(gate) == {"gate_high", "gate_low"}, result.stdout
+
+    # about 0.5 V times 0.22 pA of nfet_01v8_lvt and 8.4 pA of pfet_01v8 at L = 0.15 um
+    assert 3.5 < gate["gate_high"] - gate["gate_low"] < 5.0, gate
+    assert holds["l0_h1"] - holds["l0_h0"] == pytest.approx(gate["gate_high"] - gate["gate_low"], rel=0.02), (holds, gate)

@@ -5,7 +5,6 @@ loads_ff = [2.0, 6.0]
 slew_factors = [0.2, 1.0]
 full_grid = []
 reduced = [0, 1]
-pilot_start_ns = 50
 pilot_doublings = 12
 delay_share = 0.5
 slew_low = 0.2
@@ -14,7 +13,10 @@ settle_share = 0.1
 
 [spice]
 options = "gmin=1e-18 abstol=1e-18 chgtol=1e-18 reltol=1e-4 method=trap"
-leakage = "abstol=1e-20"
+leakage = "gmin=1e-22 abstol=1e-20"
 gmin_check_corner = "ss_n40C_0v50"
-gmin_check = "gmin=1e-19"
+gmin_check = "gmin=1e-23"
 gmin_agreement = 0.01
+resolved_a = 3e-18
+parallel_instances = 2000
+parallel_rounds = 3

@@ -9,12 +9,12 @@ MACRO rc_buf
   SITE on12site ;
 END rc_buf
 
-MACRO rc_slow
+MACRO wrong_sense
   CLASS CORE ;
   ORIGIN 0 0 ;
   SIZE 0.460 BY 4.080 ;
   SITE on12site ;
-END rc_slow
+END wrong_sense
 
 MACRO bad_model
   CLASS CORE ;

@@ -1,9 +1,6 @@
-# rc_buf: settles to 90% about 3 us after its input edge, so a 1 ns pilot crosses at its 12th doubling
+# rc_buf: 650 Mohm into 0.1 fF and the load, so its pilot starts at R times the largest load
 name = "rc_buf"
 ports = "A VGND VPWR Y"
-
-[characterize]
-pilot_start_ns = 1
 
 [[pin]]
 name = "A"

@@ -1,9 +1,6 @@
-# rc_buf: settles to 90% about 3 us after its input edge, so a 0.5 ns pilot would need a 13th doubling
-name = "rc_slow"
+# wrong_sense: an inverter whose card says Y = A, so its path pulls Y away from every measured edge
+name = "wrong_sense"
 ports = "A VGND VPWR Y"
-
-[characterize]
-pilot_start_ns = 0.5
 
 [[pin]]
 name = "A"
