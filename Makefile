@@ -11,8 +11,11 @@ LOGIC := $(sort $(notdir $(patsubst %/card.toml,%,$(shell grep -l '^direction = 
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/on12.limits.toml)
 LIBS := $(CORNERS:%=build/lib/on12_%.lib)
 TYPICAL := build/lib/on12_tt_025C_0v50.lib
+MATPLOTLIB := matplotlib==3.9.2
+DEVICE_SOURCES := benches/devices/table.py benches/devices/devices.toml $(wildcard characterize/*.py) \
+	characterize/settings.toml rules/on12.toml signoff/on12.toml signoff/on12.limits.toml
 
-.PHONY: all gds lef extract lib verilog views qa decks signoff test clean
+.PHONY: all gds lef extract lib verilog views qa decks devices devices-doc signoff test clean
 .DELETE_ON_ERROR:
 
 all: gds lef lib verilog
@@ -20,7 +23,7 @@ all: gds lef lib verilog
 # one Python for the project, with klayout from the system where it has one
 $(PYTHON):
 	python3 -m venv --system-site-packages $(VENV)
-	$(PYTHON) -m pip install --no-cache-dir --quiet pytest==8.3.4 liberty-parser==0.0.29
+	$(PYTHON) -m pip install --no-cache-dir --quiet pytest==8.3.4 liberty-parser==0.0.29 $(MATPLOTLIB)
 	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet klayout==0.30.12
 
 gds: $(GDS)
@@ -88,6 +91,23 @@ build/decks/qa_report.rst: $(SOURCES) $(PLANTED) | qa
 	$(RUN) -m rowguard decks --verdicts build/decks/rowguard.json --report build/signoff/decks/report.json \
 		--misses tests/misses.toml --out $@
 
+# on and off current and gate capacitance per um of each device and length, and on/off against length
+devices: build/devices/table.csv build/devices/on_off_ratio.png
+	@cat build/devices/table.txt
+
+build/devices/table.csv: $(DEVICE_SOURCES) | $(PYTHON)
+	rm -rf build/devices
+	$(RUN) benches/devices/table.py --out build/devices
+
+# a venv made before the plot was added has no matplotlib
+build/devices/on_off_ratio.png: build/devices/table.csv benches/devices/plot.py benches/devices/devices.toml | $(PYTHON)
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet $(MATPLOTLIB)
+	$(RUN) benches/devices/plot.py build/devices/table.csv $@
+
+# copy the tables of the last run into doc/devices.rst
+devices-doc: build/devices/table.csv
+	$(RUN) benches/devices/table.py --splice build/devices/tables.rst doc/devices.rst
+
 signoff: all decks
 	signoff run signoff/on12.toml
 
@@ -95,4 +115,4 @@ test: | $(PYTHON)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/lib build/cards build/characterize build/verilog build/qa build/decks
+	rm -rf build/gds build/lef build/extracted build/lib build/cards build/characterize build/verilog build/qa build/decks build/devices
