@@ -15,7 +15,7 @@ MATPLOTLIB := matplotlib==3.9.2
 DEVICE_SOURCES := benches/devices/table.py benches/devices/devices.toml $(wildcard characterize/*.py) \
 	characterize/settings.toml rules/on12.toml signoff/on12.toml signoff/on12.limits.toml
 
-.PHONY: all gds lef extract lib verilog views qa decks devices devices-doc signoff test clean
+.PHONY: all gds lef extract lib verilog views qa decks devices devices-doc inverters signoff test clean
 .DELETE_ON_ERROR:
 
 all: gds lef lib verilog
@@ -62,8 +62,9 @@ build/verilog/%.v: verilog/write_verilog.py cells/%/card.toml $(TYPICAL) | $(PYT
 	$(RUN) verilog/write_verilog.py --out build/verilog --liberty $(TYPICAL) cells/$*/card.toml
 
 # refresh the committed copies after a change; a card is copied only when its windows moved
-views: lef lib verilog
+views: lef lib verilog inverters
 	cp build/lef/on12.lef lef/on12.lef
+	cp build/inverters/candidates.rst doc/inverter_candidates.rst
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 	for cell in $(LOGIC); do cmp -s build/cards/$$cell/card.toml cells/$$cell/card.toml || \
@@ -108,11 +109,20 @@ build/devices/on_off_ratio.png: build/devices/table.csv benches/devices/plot.py 
 devices-doc: build/devices/table.csv
 	$(RUN) benches/devices/table.py --splice build/devices/tables.rst doc/devices.rst
 
-signoff: all decks
+# on12_inv_1 sizing candidates against the first drawing and the kit's inverter
+inverters: build/inverters/candidates.rst
+
+build/inverters/candidates.rst: benches/inverters/study.py benches/inverters/candidates.toml cells/on12_inv_1/layout.py \
+		cells/on12_inv_1/card.toml $(SOURCES) $(wildcard characterize/*.py) characterize/settings.toml | $(PYTHON)
+	rm -rf build/inverters
+	$(RUN) benches/inverters/study.py
+
+signoff: all decks inverters
 	signoff run signoff/on12.toml
 
 test: | $(PYTHON)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 clean:
-	rm -rf build/gds build/lef build/extracted build/lib build/cards build/characterize build/verilog build/qa build/decks build/devices
+	rm -rf build/gds build/lef build/extracted build/lib build/cards build/characterize build/verilog build/qa build/decks \
+		build/devices build/inverters

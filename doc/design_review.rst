@@ -64,12 +64,14 @@ the row says so and the part stands in ``signoff/pending``.
        ``tests/cases/wells/tap_reach.py`` at 15.000 um passes
        (``tests/test_planted.py::test_twin_inside_every_limit``), and
        ``tests/cases/wells/tap_beyond_15um.patch`` at 15.005 um fails with
-       LU.2 and LU.3 (``tests/test_planted.py::test_planted_case_caught``,
-       and the ``tap_beyond_15um`` fault of ``signoff run``). ``make decks``
-       runs ``signoff run signoff/decks.toml --only drc`` on the same pair,
-       where Magic passes the block at 15.000 um and fails the copy at
-       15.005 um with LU.2 and LU.3, and KLayout passes both
-       (doc/qa_report.rst).
+       LU.2 (``tests/test_planted.py::test_planted_case_caught``, and the
+       ``tap_beyond_15um`` fault of ``signoff run``). The block holds the
+       n-diffusion at the limit, because the redrawn inverter's nfet
+       diffusion reaches past its pfet's, and LU.3 is held at 15.000 and
+       15.005 um in ``tests/test_rowguard.py``. ``make decks`` runs
+       ``signoff run signoff/decks.toml --only drc`` on the pair, where Magic
+       passes the block at 15.000 um and fails the copy at 15.005 um with
+       LU.2, and KLayout passes both (doc/qa_report.rst).
    * - R5
      - ORFS defaults rewrite the netlist (a conb per mux, port buffers, buffer
        removal in timing-driven placement), so the source-derived schematic

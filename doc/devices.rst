@@ -42,6 +42,111 @@ junction floor already at the shortest length, so its ratio is best at 0.15 um
 at tt and falls with length. At ss_n40C_0v50 and sf_n40C_0v50 every hvt off
 current is within 20% of the floor.
 
+Length rule
+-----------
+
+Every cell follows this rule for its gate lengths. The widths then follow
+from the drive that the cell needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 8 54
+
+   * - Role
+     - Device
+     - L (um)
+     - Reason
+   * - logic pull-down
+     - nfet_01v8_lvt
+     - 0.35
+     - Twice the on current of 0.15 um at tt_025C_0v50 (282 against
+       139 nA/um) and eight times at ss_n40C_0v50 (22.4 against 2.85), with
+       a third of the off current at ff_100C_0v50 (48.7 against 135 pA/um).
+       The gate costs 1.53 against 0.876 fF/um.
+   * - logic pull-up
+     - pfet_01v8
+     - 0.18
+     - At 0.15 um it leaks 8.42 pA/um at tt and 4,980 pA/um at ff_100C.
+       0.18 um cuts that 22 and 8.5 times for a quarter of the drive. Every
+       inverter candidate with a 0.20 um pull-up missed the delay aim below.
+   * - transmission gate, n
+     - nfet_01v8_lvt
+     - 0.35
+     - As the pull-down.
+   * - transmission gate, p
+     - pfet_01v8
+     - 0.18 or longer
+     - As the pull-up. A cell whose off gate sets a floating node (the read
+       port) may go longer in its own study, because there the off current
+       counts for more than the drive. At 0.20 um the off current at ff_100C
+       is 90.5 against 584 pA/um.
+   * - precharge
+     - pfet_01v8_hvt
+     - 0.15
+     - Its off current is already within a factor of three of the junction
+       floor at 0.15 um, so a longer gate saves little leakage and loses
+       drive (274 against 63.6 nA/um at ff_100C at 0.18 um). Its width sets
+       the restore time.
+
+Note that 0.18 um is a bin edge of the models (Model bins, below). ngspice
+takes the upper bin there, and so do the characteriser and signoff, which
+load the same models, so the cells' Liberty and their sign-off runs agree
+with the figures here.
+
+Inverter candidates
+-------------------
+
+on12_inv_1 was redrawn to the rule. Eight sizings of it were drawn by its own
+generator, extracted with ``signoff extract``, characterised at tt_025C_0v50,
+ss_n40C_0v50 and ff_100C_0v50 by our characteriser, and run through two
+benches of ``benches/inverters/study.py`` (``make inverters``). The FO4 bench
+is a chain of copies of the cell that each drive four others: a shaping
+stage, a driver, the cell under test and its loads. The delay runs from the
+cell's input at 50% to its output at 50%, and the energy a cycle is the
+charge of the cell's own supply over one rise and one fall times VDD, less
+the steady current. The DC bench gives the output with the input at each
+rail at all seven corners. sky130_fd_sc_hd__inv_1 runs through the same
+characteriser and FO4 bench.
+
+inv_l15 is the inverter as first drawn, and the aims are ratios to it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Aim
+     - Limit
+   * - average leakage at tt_025C_0v50 and at ff_100C_0v50
+     - 0.2 each, at most
+   * - FO4 delay at tt_025C_0v50, mean of rise and fall
+     - 3, at most
+   * - energy a cycle at tt_025C_0v50
+     - 1.5, at most
+   * - output levels at every locked corner
+     - within 10% of the rails
+
+The pick takes the candidate with the fewest missed aims, then the fewest
+sites, then the lowest mean of its two leakage ratios. All eight fit three
+sites. inv_n35_p18w (nfet_01v8_lvt 0.42/0.35, pfet_01v8 1.5/0.18) meets
+every aim with the least leakage, and on12_inv_1 is now drawn to it. Against
+the first drawing it leaks 23 times less at tt_025C_0v50 and 12 times less at
+ff_100C_0v50, for 2.25 times the FO4 delay and 1.35 times the energy. Its low
+output at fs_100C_0v50, which was 15.2 mV, is now 0.15 mV. Against
+sky130_fd_sc_hd__inv_1 it still leaks 14 times more at tt, and it is 7 times
+faster there and about 140 times faster at ss_n40C_0v50.
+
+The tables below are the file ``doc/inverter_candidates.rst``, which
+``make inverters`` writes and signoff's rebuilt check holds equal to a fresh
+run. Leakage is the Liberty average of the two input states, in pW.
+
+.. include:: inverter_candidates.rst
+
+The FO4 figures are checked against the characteriser's own tables in
+``tests/test_inverters.py``, at four times the cell's input capacitance and
+the slews at which the chain repeats itself. Energy agrees within 1%, and the
+delays within about a fifth, because the chain's edges at 0.5 V are not the
+characteriser's ramps. That is close enough to catch a factor of 2 but not a
+swap of the rise and fall figures, which is a listed miss.
+
 Measurement
 -----------
 
@@ -419,11 +524,6 @@ and 0.114 nA/um at 0.17999 um). We have not found the cause of the others. A
 deck of single instances written by hand gives the same figures as the
 bench, and dropping the drawn junctions moves the nfet off current at
 ff_100C_0v50 by 1.4% only.
-
-Length rule
------------
-
-The length rule is chosen from this table and from the inverter candidates.
 
 Running it
 ----------

@@ -139,7 +139,7 @@ must not overlap metal labelled with another net. Each piece that does not
 is a finding under the rule of the pin layer (``layers.li1_pin`` or
 ``layers.met1_pin``), with its size::
 
-    pin Y on li1 lies off its labelled li1 over 0.005 x 3.400 um
+    pin Y on li1 lies off its labelled li1 over 0.005 x 3.320 um
     pin A on li1 overlaps li1 of net Y over 0.170 x 0.200 um
 
 A pin shape that holds no label gives ``li1 pin shape of 0.170 x 1.000 um
@@ -216,7 +216,7 @@ signoff's own copy.
    * - tap_beyond_15um
      - ``wells/tap_beyond_15um.patch``, the inverter of the tap block 5 nm
        farther from the tap
-     - wells, LU.2 and LU.3 at 15.005 um
+     - wells, LU.2 at 15.005 um
    * - rail_narrowed
      - ``abutment/rail_narrowed.patch``, the VPWR rail of on12_inv_1 5 nm
        narrow over the half site at its right edge
@@ -229,13 +229,16 @@ signoff's own copy.
    * - pin_shape_off_metal
      - ``lef/pin_shape_off_metal.patch``, the li1 pin shape (67/16) of pin Y
        of on12_inv_1 5 nm right, with its li1 and label in place
-     - lef_gds, layers.li1_pin, a strip of 0.005 x 3.400 um off Y's li1, and
+     - lef_gds, layers.li1_pin, a strip of 0.005 x 3.320 um off Y's li1, and
        lef.pin for the same strip, because the LEF writer takes pin Y from
        that shape
 
 The tap block (``tests/cases/wells/tap_reach.py``) places on12_tap_1 and
-on12_inv_1 with one nwell across, so that the far edges of both diffusions
-lie exactly 15.000 um from the tap licon centres.
+on12_inv_1 with one nwell across, so that the far edge of the n-diffusion
+lies exactly 15.000 um from the tap licon centres. The inverter's nfet is
+longer than its pfet, so the p-diffusion ends 0.085 um nearer, and LU.3 is
+held at exactly 15.000 um by a block of the tests instead
+(``tests/test_rowguard.py::test_p_diffusion_exactly_at_the_limit``).
 
 Verdicts against the decks
 --------------------------

@@ -111,16 +111,16 @@ MACRO on12_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.835 0.385 1.235 0.715 ;
-        RECT 1.065 0.715 1.235 2.775 ;
-        RECT 0.835 2.775 1.235 3.785 ;
+        RECT 0.920 0.385 1.235 0.715 ;
+        RECT 1.065 0.715 1.235 2.355 ;
+        RECT 0.835 2.355 1.235 3.705 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 1.380 0.085 ;
-      RECT 0.375 0.085 0.545 0.715 ;
-      RECT 0.375 2.775 0.545 3.995 ;
+      RECT 0.290 0.085 0.460 0.715 ;
+      RECT 0.375 2.355 0.545 3.995 ;
       RECT 0.000 3.995 1.380 4.165 ;
   END
 END on12_inv_1

@@ -74,14 +74,14 @@ library (on12_ff_100C_0v50) {
   }
   cell (on12_inv_1) {
     area : 5.6304;
-    cell_leakage_power : 1260.25;
+    cell_leakage_power : 107.02;
     leakage_power () {
       when : "!A";
-      value : 35.9569;
+      value : 14.9708;
     }
     leakage_power () {
       when : "A";
-      value : 2484.55;
+      value : 199.069;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -93,9 +93,9 @@ library (on12_ff_100C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.99881;
-      rise_capacitance : 1.99881;
-      fall_capacitance : 1.99804;
+      capacitance : 2.77004;
+      rise_capacitance : 2.77004;
+      fall_capacitance : 2.76734;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -110,60 +110,60 @@ library (on12_ff_100C_0v50) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("0.501639, 4.01311, 16.0524");
+          index_1 ("0.74062, 5.92496, 23.6998");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.679221, 1.10027, 3.26686", \
-            "2.11831, 2.95116, 5.16494", \
-            "2.7386, 5.73108, 11.3799" \
+            "2.15361, 3.70573, 11.5058", \
+            "5.06911, 6.59375, 14.4268", \
+            "11.5251, 15.6245, 24.5687" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("0.501639, 4.01311, 16.0524");
+          index_1 ("0.74062, 5.92496, 23.6998");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.484496, 1.12519, 4.48541", \
-            "1.56602, 1.76382, 4.49018", \
-            "5.64429, 6.59521, 7.53658" \
+            "1.7558, 3.86114, 14.8124", \
+            "2.08392, 3.86982, 14.8123", \
+            "7.53202, 8.48714, 15.2202" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("0.501639, 4.01311, 16.0524");
+          index_1 ("0.74062, 5.92496, 23.6998");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.39346, 2.49888, 8.05825", \
-            "3.55224, 4.64885, 10.2516", \
-            "9.99048, 12.1667, 17.9034" \
+            "1.23546, 1.86275, 5.03033", \
+            "4.35311, 5.12236, 8.32267", \
+            "11.573, 14.2781, 19.6696" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("0.501639, 4.01311, 16.0524");
+          index_1 ("0.74062, 5.92496, 23.6998");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.0784, 2.52098, 10.0327", \
-            "1.17865, 2.52238, 10.0329", \
-            "3.65901, 4.16279, 10.0381" \
+            "0.665058, 1.43639, 5.44983", \
+            "1.17079, 1.60949, 5.45095", \
+            "4.54353, 5.14587, 6.69506" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("0.501639, 4.01311, 16.0524");
+          index_1 ("0.74062, 5.92496, 23.6998");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.47539, 0.476939, 0.468084", \
-            "0.46082, 0.460581, 0.455585", \
-            "0.491692, 0.470845, 0.434408" \
+            "0.592228, 0.605927, 0.609997", \
+            "0.568867, 0.578407, 0.59639", \
+            "0.584965, 0.58214, 0.582579" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("0.501639, 4.01311, 16.0524");
+          index_1 ("0.74062, 5.92496, 23.6998");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0436626, -0.0291471, -0.0190899", \
-            "-0.0749362, -0.0626593, -0.0371994", \
-            "-0.046229, -0.0519368, -0.049946" \
+            "-0.0611725, -0.0544069, -0.0437114", \
+            "-0.100015, -0.0840002, -0.0583939", \
+            "-0.0965485, -0.0943665, -0.0773399" \
           );
         }
       }

@@ -74,14 +74,14 @@ library (on12_fs_100C_0v50) {
   }
   cell (on12_inv_1) {
     area : 5.6304;
-    cell_leakage_power : 1375.35;
+    cell_leakage_power : 123.85;
     leakage_power () {
       when : "!A";
-      value : 1.28852;
+      value : 1.60146;
     }
     leakage_power () {
       when : "A";
-      value : 2749.42;
+      value : 246.099;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -93,9 +93,9 @@ library (on12_fs_100C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.94504;
-      rise_capacitance : 1.94459;
-      fall_capacitance : 1.94504;
+      capacitance : 2.69054;
+      rise_capacitance : 2.69054;
+      fall_capacitance : 2.68963;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -110,60 +110,60 @@ library (on12_fs_100C_0v50) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("15.4636, 123.708, 494.834");
+          index_1 ("1.7345, 13.876, 55.5041");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.2086, 4.30068, 9.72634", \
-            "-47.5282, -29.5078, 9.52553", \
-            "-269.102, -230.428, -122.819" \
+            "2.31242, 3.41241, 9.03753", \
+            "7.66347, 10.0502, 16.0004", \
+            "10.9713, 20.0865, 37.8477" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("15.4636, 123.708, 494.834");
+          index_1 ("1.7345, 13.876, 55.5041");
           index_2 ("0.5, 3, 16");
           values ( \
-            "6.06989, 6.70708, 7.34543", \
-            "33.5877, 42.8162, 54.0437", \
-            "85.5926, 113.101, 172.167" \
+            "1.25758, 2.71378, 10.2604", \
+            "4.23969, 4.67095, 10.2902", \
+            "16.2568, 18.6153, 20.7945" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("15.4636, 123.708, 494.834");
+          index_1 ("1.7345, 13.876, 55.5041");
           index_2 ("0.5, 3, 16");
           values ( \
-            "35.1405, 64.9862, 218.78", \
-            "111.781, 139.505, 289.806", \
-            "375.592, 408.928, 550.813" \
+            "5.73691, 9.81486, 30.0708", \
+            "13.3865, 17.3919, 37.7876", \
+            "39.0214, 45.0297, 65.2692" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("15.4636, 123.708, 494.834");
+          index_1 ("1.7345, 13.876, 55.5041");
           index_2 ("0.5, 3, 16");
           values ( \
-            "33.9341, 78.3, 309.269", \
-            "35.945, 78.3405, 309.284", \
-            "71.8048, 98.4965, 309.302" \
+            "4.2317, 9.14342, 34.69", \
+            "4.27658, 9.14619, 34.6909", \
+            "10.4317, 12.2388, 34.6927" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("15.4636, 123.708, 494.834");
+          index_1 ("1.7345, 13.876, 55.5041");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.456247, 0.428745, 0.314869", \
-            "0.45337, 0.368577, 0.137569", \
-            "0.696478, 0.50949, 0.00661145" \
+            "0.614915, 0.621667, 0.617626", \
+            "0.595764, 0.60199, 0.608055", \
+            "0.607631, 0.602577, 0.59352" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("15.4636, 123.708, 494.834");
+          index_1 ("1.7345, 13.876, 55.5041");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0964152, -0.0687353, 0.0533805", \
-            "-0.0238088, -0.0228568, 0.0524915", \
-            "0.328576, 0.311688, 0.282251" \
+            "-0.088091, -0.0677921, -0.0462484", \
+            "-0.12901, -0.115091, -0.0813079", \
+            "-0.119384, -0.119083, -0.106466" \
           );
         }
       }

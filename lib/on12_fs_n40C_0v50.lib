@@ -74,14 +74,14 @@ library (on12_fs_n40C_0v50) {
   }
   cell (on12_inv_1) {
     area : 5.6304;
-    cell_leakage_power : 0.0448423;
+    cell_leakage_power : 0.000273219;
     leakage_power () {
       when : "!A";
-      value : 1.56125e-05;
+      value : 3.62124e-05;
     }
     leakage_power () {
       when : "A";
-      value : 0.089669;
+      value : 0.000510225;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -93,9 +93,9 @@ library (on12_fs_n40C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.70835;
-      rise_capacitance : 1.70833;
-      fall_capacitance : 1.70835;
+      capacitance : 2.32162;
+      rise_capacitance : 2.31962;
+      fall_capacitance : 2.32162;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -110,60 +110,60 @@ library (on12_fs_n40C_0v50) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("2203.51, 17628.1, 70512.4");
+          index_1 ("270.268, 2162.14, 8648.57");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1177, 1502.7, 2062.05", \
-            "2696.51, 5165.28, 9517.19", \
-            "-4937.63, 3834.85, 20088.9" \
+            "736.172, 1291.54, 4140.15", \
+            "1973.56, 2526.43, 5377.61", \
+            "5681.21, 6733, 9650.31" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("2203.51, 17628.1, 70512.4");
+          index_1 ("270.268, 2162.14, 8648.57");
           index_2 ("0.5, 3, 16");
           values ( \
-            "626.162, 679.113, 1263.71", \
-            "4881.92, 5277.5, 5711.8", \
-            "17701.8, 19588.7, 21834.6" \
+            "639.274, 1408.09, 5405.36", \
+            "670.656, 1408.2, 5405.4", \
+            "1927.54, 2158.01, 5405.42" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("2203.51, 17628.1, 70512.4");
+          index_1 ("270.268, 2162.14, 8648.57");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5221.68, 9563.97, 31908.2", \
-            "16354.8, 20668, 42977.5", \
-            "53222.8, 59169.4, 81416.5" \
+            "285.221, 366.366, 786.038", \
+            "1602.47, 1746.18, 2175.75", \
+            "5276.37, 5844.9, 6893.69" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("2203.51, 17628.1, 70512.4");
+          index_1 ("270.268, 2162.14, 8648.57");
           index_2 ("0.5, 3, 16");
           values ( \
-            "4736.47, 11080.5, 44070.3", \
-            "4828.59, 11082.2, 44070.1", \
-            "11144.5, 13523.3, 44066.6" \
+            "88.6226, 193.668, 743.21", \
+            "243.847, 281.302, 743.32", \
+            "994.562, 1077.52, 1200.46" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("2203.51, 17628.1, 70512.4");
+          index_1 ("270.268, 2162.14, 8648.57");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.432069, 0.432935, 0.154174", \
-            "0.427239, 0.428818, 0.424898", \
-            "0.43224, 0.429613, 0.426996" \
+            "0.523399, 0.528229, 0.273928", \
+            "0.511813, 0.516617, 0.523951", \
+            "0.505268, 0.510022, 0.516316" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("2203.51, 17628.1, 70512.4");
+          index_1 ("270.268, 2162.14, 8648.57");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0531591, -0.0474062, -0.0478039", \
-            "-0.0633132, -0.059427, -0.0524254", \
-            "-0.0620457, -0.0616857, -0.0586999" \
+            "-0.0555464, -0.0524468, -0.0508171", \
+            "-0.0697252, -0.0635661, -0.0551244", \
+            "-0.0784954, -0.0731987, -0.0635382" \
           );
         }
       }

@@ -74,14 +74,14 @@ library (on12_sf_100C_0v50) {
   }
   cell (on12_inv_1) {
     area : 5.6304;
-    cell_leakage_power : 77.819;
+    cell_leakage_power : 14.4199;
     leakage_power () {
       when : "!A";
-      value : 58.164;
+      value : 21.5127;
     }
     leakage_power () {
       when : "A";
-      value : 97.474;
+      value : 7.3271;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -93,9 +93,9 @@ library (on12_sf_100C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.87924;
-      rise_capacitance : 1.87924;
-      fall_capacitance : 1.8765;
+      capacitance : 2.64226;
+      rise_capacitance : 2.64226;
+      fall_capacitance : 2.63356;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -110,60 +110,60 @@ library (on12_sf_100C_0v50) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("1.82004, 14.5603, 58.2412");
+          index_1 ("4.3776, 35.0208, 140.083");
           index_2 ("0.5, 3, 16");
           values ( \
-            "4.34694, 7.96972, 26.405", \
-            "11.4353, 15.0502, 33.4603", \
-            "25.72, 36.0071, 58.111" \
+            "12.7164, 22.2585, 70.5294", \
+            "30.4352, 39.6869, 87.7101", \
+            "77.4345, 97.6829, 149.392" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("1.82004, 14.5603, 58.2412");
+          index_1 ("4.3776, 35.0208, 140.083");
           index_2 ("0.5, 3, 16");
           values ( \
-            "3.99218, 9.21916, 36.4007", \
-            "5.65297, 9.49627, 36.4007", \
-            "18.75, 22.2676, 38.2804" \
+            "10.8261, 23.1994, 87.5524", \
+            "12.5053, 23.2244, 87.5538", \
+            "36.8022, 43.7181, 88.727" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("1.82004, 14.5603, 58.2412");
+          index_1 ("4.3776, 35.0208, 140.083");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.74077, 2.32659, 5.31469", \
-            "7.51805, 9.55189, 13.4286", \
-            "16.2006, 23.4453, 37.2612" \
+            "3.2745, 3.83643, 6.34793", \
+            "12.7357, 16.609, 24.3277", \
+            "21.3617, 35.2322, 63.3138" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("1.82004, 14.5603, 58.2412");
+          index_1 ("4.3776, 35.0208, 140.083");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.626122, 1.40647, 5.51247", \
-            "3.48246, 3.81213, 5.88105", \
-            "12.879, 14.6349, 16.3575" \
+            "0.883481, 1.2917, 4.42345", \
+            "6.80846, 7.51731, 9.02043", \
+            "24.922, 28.2909, 32.52" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("1.82004, 14.5603, 58.2412");
+          index_1 ("4.3776, 35.0208, 140.083");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.429603, 0.438501, 0.156456", \
-            "0.423302, 0.42502, 0.421411", \
-            "0.481561, 0.466321, 0.442257" \
+            "0.527014, 0.542684, 0.564434", \
+            "0.51534, 0.519997, 0.533693", \
+            "0.56418, 0.554247, 0.540571" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("1.82004, 14.5603, 58.2412");
+          index_1 ("4.3776, 35.0208, 140.083");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.00259935, 0.00418066, 0.00730017", \
-            "-0.0167804, -0.0105912, 0.000650098", \
-            "0.0303314, 0.0167881, 0.00459441" \
+            "-0.0172123, -0.0103892, -0.00561338", \
+            "-0.0362107, -0.0284556, -0.0146016", \
+            "0.0022059, -0.00657663, -0.0136491" \
           );
         }
       }

@@ -74,14 +74,14 @@ library (on12_sf_n40C_0v50) {
   }
   cell (on12_inv_1) {
     area : 5.6304;
-    cell_leakage_power : 0.00660117;
+    cell_leakage_power : 0.00182146;
     leakage_power () {
       when : "!A";
-      value : 0.0131419;
+      value : 0.00363772;
     }
     leakage_power () {
       when : "A";
-      value : 6.04985e-05;
+      value : 5.20415e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -93,9 +93,9 @@ library (on12_sf_n40C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.75174;
-      rise_capacitance : 1.75156;
-      fall_capacitance : 1.75174;
+      capacitance : 2.44812;
+      rise_capacitance : 2.44739;
+      fall_capacitance : 2.44812;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -110,60 +110,60 @@ library (on12_sf_n40C_0v50) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("2450.49, 19603.9, 78415.6");
+          index_1 ("9415.32, 75322.6, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5118.08, 9391.04, 31453.2", \
-            "16545.5, 20754.9, 42771.9", \
-            "49436, 58776.8, 81932.6" \
+            "23697.7, 42165.8, 137397", \
+            "69996.3, 88321.3, 183433", \
+            "221700, 248271, 342947" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("2450.49, 19603.9, 78415.6");
+          index_1 ("9415.32, 75322.6, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5287.68, 12340.4, 49009.4", \
-            "6371.29, 12414.8, 49008.4", \
-            "19248, 21540.8, 49472.2" \
+            "22778.7, 49476.8, 188306", \
+            "23405.2, 49475.9, 188304", \
+            "52867.7, 63479.2, 188295" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("2450.49, 19603.9, 78415.6");
+          index_1 ("9415.32, 75322.6, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "910.577, 1110.36, 1461.95", \
-            "2889.29, 4527.41, 7306", \
-            "124.471, 6655.74, 17754.2" \
+            "1793.52, 2396.01, 3518.88", \
+            "-37.1262, 4835.73, 13603.8", \
+            "-37012.9, -17629.1, 17026.8" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("2450.49, 19603.9, 78415.6");
+          index_1 ("9415.32, 75322.6, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "364.428, 401.067, 430.89", \
-            "3054.69, 3226.71, 3388.5", \
-            "12299.2, 12927.3, 13393.1" \
+            "1080.38, 1187.77, 1308.18", \
+            "8914.44, 9464.35, 9993.98", \
+            "35857.4, 37797.6, 39370.5" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("2450.49, 19603.9, 78415.6");
+          index_1 ("9415.32, 75322.6, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.386114, 0.39031, 0.113428", \
-            "0.380569, 0.382399, 0.381937", \
-            "0.393584, 0.390086, 0.386394" \
+            "0.473034, 0.477586, 0.220562", \
+            "0.465883, 0.468389, 0.472665", \
+            "0.473053, 0.471604, 0.470803" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("2450.49, 19603.9, 78415.6");
+          index_1 ("9415.32, 75322.6, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.00763078, -0.00612159, -0.00529914", \
-            "-0.0134775, -0.0107958, -0.00648194", \
-            "-0.00991712, -0.0109759, -0.00962744" \
+            "-0.0302494, -0.0288541, -0.0280174", \
+            "-0.0364809, -0.0339276, -0.0304107", \
+            "-0.0348413, -0.0343041, -0.0328544" \
           );
         }
       }

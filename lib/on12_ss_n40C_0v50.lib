@@ -74,14 +74,14 @@ library (on12_ss_n40C_0v50) {
   }
   cell (on12_inv_1) {
     area : 5.6304;
-    cell_leakage_power : 0.000103487;
+    cell_leakage_power : 3.67544e-05;
     leakage_power () {
       when : "!A";
-      value : 2.40693e-05;
+      value : 6.72205e-05;
     }
     leakage_power () {
       when : "A";
-      value : 0.000182905;
+      value : 6.28835e-06;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -93,9 +93,9 @@ library (on12_ss_n40C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.66988;
-      rise_capacitance : 1.66988;
-      fall_capacitance : 1.66972;
+      capacitance : 2.30984;
+      rise_capacitance : 2.30984;
+      fall_capacitance : 2.30938;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -110,72 +110,72 @@ library (on12_ss_n40C_0v50) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("1041.86, 3125.58, 8334.88, 16669.8, 33339.5");
+          index_1 ("3767.03, 11301.1, 30136.3, 60272.5, 120545");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "2463.84, 3017.06, 4432.28, 7564.92, 14587.4", \
-            "3826.83, 4381.18, 5798.34, 8933.98, 15974.4", \
-            "7252.9, 7804.89, 9218.99, 12355.4, 19400.3", \
-            "12413.9, 13214.8, 14703.8, 17835.9, 24880.4", \
-            "20939.5, 22473.2, 25188.3, 28815, 35846" \
+            "10414.5, 12610.8, 18210.8, 30614.1, 58398.3", \
+            "15579.5, 17766, 23369, 35756.2, 63545.9", \
+            "28675.5, 30856.3, 36444, 48821.2, 76601.5", \
+            "49680.5, 51894.9, 57472.5, 69828.1, 97598.3", \
+            "88486.1, 92365.3, 99569.6, 111944, 139685" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("1041.86, 3125.58, 8334.88, 16669.8, 33339.5");
+          index_1 ("3767.03, 11301.1, 30136.3, 60272.5, 120545");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "2310.03, 3146.55, 5298.26, 10079.5, 20837.2", \
-            "2309.61, 3146.06, 5297.85, 10079.2, 20837.1", \
-            "2584.55, 3271.97, 5298.98, 10079, 20837", \
-            "4093.95, 4454.12, 5877.38, 10114.3, 20836.8", \
-            "7974.77, 8318.41, 8909.23, 11591.6, 20915.1" \
+            "9290.69, 12277, 19942, 36988.5, 75340.9", \
+            "9289.3, 12274.8, 19941.2, 36987.7, 75340.3", \
+            "9410.71, 12283.3, 19946.7, 36986, 75338.9", \
+            "11723.7, 13786.1, 20270.7, 36989.1, 75338.6", \
+            "20710.6, 21605.2, 25137.7, 38146.7, 75340.2" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("1041.86, 3125.58, 8334.88, 16669.8, 33339.5");
+          index_1 ("3767.03, 11301.1, 30136.3, 60272.5, 120545");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "2063.88, 2464.29, 3487.15, 5749.57, 10837.5", \
-            "3575.46, 3976.22, 5002.93, 7269.64, 12358.2", \
-            "7372.96, 7772.29, 8797.9, 11067.8, 16159.9", \
-            "13382, 13856.8, 14885.3, 17152.4, 22247.1", \
-            "24360.4, 25314.1, 26966.9, 29334.4, 34424.8" \
+            "2322.69, 2399.8, 2552.93, 2759.12, 3010.08", \
+            "5812.65, 6061.96, 6498.35, 7098.68, 7832.66", \
+            "12793.7, 13464.5, 14669.3, 16215.4, 18081.8", \
+            "21876, 23149.6, 25561, 28691.7, 32379.3", \
+            "36236.1, 38897.8, 43710.9, 49999.7, 57364.8" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("1041.86, 3125.58, 8334.88, 16669.8, 33339.5");
+          index_1 ("3767.03, 11301.1, 30136.3, 60272.5, 120545");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1630.66, 2222.74, 3744.15, 7124.02, 14729.5", \
-            "1632.08, 2221.59, 3743.88, 7124.22, 14729.2", \
-            "1716.22, 2249.01, 3744.09, 7124.15, 14729.5", \
-            "2457.04, 2771.07, 3916.52, 7124.84, 14729.4", \
-            "4882.38, 5022.85, 5440.35, 7649.14, 14730.6" \
+            "420.143, 445.666, 479.63, 516.74, 560.701", \
+            "1266.76, 1326.12, 1401.82, 1501.3, 1579.26", \
+            "3443.78, 3573.79, 3761.55, 3894.46, 4086.19", \
+            "7009.17, 7127.06, 7514.95, 7798.99, 8050.35", \
+            "14198.3, 14548.7, 15040.7, 15465.9, 15929.1" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("1041.86, 3125.58, 8334.88, 16669.8, 33339.5");
+          index_1 ("3767.03, 11301.1, 30136.3, 60272.5, 120545");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.419729, 0.420189, 0.420823, 0.421063, 0.166592", \
-            "0.417018, 0.418163, 0.419283, 0.420347, 0.342001", \
-            "0.413396, 0.414741, 0.416651, 0.418401, 0.417969", \
-            "0.410804, 0.412109, 0.414498, 0.416368, 0.418377", \
-            "0.408364, 0.409564, 0.412288, 0.414498, 0.416221" \
+            "0.49775, 0.499655, 0.50244, 0.505721, 0.509988", \
+            "0.492409, 0.493924, 0.496794, 0.49987, 0.503762", \
+            "0.488131, 0.489482, 0.492417, 0.495108, 0.498479", \
+            "0.485092, 0.486138, 0.488423, 0.491094, 0.49394", \
+            "0.482624, 0.48356, 0.48573, 0.488706, 0.490807" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("1041.86, 3125.58, 8334.88, 16669.8, 33339.5");
+          index_1 ("3767.03, 11301.1, 30136.3, 60272.5, 120545");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "-0.00469711, -0.00366286, -0.00260698, -0.0017861, -0.00151093", \
-            "-0.00877805, -0.00741834, -0.00516212, -0.0033526, -0.00219506", \
-            "-0.0137972, -0.0119861, -0.00920966, -0.006228, -0.00385031", \
-            "-0.0171474, -0.01536, -0.0127918, -0.00941201, -0.0060833", \
-            "-0.0198315, -0.0183848, -0.015826, -0.012784, -0.00911242" \
+            "-0.0243251, -0.0235916, -0.0227091, -0.022073, -0.0217061", \
+            "-0.0280669, -0.026847, -0.0249393, -0.0233946, -0.0223491", \
+            "-0.0326903, -0.0311348, -0.0293669, -0.0259812, -0.023878", \
+            "-0.0356997, -0.0343534, -0.0322192, -0.0288664, -0.0255717", \
+            "-0.038726, -0.0375458, -0.0355148, -0.0323358, -0.0290821" \
           );
         }
       }

@@ -74,14 +74,14 @@ library (on12_tt_025C_0v50) {
   }
   cell (on12_inv_1) {
     area : 5.6304;
-    cell_leakage_power : 2.16078;
+    cell_leakage_power : 0.0941847;
     leakage_power () {
       when : "!A";
-      value : 0.113905;
+      value : 0.0883825;
     }
     leakage_power () {
       when : "A";
-      value : 4.20765;
+      value : 0.099987;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -93,9 +93,9 @@ library (on12_tt_025C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 1.77219;
-      rise_capacitance : 1.77219;
-      fall_capacitance : 1.77083;
+      capacitance : 2.4539;
+      rise_capacitance : 2.4539;
+      fall_capacitance : 2.44936;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -110,72 +110,72 @@ library (on12_tt_025C_0v50) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("9.01343, 27.0403, 72.1074, 144.215, 288.43");
+          index_1 ("28.016, 84.0481, 224.128, 448.256, 896.513");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "21.0961, 25.9338, 38.2299, 65.4253, 124.118", \
-            "31.8462, 36.6847, 49.0051, 76.2199, 136.758", \
-            "58.7734, 63.693, 75.981, 103.198, 164.296", \
-            "93.2645, 102.79, 119.162, 146.402, 207.521", \
-            "139.436, 158.154, 190.785, 232.284, 293.976" \
+            "78.6711, 95.4543, 138.093, 231.915, 441.427", \
+            "112.288, 128.953, 171.462, 265.158, 474.814", \
+            "198.958, 215.447, 257.693, 351.12, 560.607", \
+            "328.701, 352.288, 397.065, 490.208, 699.431", \
+            "531.921, 576.625, 658.574, 769.582, 978.27" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("9.01343, 27.0403, 72.1074, 144.215, 288.43");
+          index_1 ("28.016, 84.0481, 224.128, 448.256, 896.513");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "19.5628, 26.8224, 45.4851, 86.9597, 180.268", \
-            "19.5729, 26.8272, 45.4845, 86.9583, 180.267", \
-            "25.5585, 30.4057, 46.1603, 86.9552, 180.265", \
-            "48.3695, 49.8767, 57.9725, 89.6642, 180.264", \
-            "96.4355, 99.7356, 104.305, 117.385, 186.11" \
+            "67.8328, 90.0964, 147.252, 274.36, 560.324", \
+            "67.8686, 90.0423, 147.27, 274.36, 560.324", \
+            "75.1224, 93.0913, 147.269, 274.38, 560.324", \
+            "120.282, 128.733, 164.358, 275.166, 560.323", \
+            "231.955, 241.87, 257.87, 321.518, 562.56" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("9.01343, 27.0403, 72.1074, 144.215, 288.43");
+          index_1 ("28.016, 84.0481, 224.128, 448.256, 896.513");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "20.7577, 25.1559, 36.3194, 60.9183, 116.152", \
-            "32.8764, 37.3152, 48.5561, 73.2608, 128.552", \
-            "63.6985, 68.1101, 79.3543, 104.13, 159.518", \
-            "111.715, 117.538, 128.964, 153.711, 209.142", \
-            "194.707, 206.284, 226.203, 253.152, 308.534" \
+            "23.0104, 23.9464, 26.2867, 31.4629, 43.0335", \
+            "55.8566, 58.4748, 63.3966, 70.0966, 81.653", \
+            "119.412, 126.404, 139.055, 156.26, 176.929", \
+            "198.925, 212.805, 237.947, 271.295, 311.653", \
+            "321.793, 349.238, 398.506, 464.131, 542.486" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("9.01343, 27.0403, 72.1074, 144.215, 288.43");
+          index_1 ("28.016, 84.0481, 224.128, 448.256, 896.513");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "16.5455, 22.6486, 38.3438, 73.2298, 151.72", \
-            "16.5394, 22.6557, 38.3456, 73.2315, 151.72", \
-            "17.7353, 23.0465, 38.3515, 73.2243, 151.721", \
-            "27.5777, 30.2511, 40.9665, 73.2392, 151.724", \
-            "55.8292, 57.4191, 60.5868, 80.9148, 151.739" \
+            "4.43121, 5.23436, 7.81014, 14.2747, 29.3031", \
+            "12.595, 13.3907, 14.5442, 17.3643, 29.6101", \
+            "33.8264, 35.582, 37.7671, 40.643, 44.2578", \
+            "68.5852, 70.7683, 74.7768, 79.22, 83.8929", \
+            "136.38, 141.094, 147.524, 154.976, 162.915" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("9.01343, 27.0403, 72.1074, 144.215, 288.43");
+          index_1 ("28.016, 84.0481, 224.128, 448.256, 896.513");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.434499, 0.435654, 0.436918, 0.437597, 0.136327", \
-            "0.430141, 0.431921, 0.434311, 0.4359, 0.329802", \
-            "0.424975, 0.426795, 0.42967, 0.432718, 0.429733", \
-            "0.422146, 0.423947, 0.42639, 0.429468, 0.432413", \
-            "0.422465, 0.422823, 0.42408, 0.42636, 0.429017" \
+            "0.519937, 0.523472, 0.529266, 0.536025, 0.542828", \
+            "0.511345, 0.513864, 0.518539, 0.524608, 0.531995", \
+            "0.504416, 0.506666, 0.51074, 0.515419, 0.522402", \
+            "0.502166, 0.503591, 0.50723, 0.511189, 0.516232", \
+            "0.504328, 0.504752, 0.505881, 0.508745, 0.512042" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("9.01343, 27.0403, 72.1074, 144.215, 288.43");
+          index_1 ("28.016, 84.0481, 224.128, 448.256, 896.513");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "-0.0153217, -0.012884, -0.0106774, -0.00890337, -0.0100436", \
-            "-0.0245219, -0.0212644, -0.0165305, -0.0123856, -0.0102577", \
-            "-0.0338166, -0.030712, -0.0251731, -0.0188982, -0.0136386", \
-            "-0.0388853, -0.0363111, -0.0315707, -0.0251689, -0.0183562", \
-            "-0.0408197, -0.0394297, -0.0359792, -0.031032, -0.024272" \
+            "-0.0348356, -0.0328514, -0.0303638, -0.0285124, -0.0267758", \
+            "-0.0443374, -0.0412978, -0.036558, -0.0322579, -0.0292473", \
+            "-0.0535467, -0.0506241, -0.0454304, -0.039206, -0.0336414", \
+            "-0.0580703, -0.0559486, -0.0518413, -0.0458226, -0.0390592", \
+            "-0.0582354, -0.0573956, -0.0547525, -0.0506463, -0.0441843" \
           );
         }
       }

@@ -1,6 +1,7 @@
 """The on12 cell frame: boundary, wells, implants, rails, pins and GDS output."""
 
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
@@ -105,16 +106,32 @@ def write(layout, cell, path):
 
 
 def main(build):
-    """Command line of every generator: layout.py OUT.gds [RULES]."""
-    if len(sys.argv) not in (2, 3):
-        sys.stderr.write(f"usage: {sys.argv[0]} OUT.gds [RULES]\n")
+    """Command line of every generator: layout.py OUT.gds [RULES] [--card CARD], where a generator that reads
+    a cell card may be given another one (a sizing candidate) in place of its own."""
+    arguments = sys.argv[1:]
+    card = None
+    if "--card" in arguments:
+        at = arguments.index("--card")
+        if at + 1 >= len(arguments):
+            arguments = []
+        else:
+            card = arguments[at + 1]
+            del arguments[at:at + 2]
+    if len(arguments) not in (1, 2):
+        sys.stderr.write(f"usage: {sys.argv[0]} OUT.gds [RULES] [--card CARD]\n")
         sys.exit(2)
     try:
-        rules = load_rules(sys.argv[2] if len(sys.argv) == 3 else None)
-        layout, cell = build(rules)
-        write(layout, cell, sys.argv[1])
+        rules = load_rules(arguments[1] if len(arguments) == 2 else None)
+        if card is None:
+            layout, cell = build(rules)
+        else:
+            layout, cell = build(rules, tomllib.loads(Path(card).read_text()))
+        write(layout, cell, arguments[0])
     except (rule_table.RuleError, geometry.SizeError) as error:
         sys.stderr.write(f"{sys.argv[0]}: {error}\n")
+        sys.exit(2)
+    except (OSError, tomllib.TOMLDecodeError, TypeError) as error:
+        sys.stderr.write(f"{sys.argv[0]}: card {card}: {error}\n")
         sys.exit(2)
 
 

@@ -22,7 +22,7 @@ def test_twin_inside_every_limit(root, tmp_path):
     assert report["findings"] == []
     assert sorted(report["checks"]) == ["abutment", "grid", "lef_gds", "pin_access", "wells"]
     assert report["figures"]["tap_reach.LU.2_farthest_um"] == 15.0
-    assert report["figures"]["tap_reach.LU.3_farthest_um"] == 15.0
+    assert report["figures"]["tap_reach.LU.3_farthest_um"] == 14.915
     assert report["figures"]["on12_inv_1.A.access_points"] == 2
 
 

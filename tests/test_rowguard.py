@@ -22,7 +22,7 @@ def test_library_is_clean(check, library, tmp_path):
     assert data["findings"] == []
     assert {check: sorted(cells) for check, cells in data["judged"].items()} == {
         "grid": CELLS, "wells": CELLS, "lef_gds": CELLS, "abutment": CELLS, "pin_access": CELLS}
-    assert data["figures"]["on12_inv_1.LU.2_farthest_um"] == pytest.approx(0.845)
+    assert data["figures"]["on12_inv_1.LU.2_farthest_um"] == pytest.approx(0.745)
 
 
 def test_command_line(root, library):
@@ -165,7 +165,8 @@ def test_farthest_diffusion_either_order(check, library, tmp_path, rules, invert
                          "--only", "wells", "--json", report)
     assert code == 0, out
     figures = json.loads(report.read_text())["figures"]
-    assert figures["block.LU.2_farthest_um"] == pytest.approx(9.815)
+    # the nfet's diffusion ends at 1.130 um in the cell and the pfet's at 1.045 um
+    assert figures["block.LU.2_farthest_um"] == pytest.approx(9.9)
     assert figures["block.LU.3_farthest_um"] == pytest.approx(9.815)
 
 
@@ -178,13 +179,25 @@ def test_each_far_diffusion_reported_either_order(check, library, tmp_path, rule
     data = json.loads(report.read_text())
     messages = sorted((item["rule"], item["message"].split(",")[0]) for item in data["findings"])
     # the far inverter's diffusion is beyond on both sides of its gate
-    assert messages == [("LU.2", "n-diffusion 15.005 um from a tap licon centre"),
-                        ("LU.2", "n-diffusion 16.385 um from a tap licon centre"),
-                        ("LU.2", "n-diffusion 16.815 um from a tap licon centre"),
+    assert messages == [("LU.2", "n-diffusion 15.090 um from a tap licon centre"),
+                        ("LU.2", "n-diffusion 16.285 um from a tap licon centre"),
+                        ("LU.2", "n-diffusion 16.900 um from a tap licon centre"),
                         ("LU.3", "p-diffusion 15.005 um from a tap licon centre"),
-                        ("LU.3", "p-diffusion 16.385 um from a tap licon centre"),
+                        ("LU.3", "p-diffusion 16.370 um from a tap licon centre"),
                         ("LU.3", "p-diffusion 16.815 um from a tap licon centre")]
-    assert data["figures"]["block.LU.2_farthest_um"] == pytest.approx(16.815)
+    assert data["figures"]["block.LU.2_farthest_um"] == pytest.approx(16.9)
+
+
+def test_p_diffusion_exactly_at_the_limit(check, library, tmp_path, rules):
+    """The inverter at 14.185 um puts its p-diffusion at 15.000 um and its longer n-diffusion at 15.085 um."""
+    report = tmp_path / "report.json"
+    code, out, _ = check("--gds", *gds(library), "--block", block(rules, library, tmp_path, [14.185]),
+                         "--only", "wells", "--json", report)
+    assert code == 1
+    data = json.loads(report.read_text())
+    assert [(item["rule"], item["message"].split(",")[0]) for item in data["findings"]] == \
+        [("LU.2", "n-diffusion 15.085 um from a tap licon centre")]
+    assert data["figures"]["block.LU.3_farthest_um"] == pytest.approx(15.0)
 
 
 def test_reach_stops_at_the_well_edge(check, library, tmp_path, rules):
@@ -322,10 +335,10 @@ def test_pin_shape_flush_with_its_metal_passes(check, library, rules):
 
 
 @pytest.mark.parametrize("dx, texts", [
-    (5, ["pin Y on li1 lies off its labelled li1 over 0.005 x 3.400 um"]),
+    (5, ["pin Y on li1 lies off its labelled li1 over 0.005 x 3.320 um"]),
     (-5, ["pin Y on li1 lies off its labelled li1 over 0.005 x 0.330 um",
-          "pin Y on li1 lies off its labelled li1 over 0.005 x 1.010 um",
-          "pin Y on li1 lies off its labelled li1 over 0.005 x 2.060 um"]),
+          "pin Y on li1 lies off its labelled li1 over 0.005 x 1.350 um",
+          "pin Y on li1 lies off its labelled li1 over 0.005 x 1.640 um"]),
 ], ids=["right", "left"])
 def test_pin_shape_one_step_off_its_metal(check, library, tmp_path, rules, dx, texts):
     cell = edited(library, tmp_path, "on12_inv_1", move_pin_shape(rules, 1235, dx))
@@ -555,9 +568,11 @@ def test_crash_is_no_pass(check, library, monkeypatch):
 def test_twenty_cell_row_against_hand_figure(check, library, tmp_path, capsys):
     """Taps at both ends of 18 inverters: licons at 0.230 and 25.530 um, midway 12.880 um.
 
-    The nearest diffusion edges to the midpoint are the gate sides of inverters 8 and 9,
-    at 12.545 and 13.215 um, so the farthest diffusion lies 12.545 - 0.230 = 12.315 um
-    from a licon centre.
+    The diffusion edges nearest the midpoint are the outer edges of inverters 8 and 9, which
+    start at 11.500 and 12.880 um. The nfet's diffusion runs from 0.250 to 1.130 um in the cell,
+    so its edges lie at 12.630 and 13.130 um and the farthest n-diffusion is 12.630 - 0.230 =
+    12.400 um from a licon centre. The pfet's runs from 0.335 to 1.045 um, which gives
+    12.545 - 0.230 = 12.315 um.
     """
     out = tmp_path / "row20.gds"
     code = cli.main(["row", "--rules", RULES, "--gds", *map(str, gds(library)), "--cells", "on12_inv_1",
@@ -568,7 +583,7 @@ def test_twenty_cell_row_against_hand_figure(check, library, tmp_path, capsys):
     code, _, _ = check("--gds", *gds(library), "--block", out, "--only", "wells", "--json", report)
     assert code == 0
     figures = json.loads(report.read_text())["figures"]
-    assert figures["row20.LU.2_farthest_um"] == pytest.approx(12.315)
+    assert figures["row20.LU.2_farthest_um"] == pytest.approx(12.4)
     assert figures["row20.LU.3_farthest_um"] == pytest.approx(12.315)
 
 

@@ -13,7 +13,7 @@ module on12_inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (75.981, 79.354);
+        (A => Y) = (257.693, 139.055);
     endspecify
 endmodule
 

@@ -8,34 +8,36 @@ from pcells import geometry, library, template
 CARD = tomllib.loads((Path(__file__).parent / "card.toml").read_text())
 
 
-def build(rules):
-    layout, cell = template.new_cell(rules, "on12_inv_1")
-    sites = CARD["sites"]
+def build(rules, card=CARD):
+    layout, cell = template.new_cell(rules, card["name"])
+    sites = card["sites"]
     width = template.frame(cell, rules, sites, kind="logic", npc=True)
     regions = rules["regions"]
-    devices = {device["name"]: device for device in CARD["device"]}
+    devices = {device["name"]: device for device in card["device"]}
     nfet, pfet = devices["MN"], devices["MP"]
     contact_y = regions["poly_contact_y"]
-    source_x = rules.li_track(1) - regions["sd_pitch"] / 2
 
-    # transistors on one gate column
-    n = geometry.fet_geometry(rules, nfet["model"], nfet["w"], nfet["l"], 1, source_x, regions["n_bottom"])
+    # transistors on one gate column, each device's columns set round it by its own pitch
+    gate_x = rules.li_track(1)
+    n_x = round(gate_x - geometry.fet_pitch(rules, nfet["l"]) / 2, 6)
+    p_x = round(gate_x - geometry.fet_pitch(rules, pfet["l"]) / 2, 6)
+    n = geometry.fet_geometry(rules, nfet["model"], nfet["w"], nfet["l"], 1, n_x, regions["n_bottom"])
     library.place(cell, rules, nfet["model"],
                   {"w": nfet["w"], "l": nfet["l"], "nf": 1,
                    "poly_above": round(contact_y - regions["n_bottom"] - nfet["w"], 6)},
-                  source_x, regions["n_bottom"])
+                  n_x, regions["n_bottom"])
     p_bottom = round(regions["p_top"] - pfet["w"], 6)
-    p = geometry.fet_geometry(rules, pfet["model"], pfet["w"], pfet["l"], 1, source_x, p_bottom)
+    p = geometry.fet_geometry(rules, pfet["model"], pfet["w"], pfet["l"], 1, p_x, p_bottom)
     library.place(cell, rules, pfet["model"],
                   {"w": pfet["w"], "l": pfet["l"], "nf": 1,
                    "poly_below": round(p_bottom - contact_y, 6)},
-                  source_x, p_bottom)
+                  p_x, p_bottom)
     geometry.poly_contact(cell, rules, n.gates[0], contact_y)
 
     # sources to the rails
     half = rules.kit("li.1") / 2
-    geometry.box(cell, rules, "li1", source_x - half, 0.0, source_x + half, n.li[1])
-    geometry.box(cell, rules, "li1", source_x - half, p.li[0], source_x + half, rules.height)
+    geometry.box(cell, rules, "li1", n.columns[0] - half, 0.0, n.columns[0] + half, n.li[1])
+    geometry.box(cell, rules, "li1", p.columns[0] - half, p.li[0], p.columns[0] + half, rules.height)
 
     # A on the gate column, crossing met1 tracks 4 and 5
     a_x = rules.li_track(1)
@@ -46,11 +48,10 @@ def build(rules):
 
     # Y on the next track, joined to both drains
     y_x = rules.li_track(2)
-    drain_x = n.columns[1]
     template.pin(cell, rules, "Y", [
         (y_x - half, n.li[0], y_x + half, p.li[1]),
-        (drain_x - half, n.li[0], y_x + half, n.li[1]),
-        (drain_x - half, p.li[0], y_x + half, p.li[1]),
+        (n.columns[1] - half, n.li[0], y_x + half, n.li[1]),
+        (p.columns[1] - half, p.li[0], y_x + half, p.li[1]),
     ], label_at=(y_x, contact_y))
     assert round(width, 6) == round(sites * rules.site_width, 6)
     return layout, cell

@@ -97,11 +97,6 @@ check = "wells"
 rule = "LU.2"
 message = "n-diffusion 15.005 um from a tap licon centre, beyond the 15.000 um latch-up distance"
 
-[[case.finding]]
-check = "wells"
-rule = "LU.3"
-message = "p-diffusion 15.005 um from a tap licon centre, beyond the 15.000 um latch-up distance"
-
 [[case]]
 name = "rail_narrowed"
 patch = "tests/cases/abutment/rail_narrowed.patch"
@@ -137,9 +132,9 @@ cell = "on12_inv_1"
 [[case.finding]]
 check = "lef_gds"
 rule = "layers.li1_pin"
-message = "pin Y on li1 lies off its labelled li1 over 0.005 x 3.400 um"
+message = "pin Y on li1 lies off its labelled li1 over 0.005 x 3.320 um"
 
 [[case.finding]]
 check = "lef_gds"
 rule = "lef.pin"
-message = "LEF pin Y on li1 lies outside its labelled shape over 0.005 x 3.400 um"
+message = "LEF pin Y on li1 lies outside its labelled shape over 0.005 x 3.320 um"

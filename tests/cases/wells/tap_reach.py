@@ -1,4 +1,4 @@
-"""A tap and an on12_inv_1 whose far diffusion edges lie exactly at the latch-up distance."""
+"""A tap and an on12_inv_1 whose far n-diffusion edge lies exactly at the latch-up distance."""
 
 import sys
 
@@ -6,8 +6,9 @@ import klayout.db as kdb
 
 from rowguard import row, rules as rule_table, views
 
-# far edge of both diffusions 15.000 um from the tap licon centres
-INVERTER_X = 14.185
+# far n-diffusion edge 15.000 um from the tap licon centres; the longer nfet's diffusion
+# reaches 0.085 um past the pfet's, so the p-diffusion ends at 14.915 um
+INVERTER_X = 14.100
 
 
 def main(rules_path, tap_gds, inverter_gds, out):
