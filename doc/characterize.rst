@@ -54,9 +54,9 @@ copies it back to ``cells/``.
 
 The start is close to the 50% delay at the largest load, so a pilot settles at
 its first or second doubling. For on12_inv_1, in the run of ``make lib`` that
-wrote the committed Liberty, the start was 36.4 us at
-sf_n40C_0v50 against a slowest 50% delay of 30.2 us, and 228 ns at fs_100C_0v50
-against 214 ns. A resistor of 650 Mohm into the largest test load of 2 fF
+wrote the committed Liberty, the start was 140 us at
+sf_n40C_0v50 against a slowest 50% delay of 132 us, and 26.0 ns at
+fs_100C_0v50 against 29.4 ns. A resistor of 650 Mohm into the largest test load of 2 fF
 starts at exactly RC, 1.3 us, and settles at the second doubling
 (``tests/test_characterize.py``).
 
@@ -137,7 +137,7 @@ Leakage
 
 Off currents at the cold corners are femtoamperes and below, so the leakage
 points run at gmin 1e-22 S, far under the 1e-18 S of the transients. At
-1e-18 S on12_inv_1 with A low at ss_n40C_0v50 read 2.96e-17 W, and at 1e-19 S
+1e-18 S on12_inv_1 as first drawn, with A low at ss_n40C_0v50, read 2.96e-17 W, and at 1e-19 S
 2.42e-17 W, because most of the difference was current through gmin itself
 from nodes held at 0.5 V.
 
@@ -175,8 +175,9 @@ At ss_n40C_0v50 the points of the first input state are repeated at gmin
 prints the comparison, and fails unless a miss stands in ``signoff/pending`` as
 ``characteriser:leakage_gmin`` (and fails too when that row stands with every
 repeat agreeing). For on12_inv_1 with A low the run of ``make lib`` that wrote
-the committed Liberty gave 2.407e-17 W at 1e-22 S and 2.418e-17 W at 1e-23 S, 0.45% apart, so the
-row is gone.
+the committed Liberty gave 6.722e-17 W at 1e-22 S and 6.744e-17 W at 1e-23 S,
+0.32% apart, so the row is gone. The inverter as first drawn gave 2.407e-17 W
+and 2.418e-17 W, 0.45% apart, in the run of ``make lib`` before the redraw.
 
 Running it
 ----------

@@ -501,9 +501,9 @@ Checks
 the pfet off currents at 0.2 and 0.35 um are measured on 5 and 200 instances,
 and holds each within 1% of the single instance's reading (they agree to six
 figures). It also holds the pfet_01v8 off current at 0.15 um (8.42 pA/um) and
-the nfet_01v8_lvt on current at 0.35 um (282 nA/um) within 2% of figures
-measured earlier with the same method (issue 18), and the sense of every
-current.
+the nfet_01v8_lvt on current at 0.35 um (282 nA/um) within 2% of the figures
+that the issue "Gate lengths for 0.5 V" quotes (What is wrong today), which
+were taken with the same method, and it holds the sense of every current.
 
 Those earlier figures agree with the table within 1% at tt_025C_0v50 for all
 six of their rows. At the other corners they differ:
@@ -521,8 +521,8 @@ pfet_01v8_hvt, 0.15  on at ss_n40C (nA/um)   0.00057  0.00055  -3.5%
 
 The two pfet_01v8 rows at 0.18 um match the bin below the edge (430 pA/um
 and 0.114 nA/um at 0.17999 um). We have not found the cause of the others. A
-deck of single instances written by hand gives the same figures as the
-bench, and dropping the drawn junctions moves the nfet off current at
+separate deck with a single instance of each device gave the same figures as
+the bench, and dropping the drawn junctions moves the nfet off current at
 ff_100C_0v50 by 1.4% only.
 
 Running it

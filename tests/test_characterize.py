@@ -195,12 +195,18 @@ def test_ngspice_error_writes_no_table(root, tmp_path):
     assert not (tmp_path / "lib").exists()
 
 
-def test_garbled_measure_line_writes_no_table(root, tmp_path):
+def fake_ngspice(tmp_path, *lines):
+    """A folder with an ngspice that only prints lines, to put ahead on PATH."""
     fake = tmp_path / "bin"
     fake.mkdir()
     script = fake / "ngspice"
-    script.write_text("#!/bin/sh\necho 'p0_window = 4.0e-06garbled'\necho 'p0_crossed = 1'\n")
+    script.write_text("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in lines))
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return fake
+
+
+def test_garbled_measure_line_writes_no_table(root, tmp_path):
+    fake = fake_ngspice(tmp_path, "p0_window = 4.0e-06garbled", "p0_crossed = 1")
     result = characterize(root, tmp_path, "rc_buf", path=fake)
     assert result.returncode == 1
     assert "cannot read the figure" in result.stderr and "p0_window" in result.stderr
@@ -285,8 +291,8 @@ def test_parallel_reading_agrees_with_single(inverter_run, tmp_path):
         assert found[point.tag].instances == 8
 
 
-# on12_inv_1 at tt: A low draws about 2.28e-13 A and A high about 8.4e-12 A
-@pytest.mark.parametrize("resolved, parallel", [(2.29e-13, ["l0"]), (2.27e-13, []), (1e-11, ["l0", "l1"])])
+# on12_inv_1 at tt: A low draws 1.7677e-13 A and A high 2.0e-13 A
+@pytest.mark.parametrize("resolved, parallel", [(1.77e-13, ["l0"]), (1.76e-13, []), (1e-11, ["l0", "l1"])])
 def test_points_below_the_resolved_current_go_parallel(inverter_run, tmp_path, resolved, parallel):
     cell, corner, settings, experiments, points, figures = inverter_run
     settings = copy.deepcopy(settings)
@@ -343,11 +349,7 @@ def test_clean_points_pass():
 
 
 def test_stepping_failure_refused_with_cell_state_and_corner(root, tmp_path):
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    script = fake / "ngspice"
-    script.write_text("#!/bin/sh\necho 'point l0'\necho 'Warning: Dynamic gmin stepping failed'\n")
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    fake = fake_ngspice(tmp_path, "point l0", "Warning: Dynamic gmin stepping failed")
     result = characterize(root, tmp_path, "rc_buf", path=fake)
     assert result.returncode == 1
     assert "rc_buf at tt_025C_0v50: Warning: Dynamic gmin stepping failed at the operating point of leakage " \
@@ -369,9 +371,9 @@ def test_card_windows_replace_the_old_ones(root, tmp_path):
 
 @pytest.mark.parametrize("corner_name", ["sf_n40C_0v50", "fs_100C_0v50"])
 def test_inverter_start_within_one_doubling_of_its_crossing(root, tmp_path, corner_name):
-    """The start estimates the 50% delay at the largest load, so it must lie within a factor of 2 of the
-    pilot's slowest delay at two corners whose speeds differ by about 150 times."""
-    settings = library.settings(root / SETTINGS)
+    """The start estimates the 50% delay at the library's largest load, so it must lie within a factor of 2
+    of the pilot's slowest delay at two corners whose speeds differ by about 5,000 times."""
+    settings = library.settings(root / "characterize" / "settings.toml")
     corner = next(item for item in library.corners(root / settings.config, root) if item.name == corner_name)
     subprocess.run(["make", "-s", "extract"], cwd=root, check=True, capture_output=True)
     cell = library.cell(root / "cells" / "on12_inv_1" / "card.toml", root / "build" / "extracted" / "on12_inv_1.spice")

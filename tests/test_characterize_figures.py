@@ -470,6 +470,54 @@ def test_delay_against_device_current(netlist, devices, name):
                 compare(f"{name} {table}", wrong, estimate, tolerance=DELAY_TOLERANCE)
 
 
+# delay against one direct ramp
+
+def ramp_delay_run(entry, netlist, table, slew, load, share):
+    """The extracted cell alone with one straight input ramp (0 to 100% in slew / share) and the load."""
+    vdd = entry["vdd"]
+    ramp = slew * 1e-9 / share
+    rising = table == "cell_fall"
+    start, stop = 1e-6, 1e-6 + 40 * ramp
+    low, high = (0, vdd) if rising else (vdd, 0)
+    nets = {INPUT: "a", OUTPUT: "y", POWER: "vpwr", GROUND: "vgnd"}
+    deck = "\n".join([
+        f"* {CELL} {table} at one ramp and load at {entry['name']}",
+        f'.lib "{models()}" {entry["process"]}',
+        f".temp {entry['temp']:g}",
+        ".option gmin=1e-18 abstol=1e-18 chgtol=1e-18 reltol=1e-4 method=trap",
+        f'.include "{netlist.path}"',
+        f"vs_vpwr vpwr 0 {vdd:g}",
+        "vs_vgnd vgnd 0 0",
+        f"vi_a a 0 pwl(0 {low:g} {start:.6g} {low:g} {start + ramp:.6g} {high:g})",
+        f"cl y 0 {load * 1e-15:.6g}",
+        f"xdut {' '.join(nets[port] for port in netlist.ports)} {CELL}",
+        ".control",
+        f"tran {ramp / 100:.6g} {stop:.6g} 0 {ramp / 100:.6g}",
+        f"meas tran ramp_delay trig v(a) val={vdd / 2:g} {'rise' if rising else 'fall'}=1 "
+        f"targ v(y) val={vdd / 2:g} {'fall' if rising else 'rise'}=1",
+        ".endc", ".end"]) + "\n"
+    printed = simulate(deck, SCRATCH / f"ramp_{entry['name']}_{table}")
+    if "ramp_delay" not in printed:
+        raise FigureError(f"{entry['name']}: the direct ramp printed no delay")
+    return printed["ramp_delay"] * 1e9
+
+
+@pytest.mark.parametrize("name, table", [("sf_n40C_0v50", "cell_fall"), ("fs_n40C_0v50", "cell_rise")])
+def test_delay_against_a_direct_ramp(netlist, name, table):
+    """The point at the smallest slew and the largest load, run again on its own. The slews of both tables
+    follow the slowest edge of the arc, so at sf_n40C the fast fall is taken on a slow ramp."""
+    figures = committed(name)
+    grid = figures.tables[table]
+    found = grid.values[0][-1]
+    direct = ramp_delay_run(corner(name), netlist, table, grid.slews[0], grid.loads[-1], figures.slew_share)
+    compare(f"{name} {table}", found, direct, tolerance=0.02)
+
+    other = "cell_rise" if table == "cell_fall" else "cell_fall"
+    for wrong in (2 * found, found / 2, figures.tables[other].values[0][-1]):
+        with pytest.raises(Disagreement):
+            compare(f"{name} {table}", wrong, direct, tolerance=0.02)
+
+
 # leakage against a settled transient
 
 def test_leakage_against_settled_transient(netlist):
