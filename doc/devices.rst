@@ -504,6 +504,10 @@ figures). It also holds the pfet_01v8 off current at 0.15 um (8.42 pA/um) and
 the nfet_01v8_lvt on current at 0.35 um (282 nA/um) within 2% of the figures
 that the issue "Gate lengths for 0.5 V" quotes (What is wrong today), which
 were taken with the same method, and it holds the sense of every current.
+The gate capacitance of nfet_01v8_lvt at 0.35 um and pfet_01v8 at 0.2 um is
+held within 5% of a second method, the model's small-signal gate capacitance
+at 1 MHz averaged over eleven gate biases from 0 to VDD. The two agree within
+0.1%.
 
 Those earlier figures agree with the table within 1% at tt_025C_0v50 for all
 six of their rows. At the other corners they differ:

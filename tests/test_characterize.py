@@ -287,7 +287,7 @@ def test_parallel_reading_agrees_with_single(inverter_run, tmp_path):
     assert text.count(f" {cell.name}\n") == 8
     found = results.operating_points(cell, corner, points, ngspice.run(text, tmp_path, corner.models, points=described), 8)
     for point in points:
-        assert found[point.tag].total == pytest.approx(single[point.tag].total, rel=0.01), point.what
+        assert found[point.tag].total == pytest.approx(single[point.tag].total, rel=0.01, abs=0), point.what
         assert found[point.tag].instances == 8
 
 
@@ -302,7 +302,7 @@ def test_points_below_the_resolved_current_go_parallel(inverter_run, tmp_path, r
     assert sorted(found) == parallel
     for tag in parallel:
         assert found[tag].total * found[tag].instances / corner.vdd >= resolved
-        assert found[tag].total == pytest.approx(readings[tag].total, rel=0.01)
+        assert found[tag].total == pytest.approx(readings[tag].total, rel=0.01, abs=0)
 
 
 def test_parallel_limited_by_instances(inverter_run, tmp_path):

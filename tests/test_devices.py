@@ -94,14 +94,14 @@ def test_parallel_measure_agrees_with_the_single_reading(typical):
     for row in again.values():
         off, single = float(row["off_a_per_um"]), float(row["off_single_a_per_um"])
         assert off * int(row["off_instances"]) >= 1e-13
-        assert off == pytest.approx(single, rel=0.01)
+        assert off == pytest.approx(single, rel=0.01, abs=0)
     assert int(currents[("pfet_01v8", 0.2)]["off_instances"]) == 5
 
 
 def test_reference_figures(typical):
     currents, _ = typical
-    assert float(currents[("pfet_01v8", 0.15)]["off_a_per_um"]) == pytest.approx(8.42e-12, rel=0.02)
-    assert float(currents[("nfet_01v8_lvt", 0.35)]["on_a_per_um"]) == pytest.approx(282e-9, rel=0.02)
+    assert float(currents[("pfet_01v8", 0.15)]["off_a_per_um"]) == pytest.approx(8.42e-12, rel=0.02, abs=0)
+    assert float(currents[("nfet_01v8_lvt", 0.35)]["on_a_per_um"]) == pytest.approx(282e-9, rel=0.02, abs=0)
 
 
 def test_sense(typical):
@@ -118,3 +118,39 @@ def test_gate_capacitance_grows_with_length(typical):
     for device in ("nfet_01v8_lvt", "pfet_01v8"):
         farads = [float(gates[(device, length)]["gate_f_per_um"]) for length in (0.15, 0.2, 0.35)]
         assert 0 < farads[0] < farads[1] < farads[2]
+
+
+# gate capacitance by a second method
+
+AC_STEPS = 10
+
+
+def small_signal_capacitance(root, folder, model, rail, length, vdd=0.5):
+    """The model's own small-signal gate capacitance at 1 MHz, averaged over gate biases from 0 to VDD
+    with the drain, source and body on the rail, in F per um of a 1 um finger."""
+    corner = next(item for item in table.library.corners(root / "signoff" / "on12.toml", root) if item.name == TYPICAL)
+    lines = [f"* {model} L = {length:g} um gate capacitance by AC at {TYPICAL}",
+             f'.lib "{corner.models}" {corner.process}', f".temp {corner.temp:g}",
+             ".option gmin=1e-18 abstol=1e-18 reltol=1e-4",
+             "vg g 0 dc 0 ac 1", f"vr r 0 {rail:g}",
+             f"x1 r g r r sky130_fd_pr__{model} w=1 l={length:g} ad=0.28 as=0.28 pd=2.56 ps=2.56",
+             ".control", "set noaskquit"]
+    for step in range(AC_STEPS + 1):
+        lines += [f"alter vg dc = {vdd * step / AC_STEPS:g}", "ac lin 1 1meg 1meg",
+                  f"let g{step}_c = -imag(i(vg)) / (2 * pi * 1e6)", f"print g{step}_c"]
+    (folder / ".spiceinit").write_text(table.ngspice.spiceinit(corner.models))
+    figures = table.ngspice.run("\n".join(lines + [".endc", ".end"]) + "\n", folder, corner.models)
+    values = [figures[f"g{step}_c"] for step in range(AC_STEPS + 1)]
+    return (sum(values) - (values[0] + values[-1]) / 2) / AC_STEPS
+
+
+@pytest.mark.parametrize("device, model, rail, length", [
+    ("nfet_01v8_lvt", "nfet_01v8_lvt", 0.0, 0.35), ("pfet_01v8", "pfet_01v8", 0.5, 0.2)])
+def test_gate_capacitance_against_small_signal(root, tmp_path, typical, device, model, rail, length):
+    """The ramp's charge over VDD against the mean of the small-signal capacitance over the same swing.
+    A factor of 2, or the other device's figure, lies outside the tolerance."""
+    _, gates = typical
+    ramp = float(gates[(device, length)]["gate_f_per_um"])
+    second = small_signal_capacitance(root, tmp_path, model, rail, length)
+    assert ramp == pytest.approx(second, rel=0.05, abs=0), (ramp, second)
+    assert not 2 * ramp == pytest.approx(second, rel=0.05, abs=0)

@@ -5,7 +5,6 @@ Liberty at tt, ss and ff, an FO4 bench gives delay and energy a cycle at tt and 
 its output levels at every locked corner. sky130_fd_sc_hd__inv_1 runs through the same benches."""
 
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -166,10 +165,11 @@ def prepare(study, out):
     names = [candidate.name for candidate in study.candidates]
     relative = out.resolve().relative_to(ROOT)
     config = out / "signoff.toml"
+    listed = ", ".join(f'"{name}"' for name in names)
     config.write_text("\n".join([
         "# sizing candidates, for signoff extract only; written by benches/inverters/study.py",
         'kind = "cells"', 'kit = "sky130"', "", "[library]",
-        f"cells = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in names)}]",
+        f"cells = [{listed}]",
         f'layout = "{relative}/gds/{{cell}}.gds"',
         f'schematic = "{relative}/cards/{{cell}}/{{cell}}.spice"', ""]))
     for name in names + [study.kit]:
