@@ -149,6 +149,12 @@ def test_fo4_steady_current_just_inside():
     study.fo4_figures(["cell"], Corner, {**FO4, "f0_steadylow": -2.0e-10}, {"cell": WINDOW})
 
 
+def test_levels_read_and_missing():
+    assert study.levels_figures(["cell"], Corner, {"l0_low": 0.499, "l0_high": 0.001}) == {"cell": (0.499, 0.001)}
+    with pytest.raises(study.StudyError, match="printed no l0_high"):
+        study.levels_figures(["cell"], Corner, {"l0_low": 0.499})
+
+
 def test_fo4_figure_missing():
     spoiled = {key: value for key, value in FO4.items() if key != "f0_fall"}
     with pytest.raises(study.StudyError, match="printed no f0_fall"):

@@ -312,8 +312,21 @@ def bench(task):
         return kind, corner.name, fo4_figures(names, corner, figures, windows)
     figures = ngspice.run(levels_deck(out, names, corner), folder, corner.models, name="levels",
                           points={"levels": "output levels with A at a rail"})
-    return kind, corner.name, {name: (figures[f"l{number}_low"], figures[f"l{number}_high"])
-                               for number, name in enumerate(names)}
+    return kind, corner.name, levels_figures(names, corner, figures)
+
+
+def levels_figures(names, corner, figures):
+    """Each cell's output with A low and with A high, in V."""
+    found = {}
+    for number, name in enumerate(names):
+        pair = []
+        for side in ("low", "high"):
+            key = f"l{number}_{side}"
+            if key not in figures:
+                raise StudyError(f"{name} at {corner.name}: the levels bench printed no {key}")
+            pair.append(figures[key])
+        found[name] = tuple(pair)
+    return found
 
 
 def liberty_figures(out, names, figures):
