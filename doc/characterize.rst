@@ -185,4 +185,6 @@ Running it
 ``make lib`` extracts every cell with an output, runs the characteriser on all
 seven corners and writes ``build/lib/``, and ``make verilog`` then takes each
 Verilog model's specify delays from the middle entry of the typical tables.
-On two cores (``taskset -c 0,1``), ``make lib`` takes 25 s for on12_inv_1.
+In the CI run that closed the gate-length redraw, pinned to two cores
+(``taskset -c 0,1``), the extraction, Liberty and Verilog of on12_inv_1 took
+50 s together.
