@@ -40,30 +40,46 @@ def instances_for(settings, current, instances):
     return min(settings.instances, max(instances + 1, math.ceil(2 * settings.resolved / reading)))
 
 
+def rounds(settings, keys, summed, instances_of, measure):
+    """Measure again, in parallel, every key whose summed current is below the resolved current.
+
+    measure(number, low) runs one round on the keys still low; summed(key) and instances_of(key) read the
+    key's latest reading. Rounds stop at the last round or the most instances; the keys still low are
+    returned, and the caller refuses them."""
+    low = [key for key in keys if summed(key) < settings.resolved]
+    for number in range(settings.rounds):
+        if not low or any(instances_of(key) >= settings.instances for key in low):
+            break
+        measure(number, low)
+        low = [key for key in low if summed(key) < settings.resolved]
+    return low
+
+
 def resolve(cell, corner, settings, points, readings, folder):
     """Leakage points below the resolved current, measured again on instances of the cell in parallel.
 
-    Each round is sized from the smallest current still below the limit, and a point that is still below
-    it at the most instances, or after the last round, is an error."""
-    low = [point for point in points if abs(readings[point.tag].total) / corner.vdd < settings.resolved]
+    All low points of a round share one circuit, sized from the smallest of their currents."""
     found = {}
-    instances = 1
-    for number in range(settings.rounds):
-        if not low:
-            return found
-        current = min(abs(found.get(point.tag, readings[point.tag]).total) for point in low) / corner.vdd
-        if instances == settings.instances:
-            break
-        instances = instances_for(settings, current, instances)
+
+    def latest(point):
+        return found.get(point.tag, readings[point.tag])
+
+    def summed(point):
+        return abs(latest(point).total) * latest(point).instances / corner.vdd
+
+    def measure(number, low):
+        current = min(abs(latest(point).total) for point in low) / corner.vdd
+        instances = instances_for(settings, current, max(latest(point).instances for point in low))
         text, described = deck.parallel(cell, corner, settings, low, instances)
         figures = ngspice.run(text, folder / f"parallel{number}", corner.models, points=described)
         found.update(results.operating_points(cell, corner, low, figures, instances))
-        low = [point for point in low if abs(found[point.tag].total) * instances / corner.vdd < settings.resolved]
+
+    low = rounds(settings, points, summed, lambda point: latest(point).instances, measure)
     if low:
-        worst = min(low, key=lambda point: abs(found[point.tag].total))
+        worst = min(low, key=summed)
         raise results.ResultError(
-            f"{cell.name} at {corner.name}: {worst.what} sums to {abs(found[worst.tag].total) * instances / corner.vdd:.3g} A "
-            f"on {instances} instances, below the {settings.resolved:g} A that is read directly")
+            f"{cell.name} at {corner.name}: {worst.what} sums to {summed(worst):.3g} A on {latest(worst).instances} "
+            f"instances, below the {settings.resolved:g} A that is read directly")
     return found
 
 

@@ -33,6 +33,7 @@ class Point:
     state: dict
     holds: dict         # output: level, as a share of VDD
     what: str           # for messages
+    repeat: bool = False    # at the gmin check's settings
 
     def figure(self, name):
         return f"{self.tag}_{name}"
@@ -116,8 +117,9 @@ def leakage_points(cell, settings, corner):
             held = ", ".join(f"{output} held at {level * corner.vdd:g} V" for output, level in holds.items())
             found.append(Point(tag, state, holds, f"leakage with {when(state)}" + (f", {held}" if held else "")))
     if corner.name == settings.gmin_check_corner:
-        found += [Point(f"{point.tag}_gmin", point.state, point.holds, f"{point.what}, at {settings.gmin_check}")
-                  for point in found if point.tag.split("_")[0] == "l0"]
+        first = states(cell.inputs)[0]
+        found += [Point(f"{point.tag}_gmin", point.state, point.holds, f"{point.what}, at {settings.gmin_check}", True)
+                  for point in found if point.state == first]
     return found
 
 
@@ -396,11 +398,11 @@ class Writer:
                 self.edges(point, experiment, ("energy", "charge"))
 
     def leakage(self, points):
-        """DC points at the leakage options; a repeat (tag ending _gmin) runs at the check's gmin."""
+        """DC points at the leakage options, then the repeats at the check's gmin."""
         self.line("* leakage")
         self.line(f"option {self.settings.leakage_options}")
-        repeats = [point for point in points if point.tag.endswith("_gmin")]
-        for point in [point for point in points if point not in repeats]:
+        repeats = [point for point in points if point.repeat]
+        for point in [point for point in points if not point.repeat]:
             self._leakage_point(point)
         if repeats:
             self.line(f"option {self.settings.gmin_check}")

@@ -122,13 +122,13 @@ def collect(cell, corner, settings, experiments, figures, points, readings):
     repeated = {}
     for point in points:
         reading = readings[point.tag]
-        if point.tag.endswith("_gmin"):
+        if point.repeat:
             repeated.setdefault(state_key(point.state), []).append(reading.total)
             continue
         supplied[(state_key(point.state), hold_key(point.holds))] = reading.supply
     for state in states(cell.inputs):
         watts = max(readings[point.tag].total for point in points
-                    if point.state == state and not point.tag.endswith("_gmin"))
+                    if point.state == state and not point.repeat)
         if watts < 0:
             raise ResultError(f"{where}: negative leakage, {watts:.3e} W, with {when(state)}")
         leakage.append((state, watts))

@@ -382,3 +382,49 @@ def test_inverter_start_within_one_doubling_of_its_crossing(root, tmp_path, corn
     slowest = max(figures["p0_1_d"], figures["p0_2_d"])
     assert 0.5 < figures["p0_start"] / slowest < 2.0, (figures["p0_start"], slowest)
     assert figures["p0_doublings"] <= 2
+
+
+# parallel rounds, on readings of our own
+
+@pytest.mark.parametrize("current, low", [(3e-18, []), (2.99e-18, ["a"])])
+def test_rounds_take_only_currents_below_the_limit(settings, current, low):
+    seen = []
+    left = cli.rounds(settings, ["a"], lambda key: current, lambda key: 1, lambda number, keys: seen.append(keys))
+    assert seen == [low] * settings.rounds if low else seen == []
+    assert left == low
+
+
+def test_rounds_stop_at_the_most_instances(settings):
+    counts = {"a": 1}
+
+    def measure(number, keys):
+        counts["a"] = settings.instances
+
+    left = cli.rounds(settings, ["a"], lambda key: 0.0, lambda key: counts[key], measure)
+    assert left == ["a"] and counts["a"] == settings.instances
+
+
+def test_rounds_stop_once_resolved(settings):
+    readings = {"a": 1e-20, "b": 1e-19}
+    calls = []
+
+    def measure(number, keys):
+        calls.append(list(keys))
+        readings["a"] = 1e-17
+
+    left = cli.rounds(settings, ["b", "a"], lambda key: readings[key], lambda key: 1, measure)
+    assert calls[0] == ["b", "a"] and left == ["b"]
+
+
+@pytest.mark.parametrize("key, value, refused", [
+    ("resolved_a", "0.0", True), ("resolved_a", "1e-30", False),
+    ("parallel_instances", "1", True), ("parallel_instances", "2", False),
+    ("parallel_rounds", "0", True), ("parallel_rounds", "1", False),
+])
+def test_parallel_settings_limits(root, tmp_path, key, value, refused):
+    path = settings_with(root, tmp_path, **{key: value})
+    if refused:
+        with pytest.raises(library.SetupError, match="must be positive"):
+            library.settings(path)
+    else:
+        library.settings(path)

@@ -15,7 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from characterize import library, ngspice  # noqa: E402
-from characterize.cli import instances_for  # noqa: E402
+from characterize.cli import instances_for, rounds  # noqa: E402
 from rowguard import rules as rule_table  # noqa: E402
 
 BENCH = ROOT / "benches" / "devices" / "devices.toml"
@@ -268,10 +268,8 @@ def measure(bench, corner, folder):
     def summed(point):
         return abs(readings[point.tag].current) * bench.width * readings[point.tag].instances
 
-    low = [point for point in points if summed(point) < settings.resolved]
-    for number in range(settings.rounds):
-        if not low or any(readings[point.tag].instances >= settings.instances for point in low):
-            break
+    # each point sized from its own last reading
+    def measure_again(number, low):
         copies = {point.tag: instances_for(settings, readings[point.tag].current * bench.width,
                                            readings[point.tag].instances) for point in low}
         text = currents_deck(bench, corner, low, copies)
@@ -281,7 +279,8 @@ def measure(bench, corner, folder):
             first = readings[point.tag].single
             single = readings[point.tag].current if first is None else first
             readings[point.tag] = Reading(again[point.tag], copies[point.tag], single)
-        low = [point for point in low if summed(point) < settings.resolved]
+
+    low = rounds(settings, points, summed, lambda point: readings[point.tag].instances, measure_again)
     if low:
         worst = min(low, key=summed)
         raise BenchError(f"{worst.what(corner)}: {summed(worst):.3g} A on {readings[worst.tag].instances} "
