@@ -15,7 +15,7 @@ MATPLOTLIB := matplotlib==3.9.2
 DEVICE_SOURCES := benches/devices/table.py benches/devices/devices.toml $(wildcard characterize/*.py) \
 	characterize/settings.toml rules/on12.toml signoff/on12.toml signoff/on12.limits.toml
 
-.PHONY: all gds lef extract lib verilog views qa decks devices devices-doc inverters signoff test clean
+.PHONY: all gds lef extract lib verilog views qa decks devices devices-doc inverters supply signoff test clean
 .DELETE_ON_ERROR:
 
 all: gds lef lib verilog
@@ -69,6 +69,14 @@ views: lef lib verilog inverters
 	cp $(VERILOG) verilog/
 	for cell in $(LOGIC); do cmp -s build/cards/$$cell/card.toml cells/$$cell/card.toml || \
 		cp build/cards/$$cell/card.toml cells/$$cell/card.toml; done
+
+# lowest working supply of every logic cell at every corner, and on12_inv_1's transfer curve beside it
+supply: build/supply/lowest.toml
+
+build/supply/lowest.toml: build/lib/characterized $(wildcard characterize/*.py) characterize/settings.toml | $(PYTHON)
+	rm -rf build/supply
+	$(RUN) -m characterize.supply --settings characterize/settings.toml --cards build/cards --netlists build/extracted \
+		--cells $(LOGIC) --transfer on12_inv_1 --out build/supply
 
 # rowguard on every cell, its LEF, and a tap block at exactly the latch-up distance
 qa: gds lef build/qa/tap_reach.gds
@@ -125,4 +133,4 @@ test: | $(PYTHON)
 
 clean:
 	rm -rf build/gds build/lef build/extracted build/lib build/cards build/characterize build/verilog build/qa build/decks \
-		build/devices build/inverters
+		build/devices build/inverters build/supply

@@ -3,11 +3,12 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S*)(.*)$", re.IGNORECASE)
-OURS = re.compile(r"^(p\d+|g\d+|f\d+|l\d+)_")
+OURS = re.compile(r"^(p\d+|g\d+|f\d+|l\d+|s\d+)_")
 TROUBLE = [re.compile(pattern, re.IGNORECASE) for pattern in (
     r"^\s*error", r"\bfailed!", r"timestep too small", r"singular matrix", r"could not find a valid modelname",
     r"warning from checkvalid", r"no such vector", r"gmin stepping failed", r"source stepping failed",
@@ -38,12 +39,16 @@ def run(deck, folder, models, name="deck", points=None):
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
     environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    # Both streams line-buffered: block-buffered, ngspice's printed figures and markers landed after
+    # the warnings of later points, and trouble was named against the wrong point.
     with open(log, "w") as output:
         try:
-            status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
-                                    stderr=subprocess.STDOUT, env=environment).returncode
+            status = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                    stdout=output, stderr=subprocess.STDOUT, env=environment).returncode
         except FileNotFoundError:
-            raise SimulationError("ngspice is not on PATH") from None
+            raise SimulationError("stdbuf, which keeps ngspice's log in order, is not on PATH") from None
     text = log.read_text(errors="replace")
     trouble(text, log, points or {})
     if status != 0:
