@@ -15,7 +15,7 @@ MATPLOTLIB := matplotlib==3.9.2
 DEVICE_SOURCES := benches/devices/table.py benches/devices/devices.toml $(wildcard characterize/*.py) \
 	characterize/settings.toml rules/on12.toml signoff/on12.toml signoff/on12.limits.toml
 
-.PHONY: all gds lef extract lib verilog views qa decks devices devices-doc inverters supply signoff test clean
+.PHONY: all gds lef extract lib verilog views qa decks devices devices-doc inverters supply datasheet datasheet-doc signoff test clean
 .DELETE_ON_ERROR:
 
 all: gds lef lib verilog
@@ -78,6 +78,17 @@ build/supply/lowest.toml: build/lib/characterized $(wildcard characterize/*.py) 
 	$(RUN) -m characterize.supply --settings characterize/settings.toml --cards build/cards --netlists build/extracted \
 		--cells $(LOGIC) --transfer on12_inv_1 --out build/supply
 
+# the datasheet's tables from the Liberty and the supply search, copied into doc/datasheet.rst by datasheet-doc
+datasheet: build/datasheet/tables.rst
+
+build/datasheet/tables.rst: build/lib/characterized build/supply/lowest.toml characterize/datasheet.py characterize/rst.py \
+		$(CELLS:%=cells/%/card.toml) | $(PYTHON)
+	$(RUN) -m characterize.datasheet --settings characterize/settings.toml --cards cells --liberty build/lib \
+		--supply build/supply/lowest.toml --cells $(LOGIC) --out $@
+
+datasheet-doc: build/datasheet/tables.rst
+	$(RUN) -m characterize.rst $< doc/datasheet.rst
+
 # rowguard on every cell, its LEF, and a tap block at exactly the latch-up distance
 qa: gds lef build/qa/tap_reach.gds
 	$(RUN) -m rowguard check --rules rules/on12.toml --gds $(GDS) --lef build/lef/on12.lef \
@@ -133,4 +144,4 @@ test: | $(PYTHON)
 
 clean:
 	rm -rf build/gds build/lef build/extracted build/lib build/cards build/characterize build/verilog build/qa build/decks \
-		build/devices build/inverters build/supply
+		build/devices build/inverters build/supply build/datasheet

@@ -165,7 +165,9 @@ characteriser prints each point that it measured in parallel.
 An operating point whose log shows a gmin or source stepping failure, or a
 fall-back to a transient operating point, is refused, and the message names
 the cell, the corner and the point (its input state and holds). Each point is
-marked in the log so that the message can name it.
+marked in the log so that the message can name it. ngspice runs under
+``stdbuf`` with both of its streams line-buffered, because with its output
+block-buffered a warning could land in the log ahead of its own point's marker.
 
 The gmin repeat
 ---------------
@@ -178,6 +180,43 @@ repeat agreeing). For on12_inv_1 with A low the run of ``make lib`` that wrote
 the committed Liberty gave 6.722e-17 W at 1e-22 S and 6.744e-17 W at 1e-23 S,
 0.32% apart, so the row is gone. The inverter as first drawn gave 2.407e-17 W
 and 2.418e-17 W, 0.45% apart, in the run of ``make lib`` before the redraw.
+
+Lowest working supply
+---------------------
+
+``characterize.supply`` (``make supply``) finds how far VDD can fall before a
+cell stops working, at each of the seven corners. One ngspice process per cell
+and corner steps VDD down from 0.5 V in 10 mV steps with ``alterparam`` and
+``reset``, to a floor of 50 mV. A cell still working at the floor is an error,
+because the search would then have no figure.
+
+At each supply the inputs walk every input state in Gray order and back again,
+one slot per state, so that each step between neighbouring states is taken in
+both directions. Every output carries 3 fF, the middle load of the tables. The
+largest 50% delay of the walk's output edges is the delay at that supply, and
+the cell works while every output is within 10% of its rail 20 delays after
+each edge. A disabled three-state output is not judged, and the edge that
+enables it is not timed. When an output has not crossed half its swing by the
+end of its slot, or 20 delays do not fit in a slot, the slot doubles, at most
+four times at one supply. An output that still has not crossed fails the
+supply and ends the run.
+
+The first slot is the cell's largest pilot window at the corner, and the first
+ramp a fiftieth of it. Below that, each supply's ramp is the delay at the
+supply above and its slot 30 of those delays, so the edges keep the shape of a
+chain of like cells as the cell slows down. The cell's figure at a corner is
+the supply above the first one that fails, and a lower supply that works again
+is not counted. A cell that fails at 0.5 V is reported as failing there. The
+datasheet publishes the highest of the seven figures with its corner.
+
+The same run traces on12_inv_1's DC transfer curve at every supply, as a
+second method. The curve works while its greatest gain is above 1 and both
+ends lie within 10% of the rails. It runs at reltol 1e-3, because at the
+transients' 1e-4 some of its points at ss_n40C fell back to gmin stepping and a
+transient operating point, and every output starts from a nodeset at its
+level in the first input state, without which the first point at ss_n40C and
+0.16 V needed gmin stepping. A test holds the two methods within 20 mV at
+every corner.
 
 Running it
 ----------

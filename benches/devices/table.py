@@ -16,13 +16,12 @@ if str(ROOT) not in sys.path:
 
 from characterize import library, ngspice  # noqa: E402
 from characterize.cli import instances_for, rounds  # noqa: E402
+from characterize.rst import SpliceError, splice  # noqa: E402
 from rowguard import rules as rule_table  # noqa: E402
 
 BENCH = ROOT / "benches" / "devices" / "devices.toml"
 GENERATOR = "benches/devices/table.py"
 INSTANCE = re.compile(r"^\s*m\.(x\w+)\.", re.IGNORECASE)
-BEGIN = ".. tables begin"
-END = ".. tables end"
 
 
 class BenchError(Exception):
@@ -403,16 +402,6 @@ def write_csv(out, bench, results, capacitance):
                                  f"{capacitance[(device.name, length)]:.6g}"])
 
 
-def splice(tables, doc):
-    """Copy the generated tables into the document between its markers."""
-    text = Path(doc).read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise BenchError(f"{doc}: needs one '{BEGIN}' line and one '{END}' line after it")
-    head = text[:text.index(BEGIN)]
-    tail = text[text.index(END):]
-    Path(doc).write_text(f"{head}{BEGIN}\n\n{Path(tables).read_text()}\n{tail}")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="table.py", description=__doc__)
     parser.add_argument("--bench", default=BENCH)
@@ -457,7 +446,7 @@ def main(argv=None):
         for name in ("table.csv", "gate_capacitance.csv", "table.txt", "tables.rst"):
             print(f"wrote {out / name}")
         return 0
-    except BenchError as error:
+    except (BenchError, SpliceError) as error:
         print(f"table.py: {error}", file=sys.stderr)
         return 1
 

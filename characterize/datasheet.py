@@ -1,0 +1,205 @@
+"""The datasheet's tables, from the cards, the Liberty of every corner and the supply search."""
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from characterize import library
+from characterize.rst import list_table
+
+GENERATOR = "characterize.datasheet (make datasheet)"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_toml(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def read_liberty(path):
+    from liberty.parser import parse_liberty
+    try:
+        return parse_liberty(Path(path).read_text())
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    except Exception as error:      # the parser raises its own kinds on a garbled file
+        raise DatasheetError(f"{path}: cannot parse: {error}") from None
+
+
+def text(value):
+    return str(value).strip('"')
+
+
+def cell_group(group, name, path):
+    found = [cell for cell in group.get_groups("cell") if text(cell.args[0]) == name]
+    if len(found) != 1:
+        raise DatasheetError(f"{path}: {len(found)} cells named {name}")
+    return found[0]
+
+
+def point(table, slew, load, where):
+    """A table's entry at one of its own slews and loads."""
+    slews = table.get_array("index_1")[0].tolist()
+    loads = table.get_array("index_2")[0].tolist()
+    values = table.get_array("values").tolist()
+    if slew not in slews or load not in loads:
+        raise DatasheetError(f"{where}: no entry at {slew:g} ns and {load:g} fF")
+    return values[slews.index(slew)][loads.index(load)]
+
+
+def middle_slew(table):
+    slews = table.get_array("index_1")[0].tolist()
+    return slews[len(slews) // 2]
+
+
+def arcs(cell, load, where):
+    """Each timing arc at the middle slew of its table and the stated load: (arc, slew, delays, slews, energies)."""
+    rows = []
+    for pin in cell.get_groups("pin"):
+        timings = pin.get_groups("timing")
+        powers = {text(group["related_pin"]): group for group in pin.get_groups("internal_power")}
+        for timing in timings:
+            related = text(timing["related_pin"])
+            kind = text(timing["timing_type"] or "combinational")
+            name = f"{related} to {text(pin.args[0])}" + ("" if kind == "combinational" else f" ({kind})")
+            tables = {key: timing.get_groups(key) for key in ("cell_rise", "cell_fall", "rise_transition",
+                                                               "fall_transition")}
+            present = [groups[0] for groups in tables.values() if groups]
+            if not present:
+                raise DatasheetError(f"{where}: arc {name} has no tables")
+            slew = middle_slew(present[0])
+            figures = {key: point(groups[0], slew, load, f"{where}, {name}, {key}") if groups else None
+                       for key, groups in tables.items()}
+            energy = {}
+            if kind == "combinational":
+                if related not in powers:
+                    raise DatasheetError(f"{where}: arc {name} has no internal power")
+                for key in ("rise_power", "fall_power"):
+                    groups = powers[related].get_groups(key)
+                    energy[key] = point(groups[0], slew, load, f"{where}, {name}, {key}") if groups else None
+            rows.append((name, slew, figures, energy))
+    return rows
+
+
+def leakage(cell, where):
+    states = {text(group["when"]): float(group["value"]) for group in cell.get_groups("leakage_power")}
+    if not states:
+        raise DatasheetError(f"{where}: no leakage_power")
+    return states
+
+
+def number(value, digits=3):
+    return "none" if value is None else f"{value:.{digits}g}"
+
+
+def cycle(energy, load, vdd):
+    """The supply's energy over a rise and a fall: both edges' internal energy and the load's C V2, which
+    the rising edge's internal energy leaves out."""
+    if energy.get("rise_power") is None or energy.get("fall_power") is None:
+        return "none"
+    return f"{energy['rise_power'] + energy['fall_power'] + load * vdd ** 2:.3g}"
+
+
+def devices(card):
+    entries = card.get("device", [])
+    if not entries:
+        raise DatasheetError(f"{card['name']}: the card lists no device")
+    return ", ".join(f"{entry['model']} {entry['w']:g}/{entry['l']:g}" for entry in entries)
+
+
+def cell_tables(name, card, libraries, corners, vdd, search, load):
+    where = name
+    first = cell_group(libraries[corners[0]], name, corners[0])
+    if name not in search:
+        raise DatasheetError(f"the supply record has no {name}")
+    record = search[name]
+    if "fails" in record:
+        lowest = f"fails at 0.5 V at {record['corner']}"
+    else:
+        lowest = f"{record['highest_v']:.2f} V at {record['corner']}"
+    summary = list_table(["function", "devices, W/L in um", "sites", "area um2", "lowest working supply"],
+                         [[card["function"], devices(card), str(card["sites"]), f"{float(first['area']):.3f}",
+                           lowest]])
+
+    timing = []
+    for corner in corners:
+        cell = cell_group(libraries[corner], name, corner)
+        states = leakage(cell, f"{name} at {corner}")
+        for arc, slew, figures, energy in arcs(cell, load, f"{name} at {corner}"):
+            timing.append([corner, arc, f"{slew:.4g}", number(figures["cell_rise"], 4), number(figures["cell_fall"], 4),
+                           number(figures["rise_transition"], 4), number(figures["fall_transition"], 4),
+                           cycle(energy, load, vdd[corner]),
+                           f"{min(states.values()):.3g} to {max(states.values()):.3g}"])
+    timing_table = list_table(["corner", "arc", "input slew ns", "rise ns", "fall ns", "rise slew ns",
+                               "fall slew ns", "energy a cycle fJ", "leakage pW"], timing)
+
+    supply = []
+    for corner in corners:
+        if corner not in record:
+            raise DatasheetError(f"the supply record of {name} has no {corner}")
+        entry = record[corner]
+        row = [corner, f"{entry['lowest_v']:.2f}" if "lowest_v" in entry else "fails at 0.5 V",
+               f"{entry['failing_v']:.2f}: {entry['reason']}"]
+        if "transfer_reason" in entry:
+            row.append(f"{entry['transfer_v']:.2f}" if "transfer_v" in entry else "fails at 0.5 V")
+        supply.append(row)
+    header = ["corner", "lowest V", "first failing supply V"]
+    if all(len(row) == 4 for row in supply):
+        header.append("transfer curve V")
+    elif any(len(row) == 4 for row in supply):
+        raise DatasheetError(f"the supply record of {name} has a transfer curve at some corners only")
+    supply_table = list_table(header, supply)
+
+    title = f"{name}"
+    return "\n".join([
+        title, "~" * len(title), "", summary,
+        f"Timing, switching energy and leakage at {load:g} fF and the middle input slew of each corner's table "
+        "(make lib):", "", timing_table,
+        "Lowest working supply (make supply):", "", supply_table])
+
+
+def write(cards, names, libraries, corners, vdd, search, load):
+    parts = [f".. Generated by {GENERATOR}, which writes build/datasheet/tables.rst.", ""]
+    for name in names:
+        parts.append(cell_tables(name, cards[name], libraries, corners, vdd, search, load))
+    return "\n".join(parts)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="characterize.datasheet", description=__doc__)
+    parser.add_argument("--settings", required=True)
+    parser.add_argument("--cards", required=True, help="folder of CELL/card.toml")
+    parser.add_argument("--liberty", required=True, help="folder of LIBRARY_CORNER.lib")
+    parser.add_argument("--supply", required=True, help="lowest.toml of the supply search")
+    parser.add_argument("--cells", required=True, nargs="+")
+    parser.add_argument("--load", type=float, default=3.0, help="fF")
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        settings = library.settings(arguments.settings)
+        found = library.corners(settings.config)
+        corners = [corner.name for corner in found]
+        vdd = {corner.name: corner.vdd for corner in found}
+        libraries = {corner: read_liberty(Path(arguments.liberty) / f"{settings.library}_{corner}.lib")
+                     for corner in corners}
+        cards = {name: read_toml(Path(arguments.cards) / name / "card.toml") for name in arguments.cells}
+        search = read_toml(arguments.supply)
+        tables = write(cards, arguments.cells, libraries, corners, vdd, search, arguments.load)
+    except (DatasheetError, library.SetupError) as error:
+        sys.stderr.write(f"characterize.datasheet: {error}\n")
+        return 1
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(tables)
+    print(f"wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
