@@ -62,7 +62,7 @@ build/verilog/%.v: verilog/write_verilog.py cells/%/card.toml $(TYPICAL) | $(PYT
 	$(RUN) verilog/write_verilog.py --out build/verilog --liberty $(TYPICAL) cells/$*/card.toml
 
 # refresh the committed copies after a change; a card is copied only when its windows moved
-views: lef lib verilog inverters
+views: lef lib verilog inverters datasheet-doc
 	cp build/lef/on12.lef lef/on12.lef
 	cp build/inverters/candidates.rst doc/inverter_candidates.rst
 	cp $(LIBS) lib/
