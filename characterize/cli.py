@@ -155,12 +155,7 @@ def main(argv=None):
 
 def run(arguments):
     settings = library.settings(arguments.settings)
-    corners = library.corners(settings.config)
-    if arguments.corners:
-        unknown = set(arguments.corners) - {corner.name for corner in corners}
-        if unknown:
-            raise RunError(f"no corner {', '.join(sorted(unknown))} in {settings.config}")
-        corners = [corner for corner in corners if corner.name in arguments.corners]
+    corners = library.chosen(settings.config, arguments.corners)
     size = areas(arguments.lef)
 
     cells = []

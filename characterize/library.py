@@ -80,6 +80,17 @@ def corners(config, root=Path(".")):
     return found
 
 
+def chosen(config, names=None, root=Path(".")):
+    """The configuration's corners, or those of them named, in the configuration's order."""
+    found = corners(config, root)
+    if names:
+        unknown = set(names) - {corner.name for corner in found}
+        if unknown:
+            raise SetupError(f"no corner {', '.join(sorted(unknown))} in {config}")
+        found = [corner for corner in found if corner.name in names]
+    return found
+
+
 @dataclass
 class Settings:
     library: str

@@ -449,13 +449,7 @@ def main(argv=None):
 
 def run(arguments):
     search = search_settings(arguments.settings)
-    config = library.settings(arguments.settings).config
-    corners = library.corners(config)
-    if arguments.corners:
-        unknown = set(arguments.corners) - {corner.name for corner in corners}
-        if unknown:
-            raise SupplyError(f"no corner {', '.join(sorted(unknown))} in {config}")
-        corners = [corner for corner in corners if corner.name in arguments.corners]
+    corners = library.chosen(library.settings(arguments.settings).config, arguments.corners)
     unknown = set(arguments.transfer) - set(arguments.cells)
     if unknown:
         raise SupplyError(f"--transfer names {', '.join(sorted(unknown))}, which is not among --cells")

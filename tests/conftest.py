@@ -33,6 +33,21 @@ def python(root, *arguments, cwd=None):
                           env={**os.environ, "PYTHONPATH": str(root)})
 
 
+@pytest.fixture
+def fake_ngspice(tmp_path):
+    """A folder to put ahead on PATH, with an ngspice that only prints the lines given."""
+    import stat
+
+    def make(*lines):
+        folder = tmp_path / "bin"
+        folder.mkdir()
+        script = folder / "ngspice"
+        script.write_text("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in lines))
+        script.chmod(script.stat().st_mode | stat.S_IEXEC)
+        return folder
+    return make
+
+
 @pytest.fixture(scope="session")
 def library(tmp_path_factory):
     """Every on12 cell's GDS and the LEF written from them, built from the sources."""

@@ -1,7 +1,6 @@
 import copy
 import os
 import re
-import stat
 import subprocess
 import sys
 
@@ -195,18 +194,8 @@ def test_ngspice_error_writes_no_table(root, tmp_path):
     assert not (tmp_path / "lib").exists()
 
 
-def fake_ngspice(tmp_path, *lines):
-    """A folder with an ngspice that only prints lines, to put ahead on PATH."""
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    script = fake / "ngspice"
-    script.write_text("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in lines))
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    return fake
-
-
-def test_garbled_measure_line_writes_no_table(root, tmp_path):
-    fake = fake_ngspice(tmp_path, "p0_window = 4.0e-06garbled", "p0_crossed = 1")
+def test_garbled_measure_line_writes_no_table(root, tmp_path, fake_ngspice):
+    fake = fake_ngspice("p0_window = 4.0e-06garbled", "p0_crossed = 1")
     result = characterize(root, tmp_path, "rc_buf", path=fake)
     assert result.returncode == 1
     assert "cannot read the figure" in result.stderr and "p0_window" in result.stderr
@@ -348,8 +337,8 @@ def test_clean_points_pass():
     ngspice.trouble("point l1_h0\nDynamic gmin stepping completed\npoint done\n", "deck.log", POINTS)
 
 
-def test_stepping_failure_refused_with_cell_state_and_corner(root, tmp_path):
-    fake = fake_ngspice(tmp_path, "point l0", "Warning: Dynamic gmin stepping failed")
+def test_stepping_failure_refused_with_cell_state_and_corner(root, tmp_path, fake_ngspice):
+    fake = fake_ngspice("point l0", "Warning: Dynamic gmin stepping failed")
     result = characterize(root, tmp_path, "rc_buf", path=fake)
     assert result.returncode == 1
     assert "rc_buf at tt_025C_0v50: Warning: Dynamic gmin stepping failed at the operating point of leakage " \

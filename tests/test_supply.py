@@ -1,5 +1,4 @@
 import os
-import stat
 import subprocess
 import sys
 import tomllib
@@ -256,19 +255,10 @@ def run(tmp_path, *arguments, path=None, cards=CASES / "cards", netlists=CASES /
                           cwd=ROOT, capture_output=True, text=True, env=environment)
 
 
-def fake_ngspice(tmp_path, lines):
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    script = fake / "ngspice"
-    script.write_text("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in lines))
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    return fake
-
-
-def test_whole_run_of_a_cell_failing_at_its_own_supply(tmp_path):
+def test_whole_run_of_a_cell_failing_at_its_own_supply(tmp_path, fake_ngspice):
     lines = [f"{name} = {value:.6e}" for name, value in printed(inverter(), STEPS, stuck=0).items()]
     result = run(tmp_path, "--settings", SETTINGS, "--cells", "inv", "--corners", "tt_025C_0v50",
-                 path=fake_ngspice(tmp_path, lines))
+                 path=fake_ngspice(*lines))
     assert result.returncode == 0, result.stderr
     record = tomllib.loads((tmp_path / "out" / "lowest.toml").read_text())
     assert record["inv"]["fails"] is True
@@ -276,11 +266,11 @@ def test_whole_run_of_a_cell_failing_at_its_own_supply(tmp_path):
     assert "fails" in result.stdout
 
 
-def test_whole_run_with_a_garbled_figure(tmp_path):
+def test_whole_run_with_a_garbled_figure(tmp_path, fake_ngspice):
     lines = [f"{name} = {value:.6e}" for name, value in printed(inverter(), STEPS).items()]
     lines[4] = lines[4] + "garbled"
     result = run(tmp_path, "--settings", SETTINGS, "--cells", "inv", "--corners", "tt_025C_0v50",
-                 path=fake_ngspice(tmp_path, lines))
+                 path=fake_ngspice(*lines))
     assert result.returncode == 1
     assert "cannot read the figure" in result.stderr
     assert not (tmp_path / "out" / "lowest.toml").exists()
