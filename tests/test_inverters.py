@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "inverters"))
 
 import study  # noqa: E402
+from characterize import fo4  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "inverters"
 OUT = ROOT / "build" / "inverters"
@@ -118,7 +119,7 @@ def test_length_outside_the_models_is_refused(tmp_path):
 
 FO4 = {"f0_rise": 1e-7, "f0_fall": 1.2e-7, "f0_high": 0.499, "f0_low": 0.001, "f0_charge": -4.4e-15,
        "f0_steadyhigh": -1e-13, "f0_steadylow": -2e-11}
-WINDOW = 1e-6 / study.SEGMENT
+WINDOW = 1e-6 / fo4.SEGMENT
 
 
 class Corner:
@@ -127,7 +128,7 @@ class Corner:
 
 
 def test_fo4_figures_read():
-    found = study.fo4_figures(["cell"], Corner, FO4, {"cell": WINDOW})
+    found = fo4.figures(["cell"], Corner, FO4, {"cell": WINDOW})
     (rise, fall), energy = found["cell"]
     assert (rise, fall) == pytest.approx((100.0, 120.0))
     assert energy == pytest.approx((4.4e-15 - 2.01e-11 * 1e-6) * 0.5 * 1e15)
@@ -140,13 +141,13 @@ def test_fo4_figures_read():
     ("f0_steadylow", -2.2e-10, "not yet steady"),
 ])
 def test_fo4_figures_refused(name, value, message):
-    with pytest.raises(study.StudyError, match=message):
-        study.fo4_figures(["cell"], Corner, {**FO4, name: value}, {"cell": WINDOW})
+    with pytest.raises(fo4.BenchError, match=message):
+        fo4.figures(["cell"], Corner, {**FO4, name: value}, {"cell": WINDOW})
 
 
 def test_fo4_steady_current_just_inside():
     """A twentieth of the cycle's charge carried by the steady currents, less a little, still passes."""
-    study.fo4_figures(["cell"], Corner, {**FO4, "f0_steadylow": -2.0e-10}, {"cell": WINDOW})
+    fo4.figures(["cell"], Corner, {**FO4, "f0_steadylow": -2.0e-10}, {"cell": WINDOW})
 
 
 def test_levels_read_and_missing():
@@ -157,8 +158,8 @@ def test_levels_read_and_missing():
 
 def test_fo4_figure_missing():
     spoiled = {key: value for key, value in FO4.items() if key != "f0_fall"}
-    with pytest.raises(study.StudyError, match="printed no f0_fall"):
-        study.fo4_figures(["cell"], Corner, spoiled, {"cell": WINDOW})
+    with pytest.raises(fo4.BenchError, match="printed no f0_fall"):
+        fo4.figures(["cell"], Corner, spoiled, {"cell": WINDOW})
 
 
 # the study's figures against the characteriser's tables and a settled transient
@@ -223,7 +224,7 @@ def against_the_tables(name):
     bench = fo4_log("tt_025C_0v50")
     windows = study.windows_of(OUT, [name], "tt_025C_0v50")
     ours = {key.replace(f"f{number}_", "f0_"): value for key, value in bench.items() if key.startswith(f"f{number}_")}
-    (bench_rise, bench_fall), bench_energy = study.fo4_figures([name], Corner, ours, {name: windows[name]})[name]
+    (bench_rise, bench_fall), bench_energy = fo4.figures([name], Corner, ours, {name: windows[name]})[name]
     return (bench_rise, rise), (bench_fall, fall), (bench_energy, energy)
 
 

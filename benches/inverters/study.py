@@ -14,24 +14,16 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from characterize import library, ngspice
+from characterize import fo4, kit, library, ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 CARD = ROOT / "cells" / "on12_inv_1" / "card.toml"
 GENERATOR = ROOT / "cells" / "on12_inv_1" / "layout.py"
-KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 SITE = (0.46, 4.08)
 CHARACTERISED = ["tt_025C_0v50", "ss_n40C_0v50", "ff_100C_0v50"]
 FO4_CORNERS = ["tt_025C_0v50", "ss_n40C_0v50"]
-# At abstol 1e-18 A the kit inverter's FO4 run at tt stopped with "timestep too small" on its supply's
-# branch. The switching currents here are nanoamperes, so the FO4 bench runs at 1e-15 A.
-TRANSIENT = "gmin=1e-18 abstol=1e-15 chgtol=1e-18 reltol=1e-4 method=trap"
 LEVELS = "gmin=1e-22 abstol=1e-20"
-
-# FO4 half cycles in pilot windows, three stages deep; the steady currents that close each half
-# must carry less than this share of a cycle's charge
-SEGMENT = 4
-SETTLED = 0.05
+SCRIPT = "benches/inverters/study.py"
 
 
 class StudyError(Exception):
@@ -120,16 +112,6 @@ def schematic(candidate):
         ".ends", ""])
 
 
-def kit_card(name):
-    return "\n".join([
-        f"# {name}: the kit's cell, for comparison, written by benches/inverters/study.py",
-        f'name = "{name}"', 'ports = "A VGND VNB VPB VPWR Y"', "",
-        '[[pin]]', 'name = "A"', 'direction = "input"', "",
-        '[[pin]]', 'name = "Y"', 'direction = "output"', 'function = "!A"', "",
-        *[line for pin, use in (("VPWR", "power"), ("VPB", "power"), ("VGND", "ground"), ("VNB", "ground"))
-          for line in ('[[pin]]', f'name = "{pin}"', 'direction = "inout"', f'use = "{use}"', "")]])
-
-
 def lef(study):
     lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
     for candidate in study.candidates:
@@ -158,109 +140,41 @@ def prepare(study, out):
         (folder / f"{candidate.name}.spice").write_text(schematic(candidate))
         run([sys.executable, GENERATOR, out / "gds" / f"{candidate.name}.gds", "--card", folder / "card.toml"],
             f"drawing {candidate.name}")
-    (cards / study.kit).mkdir(parents=True, exist_ok=True)
-    (cards / study.kit / "card.toml").write_text(kit_card(study.kit))
     (out / "candidates.lef").write_text(lef(study))
 
     names = [candidate.name for candidate in study.candidates]
     relative = out.resolve().relative_to(ROOT)
-    config = out / "signoff.toml"
-    listed = ", ".join(f'"{name}"' for name in names)
-    config.write_text("\n".join([
-        "# sizing candidates, for signoff extract only; written by benches/inverters/study.py",
-        'kind = "cells"', 'kit = "sky130"', "", "[library]",
-        f"cells = [{listed}]",
-        f'layout = "{relative}/gds/{{cell}}.gds"',
-        f'schematic = "{relative}/cards/{{cell}}/{{cell}}.spice"', ""]))
-    for name in names + [study.kit]:
-        run(["signoff", "extract", config.resolve().relative_to(ROOT), name], f"extracting {name}")
-        if not (ROOT / "build" / "extracted" / f"{name}.spice").is_file():
-            raise StudyError(f"signoff extract wrote no build/extracted/{name}.spice")
+    config = kit.config(out / "signoff.toml", ROOT, f"{SCRIPT}, sizing candidates", names,
+                        f"{relative}/gds/{{cell}}.gds", f"{relative}/cards/{{cell}}/{{cell}}.spice")
+    netlists = kit.extract(ROOT, config, names + [study.kit])
+    (cards / study.kit).mkdir(parents=True, exist_ok=True)
+    (cards / study.kit / "card.toml").write_text(
+        kit.card(study.kit, kit.ports(netlists[study.kit], study.kit), {"Y": "!A"}, SCRIPT))
 
 
 def characterise(study, out, settings):
     names = [candidate.name for candidate in study.candidates] + [study.kit]
-    kit_lef = Path(os.environ.get("PDK_ROOT", "")) / KIT_LEF
     run([sys.executable, "-m", "characterize", "--settings", settings, "--cards", out / "cards",
-         "--netlists", ROOT / "build" / "extracted", "--lef", out / "candidates.lef", kit_lef,
+         "--netlists", ROOT / "build" / "extracted", "--lef", out / "candidates.lef", kit.lef(),
          "--cells", *names, "--corners", *CHARACTERISED, "--out", out / "lib", "--cards-out", out / "windows",
          "--runs", out / "characterize"], "characterising the candidates")
 
 
 # FO4 and levels benches
 
-def ports(out, name):
-    return tomllib.loads((out / "cards" / name / "card.toml").read_text())["ports"].split()
-
-
-def instance(label, name, pins, nets):
-    return f"x{label} {' '.join(nets[pin] for pin in pins)} {name}"
-
-
-def circuit(out, names, corner, options, title):
-    lines = [f"* {title} at {corner.name}, written by benches/inverters/study.py",
-             f'.lib "{corner.models}" {corner.process}', f".temp {corner.temp:g}", f".option {options}"]
-    lines += [f'.include "{ROOT / "build" / "extracted" / f"{name}.spice"}"' for name in names]
-    lines += [f"vpwr vpwr 0 {corner.vdd:g}", "vgnd vgnd 0 0"]
-    return lines
-
-
-def fo4_deck(out, names, corner, windows):
-    """Each cell in a chain of copies of itself that each drive four: a shaping stage, a driver, the cell
-    under test and its four loads. The shaping stage gives the driver an edge like its own, so the cell
-    under test sees the slew of a chain and not of the source's ramp.
-
-    The cell under test has a supply of its own, so its energy a cycle is its own supply's charge over
-    one rise and one fall times VDD, less the steady current at the end of each half."""
-    vdd = corner.vdd
-    lines = circuit(out, names, corner, TRANSIENT, "FO4 delay and energy")
-    for number, name in enumerate(names):
-        pins = ports(out, name)
-        rails = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
-        lines.append(f"vin{number} in{number} 0 dc 0 pwl(0 0 1 0)")
-        lines.append(f"vdut{number} dut{number} 0 {vdd:g}")
-        lines.append(instance(f"shape{number}", name, pins, {**rails, "A": f"in{number}", "Y": f"s{number}"}))
-        lines.append(instance(f"drive{number}", name, pins, {**rails, "A": f"s{number}", "Y": f"a{number}"}))
-        for copy in range(3):
-            lines.append(instance(f"sideshape{number}_{copy}", name, pins,
-                                  {**rails, "A": f"s{number}", "Y": f"sideshape{number}_{copy}"}))
-        for copy in range(3):
-            lines.append(instance(f"side{number}_{copy}", name, pins,
-                                  {**rails, "A": f"a{number}", "Y": f"side{number}_{copy}"}))
-        lines.append(instance(f"dut{number}", name, pins, {**rails, "VPWR": f"dut{number}", "VPB": f"dut{number}",
-                                                           "A": f"a{number}", "Y": f"y{number}"}))
-        for copy in range(4):
-            lines.append(instance(f"load{number}_{copy}", name, pins,
-                                  {**rails, "A": f"y{number}", "Y": f"load{number}_{copy}"}))
-    lines += [".control", "set noaskquit"]
-    half = vdd / 2
-    for number, name in enumerate(names):
-        length = SEGMENT * windows[name]
-        ramp, first = length / 100, length / 100
-        rise, fall, end = first, first + length, first + 2 * length
-        lines += [f"* {name}",
-                  # the input falls first, so that after three inversions the output rises first
-                  f"alter @vin{number}[pwl] = [ 0 {vdd:g} {rise:.6g} {vdd:g} {rise + ramp:.6g} 0 {fall:.6g} 0 "
-                  f"{fall + ramp:.6g} {vdd:g} ]",
-                  f"tran {length / 200:.6g} {end + length / 1000:.6g} 0 {length / 200:.6g}",
-                  f"meas tran f{number}_rise trig v(a{number}) val={half:g} fall=1 targ v(y{number}) val={half:g} rise=1",
-                  f"meas tran f{number}_fall trig v(a{number}) val={half:g} rise=1 targ v(y{number}) val={half:g} fall=1",
-                  f"meas tran f{number}_high find v(y{number}) at={fall:.6g}",
-                  f"meas tran f{number}_low find v(y{number}) at={end:.6g}",
-                  f"meas tran f{number}_charge integ i(vdut{number}) from={rise:.6g} to={end:.6g}",
-                  f"meas tran f{number}_steadyhigh avg i(vdut{number}) from={fall - length / 4:.6g} to={fall:.6g}",
-                  f"meas tran f{number}_steadylow avg i(vdut{number}) from={end - length / 4:.6g} to={end:.6g}"]
-    return "\n".join(lines + [".endc", ".end", ""])
+def chains(out, names):
+    return [fo4.chain(name, out / "cards" / name / "card.toml", ROOT / "build" / "extracted" / f"{name}.spice")
+            for name in names]
 
 
 def levels_deck(out, names, corner):
     """Every cell's output with its input at each rail, as DC points at the leakage settings."""
-    lines = circuit(out, names, corner, LEVELS, "output levels")
+    cells = chains(out, names)
+    lines = fo4.circuit(cells, corner, LEVELS, "output levels", SCRIPT)
     lines.append("vin in 0 dc 0")
-    for number, name in enumerate(names):
-        pins = ports(out, name)
-        rails = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
-        lines.append(instance(f"cell{number}", name, pins, {**rails, "A": "in", "Y": f"y{number}"}))
+    for number, cell in enumerate(cells):
+        nets = {**fo4.RAILS, "A": "in", "Y": f"y{number}"}
+        lines.append(fo4.instance(f"cell{number}", cell.name, cell.ports, nets))
     lines += [".control", "set noaskquit"]
     for level, label in ((0.0, "low"), (corner.vdd, "high")):
         lines += [f"alter vin dc = {level:g}", "echo point levels", "op", "echo point done"]
@@ -269,38 +183,8 @@ def levels_deck(out, names, corner):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def fo4_figures(names, corner, figures, windows):
-    vdd = corner.vdd
-    found = {}
-    for number, name in enumerate(names):
-        where = f"{name} at {corner.name}"
-
-        def figure(key):
-            if f"f{number}_{key}" not in figures:
-                raise StudyError(f"{where}: the FO4 bench printed no f{number}_{key}")
-            return figures[f"f{number}_{key}"]
-
-        if figure("high") < 0.9 * vdd or figure("low") > 0.1 * vdd:
-            raise StudyError(f"{where}: the FO4 output ends at {figure('high'):.3f} and {figure('low'):.3f} V, "
-                             "not within 10% of its rails")
-        length = SEGMENT * windows[name]
-        steady = (figure("steadyhigh") + figure("steadylow")) * length
-        charge = -(figure("charge") - steady)
-        if charge <= 0:
-            raise StudyError(f"{where}: the FO4 cell draws {charge:.3e} C a cycle")
-        if abs(figure("steadyhigh")) + abs(figure("steadylow")) > SETTLED * charge / length:
-            raise StudyError(f"{where}: the FO4 cell's supply current at the end of each half, "
-                             f"{figure('steadyhigh'):.3e} and {figure('steadylow'):.3e} A, is not yet steady")
-        found[name] = ((figure("rise") * 1e9, figure("fall") * 1e9), charge * vdd * 1e15)
-    return found
-
-
 def windows_of(out, names, corner):
-    found = {}
-    for name in names:
-        card = tomllib.loads((out / "windows" / name / "card.toml").read_text())
-        found[name] = card["window"]["A>Y"][corner] * 1e-9
-    return found
+    return {name: fo4.window(out / "windows" / name / "card.toml", corner) for name in names}
 
 
 def bench(task):
@@ -308,8 +192,9 @@ def bench(task):
     folder = out / "runs" / f"{kind}_{corner.name}"
     if kind == "fo4":
         windows = windows_of(out, names, corner.name)
-        figures = ngspice.run(fo4_deck(out, names, corner, windows), folder, corner.models, name="fo4")
-        return kind, corner.name, fo4_figures(names, corner, figures, windows)
+        text = fo4.deck(chains(out, names), corner, windows, SCRIPT)
+        figures = ngspice.run(text, folder, corner.models, name="fo4")
+        return kind, corner.name, fo4.figures(names, corner, figures, windows)
     figures = ngspice.run(levels_deck(out, names, corner), folder, corner.models, name="levels",
                           points={"levels": "output levels with A at a rail"})
     return kind, corner.name, levels_figures(names, corner, figures)
@@ -434,7 +319,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return study_run(arguments)
-    except (StudyError, library.SetupError, ngspice.SimulationError) as error:
+    except (StudyError, fo4.BenchError, kit.KitError, library.SetupError, ngspice.SimulationError) as error:
         sys.stderr.write(f"study: {error}\n")
         return 1
 
