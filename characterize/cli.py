@@ -19,12 +19,18 @@ class RunError(Exception):
 
 
 def characterise(task):
-    cell, corner, settings, runs = task
+    """A cell's result at one corner, or, where the caller records them, an Unswitched in its place."""
+    cell, corner, settings, runs, recorded = task
     folder = Path(runs) / cell.name / corner.name
     try:
         experiments, points, text, described = deck.write(cell, corner, settings)
         figures = ngspice.run(text, folder, corner.models, points=described)
-        results.pilots(cell, corner, settings, experiments, figures)
+        try:
+            results.pilots(cell, corner, settings, experiments, figures)
+        except results.NoCrossing as error:
+            if recorded:
+                return error.record
+            raise
         readings = results.operating_points(cell, corner, points, figures)
         readings.update(resolve(cell, corner, settings, points, readings, folder))
         return results.collect(cell, corner, settings, experiments, figures, points, readings)
@@ -132,6 +138,16 @@ def card_with_windows(cell, windows):
     return text + "\n".join(lines) + "\n"
 
 
+def unswitched_text(records):
+    lines = ["# pilots that did not cross within their limit, written by characterize; each cell and corner "
+             "here is absent from that corner's Liberty"]
+    for record in records:
+        lines += ["", "[[unswitched]]", f'cell = "{record.cell}"', f'corner = "{record.corner}"',
+                  f'arc = "{record.arc}"', f"doublings = {record.doublings}",
+                  f"last_window_ns = {record.window * 1e9:.6g}"]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="characterize", description=__doc__)
     parser.add_argument("--settings", required=True)
@@ -144,6 +160,8 @@ def main(argv=None):
     parser.add_argument("--cards-out", help="folder for CELL/card.toml with the pilot windows")
     parser.add_argument("--runs", required=True, help="folder for one run folder a cell and corner")
     parser.add_argument("--pending", help="the pending list that may hold a disagreeing gmin repeat")
+    parser.add_argument("--unswitched", help="record a cell whose pilot does not cross in this file, and leave it "
+                        "out of that corner's Liberty, instead of failing the run; for the kit's cells")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args(argv)
     try:
@@ -173,16 +191,23 @@ def run(arguments):
             raise RunError(f"{name} has no SIZE in {' '.join(arguments.lef)}")
         cells.append((found, size[name]))
 
-    tasks = [(cell, corner, settings, arguments.runs) for corner in corners for cell, _ in cells if cell.logic]
-    done = {}
+    recorded = arguments.unswitched is not None
+    tasks = [(cell, corner, settings, arguments.runs, recorded) for corner in corners for cell, _ in cells
+             if cell.logic]
+    done, unswitched = {}, []
     with ProcessPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
         futures = {pool.submit(characterise, task): task for task in tasks}
         failures = []
         for future, task in futures.items():
             try:
-                done[(task[0].name, task[1].name)] = future.result()
+                result = future.result()
             except RunError as error:
                 failures.append(str(error))
+                continue
+            if isinstance(result, results.Unswitched):
+                unswitched.append(result)
+            else:
+                done[(task[0].name, task[1].name)] = result
     if failures:
         raise RunError("\n".join(failures))
 
@@ -192,8 +217,10 @@ def run(arguments):
 
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
+    stuck = {(record.cell, record.corner) for record in unswitched}
     for corner in corners:
-        entries = [(cell, area, done.get((cell.name, corner.name))) for cell, area in cells]
+        entries = [(cell, area, done.get((cell.name, corner.name))) for cell, area in cells
+                   if (cell.name, corner.name) not in stuck]
         path = out / f"{settings.library}_{corner.name}.lib"
         path.write_text(liberty.write(settings.library, corner, settings, entries, GENERATOR))
         print(f"wrote {path}")
@@ -204,12 +231,22 @@ def run(arguments):
                 continue
             windows = {}
             for corner in corners:
+                if (cell.name, corner.name) in stuck:
+                    continue
                 for family, seconds in done[(cell.name, corner.name)].windows.items():
                     windows.setdefault(family, []).append((corner.name, seconds))
             path = Path(arguments.cards_out) / cell.name / "card.toml"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(card_with_windows(cell, windows))
             print(f"wrote {path}")
+
+    if recorded:
+        path = Path(arguments.unswitched)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(unswitched_text(unswitched))
+        for record in unswitched:
+            print(f"{record.cell} at {record.corner}: the pilot of {record.arc} does not cross within "
+                  f"{record.doublings} doublings (last window {record.window * 1e9:.4g} ns); recorded in {path}")
 
     for line in lines:
         print(f"leakage gmin repeat, {line}{' (open: ' + PENDING_KEY + ')' if missed else ''}")

@@ -11,6 +11,22 @@ class ResultError(Exception):
 
 
 @dataclass
+class Unswitched:
+    """A cell and corner whose pilot never crossed within its limit."""
+    cell: str
+    corner: str
+    arc: str            # the pilot's family
+    doublings: int
+    window: float       # s, the last window tried
+
+
+class NoCrossing(ResultError):
+    def __init__(self, message, record):
+        super().__init__(message)
+        self.record = record
+
+
+@dataclass
 class Table:
     slews: list         # s, 20% to 80% of the input edge
     loads: list         # F
@@ -101,9 +117,11 @@ def pilots(cell, corner, settings, experiments, figures):
         crossed = _figure(figures, f"{tag}_crossed", where)
         window = _figure(figures, f"{tag}_window", where)
         if crossed != 1:
-            raise ResultError(f"{where}: the pilot of {experiment.family} from {when(experiment.initial)} did not "
-                              f"settle within {settings.pilot_doublings} doublings of {start * 1e9:.4g} ns "
-                              f"(last window {start * 2 ** settings.pilot_doublings * 1e9:.4g} ns)")
+            last = start * 2 ** settings.pilot_doublings
+            raise NoCrossing(f"{where}: the pilot of {experiment.family} from {when(experiment.initial)} did not "
+                             f"settle within {settings.pilot_doublings} doublings of {start * 1e9:.4g} ns "
+                             f"(last window {last * 1e9:.4g} ns)",
+                             Unswitched(cell.name, corner.name, experiment.family, settings.pilot_doublings, last))
         windows[experiment.family] = max(windows.get(experiment.family, 0.0), window)
     return windows
 

@@ -4,6 +4,7 @@ import re
 import stat
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -14,10 +15,12 @@ CASES = "tests/cases/characterize_cli"
 SETTINGS = f"{CASES}/settings.toml"
 
 
-def characterize(root, tmp_path, *cells, corners=("tt_025C_0v50",), path=None, settings=SETTINGS):
+def characterize(root, tmp_path, *cells, corners=("tt_025C_0v50",), path=None, settings=SETTINGS, unswitched=None):
     arguments = ["--settings", settings, "--cards", f"{CASES}/cards", "--netlists", f"{CASES}/netlists",
                  "--lef", f"{CASES}/cells.lef", "--cells", *cells, "--corners", *corners,
                  "--out", tmp_path / "lib", "--cards-out", tmp_path / "cards", "--runs", tmp_path / "runs"]
+    if unswitched:
+        arguments += ["--unswitched", unswitched]
     environment = {**os.environ, "PYTHONPATH": str(root)}
     if path:
         environment["PATH"] = f"{path}:{environment['PATH']}"
@@ -161,20 +164,32 @@ RC_OHMS = 650e6
 RC_LOAD = 2e-15
 
 
-@pytest.mark.parametrize("doublings", [2, 1])
-def test_pilot_of_an_rc_starts_at_r_times_c(root, tmp_path, doublings):
+@pytest.mark.parametrize("doublings, recorded", [(2, True), (1, False), (1, True)])
+def test_pilot_of_an_rc_starts_at_r_times_c(root, tmp_path, doublings, recorded):
     """The pilot starts at C V/2 over (V/2)/R, which is RC, and 90% of the swing needs 2.3 RC of 2.15 fF,
-    so the window that settles is the second doubling, and a limit of one doubling fails."""
+    so the window that settles is the second doubling, and a limit of one doubling fails. Where the caller
+    records unswitched cells, that cell is listed with its last window and left out of the Liberty."""
     settings = settings_with(root, tmp_path, pilot_doublings=doublings)
-    result = characterize(root, tmp_path, "rc_buf", settings=settings)
+    record = tmp_path / "unswitched.toml" if recorded else None
+    result = characterize(root, tmp_path, "rc_buf", settings=settings, unswitched=record)
     log = tmp_path / "runs" / "rc_buf" / "tt_025C_0v50" / "deck.log"
     assert log_figure(log, "p0_start") == pytest.approx(RC_OHMS * RC_LOAD, rel=1e-3)
-    if doublings == 1:
+    if doublings == 1 and not recorded:
         assert result.returncode == 1
         assert "rc_buf at tt_025C_0v50" in result.stderr and "within 1 doublings of 1300 ns" in result.stderr
+        assert "(last window 2600 ns)" in result.stderr
         assert not (tmp_path / "lib").exists()
         return
     assert result.returncode == 0, result.stderr
+    found = tomllib.loads(record.read_text()).get("unswitched", []) if recorded else []
+    liberty = (tmp_path / "lib" / "probe_tt_025C_0v50.lib").read_text()
+    if doublings == 1:
+        assert found == [{"cell": "rc_buf", "corner": "tt_025C_0v50", "arc": "A>Y", "doublings": 1,
+                          "last_window_ns": pytest.approx(2 * RC_OHMS * RC_LOAD * 1e9, rel=1e-3)}]
+        assert "cell (rc_buf)" not in liberty
+        return
+    assert found == []
+    assert "cell (rc_buf)" in liberty
     card = (tmp_path / "cards" / "rc_buf" / "card.toml").read_text()
     window = float(re.search(r"^tt_025C_0v50 = (\S+)$", card, re.M).group(1))
     assert window == pytest.approx(4 * RC_OHMS * RC_LOAD * 1e9, rel=1e-3), card
