@@ -15,7 +15,7 @@ MATPLOTLIB := matplotlib==3.9.2
 DEVICE_SOURCES := benches/devices/table.py benches/devices/devices.toml $(wildcard characterize/*.py) \
 	characterize/settings.toml rules/on12.toml signoff/on12.toml signoff/on12.limits.toml
 
-.PHONY: all gds lef extract lib verilog views qa decks devices devices-doc inverters signoff test clean
+.PHONY: all gds lef extract lib verilog views qa decks devices devices-doc inverters kit fo4-supply signoff test clean
 .DELETE_ON_ERROR:
 
 all: gds lef lib verilog
@@ -117,6 +117,29 @@ build/inverters/candidates.rst: benches/inverters/study.py benches/inverters/can
 	rm -rf build/inverters
 	$(RUN) benches/inverters/study.py
 
+# the on12 cells against their sky130_fd_sc_hd counterparts at tt and ss
+KIT_SOURCES := benches/kit/compare.py benches/kit/counterparts.toml $(wildcard characterize/*.py) \
+	characterize/settings.toml signoff/on12.toml signoff/on12.limits.toml
+
+kit: build/kit/comparison.rst
+
+build/kit/characterized: $(KIT_SOURCES) | $(PYTHON)
+	rm -rf build/kit
+	$(RUN) benches/kit/compare.py characterise
+	touch $@
+
+build/kit/comparison.rst: build/kit/characterized build/lib/characterized $(LOGIC:%=build/extracted/%.spice) | $(PYTHON)
+	rm -rf build/kit/runs
+	$(RUN) benches/kit/compare.py compare
+
+# FO4 delay of on12_inv_1 and the kit's inverter at tt against supply; a venv made before the plot has no matplotlib
+fo4-supply: build/kit/fo4_supply.png
+
+build/kit/fo4_supply.png: benches/kit/supply.py build/kit/characterized build/lib/characterized | $(PYTHON)
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet $(MATPLOTLIB)
+	rm -rf build/kit/supply
+	$(RUN) benches/kit/supply.py
+
 signoff: all decks inverters
 	signoff run signoff/on12.toml
 
@@ -125,4 +148,4 @@ test: | $(PYTHON)
 
 clean:
 	rm -rf build/gds build/lef build/extracted build/lib build/cards build/characterize build/verilog build/qa build/decks \
-		build/devices build/inverters
+		build/devices build/inverters build/kit

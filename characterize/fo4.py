@@ -12,6 +12,8 @@ TRANSIENT = "gmin=1e-18 abstol=1e-15 chgtol=1e-18 reltol=1e-4 method=trap"
 # must carry less than this share of a cycle's charge
 SEGMENT = 4
 SETTLED = 0.05
+# a chain has switched once its output ends each half within this share of VDD of its rail
+RAIL_SHARE = 0.1
 
 FAMILY = "A>Y"
 RAILS = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
@@ -85,6 +87,21 @@ def stages(number, item, supply):
     return lines
 
 
+def stimulus(number, vdd, times):
+    """The input of one chain and its transient; times holds the edges' starts and ends, the step and the
+    stop, as numbers or as $& references to vectors."""
+    # the input falls first, so that after three inversions the output rises first
+    return [f"alter @vin{number}[pwl] = [ 0 {vdd:g} {times['rise']} {vdd:g} {times['rise_end']} 0 {times['fall']} 0 "
+            f"{times['fall_end']} {vdd:g} ]",
+            f"tran {times['step']} {times['stop']} 0 {times['step']}"]
+
+
+def delays(prefix, number, vdd):
+    half = vdd / 2
+    return [f"meas tran {prefix}_rise trig v(a{number}) val={half:g} fall=1 targ v(y{number}) val={half:g} rise=1",
+            f"meas tran {prefix}_fall trig v(a{number}) val={half:g} rise=1 targ v(y{number}) val={half:g} fall=1"]
+
+
 def deck(chains, corner, windows, generator):
     """Every chain at the corner's VDD, one transient each of a fall and a rise of its input.
 
@@ -95,18 +112,14 @@ def deck(chains, corner, windows, generator):
     for number, item in enumerate(chains):
         lines += stages(number, item, f"{vdd:g}")
     lines += [".control", "set noaskquit"]
-    half = vdd / 2
     for number, item in enumerate(chains):
         length = SEGMENT * windows[item.name]
-        ramp, first = length / 100, length / 100
+        ramp = first = length / 100
         rise, fall, end = first, first + length, first + 2 * length
-        lines += [f"* {item.name}",
-                  # the input falls first, so that after three inversions the output rises first
-                  f"alter @vin{number}[pwl] = [ 0 {vdd:g} {rise:.6g} {vdd:g} {rise + ramp:.6g} 0 {fall:.6g} 0 "
-                  f"{fall + ramp:.6g} {vdd:g} ]",
-                  f"tran {length / 200:.6g} {end + length / 1000:.6g} 0 {length / 200:.6g}",
-                  f"meas tran f{number}_rise trig v(a{number}) val={half:g} fall=1 targ v(y{number}) val={half:g} rise=1",
-                  f"meas tran f{number}_fall trig v(a{number}) val={half:g} rise=1 targ v(y{number}) val={half:g} fall=1",
+        times = {"rise": f"{rise:.6g}", "rise_end": f"{rise + ramp:.6g}", "fall": f"{fall:.6g}",
+                 "fall_end": f"{fall + ramp:.6g}", "step": f"{length / 200:.6g}",
+                 "stop": f"{end + length / 1000:.6g}"}
+        lines += [f"* {item.name}", *stimulus(number, vdd, times), *delays(f"f{number}", number, vdd),
                   f"meas tran f{number}_high find v(y{number}) at={fall:.6g}",
                   f"meas tran f{number}_low find v(y{number}) at={end:.6g}",
                   f"meas tran f{number}_charge integ i(vdut{number}) from={rise:.6g} to={end:.6g}",
@@ -127,9 +140,9 @@ def figures(names, corner, printed, windows):
                 raise BenchError(f"{where}: the FO4 bench printed no f{number}_{key}")
             return printed[f"f{number}_{key}"]
 
-        if figure("high") < 0.9 * vdd or figure("low") > 0.1 * vdd:
+        if figure("high") < (1 - RAIL_SHARE) * vdd or figure("low") > RAIL_SHARE * vdd:
             raise BenchError(f"{where}: the FO4 output ends at {figure('high'):.3f} and {figure('low'):.3f} V, "
-                             "not within 10% of its rails")
+                             f"not within {RAIL_SHARE:.0%} of its rails")
         length = SEGMENT * windows[name]
         steady = (figure("steadyhigh") + figure("steadylow")) * length
         charge = -(figure("charge") - steady)

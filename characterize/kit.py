@@ -49,9 +49,11 @@ def config(path, root, generator, cells=(), layout=None, schematic=None):
     if cells:
         listed = ", ".join(f'"{name}"' for name in cells)
         lines += ["[library]", f"cells = [{listed}]", f'layout = "{layout}"', f'schematic = "{schematic}"', ""]
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines))
-    return Path(path).resolve().relative_to(Path(root).resolve())
+    path = Path(path).resolve()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    root = Path(root).resolve()
+    return path.relative_to(root) if path.is_relative_to(root) else path
 
 
 def extract(root, config_path, names):

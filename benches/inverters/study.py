@@ -15,6 +15,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from characterize import fo4, kit, library, ngspice
+from characterize.report import list_table
 
 ROOT = Path(__file__).resolve().parents[2]
 CARD = ROOT / "cells" / "on12_inv_1" / "card.toml"
@@ -285,7 +286,7 @@ def table(study, figures, chosen):
                      f"{row.fo4('tt_025C_0v50'):.3g}", f"{row.fo4('ss_n40C_0v50'):.4g}",
                      f"{row.energy['tt_025C_0v50']:.3g}", f"{level_error(row) * 100:.1f}%",
                      ", ".join(missed) or "none"])
-    return rst_table(header, rows)
+    return list_table(header, rows)
 
 
 def comparison(study, figures, chosen):
@@ -299,15 +300,7 @@ def comparison(study, figures, chosen):
                  ["leakage, A low pW", corner, *[f"{cell.leakage[corner]['!A']:.3g}" for cell in cells]],
                  ["leakage, A high pW", corner, *[f"{cell.leakage[corner]['A']:.3g}" for cell in cells]],
                  ["leakage, average pW", corner, *[f"{cell.average_leakage(corner):.3g}" for cell in cells]]]
-    return rst_table(header, rows)
-
-
-def rst_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return "\n".join(lines) + "\n"
+    return list_table(header, rows)
 
 
 def main(argv=None):

@@ -1,0 +1,362 @@
+"""on12 cells against their sky130_fd_sc_hd counterparts at 0.5 V: area, FO4 delay, energy and leakage.
+
+The kit cells are extracted by signoff and characterised with the library's own settings, and both cells of
+a pair then run through one FO4 bench at each corner. Our figures come from the library's Liberty."""
+
+import argparse
+import os
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from characterize import cli, fo4, kit, library, ngspice
+from characterize.report import list_table
+
+ROOT = Path(__file__).resolve().parents[2]
+SCRIPT = "benches/kit/compare.py"
+CORNERS = ["tt_025C_0v50", "ss_n40C_0v50"]
+# the FO4 bench drives A and reads Y
+INVERTER = {"Y": "!A"}
+
+
+class CompareError(Exception):
+    pass
+
+
+@dataclass
+class Pair:
+    ours: str
+    kit: str
+    outputs: dict = None
+
+
+@dataclass
+class Counterparts:
+    made: list
+    waiting: list
+
+
+def load(path):
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CompareError(f"{path}: {error}") from None
+    made, waiting = [], []
+    try:
+        for entry in table["pair"]:
+            if not isinstance(entry["made"], bool):
+                raise CompareError(f"{path}: made of {entry['ours']} is not true or false")
+            if entry["made"]:
+                made.append(Pair(entry["ours"], entry["kit"], dict(entry["outputs"])))
+            else:
+                waiting.append(Pair(entry["ours"], entry["kit"]))
+    except (KeyError, TypeError) as error:
+        raise CompareError(f"{path}: a pair has no {error}") from None
+    names = [pair.ours for pair in made + waiting]
+    if len(set(names)) != len(names):
+        raise CompareError(f"{path}: a cell of ours is paired twice")
+    if not made:
+        raise CompareError(f"{path}: no pair is made")
+    for pair in made:
+        if pair.outputs != INVERTER:
+            raise CompareError(f"{path}: {pair.kit} has outputs {pair.outputs}, and the FO4 bench takes only an "
+                               "inverter from A to Y")
+    return Counterparts(made, waiting)
+
+
+# kit cells: extracted, carded and characterised
+
+def characterise(counterparts, arguments):
+    out = Path(arguments.out)
+    names = sorted({pair.kit for pair in counterparts.made})
+    config = kit.config(out / "signoff.toml", ROOT, SCRIPT)
+    netlists = kit.extract(ROOT, config, names)
+    for pair in counterparts.made:
+        folder = out / "cards" / pair.kit
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "card.toml").write_text(kit.card(pair.kit, kit.ports(netlists[pair.kit], pair.kit),
+                                                   pair.outputs, SCRIPT))
+    command = [sys.executable, "-m", "characterize", "--settings", arguments.settings, "--cards", out / "cards",
+               "--netlists", arguments.netlists, "--lef", kit.lef(), "--cells", *names, "--corners", *CORNERS,
+               "--out", out / "lib", "--cards-out", out / "windows", "--runs", out / "characterize",
+               "--unswitched", out / "unswitched.toml", "--jobs", arguments.jobs]
+    result = subprocess.run([str(part) for part in command], cwd=ROOT, capture_output=True, text=True,
+                            env={**os.environ, "PYTHONPATH": str(ROOT)})
+    sys.stdout.write(result.stdout)
+    if result.returncode != 0:
+        raise CompareError(f"characterising {', '.join(names)} failed:\n{result.stderr}")
+
+
+# figures of each side
+
+@dataclass
+class Side:
+    name: str
+    area: float = None                                  # um2
+    leakage: dict = field(default_factory=dict)         # corner: {state: pW}
+    delay: dict = field(default_factory=dict)           # corner: (rise, fall) in ns
+    energy: dict = field(default_factory=dict)          # corner: fJ a cycle
+    unswitched: dict = field(default_factory=dict)      # corner: what stands in place of its figures
+    runs: dict = field(default_factory=dict)            # area, leakage or fo4: the run that made it
+
+
+def liberty_cell(path, name):
+    """A cell's area and leakage by state (pW) from one Liberty."""
+    from liberty.parser import parse_liberty
+    try:
+        group = parse_liberty(Path(path).read_text())
+    except OSError as error:
+        raise CompareError(f"{path}: {error}") from None
+    except Exception as error:
+        raise CompareError(f"{path}: not readable as Liberty ({type(error).__name__}: {error})") from None
+    cells = [cell for cell in group.get_groups("cell") if str(cell.args[0]).strip('"') == name]
+    if not cells:
+        raise CompareError(f"{path}: no cell {name}")
+    if len(cells) > 1:
+        raise CompareError(f"{path}: {len(cells)} cells named {name}")
+    try:
+        states = {str(item["when"]).strip('"'): float(item["value"]) for item in cells[0].get_groups("leakage_power")}
+        area = float(cells[0]["area"])
+    except (TypeError, ValueError) as error:
+        raise CompareError(f"{path}: {name} has an unreadable area or leakage ({error})") from None
+    if not states:
+        raise CompareError(f"{path}: {name} has no leakage state")
+    return area, states
+
+
+def unswitched_records(path):
+    """(cell, corner): note, from the characteriser's record; the file must exist even when it is empty."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CompareError(f"{path}: {error}") from None
+    found = {}
+    try:
+        for entry in table.get("unswitched", []):
+            found[(entry["cell"], entry["corner"])] = (
+                f"does not switch within {entry['doublings']} doublings "
+                f"(last window {entry['last_window_ns']:.4g} ns)")
+    except (KeyError, TypeError) as error:
+        raise CompareError(f"{path}: an entry has no {error}") from None
+    return found
+
+
+def ours_side(name, lib_folder):
+    side = Side(name, runs={"area": "lib", "leakage": "lib", "fo4": "fo4"})
+    for corner in CORNERS:
+        area, side.leakage[corner] = liberty_cell(Path(lib_folder) / f"on12_{corner}.lib", name)
+        if side.area is None:
+            side.area = area
+    return side
+
+
+def kit_side(name, out, areas):
+    if name not in areas:
+        raise CompareError(f"{kit.lef()}: no SIZE of {name}")
+    side = Side(name, areas[name], runs={"area": "kit-lef", "leakage": "kit-lib", "fo4": "fo4"})
+    records = unswitched_records(Path(out) / "unswitched.toml")
+    for corner in CORNERS:
+        if (name, corner) in records:
+            side.unswitched[corner] = records[(name, corner)]
+            continue
+        _, side.leakage[corner] = liberty_cell(Path(out) / "lib" / f"on12_{corner}.lib", name)
+    return side
+
+
+def bench(task):
+    """Both cells of a pair in one FO4 run at one corner; a kit cell that does not switch stays out."""
+    chains, windows, corner, folder = task
+    text = fo4.deck(chains, corner, windows, SCRIPT)
+    printed = ngspice.run(text, folder, corner.models, name="fo4")
+    return corner.name, fo4.figures([chain.name for chain in chains], corner, printed, windows)
+
+
+def fo4_figures(pair, sides, arguments, corners):
+    out = Path(arguments.out)
+    cards = {pair.ours: ROOT / "cells" / pair.ours / "card.toml", pair.kit: out / "cards" / pair.kit / "card.toml"}
+    windows = {pair.ours: Path(arguments.windows) / pair.ours / "card.toml",
+               pair.kit: out / "windows" / pair.kit / "card.toml"}
+    tasks = []
+    for corner in corners:
+        names = [name for name in (pair.ours, pair.kit) if corner.name not in sides[name].unswitched]
+        chains = [fo4.chain(name, cards[name], Path(arguments.netlists) / f"{name}.spice") for name in names]
+        tasks.append((chains, {name: fo4.window(windows[name], corner.name) for name in names}, corner,
+                      out / "runs" / pair.ours / f"fo4_{corner.name}"))
+    with ProcessPoolExecutor(max_workers=max(1, min(arguments.jobs, len(tasks)))) as pool:
+        for corner, found in pool.map(bench, tasks):
+            for name, (delay, energy) in found.items():
+                sides[name].delay[corner], sides[name].energy[corner] = delay, energy
+
+
+# rows and ratios
+
+@dataclass
+class Row:
+    figure: str
+    corner: str
+    unit: str
+    ours: object        # a number, or the note that stands in its place
+    kit: object
+    runs: tuple         # (our runs, the kit's runs)
+
+    @property
+    def ratio(self):
+        if isinstance(self.ours, str) or isinstance(self.kit, str):
+            return None
+        return self.ours / self.kit
+
+
+def average_leakage(side, corner):
+    values = list(side.leakage[corner].values())
+    return sum(values) / len(values)
+
+
+def mean_delay(side, corner):
+    return sum(side.delay[corner]) / 2
+
+
+def rows(ours, theirs):
+    """Every figure of a pair; leakage energy per FO4 delay is the average leakage power times the mean FO4
+    delay, and pW times ns is 1e-6 fJ."""
+    found = [Row("area", "all", "um2", ours.area, theirs.area, (ours.runs["area"], theirs.runs["area"]))]
+    figures = [
+        ("FO4 delay, mean of rise and fall", "ns", ("fo4",), mean_delay),
+        ("FO4 delay, output rising", "ns", ("fo4",), lambda side, corner: side.delay[corner][0]),
+        ("FO4 delay, output falling", "ns", ("fo4",), lambda side, corner: side.delay[corner][1]),
+        ("energy per cycle", "fJ", ("fo4",), lambda side, corner: side.energy[corner]),
+        ("leakage, average over input states", "pW", ("leakage",), average_leakage),
+        ("leakage energy per FO4 delay", "fJ", ("leakage", "fo4"),
+         lambda side, corner: average_leakage(side, corner) * mean_delay(side, corner) * 1e-6),
+    ]
+    for corner in CORNERS:
+        for figure, unit, kinds, value in figures:
+            values, runs = [], []
+            for side in (ours, theirs):
+                if corner in side.unswitched:
+                    values.append(side.unswitched[corner])
+                    runs.append(side.runs["leakage"])
+                else:
+                    values.append(value(side, corner))
+                    runs.append(" and ".join(side.runs[kind] for kind in kinds))
+            found.append(Row(figure, corner, unit, *values, tuple(runs)))
+    return found
+
+
+# reports
+
+def number(value):
+    return value if isinstance(value, str) else f"{value:.4g}"
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def run_table(arguments):
+    out, lib = shown(arguments.out), shown(arguments.lib)
+    return {
+        "lib": ("make lib", f"{lib}/on12_CORNER.lib, the library's own characterisation"),
+        "kit-lib": ("make kit", f"{out}/lib/on12_CORNER.lib and {out}/unswitched.toml, characterize with "
+                                "--unswitched on the kit cell's extracted netlist"),
+        "kit-lef": ("the PDK", f"$PDK_ROOT/{kit.LEF}, the macro's SIZE"),
+        "fo4": ("make kit", f"{out}/runs/CELL/fo4_CORNER/fo4.log, the FO4 bench of both cells, by our cell"),
+    }
+
+
+def rst(pairs, counterparts, runs):
+    lines = [f".. generated by {SCRIPT} (make kit); do not edit", ""]
+    for (ours, theirs), found in pairs:
+        title = f"{ours.name} against {theirs.name}"
+        header = ["figure", "corner", ours.name, theirs.name, "ours/kit", "runs (ours, kit)"]
+        body = [[f"{row.figure} ({row.unit})", row.corner, number(row.ours), number(row.kit),
+                 "none" if row.ratio is None else f"{row.ratio:.4g}", ", ".join(row.runs)] for row in found]
+        lines += [title, "~" * len(title), "", list_table(header, body), ""]
+    if counterparts.waiting:
+        title = "Counterparts not made yet"
+        lines += [title, "~" * len(title), "",
+                  list_table(["on12 cell", "kit cell"], [[pair.ours, pair.kit] for pair in counterparts.waiting]),
+                  ""]
+    lines += ["Runs", "~~~~", "",
+              list_table(["run", "made by", "output"], [[name, *value] for name, value in runs.items()])]
+    return "\n".join(lines)
+
+
+def quoted(value):
+    return '"' + str(value).replace("\\", "\\\\").replace('"', '\\"') + '"'
+
+
+def toml_number(value):
+    return repr(float(f"{value:.6g}"))
+
+
+def toml(pairs, counterparts, runs):
+    lines = [f"# kit comparison at 0.5 V, written by {SCRIPT} (make kit); ratios are ours over the kit's"]
+    for name, (made_by, output) in runs.items():
+        lines += ["", f"[run.{quoted(name)}]", f"made_by = {quoted(made_by)}", f"output = {quoted(output)}"]
+    for (ours, theirs), found in pairs:
+        lines += ["", "[[pair]]", f"ours = {quoted(ours.name)}", f"kit = {quoted(theirs.name)}"]
+        for row in found:
+            lines += ["", "[[pair.figure]]", f"name = {quoted(row.figure)}", f"unit = {quoted(row.unit)}"]
+            lines.append(f"corner = {quoted(row.corner)}")
+            for side, value, run in (("ours", row.ours, row.runs[0]), ("kit", row.kit, row.runs[1])):
+                key = f"{side}_unswitched" if isinstance(value, str) else side
+                lines += [f"{key} = {quoted(value) if isinstance(value, str) else toml_number(value)}",
+                          f"{side}_run = {quoted(run)}"]
+            if row.ratio is not None:
+                lines.append(f"ratio = {toml_number(row.ratio)}")
+    for pair in counterparts.waiting:
+        lines += ["", "[[waiting]]", f"ours = {quoted(pair.ours)}", f"kit = {quoted(pair.kit)}",
+                  'reason = "not made yet"']
+    return "\n".join(lines) + "\n"
+
+
+def compare(counterparts, arguments):
+    out = Path(arguments.out)
+    corners = {corner.name: corner for corner in library.corners(library.settings(arguments.settings).config, ROOT)}
+    missing = [name for name in CORNERS if name not in corners]
+    if missing:
+        raise CompareError(f"no corner {', '.join(missing)} in the settings' configuration")
+    areas = cli.areas([kit.lef()])
+    pairs = []
+    for pair in counterparts.made:
+        sides = {pair.ours: ours_side(pair.ours, arguments.lib), pair.kit: kit_side(pair.kit, out, areas)}
+        fo4_figures(pair, sides, arguments, [corners[name] for name in CORNERS])
+        ours, theirs = sides[pair.ours], sides[pair.kit]
+        pairs.append(((ours, theirs), rows(ours, theirs)))
+    runs = run_table(arguments)
+    text = rst(pairs, counterparts, runs)
+    (out / "comparison.rst").write_text(text)
+    (out / "comparison.toml").write_text(toml(pairs, counterparts, runs))
+    print(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="compare", description=__doc__)
+    parser.add_argument("step", choices=["characterise", "compare"])
+    parser.add_argument("--counterparts", default=str(ROOT / "benches" / "kit" / "counterparts.toml"))
+    parser.add_argument("--settings", default=str(ROOT / "characterize" / "settings.toml"))
+    parser.add_argument("--lib", default=str(ROOT / "build" / "lib"), help="our Liberty, from make lib")
+    parser.add_argument("--windows", default=str(ROOT / "build" / "cards"), help="our cards with pilot windows")
+    parser.add_argument("--netlists", default=str(ROOT / "build" / "extracted"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "kit"))
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    arguments = parser.parse_args(argv)
+    try:
+        counterparts = load(arguments.counterparts)
+        if arguments.step == "characterise":
+            characterise(counterparts, arguments)
+        else:
+            compare(counterparts, arguments)
+    except (CompareError, cli.RunError, fo4.BenchError, kit.KitError, library.SetupError,
+            ngspice.SimulationError) as error:
+        sys.stderr.write(f"compare: {error}\n")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

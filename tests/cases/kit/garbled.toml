@@ -1,0 +1,2 @@
+[[pair]
+ours = "on12_inv_1"

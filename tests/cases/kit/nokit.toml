@@ -1,0 +1,5 @@
+[[pair]]
+ours = "on12_inv_1"
+kit = "nokit_inv_1"
+made = true
+outputs = { Y = "!A" }

@@ -1,0 +1,10 @@
+[[pair]]
+ours = "on12_inv_1"
+kit = "sky130_fd_sc_hd__inv_1"
+made = true
+outputs = { Y = "!A" }
+
+[[pair]]
+ours = "on12_inv_1"
+kit = "sky130_fd_sc_hd__inv_2"
+made = false
