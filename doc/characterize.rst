@@ -179,6 +179,101 @@ the committed Liberty gave 6.722e-17 W at 1e-22 S and 6.744e-17 W at 1e-23 S,
 0.32% apart, so the row is gone. The inverter as first drawn gave 2.407e-17 W
 and 2.418e-17 W, 0.45% apart, in the run of ``make lib`` before the redraw.
 
+Kit cells
+---------
+
+The datasheet compares each on12 cell with its sky130_fd_sc_hd counterpart at
+0.5 V, so the kit's cells go through the same characteriser with the same
+settings file: the same grid, thresholds, pilot starts and leakage points.
+``make kit`` extracts each kit cell with ``signoff extract``, writes a card for
+it (``characterize/kit.py``), and characterises it at tt_025C_0v50 and
+ss_n40C_0v50. The pairs are listed in ``benches/kit/counterparts.toml``.
+
+The kit's devices are much weaker at 0.5 V. The pilot of
+sky130_fd_sc_hd__inv_1 at ss_n40C_0v50 starts at 10.1 ms and settles at its
+second doubling, and a larger kit cell may not settle within 12 doublings at
+all. For kit cells the characteriser is therefore run with ``--unswitched
+FILE``. A cell and corner whose pilot does not settle is then written to FILE
+with its arc, the doublings and the last window tried, and left out of that
+corner's Liberty, while the run goes on. Without the option such a pilot is an
+error, as above, and our own cells never take it.
+
+Both cells of a pair then run through the FO4 bench (``characterize/fo4.py``)
+at each corner, in one ngspice process a corner. The cell under test drives
+four copies of itself, and is driven by a copy that drives four, behind a
+shaping stage that gives the driver a chain's edge. Each half cycle lasts four
+pilot windows of the cell. The energy a cycle is the charge of the cell's own
+supply over a rise and a fall times VDD, less the steady current at the end of
+each half. ``build/kit/comparison.rst`` and ``build/kit/comparison.toml`` give
+our figure, the kit's and the ratio of ours to the kit's, each with the run
+that made it. Leakage is the average over the input states, and the leakage
+energy per FO4 delay is that average power times the mean of the rising and
+falling FO4 delay. Where the kit cell did not switch, its delay, energy and
+leakage at that corner read "does not switch within 12 doublings (last window
+X ns)" and the ratio is left out.
+
+In the run of ``make kit`` that closed this work, on12_inv_1 against
+sky130_fd_sc_hd__inv_1 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - on12_inv_1
+     - sky130_fd_sc_hd__inv_1
+     - Ratio
+   * - area
+     - all
+     - 5.63 um2
+     - 3.754 um2
+     - 1.5
+   * - FO4 delay, mean
+     - tt_025C_0v50
+     - 286.3 ns
+     - 1972 ns
+     - 0.145
+   * - FO4 delay, mean
+     - ss_n40C_0v50
+     - 31.93 us
+     - 4.335 ms
+     - 0.0074
+   * - energy per cycle
+     - tt_025C_0v50
+     - 2.94 fJ
+     - 2.22 fJ
+     - 1.33
+   * - leakage, average
+     - tt_025C_0v50
+     - 0.0942 pW
+     - 0.00672 pW
+     - 14.0
+   * - leakage, average
+     - ss_n40C_0v50
+     - 3.68e-5 pW
+     - 5.86e-6 pW
+     - 6.28
+   * - leakage energy per FO4 delay
+     - tt_025C_0v50
+     - 2.70e-5 fJ
+     - 1.33e-5 fJ
+     - 2.04
+   * - leakage energy per FO4 delay
+     - ss_n40C_0v50
+     - 1.17e-6 fJ
+     - 2.54e-5 fJ
+     - 0.046
+
+``make fo4-supply`` runs the same chains at tt_025C_0v50 from 0.5 V down to
+0.2 V in 25 mV steps, in one ngspice process that steps the supply with
+``alterparam`` and ``reset``. Each chain starts from the window that switched
+at the supply before, doubled at most 12 times until its output ends both
+halves within 10% of its rails. At 0.5 V it starts from the pilot window as
+the FO4 bench does, and the tests hold its delays to the bench's within 3%.
+The kit's inverter is 6.9 times slower than on12_inv_1 at 0.5 V and 62 times
+slower at 0.2 V (60.4 us against 3.72 ms). The sweep writes
+``build/kit/fo4_supply.csv`` and a plot, ``build/kit/fo4_supply.png``.
+
 Running it
 ----------
 

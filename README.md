@@ -68,6 +68,9 @@ to 16 fF at every corner, and each arc's slews are scaled from its own pilot
 run, because a cell's speed changes by two orders of magnitude between corners. The
 units are 1 ns, 1 fF, 1 fJ and 1 pW. The Verilog models take their specify
 delays from the typical tables. doc/characterize.rst describes the method.
+`make kit` runs the same characteriser on the sky130_fd_sc_hd counterparts and
+compares area, FO4 delay, energy and leakage with ours at tt and ss, and `make
+fo4-supply` plots the FO4 delay of both inverters against supply.
 
 ## rowguard
 
