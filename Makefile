@@ -79,13 +79,14 @@ build/supply/lowest.toml: build/lib/characterized $(wildcard characterize/*.py) 
 	$(RUN) -m characterize.supply --settings characterize/settings.toml --cards build/cards --netlists build/extracted \
 		--cells $(LOGIC) --transfer on12_inv_1 --out build/supply
 
-# the datasheet's tables from the Liberty and the supply search, copied into doc/datasheet.rst by datasheet-doc
+# the datasheet's tables from the Liberty, the supply search and the kit comparison, copied into doc/datasheet.rst
+# by datasheet-doc
 datasheet: build/datasheet/tables.rst
 
-build/datasheet/tables.rst: build/lib/characterized build/supply/lowest.toml characterize/datasheet.py characterize/rst.py \
-		$(CELLS:%=cells/%/card.toml) | $(PYTHON)
+build/datasheet/tables.rst: build/lib/characterized build/supply/lowest.toml build/kit/comparison.rst characterize/datasheet.py \
+		characterize/rst.py $(CELLS:%=cells/%/card.toml) | $(PYTHON)
 	$(RUN) -m characterize.datasheet --settings characterize/settings.toml --cards cells --liberty build/lib \
-		--supply build/supply/lowest.toml --cells $(LOGIC) --out $@
+		--supply build/supply/lowest.toml --kit build/kit/comparison.rst --cells $(LOGIC) --out $@
 
 datasheet-doc: build/datasheet/tables.rst
 	$(RUN) -m characterize.rst $< doc/datasheet.rst

@@ -120,3 +120,12 @@ def test_committed_datasheet_is_the_build():
     result = subprocess.run(["make", "-s", "datasheet"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert rst.spliced(ROOT / "doc" / "datasheet.rst") == (ROOT / "build" / "datasheet" / "tables.rst").read_text()
+
+
+@pytest.mark.parametrize("text", [None, "\n"])
+def test_kit_comparison_missing_or_empty(tmp_path, text):
+    path = tmp_path / "comparison.rst"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="comparison.rst"):
+        datasheet.read_text(path)

@@ -154,6 +154,14 @@ def test_counterparts_of_the_library():
                                                             "on12_buf_2", "on12_conb_1"}
 
 
+def test_every_waiting_pair_stands_in_the_pending_list():
+    counterparts = compare.load(ROOT / "benches" / "kit" / "counterparts.toml")
+    rows = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+    listed = {row.split(":", 1)[1] for row in rows if row.startswith("kit_compare:")}
+    assert listed == {pair.ours for pair in counterparts.waiting}
+
+
 @pytest.mark.parametrize("path, name, message", [
     (CASES / "lib" / f"on12_{SS}.lib", KIT, f"no cell {KIT}"),
     (CASES / "garbled.lib", KIT, "not readable as Liberty"),
