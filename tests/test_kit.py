@@ -158,7 +158,7 @@ def test_every_waiting_pair_stands_in_the_pending_list():
     counterparts = compare.load(ROOT / "benches" / "kit" / "counterparts.toml")
     rows = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
             if line.strip() and not line.startswith("#")}
-    listed = {row.split(":", 1)[1] for row in rows if row.startswith("kit_compare:")}
+    listed = {row.rsplit(":", 1)[1] for row in rows if row.startswith("characteriser:kit_compare:")}
     assert listed == {pair.ours for pair in counterparts.waiting}
 
 
