@@ -68,16 +68,17 @@ to 16 fF at every corner, and each arc's slews are scaled from its own pilot
 run, because a cell's speed changes by two orders of magnitude between corners. The
 units are 1 ns, 1 fF, 1 fJ and 1 pW. The Verilog models take their specify
 delays from the typical tables. doc/characterize.rst describes the method.
-`make kit` runs the same characteriser on the sky130_fd_sc_hd counterparts and
-compares area, FO4 delay, energy and leakage with ours at tt and ss, and `make
-fo4-supply` plots the FO4 delay of both inverters against supply.
 
 `make supply` finds each cell's lowest working supply at every corner, by
 stepping VDD down from 0.5 V in 10 mV steps inside one ngspice run per cell
 and corner, and traces on12_inv_1's DC transfer curve beside it as a second
-method. doc/datasheet.rst gives every logic cell's timing, energy, leakage
-and lowest supply, from tables that `make datasheet-doc` copies in from the
-last `make lib` and `make supply`.
+method. `make kit` runs the same characteriser on the sky130_fd_sc_hd
+counterparts and compares area, FO4 delay, energy and leakage with ours at tt
+and ss, and `make fo4-supply` plots the FO4 delay of both inverters against
+supply. The datasheet, doc/datasheet.rst, gives every logic cell's timing,
+energy, leakage and lowest supply and the comparison with the kit, from tables
+that `make datasheet-doc` copies in from the last `make lib`, `make supply`
+and `make kit`.
 
 ## rowguard
 
@@ -120,17 +121,18 @@ folder that holds sky130A. From the repository's root,
 The first command writes everything under `build/` and ends with signoff's
 verdict. Only a last line of `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
-`.ci/run` runs both commands, `make supply`, `make qa`, `make decks` and `make inverters` from a clean build,
+`.ci/run` runs both commands, `make supply`, `make kit`, `make fo4-supply`, `make qa`, `make decks` and
+`make inverters` from a clean build,
 and prints the time of each step, the pending list and the misses of
 `tests/misses.toml` with their count: the test cases that are known to fail,
 and the cells where rowguard and the decks differ. A listed miss still runs,
 and the tests fail once it passes.
 
 After a change to a generator or a card, `make views` refreshes the committed
-LEF, Liberty and Verilog, the pilot windows in the cell cards, the
-datasheet's tables and the inverter candidates' tables, which
-signoff's rebuilt check holds equal to the built ones (Liberty figures within
-1%).
+LEF, Liberty and Verilog, the pilot windows in the cell cards and the
+inverter candidates' tables, which signoff's rebuilt check holds equal to the
+built ones (Liberty figures within 1%), and the datasheet's tables, which a
+test holds equal to the last build.
 
 ## Repository
 
