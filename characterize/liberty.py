@@ -114,8 +114,12 @@ def logic_cell(result, area, settings):
     lines += pg_pins(cell)
     for name in cell.inputs:
         rise, fall = result.capacitance[name]
-        lines += [f"    pin ({name}) {{", "      direction : input;",
-                  f"      capacitance : {number(max(rise, fall) * FF)};",
+        lines += [f"    pin ({name}) {{", "      direction : input;"]
+        rise_side, fall_side = result.sides.get(name, ({}, {}))
+        if rise_side or fall_side:
+            # which side state each figure was taken in, as a pass input's depends on it
+            lines.append(f"      /* rise_capacitance with {when(rise_side)}, fall_capacitance with {when(fall_side)} */")
+        lines += [f"      capacitance : {number(max(rise, fall) * FF)};",
                   f"      rise_capacitance : {number(rise * FF)};",
                   f"      fall_capacitance : {number(fall * FF)};", *related(cell), "    }"]
     for name in cell.outputs:

@@ -58,6 +58,7 @@ class CellResult:
     windows: dict           # family: s
     gmin: tuple = None      # (W at the project's gmin, W at the check's, relative difference)
     parallel: dict = field(default_factory=dict)    # what: instances, for points measured in parallel
+    sides: dict = field(default_factory=dict)       # input: (side state of its rise, of its fall)
 
 
 def slowest(candidates):
@@ -271,6 +272,7 @@ def collect(cell, corner, settings, experiments, figures, points, readings):
             steady = before * crossing + after * (length - crossing)
         return -(_figure(figures, f"{prefix}_{kind}", where) - steady)
 
+    sides = {}
     for pin in cell.inputs + [output for output in cell.outputs if cell.pins[output].three_state]:
         rises, falls = [], []
         for experiment in experiments:
@@ -282,17 +284,20 @@ def collect(cell, corner, settings, experiments, figures, points, readings):
                     charge = switched(experiment, index, "z")
                     held = settings.loads[least] * vdd
                     (rises if measure.direction == "rise" else falls).append(
-                        (charge - held if measure.direction == "rise" else -charge - held) / vdd)
+                        ((charge - held if measure.direction == "rise" else -charge - held) / vdd, None))
                 elif measure.kind != "charge" and measure.related == pin:
                     charge = switched(experiment, index, "c")
                     rising = segment.levels[pin] > previous_levels(experiment, index)[pin]
-                    (rises if rising else falls).append((charge if rising else -charge) / vdd)
+                    side = {name: level for name, level in segment.levels.items() if name != pin}
+                    (rises if rising else falls).append(((charge if rising else -charge) / vdd, side))
         if not rises or not falls:
             raise ResultError(f"{where}: pin {pin} is never switched, so it has no capacitance")
-        rise, fall = max(rises), max(falls)
+        (rise, rise_side), (fall, fall_side) = (max(found, key=lambda item: item[0]) for found in (rises, falls))
+        if isinstance(rise_side, dict):
+            sides[pin] = (rise_side, fall_side)
         if rise <= 0 or fall <= 0:
             raise ResultError(f"{where}: pin {pin} takes {rise:.3e} F rising and {fall:.3e} F falling")
         capacitance[pin] = (rise, fall)
 
     parallel = {point.what: readings[point.tag].instances for point in points if readings[point.tag].instances > 1}
-    return CellResult(cell, corner, results, capacitance, leakage, windows, gmin, parallel)
+    return CellResult(cell, corner, results, capacitance, leakage, windows, gmin, parallel, sides)

@@ -124,7 +124,9 @@ nothing to the femtoampere currents of a floating node at ss.
 
 A pass input (A0 and A1 of a transmission-gate mux) is switched only in side
 states that pass it to the output, so its capacitance is taken with the path
-on and includes the cell's own next stage. The tests in
+on and includes the cell's own next stage. The Liberty names the side state
+that each of its figures was taken in, in a comment in the pin's group (for
+A0, a state with S low). The tests in
 ``tests/test_characterize_paths.py`` run both paths on netlists of our own
 under ``tests/cases/characterize/`` at all seven corners, and compare Z's
 capacitance and A0's with a second measurement of their own. Z agrees within

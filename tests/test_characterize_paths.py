@@ -239,6 +239,17 @@ def test_pass_input_capacitance(mux, probes, corner):
             f"{direction}: Liberty A0 {written[direction]:.3f} fF, path on {on[direction]:.3f} fF"
 
 
+def test_pass_input_names_its_select_state(mux):
+    """Each figure of A0 comes with S low, the state that passes A0 to Y, and the Liberty says so."""
+    text = (mux.libs / f"{SETTINGS.library}_tt_025C_0v50.lib").read_text()
+    block = text[text.index("pin (A0)"):]
+    block = block[:block.index("}")]
+    found = re.search(r"/\* rise_capacitance with (\S+), fall_capacitance with (\S+) \*/", block)
+    assert found, block
+    for side in found.groups():
+        assert "!S" in side.split("&"), side
+
+
 # OpenSTA
 
 @pytest.mark.parametrize("name, fixture", [("ts_buf", "three_state"), ("tg_mux2", "mux")])
