@@ -238,20 +238,101 @@ corner's Liberty, while the run goes on. Without the option such a pilot is an
 error, as above, and our own cells never take it.
 
 Both cells of a pair then run through the FO4 bench (``characterize/fo4.py``)
-at each corner, in one ngspice process a corner. The cell under test drives
-four copies of itself, and is driven by a copy that drives four, behind a
-shaping stage that gives the driver a chain's edge. Each half cycle lasts four
-pilot windows of the cell. The energy a cycle is the charge of the cell's own
-supply over a rise and a fall times VDD, less the steady current at the end of
-each half. ``build/kit/comparison.rst`` and ``build/kit/comparison.toml`` give
-our figure, the kit's and the ratio of ours to the kit's, each with the run
-that made it. Leakage is the average over the input states, and the leakage
-energy per FO4 delay is that average power times the mean of the rising and
-falling FO4 delay. Where the kit cell did not switch, its delay, energy and
+along each of the pair's paths, in one ngspice process a path and corner. A
+path is a related input and an output, written as the characteriser names its
+pilot families (``A>Y``, ``A0>X``). Its window is the pilot window of that
+family at that corner, from ``build/cards/CELL/card.toml`` for our cells and
+``build/kit/windows/CELL/card.toml`` for the kit's, and a missing window stops
+the bench with the family named. The cell under test drives four copies of
+itself, and is driven by a copy that drives four, behind a shaping stage that
+gives the driver a chain's edge. Every copy's related input is driven by the
+output before it. Each half cycle lasts four pilot windows of the cell.
+
+The other inputs are held at a side state in which the output follows the
+related input. The side states come from the card's function, as the
+characteriser's arcs do, and the bench takes the one with the fewest inputs
+high. A tie goes to the first in counting order, with the inputs sorted by
+name and the first taken as the most significant bit. For a mux with
+X = (A0&!S)|(A1&S) this gives the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - side state
+     - sense
+   * - A0>X
+     - A1 = 0, S = 0
+     - non-inverting
+   * - S>X
+     - A0 = 0, A1 = 1
+     - non-inverting
+   * - A>Y of an inverter
+     - none
+     - inverting
+
+A path on which the output never follows the input, such as B in
+Y = (A&B)|(A&!B), is refused. The output always rises first, so the input
+of an inverting path falls first and that of a non-inverting path rises
+first, and each delay is measured from the input edge that caused it.
+
+The energy a cycle is the charge of the cell's own supply over a rise and a
+fall times VDD, less the steady current at the end of each half. A side input
+of the cell under test that is held high sits on that same supply. The charge
+that a pass input carries in from its side level (A1 of a transmission-gate
+mux along S, for example) is therefore counted as the cell's energy, although
+the Liberty tables leave it to the input's driver.
+
+``build/kit/comparison.rst`` and ``build/kit/comparison.toml`` give our
+figure, the kit's and the ratio of ours to the kit's, each with the run that
+made it. Area and leakage are figures of the cell. Leakage is the average over
+the input states. The FO4 delay of each edge and their mean, the energy a
+cycle and the leakage energy per FO4 delay are given for each path, and the
+leakage energy per FO4 delay is the average leakage power times the path's
+mean FO4 delay. Where the kit cell did not switch, its delay, energy and
 leakage at that corner read "does not switch within 12 doublings (last window
 X ns)" and the ratio is left out.
 
-``make fo4-supply`` runs the same chains at tt_025C_0v50 from 0.5 V down to
+Each pair in ``benches/kit/counterparts.toml`` gives the kit cell's outputs,
+which go into its card, and its paths. A made pair must have both, and its
+paths are checked on our card and on the kit cell's outputs. A pair that is
+not made yet may have them too, and its paths are then checked on the
+outputs alone, so that the pair needs only ``made = true`` once its cell is
+in ``cells/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - on12 cell
+     - kit cell
+     - outputs
+     - paths
+   * - on12_inv_1
+     - sky130_fd_sc_hd__inv_1
+     - Y = !A
+     - A>Y
+   * - on12_mux2_1, on12_gdimux2_1
+     - sky130_fd_sc_hd__mux2_1
+     - X = (A0&!S)|(A1&S)
+     - A0>X, S>X
+   * - on12_buf_2
+     - sky130_fd_sc_hd__buf_2
+     - X = A
+     - A>X
+
+The mux paths are tested end to end on the transmission-gate mux of the
+characteriser's tests against sky130_fd_sc_hd__mux2_1 at tt_025C_0v50, with
+windows and tables from a characteriser run of the test's own. Along both
+paths each delay lies within 30% of the tables' at four times the related
+pin's capacitance, and the energy within 10% where no side input charges the
+cell. Each edge of the kit's mux, and of ours along S, lies nearer its own
+table edge than the other. Along A0 of our mux it does not, and that test is
+a listed miss. A0 is a pass input, so the internal node of each load charges
+through its transmission gate after A0 has crossed. The chain's output edges
+are then faster, and its delays slower, than a lumped load of four times A0's
+capacitance gives in the tables.
+
+``make fo4-supply`` runs the inverters' chains at tt_025C_0v50 from 0.5 V down to
 0.2 V in 25 mV steps, in one ngspice process that steps the supply with
 ``alterparam`` and ``reset``. Each chain starts from the window that switched
 at the supply before, doubled at most 12 times until its output ends both

@@ -5,13 +5,14 @@ from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
-from liberty.types import select_cell, select_pin
+from liberty.types import select_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "inverters"))
 
 import study  # noqa: E402
 from characterize import fo4  # noqa: E402
+from liberty_tables import chain_figures  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "inverters"
 OUT = ROOT / "build" / "inverters"
@@ -173,28 +174,6 @@ def built():
     return chosen
 
 
-def table(group, name):
-    found = group.get_groups(name)
-    assert len(found) == 1, name
-    return (found[0].get_array("index_1")[0].tolist(), found[0].get_array("index_2")[0].tolist(),
-            found[0].get_array("values").tolist())
-
-
-def interpolate(grid, slew, load):
-    slews, loads, values = grid
-
-    def bracket(points, value):
-        for index in range(len(points) - 1):
-            if value <= points[index + 1]:
-                return index
-        return len(points) - 2
-    i, j = bracket(slews, slew), bracket(loads, load)
-    x = (slew - slews[i]) / (slews[i + 1] - slews[i])
-    y = (load - loads[j]) / (loads[j + 1] - loads[j])
-    return ((1 - x) * (1 - y) * values[i][j] + x * (1 - y) * values[i + 1][j] +
-            (1 - x) * y * values[i][j + 1] + x * y * values[i + 1][j + 1])
-
-
 def fo4_log(corner):
     text = (OUT / "runs" / f"fo4_{corner}" / "fo4.log").read_text()
     return {name: float(value) for name, value in re.findall(r"^(f\d+_\w+)\s*=\s*(\S+)", text, re.M)}
@@ -207,19 +186,7 @@ def against_the_tables(name):
     names = [candidate.name for candidate in candidates.candidates] + [candidates.kit]
     number = names.index(name)
     library = parse_liberty((OUT / "lib" / "on12_tt_025C_0v50.lib").read_text())
-    cell = select_cell(library, name)
-    pin_a, pin_y = select_pin(cell, "A"), select_pin(cell, "Y")
-    timing, power = pin_y.get_groups("timing")[0], pin_y.get_groups("internal_power")[0]
-    load = 4 * float(pin_a["capacitance"])
-
-    rise_slew = fall_slew = interpolate(table(timing, "rise_transition"), 10.0, load)
-    for _ in range(20):
-        rise_slew = interpolate(table(timing, "rise_transition"), fall_slew, load)
-        fall_slew = interpolate(table(timing, "fall_transition"), rise_slew, load)
-    rise = interpolate(table(timing, "cell_rise"), fall_slew, load)
-    fall = interpolate(table(timing, "cell_fall"), rise_slew, load)
-    energy = (interpolate(table(power, "rise_power"), fall_slew, load) +
-              interpolate(table(power, "fall_power"), rise_slew, load) + load * 0.5 ** 2)
+    rise, fall, energy = chain_figures(select_cell(library, name), "A", "Y", inverting=True)
 
     bench = fo4_log("tt_025C_0v50")
     windows = study.windows_of(OUT, [name], "tt_025C_0v50")

@@ -17,13 +17,14 @@ CASES = ROOT / "tests" / "cases" / "kit"
 OUT = ROOT / "build" / "kit"
 TT, SS = compare.CORNERS
 KIT = "sky130_fd_sc_hd__inv_1"
+PATH = "A>Y"
 
 
-def side(name, area, leakage, delay, energy):
+def side(name, area, leakage, delay, energy, path=PATH):
     """A side with the same figures at both corners."""
     return compare.Side(name, area, {corner: dict(leakage) for corner in compare.CORNERS},
-                        {corner: delay for corner in compare.CORNERS},
-                        {corner: energy for corner in compare.CORNERS},
+                        {corner: {path: delay} for corner in compare.CORNERS},
+                        {corner: {path: energy} for corner in compare.CORNERS},
                         runs={"area": "a", "leakage": "l", "fo4": "f"})
 
 
@@ -39,7 +40,7 @@ def test_ratios_against_a_hand_calculation():
     ours = side("ours", 6.0, {"!A": 0.1, "A": 0.2}, (300.0, 500.0), 3.0)
     theirs = side("theirs", 4.0, {"!A": 0.01, "A": 0.03}, (1000.0, 3000.0), 2.0)
     for corner in compare.CORNERS:
-        rows = by_name(compare.rows(ours, theirs), corner)
+        rows = by_name(compare.rows(ours, theirs, [PATH]), corner)
         expected = {
             "area": (6.0, 4.0, 1.5),
             "FO4 delay, mean of rise and fall": (400.0, 2000.0, 0.2),
@@ -60,7 +61,7 @@ def test_ratios_against_a_hand_calculation():
 def test_each_edge_keeps_its_own_row(rise, fall):
     ours = side("ours", 6.0, {"A": 0.1}, (rise, fall), 3.0)
     theirs = side("theirs", 4.0, {"A": 0.1}, (1000.0, 1000.0), 2.0)
-    rows = by_name(compare.rows(ours, theirs), TT)
+    rows = by_name(compare.rows(ours, theirs, [PATH]), TT)
     assert rows["FO4 delay, output rising"].ours == rise
     assert rows["FO4 delay, output falling"].ours == fall
 
@@ -69,7 +70,7 @@ def test_each_edge_keeps_its_own_row(rise, fall):
 def test_ratio_is_ours_over_the_kits(mine, kits):
     ours = side("ours", mine, {"A": mine}, (mine, mine), mine)
     theirs = side("theirs", kits, {"A": kits}, (kits, kits), kits)
-    for row in compare.rows(ours, theirs):
+    for row in compare.rows(ours, theirs, [PATH]):
         expected = mine / kits if row.figure != "leakage energy per FO4 delay" else (mine / kits) ** 2
         assert row.ratio == pytest.approx(expected), row.figure
 
@@ -88,7 +89,7 @@ def test_unswitched_kit_cell_reported_in_place_of_its_figures():
     note = "does not switch within 12 doublings (last window 2.048e+05 ns)"
     theirs.unswitched = {SS: note}
     del theirs.leakage[SS], theirs.delay[SS], theirs.energy[SS]
-    rows = compare.rows(ours, theirs)
+    rows = compare.rows(ours, theirs, [PATH])
 
     at_ss = [row for row in rows if row.corner == SS]
     assert len(at_ss) == 6
@@ -140,7 +141,11 @@ def test_kit_cell_missing_from_the_liberty_without_a_record(tmp_path):
     ("none_made.toml", "no pair is made"),
     ("twice.toml", "paired twice"),
     ("made_unclear.toml", "made of on12_inv_1 is not true or false"),
-    ("not_inverter.toml", "takes only an inverter from A to Y"),
+    ("no_paths.toml", "a pair has no 'paths'"),
+    ("paths_not_a_list.toml", "the paths of on12_inv_1 are not a list"),
+    ("path_off_our_card.toml", "on12_inv_1: the path B>X starts at B, which is not an input of the cell"),
+    ("path_off_kit_outputs.toml", "sky130_fd_sc_hd__mux2_1: the path A0>Y ends at Y, which is not an output"),
+    ("kit_outputs_differ.toml", "sky130_fd_sc_hd__mux2_1 has other outputs for on12_gdimux2_1 than for on12_mux2_1"),
 ])
 def test_counterparts_refused(case, message):
     with pytest.raises(compare.CompareError, match=message):
@@ -149,9 +154,48 @@ def test_counterparts_refused(case, message):
 
 def test_counterparts_of_the_library():
     counterparts = compare.load(ROOT / "benches" / "kit" / "counterparts.toml")
-    assert [(pair.ours, pair.kit) for pair in counterparts.made] == [("on12_inv_1", KIT)]
+    assert [(pair.ours, pair.kit, pair.paths) for pair in counterparts.made] == [("on12_inv_1", KIT, [PATH])]
     assert {pair.ours for pair in counterparts.waiting} == {"on12_mux2_1", "on12_gdimux2_1", "on12_rdtg_1",
                                                             "on12_buf_2", "on12_conb_1"}
+    muxes = [pair for pair in counterparts.waiting if pair.kit == "sky130_fd_sc_hd__mux2_1"]
+    assert len(muxes) == 2
+    for pair in muxes:
+        assert pair.paths == ["A0>X", "S>X"] and pair.outputs == {"X": "(A0&!S)|(A1&S)"}
+
+
+def made(tmp_path, *names):
+    """The library's counterparts with the named pairs made, in a folder of their own."""
+    text = (ROOT / "benches" / "kit" / "counterparts.toml").read_text()
+    for name in names:
+        marker = f'ours = "{name}"\nkit = "sky130_fd_sc_hd__mux2_1"\nmade = false'
+        assert text.count(marker) == 1, name
+        text = text.replace(marker, marker.replace("false", "true"))
+    path = tmp_path / "counterparts.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture
+def cells(tmp_path):
+    """Our inverter's card, and the test mux's card as on12_mux2_1 with its output named X."""
+    folder = tmp_path / "cells"
+    for name in ("on12_inv_1", "on12_mux2_1"):
+        (folder / name).mkdir(parents=True)
+    (folder / "on12_inv_1" / "card.toml").write_text((ROOT / "cells" / "on12_inv_1" / "card.toml").read_text())
+    card = (ROOT / "tests" / "cases" / "characterize" / "cards" / "tg_mux2" / "card.toml").read_text()
+    (folder / "on12_mux2_1" / "card.toml").write_text(card.replace('"tg_mux2"', '"on12_mux2_1"').replace("Y", "X"))
+    return folder
+
+
+def test_mux_pair_made_once_its_cell_has_a_card(tmp_path, cells):
+    counterparts = compare.load(made(tmp_path, "on12_mux2_1"), cells)
+    assert [(pair.ours, pair.paths) for pair in counterparts.made] == [("on12_inv_1", [PATH]),
+                                                                       ("on12_mux2_1", ["A0>X", "S>X"])]
+
+
+def test_mux_pair_made_without_a_card(tmp_path, cells):
+    with pytest.raises(compare.CompareError, match="on12_gdimux2_1/card.toml: no such file"):
+        compare.load(made(tmp_path, "on12_gdimux2_1"), cells)
 
 
 def test_every_waiting_pair_stands_in_the_pending_list():
@@ -195,6 +239,77 @@ def test_extraction_of_a_cell_the_kit_does_not_have(tmp_path):
     config = kit.config(tmp_path / "signoff.toml", ROOT, "tests/test_kit.py")
     with pytest.raises(kit.KitError, match="extracting nokit_inv_1 failed"):
         kit.extract(ROOT, config, ["nokit_inv_1"])
+
+
+# paths through a cell
+
+MUX = ROOT / "tests" / "cases" / "characterize" / "cards" / "tg_mux2" / "card.toml"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_side_state_with_fewer_inputs_high_is_picked(order):
+    candidates = [{"A1": 1, "S": 0}, {"A1": 0, "S": 0}][::order]
+    assert fo4.pick(candidates) == {"A1": 0, "S": 0}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_side_state_tie_goes_to_counting_order(order):
+    candidates = [{"A1": 0, "A0": 1}, {"A0": 0, "A1": 1}][::order]
+    assert fo4.pick(candidates) == {"A0": 0, "A1": 1}
+
+
+@pytest.mark.parametrize("family, side, inverting", [
+    ("A0>Y", {"A1": 0, "S": 0}, False),
+    ("S>Y", {"A0": 0, "A1": 1}, False),
+    ("A1>Y", {"A0": 0, "S": 1}, False),
+])
+def test_mux_paths_from_its_card(family, side, inverting):
+    _, path = fo4.card_path(MUX, family)
+    assert (path.side, path.inverting) == (side, inverting)
+
+
+def test_inverter_path_inverts():
+    _, path = fo4.card_path(ROOT / "cells" / "on12_inv_1" / "card.toml", PATH)
+    assert (path.side, path.inverting) == ({}, True)
+
+
+@pytest.mark.parametrize("card, family, message", [
+    (CASES / "cards" / "held" / "card.toml", "B>Y", "held: Y does not follow B in any side state"),
+    (MUX, "A0>X", "tg_mux2: the path A0>X ends at X, which is not an output of the cell"),
+    (MUX, "B>Y", "tg_mux2: the path B>Y starts at B, which is not an input of the cell"),
+    (MUX, "A0Y", "tg_mux2: the path 'A0Y' is not written INPUT>OUTPUT"),
+])
+def test_path_refused(card, family, message):
+    with pytest.raises(fo4.BenchError, match=message):
+        fo4.card_path(card, family)
+
+
+def test_missing_window_names_its_path():
+    card = CASES / "windows" / "tg_mux2" / "card.toml"
+    assert fo4.window(card, TT, "A0>Y") == pytest.approx(320e-9)
+    with pytest.raises(fo4.BenchError, match="no pilot window of S>Y at tt_025C_0v50"):
+        fo4.window(card, TT, "S>Y")
+
+
+def test_non_inverting_chain(tmp_path):
+    """The input and the measures rise first, the side inputs sit at their levels, and the cell under test's
+    high side input is on its own supply."""
+    netlist = tmp_path / "tg_mux2.spice"
+    netlist.write_text("* stands in for the netlist\n")
+    item = fo4.chain("tg_mux2", MUX, netlist, "S>Y")
+    lines = fo4.stages(0, item, "0.5")
+    instances = {line.split()[0]: line.split()[1:] for line in lines if line.startswith("x")}
+    assert instances["xdut0"] == ["vgnd", "dut0", "a0", "vgnd", "dut0", "y0", "tg_mux2"]
+    assert instances["xdrive0"] == ["vgnd", "vpwr", "s0", "vgnd", "vpwr", "a0", "tg_mux2"]
+    assert instances["xload0_3"] == ["vgnd", "vpwr", "y0", "vgnd", "vpwr", "load0_3", "tg_mux2"]
+    assert len(instances) == 2 + 3 + 3 + 1 + 4
+
+    times = {"rise": "1", "rise_end": "2", "fall": "10", "fall_end": "11", "step": "0.1", "stop": "20"}
+    assert fo4.stimulus(0, 0.5, times, inverting=False)[0] == "alter @vin0[pwl] = [ 0 0 1 0 2 0.5 10 0.5 11 0 ]"
+    assert fo4.stimulus(0, 0.5, times)[0] == "alter @vin0[pwl] = [ 0 0.5 1 0.5 2 0 10 0 11 0.5 ]"
+    rise, fall = fo4.delays("f0", 0, 0.5, inverting=False)
+    assert "trig v(a0) val=0.25 rise=1 targ v(y0) val=0.25 rise=1" in rise
+    assert "trig v(a0) val=0.25 fall=1 targ v(y0) val=0.25 fall=1" in fall
 
 
 # the supply sweep

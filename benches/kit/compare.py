@@ -1,7 +1,8 @@
 """on12 cells against their sky130_fd_sc_hd counterparts at 0.5 V: area, FO4 delay, energy and leakage.
 
 The kit cells are extracted by signoff and characterised with the library's own settings, and both cells of
-a pair then run through one FO4 bench at each corner. Our figures come from the library's Liberty."""
+a pair then run through one FO4 bench for each of the pair's paths at each corner. Our figures come from the
+library's Liberty."""
 
 import argparse
 import os
@@ -13,13 +14,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from characterize import cli, fo4, kit, library, ngspice
+from characterize.logic import Function, LogicError
 from characterize.rst import list_table
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = "benches/kit/compare.py"
 CORNERS = ["tt_025C_0v50", "ss_n40C_0v50"]
-# the FO4 bench drives A and reads Y
-INVERTER = {"Y": "!A"}
 
 
 class CompareError(Exception):
@@ -30,7 +30,8 @@ class CompareError(Exception):
 class Pair:
     ours: str
     kit: str
-    outputs: dict = None
+    outputs: dict = None    # the kit cell's outputs and their functions
+    paths: list = None      # INPUT>OUTPUT, the same pins on both cells
 
 
 @dataclass
@@ -39,7 +40,9 @@ class Counterparts:
     waiting: list
 
 
-def load(path):
+def load(path, cells=ROOT / "cells"):
+    """The pairs of a counterparts file. A made pair needs its paths and the kit cell's outputs, and each path
+    is checked on our card and on those outputs; a waiting pair's paths are checked on the outputs only."""
     try:
         table = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -49,22 +52,49 @@ def load(path):
         for entry in table["pair"]:
             if not isinstance(entry["made"], bool):
                 raise CompareError(f"{path}: made of {entry['ours']} is not true or false")
-            if entry["made"]:
-                made.append(Pair(entry["ours"], entry["kit"], dict(entry["outputs"])))
-            else:
-                waiting.append(Pair(entry["ours"], entry["kit"]))
-    except (KeyError, TypeError) as error:
+            pair = Pair(entry["ours"], entry["kit"])
+            if entry["made"] or "paths" in entry or "outputs" in entry:
+                pair.outputs, pair.paths = dict(entry["outputs"]), entry["paths"]
+            (made if entry["made"] else waiting).append(pair)
+    except KeyError as error:
         raise CompareError(f"{path}: a pair has no {error}") from None
+    except (TypeError, ValueError) as error:
+        raise CompareError(f"{path}: a pair is not a table of names, paths and outputs ({error})") from None
     names = [pair.ours for pair in made + waiting]
     if len(set(names)) != len(names):
         raise CompareError(f"{path}: a cell of ours is paired twice")
     if not made:
         raise CompareError(f"{path}: no pair is made")
     for pair in made:
-        if pair.outputs != INVERTER:
-            raise CompareError(f"{path}: {pair.kit} has outputs {pair.outputs}, and the FO4 bench takes only an "
-                               "inverter from A to Y")
+        check_paths(pair, path, Path(cells) / pair.ours / "card.toml")
+    for pair in waiting:
+        if pair.paths is not None:
+            check_paths(pair, path)
+    carded = [pair for pair in made + waiting if pair.outputs is not None]
+    for pair in carded:
+        others = [other.ours for other in carded if other.kit == pair.kit and other.outputs != pair.outputs]
+        if others:
+            raise CompareError(f"{path}: {pair.kit} has other outputs for {others[0]} than for {pair.ours}")
     return Counterparts(made, waiting)
+
+
+def check_paths(pair, path, card=None):
+    if not isinstance(pair.paths, list) or not pair.paths or not all(isinstance(item, str) for item in pair.paths):
+        raise CompareError(f"{path}: the paths of {pair.ours} are not a list of INPUT>OUTPUT")
+    if len(set(pair.paths)) != len(pair.paths):
+        raise CompareError(f"{path}: {pair.ours} names a path twice")
+    try:
+        functions = {output: (Function(text), None) for output, text in pair.outputs.items()}
+    except (LogicError, TypeError) as error:
+        raise CompareError(f"{path}: the outputs of {pair.kit} are not functions ({error})") from None
+    inputs = sorted({name for function, _ in functions.values() for name in function.inputs})
+    for family in pair.paths:
+        try:
+            if card is not None:
+                fo4.card_path(card, family)
+            fo4.timing_path(pair.kit, family, inputs, functions)
+        except fo4.BenchError as error:
+            raise CompareError(f"{path}: {error}") from None
 
 
 # kit cells: extracted, carded and characterised
@@ -97,8 +127,8 @@ class Side:
     name: str
     area: float = None                                  # um2
     leakage: dict = field(default_factory=dict)         # corner: {state: pW}
-    delay: dict = field(default_factory=dict)           # corner: (rise, fall) in ns
-    energy: dict = field(default_factory=dict)          # corner: fJ a cycle
+    delay: dict = field(default_factory=dict)           # corner: {path: (rise, fall) in ns}
+    energy: dict = field(default_factory=dict)          # corner: {path: fJ a cycle}
     unswitched: dict = field(default_factory=dict)      # corner: what stands in place of its figures
     runs: dict = field(default_factory=dict)            # area, leakage or fo4: the run that made it
 
@@ -144,21 +174,21 @@ def unswitched_records(path):
     return found
 
 
-def ours_side(name, lib_folder):
+def ours_side(name, lib_folder, corners=CORNERS):
     side = Side(name, runs={"area": "lib", "leakage": "lib", "fo4": "fo4"})
-    for corner in CORNERS:
+    for corner in corners:
         area, side.leakage[corner] = liberty_cell(Path(lib_folder) / f"on12_{corner}.lib", name)
         if side.area is None:
             side.area = area
     return side
 
 
-def kit_side(name, out, areas):
+def kit_side(name, out, areas, corners=CORNERS):
     if name not in areas:
         raise CompareError(f"{kit.lef()}: no SIZE of {name}")
     side = Side(name, areas[name], runs={"area": "kit-lef", "leakage": "kit-lib", "fo4": "fo4"})
     records = unswitched_records(Path(out) / "unswitched.toml")
-    for corner in CORNERS:
+    for corner in corners:
         if (name, corner) in records:
             side.unswitched[corner] = records[(name, corner)]
             continue
@@ -167,28 +197,45 @@ def kit_side(name, out, areas):
 
 
 def bench(task):
-    """Both cells of a pair in one FO4 run at one corner; a kit cell that does not switch stays out."""
-    chains, windows, corner, folder = task
+    """Both cells of a pair along one path in one FO4 run at one corner; a kit cell that does not switch stays
+    out."""
+    path, chains, windows, corner, folder = task
     text = fo4.deck(chains, corner, windows, SCRIPT)
     printed = ngspice.run(text, folder, corner.models, name="fo4")
-    return corner.name, fo4.figures([chain.name for chain in chains], corner, printed, windows)
+    return path, corner.name, fo4.figures([chain.name for chain in chains], corner, printed, windows)
 
 
-def fo4_figures(pair, sides, arguments, corners):
+def run_folder(out, ours, path, corner):
+    return Path(out) / "runs" / ours / path.replace(">", "_to_") / f"fo4_{corner}"
+
+
+def fo4_figures(pair, sides, cards, windows, netlists, corners, out, jobs, families=None):
+    """Each path's delays and energy on both sides. cards, windows and netlists map each cell to its card,
+    its card with pilot windows and its netlist; families maps a cell to its own name of each path where the
+    pins of the two cells differ."""
+    families = families or {}
+    tasks = []
+    for path in pair.paths:
+        for corner in corners:
+            names = [name for name in (pair.ours, pair.kit) if corner.name not in sides[name].unswitched]
+            own = {name: families.get(name, {}).get(path, path) for name in names}
+            chains = [fo4.chain(name, cards[name], netlists[name], own[name]) for name in names]
+            tasks.append((path, chains, {name: fo4.window(windows[name], corner.name, own[name]) for name in names},
+                          corner, run_folder(out, pair.ours, path, corner.name)))
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(tasks)))) as pool:
+        for path, corner, found in pool.map(bench, tasks):
+            for name, (delay, energy) in found.items():
+                sides[name].delay.setdefault(corner, {})[path] = delay
+                sides[name].energy.setdefault(corner, {})[path] = energy
+
+
+def library_fo4(pair, sides, arguments, corners):
     out = Path(arguments.out)
     cards = {pair.ours: ROOT / "cells" / pair.ours / "card.toml", pair.kit: out / "cards" / pair.kit / "card.toml"}
     windows = {pair.ours: Path(arguments.windows) / pair.ours / "card.toml",
                pair.kit: out / "windows" / pair.kit / "card.toml"}
-    tasks = []
-    for corner in corners:
-        names = [name for name in (pair.ours, pair.kit) if corner.name not in sides[name].unswitched]
-        chains = [fo4.chain(name, cards[name], Path(arguments.netlists) / f"{name}.spice") for name in names]
-        tasks.append((chains, {name: fo4.window(windows[name], corner.name) for name in names}, corner,
-                      out / "runs" / pair.ours / f"fo4_{corner.name}"))
-    with ProcessPoolExecutor(max_workers=max(1, min(arguments.jobs, len(tasks)))) as pool:
-        for corner, found in pool.map(bench, tasks):
-            for name, (delay, energy) in found.items():
-                sides[name].delay[corner], sides[name].energy[corner] = delay, energy
+    netlists = {name: Path(arguments.netlists) / f"{name}.spice" for name in (pair.ours, pair.kit)}
+    fo4_figures(pair, sides, cards, windows, netlists, corners, out, arguments.jobs)
 
 
 # rows and ratios
@@ -201,6 +248,14 @@ class Row:
     ours: object        # a number, or the note that stands in its place
     kit: object
     runs: tuple         # (our runs, the kit's runs)
+    path: str = None    # INPUT>OUTPUT of a delay or energy figure
+
+    @property
+    def label(self):
+        if self.path is None:
+            return f"{self.figure} ({self.unit})"
+        head, comma, tail = self.figure.partition(",")
+        return f"{head} {path_name(self.path)}{comma}{tail} ({self.unit})"
 
     @property
     def ratio(self):
@@ -214,25 +269,36 @@ def average_leakage(side, corner):
     return sum(values) / len(values)
 
 
-def mean_delay(side, corner):
-    return sum(side.delay[corner]) / 2
+def path_name(path):
+    related, _, output = path.partition(">")
+    return f"from {related} to {output}"
 
 
-def rows(ours, theirs):
-    """Every figure of a pair; leakage energy per FO4 delay is the average leakage power times the mean FO4
-    delay, and pW times ns is 1e-6 fJ."""
+def rows(ours, theirs, paths, corners=CORNERS):
+    """Every figure of a pair; leakage energy per FO4 delay of a path is the average leakage power times the
+    path's mean FO4 delay, and pW times ns is 1e-6 fJ."""
     found = [Row("area", "all", "um2", ours.area, theirs.area, (ours.runs["area"], theirs.runs["area"]))]
-    figures = [
-        ("FO4 delay, mean of rise and fall", "ns", ("fo4",), mean_delay),
-        ("FO4 delay, output rising", "ns", ("fo4",), lambda side, corner: side.delay[corner][0]),
-        ("FO4 delay, output falling", "ns", ("fo4",), lambda side, corner: side.delay[corner][1]),
-        ("energy per cycle", "fJ", ("fo4",), lambda side, corner: side.energy[corner]),
-        ("leakage, average over input states", "pW", ("leakage",), average_leakage),
-        ("leakage energy per FO4 delay", "fJ", ("leakage", "fo4"),
-         lambda side, corner: average_leakage(side, corner) * mean_delay(side, corner) * 1e-6),
-    ]
-    for corner in CORNERS:
-        for figure, unit, kinds, value in figures:
+
+    def mean(side, corner, path):
+        return sum(side.delay[corner][path]) / 2
+
+    leakage = [("leakage, average over input states", "pW", ("leakage",), None, average_leakage)]
+    for corner in corners:
+        figures = list(leakage)
+        for path in paths:
+            figures += [
+                ("FO4 delay, mean of rise and fall", "ns", ("fo4",), path,
+                 lambda side, corner, path=path: mean(side, corner, path)),
+                ("FO4 delay, output rising", "ns", ("fo4",), path,
+                 lambda side, corner, path=path: side.delay[corner][path][0]),
+                ("FO4 delay, output falling", "ns", ("fo4",), path,
+                 lambda side, corner, path=path: side.delay[corner][path][1]),
+                ("energy per cycle", "fJ", ("fo4",), path,
+                 lambda side, corner, path=path: side.energy[corner][path]),
+                ("leakage energy per FO4 delay", "fJ", ("leakage", "fo4"), path,
+                 lambda side, corner, path=path: average_leakage(side, corner) * mean(side, corner, path) * 1e-6),
+            ]
+        for figure, unit, kinds, path, value in figures:
             values, runs = [], []
             for side in (ours, theirs):
                 if corner in side.unswitched:
@@ -241,7 +307,7 @@ def rows(ours, theirs):
                 else:
                     values.append(value(side, corner))
                     runs.append(" and ".join(side.runs[kind] for kind in kinds))
-            found.append(Row(figure, corner, unit, *values, tuple(runs)))
+            found.append(Row(figure, corner, unit, *values, tuple(runs), path))
     return found
 
 
@@ -263,7 +329,8 @@ def run_table(arguments):
         "kit-lib": ("make kit", f"{out}/lib/on12_CORNER.lib and {out}/unswitched.toml, characterize with "
                                 "--unswitched on the kit cell's extracted netlist"),
         "kit-lef": ("the PDK", f"$PDK_ROOT/{kit.LEF}, the macro's SIZE"),
-        "fo4": ("make kit", f"{out}/runs/CELL/fo4_CORNER/fo4.log, the FO4 bench of both cells, by our cell"),
+        "fo4": ("make kit", f"{out}/runs/CELL/INPUT_to_OUTPUT/fo4_CORNER/fo4.log, the FO4 bench of both cells "
+                            "along one path, by our cell"),
     }
 
 
@@ -272,7 +339,7 @@ def rst(pairs, counterparts, runs):
     for (ours, theirs), found in pairs:
         title = f"{ours.name} against {theirs.name}"
         header = ["figure", "corner", ours.name, theirs.name, "ours/kit", "runs (ours, kit)"]
-        body = [[f"{row.figure} ({row.unit})", row.corner, number(row.ours), number(row.kit),
+        body = [[row.label, row.corner, number(row.ours), number(row.kit),
                  "none" if row.ratio is None else f"{row.ratio:.4g}", ", ".join(row.runs)] for row in found]
         lines += [title, "~" * len(title), "", list_table(header, body), ""]
     if counterparts.waiting:
@@ -301,6 +368,8 @@ def toml(pairs, counterparts, runs):
         lines += ["", "[[pair]]", f"ours = {quoted(ours.name)}", f"kit = {quoted(theirs.name)}"]
         for row in found:
             lines += ["", "[[pair.figure]]", f"name = {quoted(row.figure)}", f"unit = {quoted(row.unit)}"]
+            if row.path is not None:
+                lines.append(f"path = {quoted(row.path)}")
             lines.append(f"corner = {quoted(row.corner)}")
             for side, value, run in (("ours", row.ours, row.runs[0]), ("kit", row.kit, row.runs[1])):
                 key = f"{side}_unswitched" if isinstance(value, str) else side
@@ -324,9 +393,9 @@ def compare(counterparts, arguments):
     pairs = []
     for pair in counterparts.made:
         sides = {pair.ours: ours_side(pair.ours, arguments.lib), pair.kit: kit_side(pair.kit, out, areas)}
-        fo4_figures(pair, sides, arguments, [corners[name] for name in CORNERS])
+        library_fo4(pair, sides, arguments, [corners[name] for name in CORNERS])
         ours, theirs = sides[pair.ours], sides[pair.kit]
-        pairs.append(((ours, theirs), rows(ours, theirs)))
+        pairs.append(((ours, theirs), rows(ours, theirs, pair.paths)))
     runs = run_table(arguments)
     text = rst(pairs, counterparts, runs)
     (out / "comparison.rst").write_text(text)

@@ -45,13 +45,14 @@ def sweep_deck(chains, corner, windows, doublings, levels):
                       "let fall = rise + length", "let fall_end = fall + rise",
                       "let finish = rise + 2 * length",
                       "let step = length / 200", "let stop = finish + length / 1000",
-                      *fo4.stimulus(number, vdd, times),
+                      *fo4.stimulus(number, vdd, times, item.path.inverting),
                       f"meas tran loop_high find v(y{number}) at=$&fall",
                       f"meas tran loop_low find v(y{number}) at=$&finish",
                       f"if (loop_high gt {(1 - fo4.RAIL_SHARE) * vdd:.6g}) & (loop_low lt {fo4.RAIL_SHARE * vdd:.6g})",
                       "let crossed = 1", "break", "end",
                       "let length = length * 2", "let doubling = doubling + 1", "end",
-                      "if crossed eq 1", *fo4.delays(tag, number, vdd), f"let w{number} = length", "end",
+                      "if crossed eq 1", *fo4.delays(tag, number, vdd, item.path.inverting),
+                      f"let w{number} = length", "end",
                       f"let {tag}_window = tried", f"let {tag}_crossed = crossed", f"let {tag}_doublings = doubling",
                       f"print {tag}_window {tag}_crossed {tag}_doublings"]
     return "\n".join(lines + [".endc", ".end", ""])
@@ -131,8 +132,9 @@ def sweep(arguments):
     cards = {OURS: compare.ROOT / "cells" / OURS / "card.toml", pair.kit: kit / "cards" / pair.kit / "card.toml"}
     windows = {OURS: Path(arguments.windows) / OURS / "card.toml", pair.kit: kit / "windows" / pair.kit / "card.toml"}
     names = [OURS, pair.kit]
-    chains = [fo4.chain(name, cards[name], Path(arguments.netlists) / f"{name}.spice") for name in names]
-    starts = {name: fo4.window(windows[name], CORNER) for name in names}
+    path = pair.paths[0]
+    chains = [fo4.chain(name, cards[name], Path(arguments.netlists) / f"{name}.spice", path) for name in names]
+    starts = {name: fo4.window(windows[name], CORNER, path) for name in names}
 
     levels = supplies()
     out = Path(arguments.out)

@@ -1,0 +1,6 @@
+# a made pair without its paths
+[[pair]]
+ours = "on12_inv_1"
+kit = "sky130_fd_sc_hd__inv_1"
+made = true
+outputs = { Y = "!A" }
