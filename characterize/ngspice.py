@@ -33,6 +33,13 @@ def run(deck, folder, models, name="deck", points=None):
 
     points maps the tag of each 'echo point TAG' line to what that operating point is, so trouble after
     the marker is reported against it."""
+    text, log = run_log(deck, folder, models, name)
+    trouble(text, log, points or {})
+    return figures(text, log)
+
+
+def run_log(deck, folder, models, name="deck"):
+    """Run a deck in folder and return its log's text and path; a status other than 0 is an error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(models))
@@ -50,25 +57,45 @@ def run(deck, folder, models, name="deck", points=None):
         except FileNotFoundError:
             raise SimulationError("stdbuf, which keeps ngspice's log in order, is not on PATH") from None
     text = log.read_text(errors="replace")
-    trouble(text, log, points or {})
     if status != 0:
+        trouble(text, log)
         raise SimulationError(f"{log}: ngspice ended with status {status}")
-    return figures(text, log)
+    return text, log
 
 
 def trouble(text, source="log", points=None):
     """Raise on the first line that shows an error, a stepping failure or a fall-back to a transient op."""
     points = points or {}
-    where = None
+    for tag, line in troubled(text):
+        where = points.get(tag, tag) if tag else None
+        at = f" at the operating point of {where}" if where else ""
+        raise SimulationError(f"{line.strip()}{at} ({source})")
+
+
+def troubled(text):
+    """Each line of trouble with the tag of the point it came in, or None outside every point."""
+    tag = None
     for line in text.splitlines():
         marker = POINT.match(line)
         if marker:
-            tag = marker.group(1)
-            where = None if tag == "done" else points.get(tag, tag)
+            tag = None if marker.group(1) == "done" else marker.group(1)
             continue
         if any(pattern.search(line) for pattern in TROUBLE):
-            at = f" at the operating point of {where}" if where else ""
-            raise SimulationError(f"{line.strip()}{at} ({source})")
+            yield tag, line
+
+
+def without(text, tags):
+    """The log with the lines of the given points left out, markers and all."""
+    kept, inside = [], False
+    for line in text.splitlines():
+        marker = POINT.match(line)
+        if marker:
+            inside = marker.group(1) in tags
+            if inside or marker.group(1) == "done":
+                continue
+        if not inside:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
 
 
 def figures(text, source="log"):

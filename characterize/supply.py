@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -304,11 +305,18 @@ class Corner:
     transfer_failure: str = ""
 
 
-def read_steps(cell, steps, figures, search, where):
-    """Each supply's verdict, up to the last one the run reached."""
+def read_steps(cell, steps, figures, search, where, troubled=None):
+    """Each supply's verdict, up to the last one the run reached.
+
+    troubled maps a step to the log line that showed its operating point needing gmin or source stepping
+    or a transient op; such a supply fails, because its figures cannot be trusted."""
+    troubled = troubled or {}
     found = []
     for number, vdd in enumerate(steps):
         tag = f"s{number}"
+        if number in troubled:
+            found.append(Step(vdd, False, f"its operating point needed help ({troubled[number].strip()})"))
+            break
         if f"{tag}_stuck" in figures:
             found.append(Step(vdd, False, f"an output does not cross half its swing within "
                                           f"{search.doublings} doublings of the slot, at last "
@@ -347,10 +355,16 @@ def lowest(name, steps):
     raise SupplyError(f"{name}: the cell still works at {steps[-1].vdd:g} V, the search's floor; lower floor_v")
 
 
-def read_transfer(steps, figures, search, where):
-    """The transfer curve's verdict at each supply: a gain above 1 and both ends within the share of a rail."""
+def read_transfer(steps, figures, search, where, troubled=None):
+    """The transfer curve's verdict at each supply: a gain above 1 and both ends within the share of a rail.
+
+    A supply whose curve needed gmin or source stepping or a transient op fails, as in read_steps."""
+    troubled = troubled or {}
     for number, vdd in enumerate(steps):
         tag = f"s{number}"
+        if number in troubled:
+            return (steps[number - 1] if number else None), \
+                f"at {vdd:g} V its operating point needed help ({troubled[number].strip()})"
         missing = [key for key in ("gain", "low", "high") if f"{tag}_{key}" not in figures]
         if missing:
             raise SupplyError(f"{where}: the run printed no {tag}_{missing[0]}")
@@ -382,17 +396,33 @@ def highest(corners):
 
 # runs
 
+def troubled_steps(text, points, source):
+    """The first line of trouble at each supply below the corner's own, for the transients and the transfer
+    curve apart; trouble anywhere else is an error."""
+    steps, curves = {}, {}
+    for tag, line in ngspice.troubled(text):
+        match = re.fullmatch(r"s(\d+)(_dc)?", tag or "")
+        if not match or int(match.group(1)) == 0:
+            where = points.get(tag, tag) if tag else None
+            at = f" at the operating point of {where}" if where else ""
+            raise ngspice.SimulationError(f"{line.strip()}{at} ({source})")
+        (curves if match.group(2) else steps).setdefault(int(match.group(1)), line)
+    return steps, curves
+
+
 def search_corner(task):
     cell, corner, search, runs, dc = task
     where = f"{cell.name} at {corner.name}"
     try:
         writer = Writer(cell, corner, search, cell.netlist, start(cell, corner), dc)
-        text = writer.text()
-        figures = ngspice.run(text, Path(runs) / cell.name / corner.name, corner.models, name="supply",
-                              points=writer.points)
-        result = lowest(corner.name, read_steps(cell, writer.steps, figures, search, where))
+        text, log = ngspice.run_log(writer.text(), Path(runs) / cell.name / corner.name, corner.models,
+                                    name="supply")
+        steps, curves = troubled_steps(text, writer.points, log)
+        figures = ngspice.figures(ngspice.without(text, [f"s{number}" for number in steps] +
+                                                  [f"s{number}_dc" for number in curves]), log)
+        result = lowest(corner.name, read_steps(cell, writer.steps, figures, search, where, steps))
         if dc:
-            result.transfer, result.transfer_failure = read_transfer(writer.steps, figures, search, where)
+            result.transfer, result.transfer_failure = read_transfer(writer.steps, figures, search, where, curves)
         return cell.name, result
     except ngspice.SimulationError as error:
         raise SupplyError(f"{where}: {error}") from None

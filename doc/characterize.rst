@@ -201,7 +201,10 @@ each edge. A disabled three-state output is not judged, and the edge that
 enables it is not timed. When an output has not crossed half its swing by the
 end of its slot, or 20 delays do not fit in a slot, the slot doubles, at most
 four times at one supply. An output that still has not crossed fails the
-supply and ends the run.
+supply and ends the run. A supply below 0.5 V whose operating point needs gmin
+or source stepping or a transient operating point also fails, because its
+figures cannot be trusted, and the message says so. At 0.5 V the same is an
+error.
 
 The first slot is the cell's largest pilot window at the corner, and the first
 ramp a fiftieth of it. Below that, each supply's ramp is the delay at the

@@ -163,6 +163,47 @@ def test_three_state_float_is_not_judged():
     assert sorted(steps[0].levels) == [(1, "Z"), (2, "Z"), (4, "Z"), (5, "Z")]
 
 
+# operating points that needed help
+
+STEPPING = "Warning: Dynamic gmin stepping failed"
+
+
+def test_troubled_supply_fails_and_ends_the_search():
+    found = supply.lowest("tt_025C_0v50", supply.read_steps(inverter(), STEPS, printed(inverter(), STEPS), SEARCH,
+                                                            "test", {4: STEPPING}))
+    assert found.lowest == STEPS[3]
+    assert "needed help" in found.failure.why and "gmin stepping" in found.failure.why
+
+
+def test_troubled_transfer_curve_fails_its_supply():
+    lowest, why = supply.read_transfer(STEPS, curve(STEPS), SEARCH, "test", {2: STEPPING})
+    assert lowest == STEPS[1] and "needed help" in why
+
+
+@pytest.mark.parametrize("log, steps, curves", [
+    (f"point s3\n{STEPPING}\npoint done\n", {3: STEPPING}, {}),
+    (f"point s3\npoint done\npoint s2_dc\n{STEPPING}\npoint done\n", {}, {2: STEPPING}),
+])
+def test_trouble_found_at_its_supply(log, steps, curves):
+    assert supply.troubled_steps(log, {}, "test") == (steps, curves)
+
+
+@pytest.mark.parametrize("log", [
+    f"point s0\n{STEPPING}\npoint done\n",
+    f"{STEPPING}\npoint s1\npoint done\n",
+    f"point s1\npoint done\n{STEPPING}\n",
+    "point levels\nNote: Transient op started\npoint done\n",
+])
+def test_trouble_elsewhere_is_an_error(log):
+    with pytest.raises(supply.ngspice.SimulationError):
+        supply.troubled_steps(log, {}, "test")
+
+
+def test_troubled_point_left_out_of_the_figures():
+    log = "point s1\ns1_delay = 1e-9\nWarning: Dynamic gmin stepping failed\npoint done\npoint s2\ns2_delay = 2e-9\npoint done\n"
+    assert supply.ngspice.figures(supply.ngspice.without(log, ["s1"])) == {"s2_delay": 2e-9}
+
+
 # the highest of the corners
 
 def corner(name, lowest):
@@ -264,6 +305,20 @@ def test_whole_run_of_a_cell_failing_at_its_own_supply(tmp_path, fake_ngspice):
     assert record["inv"]["fails"] is True
     assert record["inv"]["tt_025C_0v50"]["failing_v"] == 0.5
     assert "fails" in result.stdout
+
+
+def test_whole_run_with_a_troubled_supply(tmp_path, fake_ngspice):
+    lines = []
+    for name, value in printed(inverter(), STEPS).items():
+        number = int(name.split("_")[0][1:])
+        if name.endswith("_delay"):
+            lines += ["point done", f"point s{number}"] + ([STEPPING] if number == 4 else [])
+        lines.append(f"{name} = {value:.6e}")
+    result = run(tmp_path, "--settings", SETTINGS, "--cells", "inv", "--corners", "tt_025C_0v50",
+                 path=fake_ngspice(*lines))
+    assert result.returncode == 0, result.stderr
+    record = tomllib.loads((tmp_path / "out" / "lowest.toml").read_text())["inv"]["tt_025C_0v50"]
+    assert record["lowest_v"] == STEPS[3] and "needed help" in record["reason"]
 
 
 def test_whole_run_with_a_garbled_figure(tmp_path, fake_ngspice):
