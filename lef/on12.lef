@@ -125,6 +125,115 @@ MACRO on12_inv_1
   END
 END on12_inv_1
 
+MACRO on12_mux2_1
+  CLASS CORE ;
+  FOREIGN on12_mux2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.060 BY 4.080 ;
+  SYMMETRY X Y ;
+  SITE on12site ;
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.525 0.385 1.695 2.035 ;
+    END
+  END A0
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.445 0.385 2.615 1.695 ;
+    END
+  END A1
+  PIN S
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.145 1.365 0.315 2.035 ;
+    END
+  END S
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 5.060 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.840 5.060 4.320 ;
+    END
+  END VPWR
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.745 0.385 4.915 3.705 ;
+    END
+  END X
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 5.060 0.085 ;
+      RECT 0.175 0.085 0.345 0.715 ;
+      RECT 4.085 0.085 4.255 0.715 ;
+      RECT 0.805 0.385 1.000 0.715 ;
+      RECT 1.355 0.385 1.525 0.715 ;
+      RECT 1.985 0.385 2.155 3.785 ;
+      RECT 2.615 0.385 2.785 0.715 ;
+      RECT 3.455 0.385 3.625 1.865 ;
+      RECT 4.715 0.385 4.745 0.715 ;
+      RECT 0.830 0.715 1.000 1.365 ;
+      RECT 0.315 1.365 0.660 1.695 ;
+      RECT 0.830 1.365 1.235 1.695 ;
+      RECT 2.905 1.365 3.075 1.695 ;
+      RECT 3.795 1.365 3.965 1.695 ;
+      RECT 4.400 1.365 4.570 1.865 ;
+      RECT 0.830 1.695 1.000 2.355 ;
+      RECT 1.695 1.865 1.815 2.035 ;
+      RECT 2.445 1.865 2.615 3.785 ;
+      RECT 3.455 1.865 4.570 2.035 ;
+      RECT 3.455 2.035 3.625 2.355 ;
+      RECT 0.260 2.355 0.430 3.995 ;
+      RECT 0.720 2.355 1.000 3.705 ;
+      RECT 3.455 2.355 3.795 3.705 ;
+      RECT 4.085 2.355 4.255 3.995 ;
+      RECT 4.545 2.355 4.745 3.705 ;
+      RECT 1.525 2.465 1.695 3.785 ;
+      RECT 0.000 3.995 5.060 4.165 ;
+    LAYER met1 ;
+      RECT 1.925 0.735 2.215 0.780 ;
+      RECT 1.925 0.780 3.950 0.920 ;
+      RECT 1.925 0.920 2.215 0.965 ;
+      RECT 3.810 0.920 3.950 1.385 ;
+      RECT 0.460 1.120 3.105 1.260 ;
+      RECT 0.460 1.260 0.690 1.595 ;
+      RECT 2.875 1.260 3.105 1.595 ;
+      RECT 3.765 1.385 3.995 1.675 ;
+      RECT 2.385 1.415 2.675 1.460 ;
+      RECT 1.335 1.460 2.675 1.600 ;
+      RECT 1.335 1.600 1.475 2.435 ;
+      RECT 2.385 1.600 2.675 1.645 ;
+      RECT 1.615 1.805 1.845 1.880 ;
+      RECT 2.385 1.835 2.675 1.880 ;
+      RECT 1.615 1.880 2.675 2.020 ;
+      RECT 1.615 2.020 1.845 2.095 ;
+      RECT 2.385 2.020 2.675 2.065 ;
+      RECT 1.335 2.435 1.755 2.620 ;
+      RECT 1.465 2.620 1.755 2.665 ;
+  END
+END on12_mux2_1
+
 MACRO on12_tap_1
   CLASS CORE WELLTAP ;
   FOREIGN on12_tap_1 ;
