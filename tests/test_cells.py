@@ -7,9 +7,9 @@ import tomllib
 import klayout.db as kdb
 import pytest
 
-from pcells import template
+from pcells import geometry, template
 
-CELLS = ["on12_inv_1", "on12_tap_1", "on12_fill_1", "on12_fill_2"]
+CELLS = ["on12_inv_1", "on12_mux2_1", "on12_tap_1", "on12_fill_1", "on12_fill_2"]
 
 
 def generator(root, name):
@@ -52,8 +52,8 @@ def test_taps_only_in_tap_cell(built, rules, name):
     assert taps.is_empty() == (name != "on12_tap_1")
 
 
-def test_inverter_pins_on_tracks(built, rules):
-    layout, cell, _ = built["on12_inv_1"]
+def pins_on_tracks(layout, cell, rules, sites):
+    """Each pin label's li1 stripe: 0.17 um wide, centred on a track of the cell, across a free met1 track."""
     pins = region(cell, rules, "li1_pin").merged()
     labels = cell.shapes(layout.find_layer(*rules.layer("li1_label")))
     free = [rules.met1_track(k) for k in range(1, 11)]
@@ -64,11 +64,94 @@ def test_inverter_pins_on_tracks(built, rules):
         # the column the label sits on is the pin's track
         column = kdb.Region(shape) & kdb.Region(kdb.Box(point.x - 85, -1000, point.x + 85, 5000))
         stripe = column.bbox().to_dtype(layout.dbu)
-        assert stripe.center().x in [pytest.approx(rules.li_track(i)) for i in range(3)]
+        assert stripe.center().x in [pytest.approx(rules.li_track(i)) for i in range(sites)]
         assert stripe.width() == pytest.approx(0.17)
         assert any(stripe.bottom + 0.085 <= y <= stripe.top - 0.085 for y in free)
         seen.add(text.text.string)
-    assert seen == {"A", "Y"}
+    return seen
+
+
+def test_inverter_pins_on_tracks(built, rules):
+    layout, cell, _ = built["on12_inv_1"]
+    assert pins_on_tracks(layout, cell, rules, 3) == {"A", "Y"}
+
+
+def test_mux_pins_on_tracks(built, rules):
+    layout, cell, card = built["on12_mux2_1"]
+    assert pins_on_tracks(layout, cell, rules, card["sites"]) == {"A0", "A1", "S", "X"}
+
+
+# the mux generator takes its sizes from the card
+
+def gates(cell, rules):
+    """Drawn (model, w, l) of every transistor, from poly over diffusion and the band it sits in."""
+    layout = cell.layout()
+    found = []
+    for gate in (region(cell, rules, "poly") & region(cell, rules, "diff")).each():
+        box = gate.bbox().to_dtype(layout.dbu)
+        model = "nfet_01v8_lvt" if box.top < rules["regions"]["n_top"] + 1e-6 else "pfet_01v8"
+        found.append((model, round(box.height(), 3), round(box.width(), 3)))
+    return sorted(found)
+
+
+def sized(card, nfet, pfet, gate_pfet=None):
+    card = {**card, "device": [dict(device) for device in card["device"]]}
+    for device in card["device"]:
+        if device["model"].startswith("nfet"):
+            device["w"] = nfet
+        elif device["name"] in ("XT0P", "XT1P") and gate_pfet is not None:
+            device["w"] = gate_pfet
+        else:
+            device["w"] = pfet
+    return card
+
+
+def expected(card):
+    return sorted((device["model"], device["w"], device["l"]) for device in card["device"])
+
+
+def test_mux_draws_the_card_sizes(built, rules):
+    _, cell, card = built["on12_mux2_1"]
+    assert len(card["device"]) == 10
+    assert gates(cell, rules) == expected(card)
+
+
+@pytest.mark.parametrize("nfet, pfet, gate_pfet", [(0.84, 1.5, 1.5), (0.42, 0.42, 0.42), (0.6, 0.8, 0.65)])
+def test_mux_builds_across_the_width_range(root, rules, nfet, pfet, gate_pfet):
+    module = generator(root, "on12_mux2_1")
+    card = sized(module.CARD, nfet, pfet, gate_pfet)
+    layout, cell = module.build(rules, card)
+    boundary = region(cell, rules, "boundary").bbox().to_dtype(layout.dbu)
+    assert boundary.width() == pytest.approx(card["sites"] * 0.46)
+    assert gates(cell, rules) == expected(card)
+    assert pins_on_tracks(layout, cell, rules, card["sites"]) == {"A0", "A1", "S", "X"}
+
+
+def test_mux_refuses_unmatched_widths_on_shared_diffusion(root, rules):
+    module = generator(root, "on12_mux2_1")
+    card = sized(module.CARD, 0.42, 1.5)
+    next(device for device in card["device"] if device["name"] == "XB2N")["w"] = 0.84
+    with pytest.raises(geometry.SizeError, match="XB1N and XB2N share diffusion"):
+        module.build(rules, card)
+
+
+def test_mux_generator_reads_a_card_given_to_it(root, tmp_path):
+    text = (root / "cells" / "on12_mux2_1" / "card.toml").read_text()
+    card = tmp_path / "card.toml"
+    card.write_text(text.replace("w = 1.0\n", "w = 1.7\n"))
+    command = [sys.executable, str(root / "cells" / "on12_mux2_1" / "layout.py"), str(tmp_path / "x.gds"),
+               "--card", str(card)]
+    result = subprocess.run(command, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(root)})
+    assert result.returncode == 2
+    assert "leaves no li1 channel" in result.stderr
+    assert not (tmp_path / "x.gds").exists()
+
+    card.write_text(text.replace("w = 1.0\n", "w = 0.9\n"))
+    result = subprocess.run(command, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(root)})
+    assert result.returncode == 0, result.stderr
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "x.gds"))
+    assert ("pfet_01v8", 0.9, 0.18) in gates(layout.top_cell(), template.load_rules())
 
 
 def test_generator_refuses_garbled_rules(root, tmp_path):

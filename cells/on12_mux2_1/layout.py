@@ -67,6 +67,10 @@ def place_pair(cell, rules, devices, names, n_x, p_x):
     """One strip of nfets and the pfets above it, with every gate run up or down to the contact row."""
     regions = rules["regions"]
     contact_y = regions["poly_contact_y"]
+    for band, side in (("n", names[0]), ("p", names[1])):
+        w = devices[side[0]]["w"]
+        if w > regions[f"{band}_top"] - regions[f"{band}_bottom"] + 1e-9:
+            raise geometry.SizeError(f"{side[0]}: width {w} um is taller than the {band} band")
     model, w, l, fingers = strip(rules, devices, names[0])
     n = geometry.fet_geometry(rules, model, w, l, fingers, n_x, regions["n_bottom"])
     library.place(cell, rules, model, {"w": w, "l": l, "nf": fingers,
@@ -88,8 +92,7 @@ def gate_contact(cell, rules, n, p, index, x):
     side = rules.kit("licon.1") / 2 + rules.kit("licon.8")
     left = min(n.gates[index] - n.l / 2, p.gates[index] - p.l / 2, x - side)
     right = max(n.gates[index] + n.l / 2, p.gates[index] + p.l / 2, x + side)
-    geometry.box(cell, rules, "poly", geometry._down(rules, left), contact_y - reach,
-                 geometry._up(rules, right), contact_y + reach)
+    geometry.box(cell, rules, "poly", round(left, 6), contact_y - reach, round(right, 6), contact_y + reach)
     geometry.poly_contact(cell, rules, x, contact_y)
 
 
@@ -105,24 +108,26 @@ def build(rules, card=CARD):
     track = rules.li_track
     met1 = rules.met1_track
 
-    # strips: select inverter at the left edge, output buffer at the right edge, gates on li1 track 4
-    def pitch(names):
-        return geometry.fet_pitch(rules, devices[names[0][0]]["l"])
+    # strips: select inverter at the left edge, output buffer at the right edge, gates centred on li1 track 4
+    def pitches(names):
+        return tuple(geometry.fet_pitch(rules, devices[side[0]]["l"]) for side in names)
 
-    def beyond(names):
+    def overhang(names):
         device = devices[names[0][0]]
         return -geometry.fet_geometry(rules, device["model"], device["w"], device["l"], 1).diff[0]
 
-    select_x = round(regions["edge_diff"] + beyond(SELECT), 6)
-    select_gate = round(select_x + pitch(SELECT) / 2, 6)
+    n_pitch, p_pitch = pitches(SELECT)
+    select_x = round(regions["edge_diff"] + overhang(SELECT), 6)
+    select_gate = round(select_x + n_pitch / 2, 6)
+    ns, ps = place_pair(cell, rules, devices, SELECT, select_x, round(select_gate - p_pitch / 2, 6))
+
+    n_pitch, p_pitch = pitches(GATES)
     gates_mid = track(4)
-    buffer_x = round(width - regions["edge_diff"] - beyond(BUFFER) - 2 * pitch(BUFFER), 6)
-    p_pitch = {names: geometry.fet_pitch(rules, devices[names[1][0]]["l"]) for names in (SELECT, GATES, BUFFER)}
-    ns, ps = place_pair(cell, rules, devices, SELECT, select_x, round(select_gate - p_pitch[SELECT] / 2, 6))
-    nt, pt = place_pair(cell, rules, devices, GATES, round(gates_mid - pitch(GATES), 6),
-                        round(gates_mid - p_pitch[GATES], 6))
-    buffer_mid = round(buffer_x + pitch(BUFFER), 6)
-    nb, pb = place_pair(cell, rules, devices, BUFFER, buffer_x, round(buffer_mid - p_pitch[BUFFER], 6))
+    nt, pt = place_pair(cell, rules, devices, GATES, round(gates_mid - n_pitch, 6), round(gates_mid - p_pitch, 6))
+
+    n_pitch, p_pitch = pitches(BUFFER)
+    buffer_mid = round(width - regions["edge_diff"] - overhang(BUFFER) - n_pitch, 6)
+    nb, pb = place_pair(cell, rules, devices, BUFFER, round(buffer_mid - n_pitch, 6), round(buffer_mid - p_pitch, 6))
 
     # rows of li1 between the bands: poly contact pads, then one free channel above them
     reach = rules.kit("licon.1") / 2 + rules.kit("li.5")
@@ -137,7 +142,7 @@ def build(rules, card=CARD):
         if fet.li[0] < channel_top + space - 1e-9:
             raise geometry.SizeError(f"pfet width {fet.w} um leaves no li1 channel above the poly contacts")
 
-    # pins reach down to met1 track 1 even where the contacts of a narrow nfet sit higher
+    # pins reach down to met1 track 1 wherever the nfet contacts sit
     pin_bottom = min(nt.li[0], round(met1(1) - draw.mcon_half, 6))
 
     # gate contacts: SB and S of the transmission gates are brought out sideways on poly
@@ -201,7 +206,6 @@ def build(rules, card=CARD):
     a1_y = met1(7)
     draw.li(a1_p - half, min(pt.li[0], round(a1_y - draw.mcon_half, 6)), a1_p + half, pt.li[1])
     turn = round(a0_hop - draw.mcon_half - rules.kit("m1.4") - rules.kit("m1.2") - draw.wire_half, 6)
-    turn = geometry._down(rules, turn)
     draw.mcon(a1_x, contact_y, "x")
     draw.mcon(a1_p, a1_y, "x")
     draw.wire((a1_x, contact_y), (turn, contact_y), (turn, a1_y), (a1_p, a1_y))
