@@ -169,6 +169,267 @@ library (on12_fs_n40C_0v50) {
       }
     }
   }
+  cell (on12_mux2_1) {
+    area : 20.6448;
+    cell_leakage_power : 0.000814452;
+    leakage_power () {
+      when : "!A0&!A1&!S";
+      value : 0.000577665;
+    }
+    leakage_power () {
+      when : "!A0&!A1&S";
+      value : 0.00105297;
+    }
+    leakage_power () {
+      when : "!A0&A1&!S";
+      value : 0.000577665;
+    }
+    leakage_power () {
+      when : "!A0&A1&S";
+      value : 0.00105124;
+    }
+    leakage_power () {
+      when : "A0&!A1&!S";
+      value : 0.00057593;
+    }
+    leakage_power () {
+      when : "A0&!A1&S";
+      value : 0.00105297;
+    }
+    leakage_power () {
+      when : "A0&A1&!S";
+      value : 0.00057593;
+    }
+    leakage_power () {
+      when : "A0&A1&S";
+      value : 0.00105124;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pin (A0) {
+      direction : input;
+      capacitance : 6.27438;
+      rise_capacitance : 6.27438;
+      fall_capacitance : 6.27404;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (A1) {
+      direction : input;
+      capacitance : 6.4394;
+      rise_capacitance : 6.43876;
+      fall_capacitance : 6.4394;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (S) {
+      direction : input;
+      capacitance : 5.48932;
+      rise_capacitance : 5.48932;
+      fall_capacitance : 5.48684;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (X) {
+      direction : output;
+      function : "(A0&!S)|(A1&S)";
+      max_capacitance : 16;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "A0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("270.664, 2165.31, 8661.25");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "2734.53, 3291.85, 6146.43", \
+            "3948.36, 4504.53, 7357.09", \
+            "8415.62, 8971.13, 11823.3" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("270.664, 2165.31, 8661.25");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "648.275, 1416.18, 5413.28", \
+            "648.693, 1416.36, 5413.29", \
+            "648.971, 1417.91, 5413.17" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("270.664, 2165.31, 8661.25");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "2689.37, 2829.32, 3300.71", \
+            "3984.25, 4123.98, 4595.37", \
+            "8603.29, 8743.89, 9216.24" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("270.664, 2165.31, 8661.25");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "276.004, 365.088, 860.187", \
+            "278.445, 366.785, 860.543", \
+            "275.909, 369.245, 863.745" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A0";
+        rise_power (energy_template) {
+          index_1 ("270.664, 2165.31, 8661.25");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "0.0216241, 0.0267951, 0.0354551", \
+            "0.00386898, 0.00964148, 0.0175665", \
+            "-0.0073345, -0.00167601, 0.00534399" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("270.664, 2165.31, 8661.25");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "1.56978, 1.5782, 1.58583", \
+            "1.55582, 1.56329, 1.57039", \
+            "1.54305, 1.55, 1.55885" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("270.664, 2165.31, 8661.25");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "2768.87, 3324.31, 6179.82", \
+            "3965.02, 4520.62, 7373.02", \
+            "8428.56, 8985.46, 11836.1" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("270.664, 2165.31, 8661.25");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "648.148, 1416.21, 5413.24", \
+            "648.303, 1416.37, 5413.28", \
+            "648.941, 1416.68, 5413.17" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("270.664, 2165.31, 8661.25");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "2566.99, 2707.38, 3178.79", \
+            "3932.21, 4072.85, 4544.39", \
+            "8580.97, 8721.12, 9192.84" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("270.664, 2165.31, 8661.25");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "275.776, 366.22, 860.256", \
+            "275.699, 368.252, 860.935", \
+            "278.793, 367.172, 862.858" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A1";
+        rise_power (energy_template) {
+          index_1 ("270.664, 2165.31, 8661.25");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "0.167766, 0.172992, 0.181517", \
+            "0.152384, 0.158155, 0.16555", \
+            "0.140742, 0.147183, 0.153773" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("270.664, 2165.31, 8661.25");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "1.42546, 1.43386, 1.44118", \
+            "1.40805, 1.41617, 1.42435", \
+            "1.39629, 1.40301, 1.41181" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("270.664, 2165.31, 8661.25");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "3126.37, 3681.87, 6534.72", \
+            "4514.7, 5070.15, 7923.43", \
+            "8902.14, 9458.78, 12310.5" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("270.664, 2165.31, 8661.25");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "648.2, 1416.2, 5413.29", \
+            "648.394, 1416.42, 5413.33", \
+            "648.507, 1415.93, 5413.16" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("270.664, 2165.31, 8661.25");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "4545.78, 4686.48, 5158.09", \
+            "5774.09, 5916.33, 6387.28", \
+            "10063.4, 10204.3, 10675.7" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("270.664, 2165.31, 8661.25");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "275.963, 366.416, 860.098", \
+            "275.366, 367.935, 860.355", \
+            "277.577, 367.903, 861.324" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        rise_power (energy_template) {
+          index_1 ("270.664, 2165.31, 8661.25");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "0.231294, 0.236774, 0.244595", \
+            "0.210821, 0.216879, 0.224425", \
+            "0.191387, 0.19788, 0.204977" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("270.664, 2165.31, 8661.25");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "2.42563, 2.43344, 2.44172", \
+            "2.40812, 2.4145, 2.42261", \
+            "2.39569, 2.40366, 2.41158" \
+          );
+        }
+      }
+    }
+  }
   cell (on12_tap_1) {
     area : 1.8768;
     dont_touch : true;
