@@ -1,8 +1,10 @@
 """characterize: NLDM Liberty at every corner of a signoff configuration, from ngspice on extracted netlists."""
 
 import argparse
+import json
 import math
 import os
+import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -12,6 +14,7 @@ from characterize import deck, library, liberty, ngspice, results
 GENERATOR = "characterize (python -m characterize)"
 PENDING_KEY = "characteriser:leakage_gmin"
 WINDOWS = "# pilot windows in ns per arc and corner, written by characterize"
+STEPPING = re.compile(r"stepping failed|transient op started", re.IGNORECASE)
 
 
 class RunError(Exception):
@@ -24,7 +27,12 @@ def characterise(task):
     folder = Path(runs) / cell.name / corner.name
     try:
         experiments, points, text, described = deck.write(cell, corner, settings)
-        figures = ngspice.run(text, folder, corner.models, points=described)
+        try:
+            figures = ngspice.run(text, folder, corner.models, points=described)
+        except ngspice.SimulationError as error:
+            if recorded and STEPPING.search(str(error)):
+                return results.Unswitched(cell.name, corner.name, trouble=str(error))
+            raise
         try:
             results.pilots(cell, corner, settings, experiments, figures)
         except results.NoCrossing as error:
@@ -139,12 +147,15 @@ def card_with_windows(cell, windows):
 
 
 def unswitched_text(records):
-    lines = ["# pilots that did not cross within their limit, written by characterize; each cell and corner "
-             "here is absent from that corner's Liberty"]
+    lines = ["# pilots that did not cross within their limit, and operating points that needed stepping or a "
+             "transient op, written by characterize; each cell and corner here is absent from that corner's Liberty"]
     for record in records:
-        lines += ["", "[[unswitched]]", f'cell = "{record.cell}"', f'corner = "{record.corner}"',
-                  f'arc = "{record.arc}"', f"doublings = {record.doublings}",
-                  f"last_window_ns = {record.window * 1e9:.6g}"]
+        lines += ["", "[[unswitched]]", f'cell = "{record.cell}"', f'corner = "{record.corner}"']
+        if record.trouble:
+            lines.append(f"trouble = {json.dumps(record.trouble)}")
+        else:
+            lines += [f'arc = "{record.arc}"', f"doublings = {record.doublings}",
+                      f"last_window_ns = {record.window * 1e9:.6g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -160,7 +171,8 @@ def main(argv=None):
     parser.add_argument("--cards-out", help="folder for CELL/card.toml with the pilot windows")
     parser.add_argument("--runs", required=True, help="folder for one run folder a cell and corner")
     parser.add_argument("--pending", help="the pending list that may hold a disagreeing gmin repeat")
-    parser.add_argument("--unswitched", help="record a cell whose pilot does not cross in this file, and leave it "
+    parser.add_argument("--unswitched", help="record a cell whose pilot does not cross, or whose operating point "
+                        "needs stepping or a transient op, in this file, and leave it "
                         "out of that corner's Liberty, instead of failing the run; for the kit's cells")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args(argv)
@@ -240,8 +252,11 @@ def run(arguments):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(unswitched_text(unswitched))
         for record in unswitched:
-            print(f"{record.cell} at {record.corner}: the pilot of {record.arc} does not cross within "
-                  f"{record.doublings} doublings (last window {record.window * 1e9:.4g} ns); recorded in {path}")
+            if record.trouble:
+                print(f"{record.cell} at {record.corner}: {record.trouble}; recorded in {path}")
+            else:
+                print(f"{record.cell} at {record.corner}: the pilot of {record.arc} does not cross within "
+                      f"{record.doublings} doublings (last window {record.window * 1e9:.4g} ns); recorded in {path}")
 
     for line in lines:
         print(f"leakage gmin repeat, {line}{' (open: ' + PENDING_KEY + ')' if missed else ''}")

@@ -12,12 +12,13 @@ class ResultError(Exception):
 
 @dataclass
 class Unswitched:
-    """A cell and corner whose pilot never crossed within its limit."""
+    """A cell and corner whose pilot never crossed within its limit, or whose operating point needed help."""
     cell: str
     corner: str
-    arc: str            # the pilot's family
-    doublings: int
-    window: float       # s, the last window tried
+    arc: str = ""           # the pilot's family
+    doublings: int = 0
+    window: float = 0.0     # s, the last window tried
+    trouble: str = ""       # the log's line, for an operating point that needed stepping or a transient op
 
 
 class NoCrossing(ResultError):

@@ -236,11 +236,14 @@ ss_n40C_0v50. The pairs are listed in ``benches/kit/counterparts.toml``.
 The kit's devices are much weaker at 0.5 V. The pilot of
 sky130_fd_sc_hd__inv_1 at ss_n40C_0v50 starts at 10.1 ms and settles at its
 second doubling in ``make kit``, and a larger kit cell may not settle within
-12 doublings at all. For kit cells the characteriser is therefore run with ``--unswitched
-FILE``. A cell and corner whose pilot does not settle is then written to FILE
-with its arc, the doublings and the last window tried, and left out of that
-corner's Liberty, while the run goes on. Without the option such a pilot is an
-error, as above, and our own cells never take it.
+12 doublings at all. For kit cells the characteriser is therefore run with
+``--unswitched FILE``. A cell and corner whose pilot does not settle is then
+written to FILE with its arc, the doublings and the last window tried, and
+left out of that corner's Liberty, while the run goes on. The same holds for a
+kit cell whose operating point needs gmin or source stepping or a transient
+operating point, as sky130_fd_sc_hd__mux2_1's pilot start did at ss_n40C_0v50
+in ``make kit``, and the record then holds the log's line. Without the option
+either case is an error, as above, and our own cells never take it.
 
 Both cells of a pair then run through the FO4 bench (``characterize/fo4.py``)
 along each of the pair's paths, in one ngspice process a path and corner. A

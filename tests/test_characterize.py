@@ -361,6 +361,24 @@ def test_stepping_failure_refused_with_cell_state_and_corner(root, tmp_path, fak
     assert not (tmp_path / "lib").exists()
 
 
+def test_stepping_failure_recorded_for_a_kit_cell(root, tmp_path, fake_ngspice):
+    fake = fake_ngspice("point l0", "Warning: Dynamic gmin stepping failed")
+    record = tmp_path / "unswitched.toml"
+    result = characterize(root, tmp_path, "rc_buf", path=fake, unswitched=record)
+    assert result.returncode == 0, result.stderr
+    found = tomllib.loads(record.read_text())["unswitched"]
+    assert [(entry["cell"], entry["corner"]) for entry in found] == [("rc_buf", "tt_025C_0v50")]
+    assert "Dynamic gmin stepping failed at the operating point of leakage with !A" in found[0]["trouble"]
+    assert "cell (rc_buf)" not in (tmp_path / "lib" / "probe_tt_025C_0v50.lib").read_text()
+
+
+def test_other_trouble_fails_even_for_a_kit_cell(root, tmp_path, fake_ngspice):
+    fake = fake_ngspice("point l0", "Error: unknown subckt: x1")
+    result = characterize(root, tmp_path, "rc_buf", path=fake, unswitched=tmp_path / "unswitched.toml")
+    assert result.returncode == 1
+    assert "unknown subckt" in result.stderr
+
+
 def test_card_windows_replace_the_old_ones(root, tmp_path):
     cell = library.cell(root / CASES / "cards" / "rc_buf" / "card.toml")
     first = cli.card_with_windows(cell, {"A>Y": [("tt_025C_0v50", 1e-6)]})

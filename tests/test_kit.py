@@ -110,6 +110,17 @@ def test_unswitched_kit_cell_reported_in_place_of_its_figures():
         assert "kit" not in figure and "ratio" not in figure
 
 
+def test_kit_cell_whose_operating_point_needed_stepping(tmp_path):
+    (tmp_path / "unswitched.toml").write_text(
+        f'[[unswitched]]\ncell = "{KIT}"\ncorner = "{SS}"\n'
+        'trouble = "Warning: Dynamic gmin stepping failed at the operating point of leakage with !A"\n')
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / f"on12_{TT}.lib").write_text((CASES / "lib" / f"on12_{TT}.lib").read_text())
+    theirs = compare.kit_side(KIT, tmp_path, {KIT: 3.7536})
+    assert theirs.unswitched == {SS: "not characterised: an operating point needed stepping"}
+    assert TT in theirs.leakage
+
+
 @pytest.mark.parametrize("folder, message", [
     ("missing", "unswitched.toml"),
     ("garbled", "an entry has no 'last_window_ns'"),

@@ -166,6 +166,9 @@ def unswitched_records(path):
     found = {}
     try:
         for entry in table.get("unswitched", []):
+            if "trouble" in entry:
+                found[(entry["cell"], entry["corner"])] = "not characterised: an operating point needed stepping"
+                continue
             found[(entry["cell"], entry["corner"])] = (
                 f"does not switch within {entry['doublings']} doublings "
                 f"(last window {entry['last_window_ns']:.4g} ns)")

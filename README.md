@@ -35,6 +35,7 @@ do not cover (an nfet_01v8_lvt finger under 0.42 um, for example).
 | cell | function | devices, W/L in um | sites | area |
 | --- | --- | --- | --- | --- |
 | on12_inv_1 | Y = !A | nfet_01v8_lvt 0.42/0.35, pfet_01v8 1.50/0.18 | 3 | 5.63 um2 |
+| on12_mux2_1 | X = S ? A1 : A0 | nfet_01v8_lvt 0.42/0.35 (five), pfet_01v8 1.50/0.18 (inverters) and 1.00/0.18 (transmission gates) | 11 | 20.64 um2 |
 | on12_tap_1 | ntap to VPWR, ptap to VGND | none | 1 | 1.88 um2 |
 | on12_fill_1 | wells, implants and rails | none | 1 | 1.88 um2 |
 | on12_fill_2 | wells, implants and rails | none | 2 | 3.75 um2 |
@@ -45,6 +46,15 @@ signoff/on12.toml`. For comparison, sky130_fd_sc_hd__inv_1 is 3.75 um2 on its
 The pins are on li1. A is on track 1 and Y on track 2, and each crosses free
 met1 tracks where an mcon and a met1 landing fit.
 
+on12_mux2_1 is a select inverter, two transmission gates onto an internal
+node and an output buffer of two inverters, in three diffusion strips (select
+inverter, transmission gates, buffer). Each nfet_01v8_lvt at the length rule's
+0.35 um takes 0.63 um along the row, so the five nfets need 4.71 um with the
+narrowest breaks and edge margins, more than the 4.60 um of 10 sites. The cell
+is therefore 11 sites, 1.83 times sky130_fd_sc_hd__mux2_1 (11.26 um2), above
+the plan's bound of 1.5 times. Its pins S, A0, A1 and X are on li1 tracks 0,
+3, 5 and 10.
+
 Gate lengths follow the library's length rule in doc/devices.rst, chosen from
 a table of on and off current against length at the seven corners (`make
 devices`): nfet_01v8_lvt at 0.35 um for pull-downs and the n side of
@@ -53,8 +63,8 @@ pfet_01v8_hvt at 0.15 um for the precharge device. on12_inv_1 is drawn to it,
 from the candidate sizings that `make inverters` draws, extracts, characterises
 and compares with its first drawing and with sky130_fd_sc_hd__inv_1.
 
-The mux, GDI mux, read port, precharge, buffer and tie cells of the plan are
-not drawn yet. They are listed with every other open item in `signoff/pending`.
+The GDI mux, read port, precharge, buffer and tie cells of the plan are not
+drawn yet. They are listed with every other open item in `signoff/pending`.
 
 ## Liberty
 
