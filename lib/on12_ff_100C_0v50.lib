@@ -214,6 +214,7 @@ library (on12_ff_100C_0v50) {
     }
     pin (A0) {
       direction : input;
+      /* rise_capacitance with !A1&!S, fall_capacitance with !A1&!S */
       capacitance : 7.32287;
       rise_capacitance : 7.31206;
       fall_capacitance : 7.32287;
@@ -222,6 +223,7 @@ library (on12_ff_100C_0v50) {
     }
     pin (A1) {
       direction : input;
+      /* rise_capacitance with A0&S, fall_capacitance with !A0&S */
       capacitance : 7.48833;
       rise_capacitance : 7.47979;
       fall_capacitance : 7.48833;
@@ -230,6 +232,7 @@ library (on12_ff_100C_0v50) {
     }
     pin (S) {
       direction : input;
+      /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
       capacitance : 6.37257;
       rise_capacitance : 6.33655;
       fall_capacitance : 6.37257;

@@ -214,6 +214,7 @@ library (on12_fs_100C_0v50) {
     }
     pin (A0) {
       direction : input;
+      /* rise_capacitance with !A1&!S, fall_capacitance with !A1&!S */
       capacitance : 7.33233;
       rise_capacitance : 7.32781;
       fall_capacitance : 7.33233;
@@ -222,6 +223,7 @@ library (on12_fs_100C_0v50) {
     }
     pin (A1) {
       direction : input;
+      /* rise_capacitance with !A0&S, fall_capacitance with !A0&S */
       capacitance : 7.50553;
       rise_capacitance : 7.49578;
       fall_capacitance : 7.50553;
@@ -230,6 +232,7 @@ library (on12_fs_100C_0v50) {
     }
     pin (S) {
       direction : input;
+      /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
       capacitance : 6.1822;
       rise_capacitance : 6.1822;
       fall_capacitance : 6.17121;

@@ -214,6 +214,7 @@ library (on12_fs_n40C_0v50) {
     }
     pin (A0) {
       direction : input;
+      /* rise_capacitance with A1&!S, fall_capacitance with A1&!S */
       capacitance : 6.27438;
       rise_capacitance : 6.27438;
       fall_capacitance : 6.27404;
@@ -222,6 +223,7 @@ library (on12_fs_n40C_0v50) {
     }
     pin (A1) {
       direction : input;
+      /* rise_capacitance with !A0&S, fall_capacitance with A0&S */
       capacitance : 6.4394;
       rise_capacitance : 6.43876;
       fall_capacitance : 6.4394;
@@ -230,6 +232,7 @@ library (on12_fs_n40C_0v50) {
     }
     pin (S) {
       direction : input;
+      /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
       capacitance : 5.48932;
       rise_capacitance : 5.48932;
       fall_capacitance : 5.48684;

@@ -214,6 +214,7 @@ library (on12_sf_100C_0v50) {
     }
     pin (A0) {
       direction : input;
+      /* rise_capacitance with !A1&!S, fall_capacitance with A1&!S */
       capacitance : 7.17804;
       rise_capacitance : 7.17675;
       fall_capacitance : 7.17804;
@@ -222,6 +223,7 @@ library (on12_sf_100C_0v50) {
     }
     pin (A1) {
       direction : input;
+      /* rise_capacitance with A0&S, fall_capacitance with !A0&S */
       capacitance : 7.36507;
       rise_capacitance : 7.33984;
       fall_capacitance : 7.36507;
@@ -230,6 +232,7 @@ library (on12_sf_100C_0v50) {
     }
     pin (S) {
       direction : input;
+      /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
       capacitance : 6.11087;
       rise_capacitance : 6.11087;
       fall_capacitance : 6.09612;

@@ -214,6 +214,7 @@ library (on12_sf_n40C_0v50) {
     }
     pin (A0) {
       direction : input;
+      /* rise_capacitance with A1&!S, fall_capacitance with !A1&!S */
       capacitance : 6.52432;
       rise_capacitance : 6.52432;
       fall_capacitance : 6.5242;
@@ -222,6 +223,7 @@ library (on12_sf_n40C_0v50) {
     }
     pin (A1) {
       direction : input;
+      /* rise_capacitance with A0&S, fall_capacitance with !A0&S */
       capacitance : 6.77128;
       rise_capacitance : 6.69192;
       fall_capacitance : 6.77128;
@@ -230,6 +232,7 @@ library (on12_sf_n40C_0v50) {
     }
     pin (S) {
       direction : input;
+      /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
       capacitance : 5.72639;
       rise_capacitance : 5.72639;
       fall_capacitance : 5.722;

@@ -226,6 +226,7 @@ library (on12_ss_n40C_0v50) {
     }
     pin (A0) {
       direction : input;
+      /* rise_capacitance with A1&!S, fall_capacitance with A1&!S */
       capacitance : 6.39632;
       rise_capacitance : 6.39632;
       fall_capacitance : 6.39342;
@@ -234,6 +235,7 @@ library (on12_ss_n40C_0v50) {
     }
     pin (A1) {
       direction : input;
+      /* rise_capacitance with A0&S, fall_capacitance with !A0&S */
       capacitance : 6.56263;
       rise_capacitance : 6.56263;
       fall_capacitance : 6.56203;
@@ -242,6 +244,7 @@ library (on12_ss_n40C_0v50) {
     }
     pin (S) {
       direction : input;
+      /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
       capacitance : 5.4585;
       rise_capacitance : 5.4584;
       fall_capacitance : 5.4585;

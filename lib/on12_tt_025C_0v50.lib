@@ -226,6 +226,7 @@ library (on12_tt_025C_0v50) {
     }
     pin (A0) {
       direction : input;
+      /* rise_capacitance with A1&!S, fall_capacitance with !A1&!S */
       capacitance : 6.66995;
       rise_capacitance : 6.66526;
       fall_capacitance : 6.66995;
@@ -234,6 +235,7 @@ library (on12_tt_025C_0v50) {
     }
     pin (A1) {
       direction : input;
+      /* rise_capacitance with A0&S, fall_capacitance with A0&S */
       capacitance : 6.83593;
       rise_capacitance : 6.83593;
       fall_capacitance : 6.83484;
@@ -242,6 +244,7 @@ library (on12_tt_025C_0v50) {
     }
     pin (S) {
       direction : input;
+      /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
       capacitance : 5.74534;
       rise_capacitance : 5.74534;
       fall_capacitance : 5.74528;
