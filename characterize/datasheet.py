@@ -120,7 +120,11 @@ def devices(card):
     entries = card.get("device", [])
     if not entries:
         raise DatasheetError(f"{card['name']}: the card lists no device")
-    return ", ".join(f"{entry['model']} {entry['w']:g}/{entry['l']:g}" for entry in entries)
+    counts = {}
+    for entry in entries:
+        key = f"{entry['model']} {entry['w']:g}/{entry['l']:g}"
+        counts[key] = counts.get(key, 0) + 1
+    return ", ".join(key if count == 1 else f"{key} ({count})" for key, count in counts.items())
 
 
 def cell_tables(name, card, libraries, corners, vdd, search, load):

@@ -88,6 +88,13 @@ def test_garbled_liberty(tmp_path):
         datasheet.read_liberty(path)
 
 
+def test_like_devices_counted_once():
+    card = {"name": "cell", "device": [
+        {"model": "nfet_01v8_lvt", "w": 0.42, "l": 0.35}, {"model": "pfet_01v8", "w": 1.5, "l": 0.18},
+        {"model": "nfet_01v8_lvt", "w": 0.42, "l": 0.35}, {"model": "pfet_01v8", "w": 1.0, "l": 0.18}]}
+    assert datasheet.devices(card) == "nfet_01v8_lvt 0.42/0.35 (2), pfet_01v8 1.5/0.18, pfet_01v8 1/0.18"
+
+
 def test_card_without_devices(libraries):
     card = {key: value for key, value in CARD.items() if key != "device"}
     with pytest.raises(datasheet.DatasheetError, match="no device"):
