@@ -63,6 +63,13 @@ def frame(cell, rules, sites, kind="logic", hvtp=False, npc=False):
     return width
 
 
+def logic_cell(rules, card):
+    """A logic cell framed from its card: the layout, the cell, its width and its devices by name."""
+    layout, cell = new_cell(rules, card["name"])
+    width = frame(cell, rules, card["sites"], kind="logic", npc=True)
+    return layout, cell, width, {device["name"]: device for device in card["device"]}
+
+
 def power_pins(cell, rules, width):
     layout = cell.layout()
     half = rules["rails"]["width"] / 2

@@ -9,11 +9,9 @@ CARD = tomllib.loads((Path(__file__).parent / "card.toml").read_text())
 
 
 def build(rules, card=CARD):
-    layout, cell = template.new_cell(rules, card["name"])
+    layout, cell, width, devices = template.logic_cell(rules, card)
     sites = card["sites"]
-    width = template.frame(cell, rules, sites, kind="logic", npc=True)
     regions = rules["regions"]
-    devices = {device["name"]: device for device in card["device"]}
     nfet, pfet = devices["MN"], devices["MP"]
     contact_y = regions["poly_contact_y"]
 

@@ -97,11 +97,9 @@ def gate_contact(cell, rules, n, p, index, x):
 
 
 def build(rules, card=CARD):
-    layout, cell = template.new_cell(rules, card["name"])
+    layout, cell, width, devices = template.logic_cell(rules, card)
     sites = card["sites"]
-    width = template.frame(cell, rules, sites, kind="logic", npc=True)
     regions = rules["regions"]
-    devices = {device["name"]: device for device in card["device"]}
     draw = Drawing(cell, rules)
     half, space = draw.half, rules.kit("li.3")
     contact_y = regions["poly_contact_y"]
