@@ -16,7 +16,7 @@ DEVICE_SOURCES := benches/devices/table.py benches/devices/devices.toml $(wildca
 	characterize/settings.toml rules/on12.toml signoff/on12.toml signoff/on12.limits.toml
 
 .PHONY: all gds lef extract lib verilog views qa decks devices devices-doc inverters supply kit fo4-supply datasheet \
-	datasheet-doc signoff test clean
+	datasheet-doc mux-sizing signoff test clean
 .DELETE_ON_ERROR:
 
 all: gds lef lib verilog
@@ -161,6 +161,14 @@ build/kit/fo4_supply.png: benches/kit/supply.py build/kit/characterized build/li
 	rm -rf build/kit/supply
 	$(RUN) benches/kit/supply.py
 
+# on12_mux2_1 sizing candidates at the seven corners, one ngspice run per corner
+mux-sizing: build/mux2/results.md
+
+build/mux2/results.md: benches/mux2/sizing.py benches/mux2/candidates.toml characterize/ngspice.py characterize/library.py \
+		characterize/settings.toml signoff/on12.toml signoff/on12.limits.toml | $(PYTHON)
+	rm -rf build/mux2
+	$(RUN) benches/mux2/sizing.py --out build/mux2
+
 signoff: all decks inverters
 	signoff run signoff/on12.toml
 
@@ -169,4 +177,4 @@ test: | $(PYTHON)
 
 clean:
 	rm -rf build/gds build/lef build/extracted build/lib build/cards build/characterize build/verilog build/qa build/decks \
-		build/devices build/inverters build/supply build/kit build/datasheet
+		build/devices build/inverters build/supply build/kit build/datasheet build/mux2
