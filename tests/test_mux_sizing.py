@@ -113,7 +113,7 @@ def test_committed_candidates_load():
 
 def printed_case():
     bench = sizing.load(CASES / "one.toml", corners=[TYPICAL])
-    text = (CASES / "printed_tt.log").read_text()
+    text = (CASES / "printed_tt.txt").read_text()
     return bench, text
 
 
