@@ -72,6 +72,18 @@ The DC transfer curve of on12_inv_1, traced in the same run, gives the same
 figure as the transient search at every corner (the last column of its
 table), and a test holds the two within 20 mV.
 
+Transmission-gate mux
+---------------------
+
+on12_mux2_1 passes A0 or A1 to an internal node through a transmission gate
+and restores it with two inverters sized as on12_inv_1, so its output inverter
+sets its lowest supply at the same corners and to the same figures as
+on12_inv_1. Its pass inputs are the end of the read bus in the block, and the
+off current of a transmission gate from A0 or A1 per corner is in the account
+of its sizing bench (``make mux-sizing``). The Liberty gives a pass input's
+capacitance with its path on into the cell's own buffer, and names the select
+state that each figure was taken in.
+
 Against the kit
 ---------------
 
@@ -85,8 +97,11 @@ speed grows as VDD falls. In the FO4 sweep of ``make fo4-supply`` at
 tt_025C_0v50 the kit's inverter is 6.9 times slower at 0.5 V and 62 times
 slower at 0.2 V.
 
-The kit's mux2_1 (for on12_mux2_1 and on12_gdimux2_1), ebufn_1 (for
-on12_rdtg_1), buf_2 and conb_1 are compared once their on12 cells are drawn,
+on12_mux2_1 is compared with sky130_fd_sc_hd__mux2_1 along A0 and along S. At
+ss_n40C_0v50 the kit's mux2_1 could not be characterised, because one of its
+operating points needed gmin stepping, and the table says so in place of its
+figures. The kit's ebufn_1 (for on12_rdtg_1), buf_2 and conb_1, and mux2_1
+once more for on12_gdimux2_1, are compared once their on12 cells are drawn,
 and each stands in ``signoff/pending`` until then. Each mux will have its
 FO4 delay, energy a cycle and leakage energy per FO4 delay along two paths,
 from A0 to X and from S to X, beside its area and leakage.
@@ -243,7 +258,7 @@ on12_mux2_1
      - area um2
      - lowest working supply
    * - X = (A0&!S)|(A1&S)
-     - nfet_01v8_lvt 0.42/0.35 (5), pfet_01v8 1.5/0.18 (3), pfet_01v8 1/0.18 (2)
+     - nfet_01v8_lvt 0.42/0.35 (5), pfet_01v8 1.5/0.18 (3), pfet_01v8 0.42/0.18 (2)
      - 11
      - 20.645
      - 0.27 V at sf_n40C_0v50
@@ -265,192 +280,192 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
    * - tt_025C_0v50
      - A0 to X
      - 224.3
-     - 436
-     - 372.2
-     - 147.7
-     - 33.58
+     - 482.2
+     - 371
+     - 147.8
+     - 33.67
      - 2.38
      - 0.277 to 0.289
    * - tt_025C_0v50
      - A1 to X
      - 224.3
-     - 437.7
-     - 369.6
-     - 147.7
-     - 33.63
-     - 2.39
+     - 484.5
+     - 369
+     - 147.9
+     - 33.5
+     - 2.38
      - 0.277 to 0.289
    * - tt_025C_0v50
      - S to X
      - 224.3
-     - 504.8
-     - 552.1
-     - 147.7
-     - 33.6
-     - 4.53
+     - 593.9
+     - 535.2
+     - 147.8
+     - 33.58
+     - 4.37
      - 0.277 to 0.289
    * - ss_n40C_0v50
      - A0 to X
      - 3.014e+04
-     - 5.261e+04
-     - 4.521e+04
+     - 5.773e+04
+     - 4.517e+04
      - 1.996e+04
-     - 3339
+     - 3336
      - 2.35
-     - 7.81e-05 to 0.000139
+     - 7.81e-05 to 0.000137
    * - ss_n40C_0v50
      - A1 to X
      - 3.014e+04
-     - 5.275e+04
-     - 4.512e+04
+     - 5.795e+04
+     - 4.509e+04
      - 1.996e+04
-     - 3348
+     - 3369
      - 2.35
-     - 7.81e-05 to 0.000139
+     - 7.81e-05 to 0.000137
    * - ss_n40C_0v50
      - S to X
      - 3.014e+04
-     - 6.098e+04
-     - 6.813e+04
+     - 7.124e+04
+     - 6.621e+04
      - 1.996e+04
-     - 3323
-     - 4.42
-     - 7.81e-05 to 0.000139
+     - 3367
+     - 4.26
+     - 7.81e-05 to 0.000137
    * - ff_100C_0v50
      - A0 to X
-     - 5.96
-     - 14.6
-     - 13.47
-     - 3.967
-     - 1.958
+     - 5.961
+     - 16.3
+     - 13.35
+     - 3.982
+     - 1.963
      - 2.51
-     - 229 to 415
+     - 229 to 414
    * - ff_100C_0v50
      - A1 to X
-     - 5.96
-     - 14.74
-     - 13.24
-     - 3.967
-     - 1.958
-     - 2.52
-     - 229 to 415
+     - 5.961
+     - 16.44
+     - 13.15
+     - 3.982
+     - 1.964
+     - 2.51
+     - 229 to 414
    * - ff_100C_0v50
      - S to X
-     - 5.96
-     - 17.7
-     - 18.77
-     - 3.966
-     - 1.964
-     - 3.71
-     - 229 to 415
+     - 5.961
+     - 19.68
+     - 18.14
+     - 3.983
+     - 1.959
+     - 3.58
+     - 229 to 414
    * - sf_n40C_0v50
      - A0 to X
-     - 7.533e+04
-     - 5.814e+04
-     - 8.974e+04
-     - 4.964e+04
-     - 7111
-     - 2.31
+     - 7.532e+04
+     - 5.779e+04
+     - 8.977e+04
+     - 4.967e+04
+     - 7136
+     - 2.32
      - 0.00364 to 0.00728
    * - sf_n40C_0v50
      - A1 to X
-     - 7.533e+04
-     - 5.879e+04
-     - 8.967e+04
-     - 4.965e+04
-     - 7139
+     - 7.532e+04
+     - 5.841e+04
+     - 8.969e+04
+     - 4.968e+04
+     - 7168
      - 2.31
      - 0.00364 to 0.00728
    * - sf_n40C_0v50
      - S to X
-     - 7.533e+04
-     - 1.311e+05
-     - 1.275e+05
-     - 4.945e+04
-     - 7148
-     - 4.35
+     - 7.532e+04
+     - 1.623e+05
+     - 1.243e+05
+     - 4.953e+04
+     - 7139
+     - 4.18
      - 0.00364 to 0.00728
    * - fs_n40C_0v50
      - A0 to X
      - 2165
-     - 4505
-     - 4124
+     - 3787
+     - 4077
      - 1416
      - 366.8
-     - 2.32
-     - 0.000576 to 0.00105
+     - 2.33
+     - 0.000578 to 0.00105
    * - fs_n40C_0v50
      - A1 to X
      - 2165
-     - 4521
-     - 4073
+     - 3798
+     - 4037
      - 1416
-     - 368.3
-     - 2.32
-     - 0.000576 to 0.00105
+     - 368.4
+     - 2.33
+     - 0.000578 to 0.00105
    * - fs_n40C_0v50
      - S to X
      - 2165
-     - 5070
-     - 5916
+     - 4266
+     - 5709
      - 1416
-     - 367.9
-     - 3.38
-     - 0.000576 to 0.00105
+     - 368.4
+     - 3.29
+     - 0.000578 to 0.00105
    * - sf_100C_0v50
      - A0 to X
-     - 35.06
-     - 62.9
-     - 54.72
-     - 23.34
-     - 5.969
+     - 35.08
+     - 79.67
+     - 54.84
+     - 23.62
+     - 5.963
      - 2.49
-     - 36.2 to 52.2
+     - 36.2 to 51.6
    * - sf_100C_0v50
      - A1 to X
-     - 35.06
-     - 63.27
-     - 54.41
-     - 23.34
-     - 5.975
+     - 35.08
+     - 80.42
+     - 54.52
+     - 23.62
+     - 5.988
      - 2.49
-     - 36.2 to 52.2
+     - 36.2 to 51.6
    * - sf_100C_0v50
      - S to X
-     - 35.06
-     - 80.59
-     - 82.49
-     - 23.33
-     - 5.919
-     - 4.66
-     - 36.2 to 52.2
+     - 35.08
+     - 117.8
+     - 80.05
+     - 23.61
+     - 5.974
+     - 4.49
+     - 36.2 to 51.6
    * - fs_100C_0v50
      - A0 to X
      - 13.96
-     - 28.75
-     - 31.12
-     - 4.196
-     - 9.372
-     - 2.5
-     - 249 to 496
-   * - fs_100C_0v50
-     - A1 to X
-     - 13.96
-     - 29.11
-     - 30.95
-     - 4.204
-     - 9.373
+     - 28.84
+     - 30.31
+     - 4.229
+     - 9.371
      - 2.51
-     - 249 to 496
+     - 249 to 495
+   * - fs_100C_0v50
+     - A1 to X
+     - 13.96
+     - 29.07
+     - 30.17
+     - 4.23
+     - 9.367
+     - 2.51
+     - 249 to 495
    * - fs_100C_0v50
      - S to X
      - 13.96
-     - 42.5
-     - 37.04
-     - 4.192
-     - 9.369
-     - 2.21
-     - 249 to 496
+     - 41.58
+     - 35.85
+     - 4.233
+     - 9.37
+     - 2.2
+     - 249 to 495
 
 Lowest working supply (make supply):
 
@@ -462,25 +477,25 @@ Lowest working supply (make supply):
      - first failing supply V
    * - tt_025C_0v50
      - 0.08
-     - 0.07: X with !A0&A1&S is 62.8 mV, 7.2 mV from its rail against 7.0 mV, 20 delays (3.007e+07 ns) after the edge
+     - 0.07: X with !A0&A1&S is 62.9 mV, 7.1 mV from its rail against 7.0 mV, 20 delays (2.929e+07 ns) after the edge
    * - ss_n40C_0v50
      - 0.13
-     - 0.12: X with !A0&A1&S is 105.5 mV, 14.5 mV from its rail against 12.0 mV, 20 delays (9.02e+10 ns) after the edge
+     - 0.12: X with !A0&A1&S is 105.5 mV, 14.5 mV from its rail against 12.0 mV, 20 delays (8.659e+10 ns) after the edge
    * - ff_100C_0v50
      - 0.14
-     - 0.13: X with !A0&!A1&S is 17.0 mV, 17.0 mV from its rail against 13.0 mV, 20 delays (5.514e+04 ns) after the edge
+     - 0.13: X with !A0&!A1&S is 17.0 mV, 17.0 mV from its rail against 13.0 mV, 20 delays (5.656e+04 ns) after the edge
    * - sf_n40C_0v50
      - 0.27
-     - 0.26: X with !A0&A1&S is 231.0 mV, 29.0 mV from its rail against 26.0 mV, 20 delays (3.312e+09 ns) after the edge
+     - 0.26: X with !A0&A1&S is 231.0 mV, 29.0 mV from its rail against 26.0 mV, 20 delays (3.679e+09 ns) after the edge
    * - fs_n40C_0v50
      - 0.09
-     - 0.08: X with !A0&!A1&S is 11.7 mV, 11.7 mV from its rail against 8.0 mV, 20 delays (1.566e+10 ns) after the edge
+     - 0.08: X with !A0&!A1&S is 11.7 mV, 11.7 mV from its rail against 8.0 mV, 20 delays (1.649e+10 ns) after the edge
    * - sf_100C_0v50
      - 0.13
-     - 0.12: X with !A0&A1&S is 105.6 mV, 14.4 mV from its rail against 12.0 mV, 20 delays (2.513e+05 ns) after the edge
+     - 0.12: X with !A0&A1&S is 105.2 mV, 14.8 mV from its rail against 12.0 mV, 20 delays (2.771e+05 ns) after the edge
    * - fs_100C_0v50
      - 0.25
-     - 0.24: X with !A0&!A1&S is 33.6 mV, 33.6 mV from its rail against 24.0 mV, 20 delays (8.569e+04 ns) after the edge
+     - 0.24: X with !A0&!A1&S is 33.6 mV, 33.6 mV from its rail against 24.0 mV, 20 delays (8.46e+04 ns) after the edge
 
 Against sky130_fd_sc_hd (make kit):
 
@@ -598,133 +613,133 @@ on12_mux2_1 against sky130_fd_sc_hd__mux2_1
      - lib, kit-lef
    * - leakage, average over input states (pW)
      - tt_025C_0v50
-     - 0.2829
+     - 0.2828
      - 0.01195
-     - 23.68
+     - 23.67
      - lib, kit-lib
    * - FO4 delay from A0 to X, mean of rise and fall (ns)
      - tt_025C_0v50
-     - 786.2
+     - 733.4
      - 4154
-     - 0.1893
+     - 0.1766
      - fo4, fo4
    * - FO4 delay from A0 to X, output rising (ns)
      - tt_025C_0v50
-     - 1261
+     - 1164
      - 3795
-     - 0.3322
+     - 0.3068
      - fo4, fo4
    * - FO4 delay from A0 to X, output falling (ns)
      - tt_025C_0v50
-     - 311.6
+     - 302.5
      - 4512
-     - 0.06905
+     - 0.06703
      - fo4, fo4
    * - energy per cycle from A0 to X (fJ)
      - tt_025C_0v50
-     - 8.306
+     - 7.515
      - 2.961
-     - 2.805
+     - 2.538
      - fo4, fo4
    * - leakage energy per FO4 delay from A0 to X (fJ)
      - tt_025C_0v50
-     - 0.0002224
+     - 0.0002074
      - 4.963e-05
-     - 4.482
+     - 4.179
      - lib and fo4, kit-lib and fo4
    * - FO4 delay from S to X, mean of rise and fall (ns)
      - tt_025C_0v50
-     - 795.6
+     - 796.5
      - 6313
-     - 0.126
+     - 0.1262
      - fo4, fo4
    * - FO4 delay from S to X, output rising (ns)
      - tt_025C_0v50
-     - 1108
-     - 7186
-     - 0.1541
+     - 1129
+     - 7185
+     - 0.1572
      - fo4, fo4
    * - FO4 delay from S to X, output falling (ns)
      - tt_025C_0v50
-     - 483.5
+     - 463.7
      - 5440
-     - 0.08888
+     - 0.08524
      - fo4, fo4
    * - energy per cycle from S to X (fJ)
      - tt_025C_0v50
-     - 9.276
+     - 8.735
      - 5.652
-     - 1.641
+     - 1.545
      - fo4, fo4
    * - leakage energy per FO4 delay from S to X (fJ)
      - tt_025C_0v50
-     - 0.0002251
-     - 7.543e-05
-     - 2.985
+     - 0.0002253
+     - 7.542e-05
+     - 2.987
      - lib and fo4, kit-lib and fo4
    * - leakage, average over input states (pW)
      - ss_n40C_0v50
-     - 0.0001084
+     - 0.0001076
      - not characterised: an operating point needed stepping
      - none
      - lib, kit-lib
    * - FO4 delay from A0 to X, mean of rise and fall (ns)
      - ss_n40C_0v50
-     - 9.492e+04
+     - 8.755e+04
      - not characterised: an operating point needed stepping
      - none
      - fo4, kit-lib
    * - FO4 delay from A0 to X, output rising (ns)
      - ss_n40C_0v50
-     - 1.597e+05
+     - 1.453e+05
      - not characterised: an operating point needed stepping
      - none
      - fo4, kit-lib
    * - FO4 delay from A0 to X, output falling (ns)
      - ss_n40C_0v50
-     - 3.01e+04
+     - 2.98e+04
      - not characterised: an operating point needed stepping
      - none
      - fo4, kit-lib
    * - energy per cycle from A0 to X (fJ)
      - ss_n40C_0v50
-     - 7.998
+     - 7.224
      - not characterised: an operating point needed stepping
      - none
      - fo4, kit-lib
    * - leakage energy per FO4 delay from A0 to X (fJ)
      - ss_n40C_0v50
-     - 1.029e-05
+     - 9.417e-06
      - not characterised: an operating point needed stepping
      - none
      - lib and fo4, kit-lib
    * - FO4 delay from S to X, mean of rise and fall (ns)
      - ss_n40C_0v50
-     - 9.022e+04
+     - 9.061e+04
      - not characterised: an operating point needed stepping
      - none
      - fo4, kit-lib
    * - FO4 delay from S to X, output rising (ns)
      - ss_n40C_0v50
-     - 1.282e+05
+     - 1.311e+05
      - not characterised: an operating point needed stepping
      - none
      - fo4, kit-lib
    * - FO4 delay from S to X, output falling (ns)
      - ss_n40C_0v50
-     - 5.223e+04
+     - 5.016e+04
      - not characterised: an operating point needed stepping
      - none
      - fo4, kit-lib
    * - energy per cycle from S to X (fJ)
      - ss_n40C_0v50
-     - 9.016
+     - 8.495
      - not characterised: an operating point needed stepping
      - none
      - fo4, kit-lib
    * - leakage energy per FO4 delay from S to X (fJ)
      - ss_n40C_0v50
-     - 9.782e-06
+     - 9.745e-06
      - not characterised: an operating point needed stepping
      - none
      - lib and fo4, kit-lib

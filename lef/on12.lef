@@ -189,7 +189,7 @@ MACRO on12_mux2_1
       RECT 4.085 0.085 4.255 0.715 ;
       RECT 0.805 0.385 1.000 0.715 ;
       RECT 1.355 0.385 1.525 0.715 ;
-      RECT 1.985 0.385 2.155 3.785 ;
+      RECT 1.985 0.385 2.155 3.735 ;
       RECT 2.615 0.385 2.785 0.715 ;
       RECT 3.455 0.385 3.625 1.865 ;
       RECT 4.715 0.385 4.745 0.715 ;
@@ -201,7 +201,7 @@ MACRO on12_mux2_1
       RECT 4.400 1.365 4.570 1.865 ;
       RECT 0.830 1.695 1.000 2.355 ;
       RECT 1.695 1.865 1.815 2.035 ;
-      RECT 2.445 1.865 2.615 3.785 ;
+      RECT 2.445 1.865 2.615 3.735 ;
       RECT 3.455 1.865 4.570 2.035 ;
       RECT 3.455 2.035 3.625 2.355 ;
       RECT 0.260 2.355 0.430 3.995 ;
@@ -209,7 +209,7 @@ MACRO on12_mux2_1
       RECT 3.455 2.355 3.795 3.705 ;
       RECT 4.085 2.355 4.255 3.995 ;
       RECT 4.545 2.355 4.745 3.705 ;
-      RECT 1.525 2.465 1.695 3.785 ;
+      RECT 1.525 2.465 1.695 3.735 ;
       RECT 0.000 3.995 5.060 4.165 ;
     LAYER met1 ;
       RECT 1.925 0.735 2.215 0.780 ;

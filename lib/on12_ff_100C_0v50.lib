@@ -171,38 +171,38 @@ library (on12_ff_100C_0v50) {
   }
   cell (on12_mux2_1) {
     area : 20.6448;
-    cell_leakage_power : 322.089;
+    cell_leakage_power : 321.793;
     leakage_power () {
       when : "!A0&!A1&!S";
-      value : 230.846;
+      value : 230.261;
     }
     leakage_power () {
       when : "!A0&!A1&S";
-      value : 414.944;
+      value : 414.358;
     }
     leakage_power () {
       when : "!A0&A1&!S";
-      value : 230.093;
+      value : 229.793;
     }
     leakage_power () {
       when : "!A0&A1&S";
-      value : 414.3;
+      value : 414.001;
     }
     leakage_power () {
       when : "A0&!A1&!S";
-      value : 230.203;
+      value : 229.903;
     }
     leakage_power () {
       when : "A0&!A1&S";
-      value : 414.19;
+      value : 413.891;
     }
     leakage_power () {
       when : "A0&A1&!S";
-      value : 229.019;
+      value : 229.02;
     }
     leakage_power () {
       when : "A0&A1&S";
-      value : 413.117;
+      value : 413.118;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -214,28 +214,28 @@ library (on12_ff_100C_0v50) {
     }
     pin (A0) {
       direction : input;
-      /* rise_capacitance with !A1&!S, fall_capacitance with !A1&!S */
-      capacitance : 7.32287;
-      rise_capacitance : 7.31206;
-      fall_capacitance : 7.32287;
+      /* rise_capacitance with !A1&!S, fall_capacitance with A1&!S */
+      capacitance : 6.40133;
+      rise_capacitance : 6.38606;
+      fall_capacitance : 6.40133;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
-      /* rise_capacitance with A0&S, fall_capacitance with !A0&S */
-      capacitance : 7.48833;
-      rise_capacitance : 7.47979;
-      fall_capacitance : 7.48833;
+      /* rise_capacitance with A0&S, fall_capacitance with A0&S */
+      capacitance : 6.56204;
+      rise_capacitance : 6.55813;
+      fall_capacitance : 6.56204;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 6.37257;
-      rise_capacitance : 6.33655;
-      fall_capacitance : 6.37257;
+      capacitance : 5.89734;
+      rise_capacitance : 5.89734;
+      fall_capacitance : 5.84316;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -250,60 +250,60 @@ library (on12_ff_100C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("0.745053, 5.96042, 23.8417");
+          index_1 ("0.745139, 5.96111, 23.8444");
           index_2 ("0.5, 3, 16");
           values ( \
-            "10.3863, 11.9645, 19.8205", \
-            "13.0274, 14.601, 22.4537", \
-            "23.8743, 25.44, 33.2791" \
+            "12.4452, 14.0254, 21.8802", \
+            "14.7187, 16.295, 24.1473", \
+            "25.1859, 26.7584, 34.5943" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("0.745053, 5.96042, 23.8417");
+          index_1 ("0.745139, 5.96111, 23.8444");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.90376, 3.96528, 14.901", \
-            "1.90426, 3.96659, 14.9008", \
-            "1.91708, 3.97635, 14.9017" \
+            "1.93599, 3.98144, 14.9029", \
+            "1.94288, 3.98154, 14.9025", \
+            "1.94236, 3.98992, 14.904" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("0.745053, 5.96042, 23.8417");
+          index_1 ("0.745139, 5.96111, 23.8444");
           index_2 ("0.5, 3, 16");
           values ( \
-            "9.84221, 10.7201, 14.0904", \
-            "12.5872, 13.4652, 16.8342", \
-            "23.3665, 24.2367, 27.6057" \
+            "9.64569, 10.5254, 13.8934", \
+            "12.4762, 13.3549, 16.7228", \
+            "23.2797, 24.1506, 27.522" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("0.745053, 5.96042, 23.8417");
+          index_1 ("0.745139, 5.96111, 23.8444");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.26409, 1.95496, 5.75243", \
-            "1.27157, 1.95806, 5.75439", \
-            "1.28792, 1.97987, 5.76372" \
+            "1.26376, 1.95433, 5.75292", \
+            "1.27068, 1.96324, 5.75507", \
+            "1.28672, 1.9796, 5.7648" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
         rise_power (energy_template) {
-          index_1 ("0.745053, 5.96042, 23.8417");
+          index_1 ("0.745139, 5.96111, 23.8444");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0579679, -0.0451244, -0.0277694", \
-            "-0.0856428, -0.0714009, -0.0522009", \
-            "-0.097102, -0.0841235, -0.0692535" \
+            "0.112561, 0.125767, 0.13937", \
+            "0.0915345, 0.104108, 0.12378", \
+            "0.0843466, 0.0978091, 0.113036" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("0.745053, 5.96042, 23.8417");
+          index_1 ("0.745139, 5.96111, 23.8444");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.83547, 1.85713, 1.88526", \
-            "1.81646, 1.83254, 1.861", \
-            "1.81902, 1.83528, 1.85792" \
+            "1.65569, 1.67769, 1.70925", \
+            "1.63525, 1.65624, 1.67956", \
+            "1.64002, 1.65587, 1.67971" \
           );
         }
       }
@@ -312,60 +312,60 @@ library (on12_ff_100C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("0.745051, 5.9604, 23.8416");
+          index_1 ("0.745128, 5.96102, 23.8441");
           index_2 ("0.5, 3, 16");
           values ( \
-            "10.6641, 12.2405, 20.0972", \
-            "13.1693, 14.7436, 22.5948", \
-            "23.9666, 25.5325, 33.3703" \
+            "12.7469, 14.3273, 22.1811", \
+            "14.8636, 16.4393, 24.2909", \
+            "25.2811, 26.8527, 34.6899" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("0.745051, 5.9604, 23.8416");
+          index_1 ("0.745128, 5.96102, 23.8441");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.90317, 3.96535, 14.9011", \
-            "1.90214, 3.96698, 14.9014", \
-            "1.9067, 3.97224, 14.9006" \
+            "1.93877, 3.98158, 14.9029", \
+            "1.93845, 3.98239, 14.9031", \
+            "1.948, 3.9862, 14.904" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("0.745051, 5.9604, 23.8416");
+          index_1 ("0.745128, 5.96102, 23.8441");
           index_2 ("0.5, 3, 16");
           values ( \
-            "9.32762, 10.207, 13.577", \
-            "12.3638, 13.2435, 16.6107", \
-            "23.2826, 24.154, 27.523" \
+            "9.18013, 10.0597, 13.4267", \
+            "12.2731, 13.1512, 16.5187", \
+            "23.1985, 24.0772, 27.4469" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("0.745051, 5.9604, 23.8416");
+          index_1 ("0.745128, 5.96102, 23.8441");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.26338, 1.95343, 5.75312", \
-            "1.27385, 1.95799, 5.7555", \
-            "1.29304, 1.98594, 5.76513" \
+            "1.26434, 1.9527, 5.75303", \
+            "1.27247, 1.964, 5.75518", \
+            "1.28422, 1.98819, 5.76329" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
         rise_power (energy_template) {
-          index_1 ("0.745051, 5.9604, 23.8416");
+          index_1 ("0.745128, 5.96102, 23.8441");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.149766, 0.163846, 0.180531", \
-            "0.125473, 0.139235, 0.15858", \
-            "0.113387, 0.127409, 0.142339" \
+            "0.309259, 0.322613, 0.334956", \
+            "0.29037, 0.302958, 0.322675", \
+            "0.283368, 0.29488, 0.311598" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("0.745051, 5.9604, 23.8416");
+          index_1 ("0.745128, 5.96102, 23.8441");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.63009, 1.65275, 1.68052", \
-            "1.60693, 1.62872, 1.65137", \
-            "1.61348, 1.62963, 1.65236" \
+            "1.46427, 1.4863, 1.51745", \
+            "1.44067, 1.46187, 1.48475", \
+            "1.44446, 1.46012, 1.48384" \
           );
         }
       }
@@ -374,60 +374,60 @@ library (on12_ff_100C_0v50) {
         timing_sense : non_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("0.745044, 5.96036, 23.8414");
+          index_1 ("0.745144, 5.96115, 23.8446");
           index_2 ("0.5, 3, 16");
           values ( \
-            "12.8701, 14.4428, 22.3007", \
-            "16.1289, 17.7032, 25.5596", \
-            "26.6204, 28.1959, 36.0501" \
+            "14.9395, 16.5174, 24.3712", \
+            "18.1025, 19.6799, 27.5336", \
+            "28.4927, 30.0714, 37.922" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("0.745044, 5.96036, 23.8414");
+          index_1 ("0.745144, 5.96115, 23.8446");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.90354, 3.96545, 14.9012", \
-            "1.90321, 3.96592, 14.9008", \
-            "1.91028, 3.97467, 14.902" \
+            "1.9346, 3.98143, 14.9027", \
+            "1.93983, 3.98299, 14.9028", \
+            "1.9374, 3.98896, 14.9038" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("0.745044, 5.96036, 23.8414");
+          index_1 ("0.745144, 5.96115, 23.8446");
           index_2 ("0.5, 3, 16");
           values ( \
-            "15.0095, 15.8841, 19.2527", \
-            "17.8886, 18.7671, 22.1365", \
-            "28.0758, 28.9555, 32.3238" \
+            "14.3744, 15.2531, 18.6197", \
+            "17.258, 18.1354, 21.5044", \
+            "27.3471, 28.2277, 31.5966" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("0.745044, 5.96036, 23.8414");
+          index_1 ("0.745144, 5.96115, 23.8446");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.26484, 1.95577, 5.75337", \
-            "1.27093, 1.96406, 5.755", \
-            "1.27351, 1.97003, 5.76255" \
+            "1.26438, 1.95317, 5.7532", \
+            "1.26534, 1.95874, 5.75523", \
+            "1.27291, 1.96856, 5.76131" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         rise_power (energy_template) {
-          index_1 ("0.745044, 5.96036, 23.8414");
+          index_1 ("0.745144, 5.96115, 23.8446");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.224916, 0.23451, 0.249347", \
-            "0.174101, 0.188413, 0.209731", \
-            "0.153364, 0.168842, 0.189164" \
+            "1.40202, 1.42575, 1.42192", \
+            "0.262573, 0.276066, 0.296018", \
+            "0.242036, 0.257351, 0.278562" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("0.745044, 5.96036, 23.8414");
+          index_1 ("0.745144, 5.96115, 23.8446");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.78243, 2.81118, 2.83234", \
-            "2.7456, 2.76742, 2.79005", \
-            "2.74684, 2.76628, 2.79035" \
+            "2.57489, 2.59863, 2.63917", \
+            "2.53325, 2.55529, 2.58028", \
+            "2.53481, 2.55555, 2.57913" \
           );
         }
       }

@@ -171,30 +171,30 @@ library (on12_fs_100C_0v50) {
   }
   cell (on12_mux2_1) {
     area : 20.6448;
-    cell_leakage_power : 372.573;
+    cell_leakage_power : 372.366;
     leakage_power () {
       when : "!A0&!A1&!S";
-      value : 251.123;
+      value : 250.537;
     }
     leakage_power () {
       when : "!A0&!A1&S";
-      value : 495.621;
+      value : 495.034;
     }
     leakage_power () {
       when : "!A0&A1&!S";
-      value : 250.361;
+      value : 250.068;
     }
     leakage_power () {
       when : "!A0&A1&S";
-      value : 495.005;
+      value : 495.053;
     }
     leakage_power () {
       when : "A0&!A1&!S";
-      value : 250.507;
+      value : 250.555;
     }
     leakage_power () {
       when : "A0&!A1&S";
-      value : 494.859;
+      value : 494.566;
     }
     leakage_power () {
       when : "A0&A1&!S";
@@ -215,27 +215,27 @@ library (on12_fs_100C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with !A1&!S, fall_capacitance with !A1&!S */
-      capacitance : 7.33233;
-      rise_capacitance : 7.32781;
-      fall_capacitance : 7.33233;
+      capacitance : 6.43372;
+      rise_capacitance : 6.42279;
+      fall_capacitance : 6.43372;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with !A0&S, fall_capacitance with !A0&S */
-      capacitance : 7.50553;
-      rise_capacitance : 7.49578;
-      fall_capacitance : 7.50553;
+      capacitance : 6.59895;
+      rise_capacitance : 6.5906;
+      fall_capacitance : 6.59895;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 6.1822;
-      rise_capacitance : 6.1822;
-      fall_capacitance : 6.17121;
+      capacitance : 5.74496;
+      rise_capacitance : 5.7387;
+      fall_capacitance : 5.74496;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -250,60 +250,60 @@ library (on12_fs_100C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("1.74527, 13.9622, 55.8486");
+          index_1 ("1.74529, 13.9623, 55.8494");
           index_2 ("0.5, 3, 16");
           values ( \
-            "19.8964, 21.7262, 27.8186", \
-            "26.927, 28.7539, 34.8461", \
-            "53.4368, 55.3094, 61.405" \
+            "20.1827, 22.0316, 28.1432", \
+            "26.9921, 28.8391, 34.9479", \
+            "53.4765, 55.3296, 61.4561" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("1.74527, 13.9622, 55.8486");
+          index_1 ("1.74529, 13.9623, 55.8494");
           index_2 ("0.5, 3, 16");
           values ( \
-            "3.14165, 4.1702, 10.8434", \
-            "3.13867, 4.19614, 10.8493", \
-            "3.23558, 4.24807, 10.8607" \
+            "3.16971, 4.21099, 10.8554", \
+            "3.18477, 4.22941, 10.8612", \
+            "3.27946, 4.31494, 10.8808" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("1.74527, 13.9622, 55.8486");
+          index_1 ("1.74529, 13.9623, 55.8494");
           index_2 ("0.5, 3, 16");
           values ( \
-            "21.2611, 25.3569, 45.7644", \
-            "27.0367, 31.1199, 51.4903", \
-            "51.7627, 55.7654, 76.0394" \
+            "20.2714, 24.3689, 44.7831", \
+            "26.2303, 30.3137, 50.6823", \
+            "50.8596, 54.8554, 75.1333" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("1.74527, 13.9622, 55.8486");
+          index_1 ("1.74529, 13.9623, 55.8494");
           index_2 ("0.5, 3, 16");
           values ( \
-            "4.4912, 9.36973, 34.9053", \
-            "4.49732, 9.37224, 34.9066", \
-            "4.57342, 9.40547, 34.908" \
+            "4.48741, 9.36823, 34.9056", \
+            "4.49468, 9.37119, 34.9065", \
+            "4.57066, 9.40595, 34.91" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
         rise_power (energy_template) {
-          index_1 ("1.74527, 13.9622, 55.8486");
+          index_1 ("1.74529, 13.9623, 55.8494");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0212935, -0.00902514, 0.0033061", \
-            "-0.0482385, -0.0363321, -0.0255859", \
-            "-0.0767115, -0.0693262, -0.0559849" \
+            "0.154484, 0.166269, 0.178229", \
+            "0.126947, 0.139281, 0.150156", \
+            "0.0998024, 0.106874, 0.119554" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("1.74527, 13.9622, 55.8486");
+          index_1 ("1.74529, 13.9623, 55.8494");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.78568, 1.80308, 1.83241", \
-            "1.77133, 1.7882, 1.81476", \
-            "1.75858, 1.76881, 1.78614" \
+            "1.61351, 1.63214, 1.66157", \
+            "1.59842, 1.61607, 1.64094", \
+            "1.5832, 1.59242, 1.61083" \
           );
         }
       }
@@ -312,60 +312,60 @@ library (on12_fs_100C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("1.74529, 13.9623, 55.8493");
+          index_1 ("1.7453, 13.9624, 55.8496");
           index_2 ("0.5, 3, 16");
           values ( \
-            "20.6402, 22.4676, 28.5629", \
-            "27.2862, 29.1114, 35.2047", \
-            "53.5429, 55.3774, 61.4757" \
+            "20.665, 22.5132, 28.6267", \
+            "27.23, 29.074, 35.1822", \
+            "53.4967, 55.3788, 61.4993" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("1.74529, 13.9623, 55.8493");
+          index_1 ("1.7453, 13.9624, 55.8496");
           index_2 ("0.5, 3, 16");
           values ( \
-            "3.13153, 4.17257, 10.8443", \
-            "3.13968, 4.20389, 10.8479", \
-            "3.2302, 4.24891, 10.8673" \
+            "3.17885, 4.21031, 10.8548", \
+            "3.18802, 4.23014, 10.8594", \
+            "3.28893, 4.30003, 10.8728" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("1.74529, 13.9623, 55.8493");
+          index_1 ("1.7453, 13.9624, 55.8496");
           index_2 ("0.5, 3, 16");
           values ( \
-            "20.8266, 24.9127, 45.3274", \
-            "26.8644, 30.9461, 51.3138", \
-            "51.7155, 55.7158, 75.9913" \
+            "19.9246, 24.023, 44.4338", \
+            "26.0882, 30.1745, 50.5398", \
+            "50.8305, 54.829, 75.1021" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("1.74529, 13.9623, 55.8493");
+          index_1 ("1.7453, 13.9624, 55.8496");
           index_2 ("0.5, 3, 16");
           values ( \
-            "4.49101, 9.36978, 34.9055", \
-            "4.49938, 9.37291, 34.9061", \
-            "4.56201, 9.4056, 34.9083" \
+            "4.48744, 9.36704, 34.906", \
+            "4.4914, 9.36698, 34.9068", \
+            "4.57573, 9.41312, 34.9082" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
         rise_power (energy_template) {
-          index_1 ("1.74529, 13.9623, 55.8493");
+          index_1 ("1.7453, 13.9624, 55.8496");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.160928, 0.173863, 0.184564", \
-            "0.138382, 0.152424, 0.161436", \
-            "0.109708, 0.117368, 0.130449" \
+            "0.326633, 0.339893, 0.350763", \
+            "0.302248, 0.314143, 0.325183", \
+            "0.274998, 0.282003, 0.295588" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("1.74529, 13.9623, 55.8493");
+          index_1 ("1.7453, 13.9624, 55.8496");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.60407, 1.62326, 1.65244", \
-            "1.58901, 1.60605, 1.63236", \
-            "1.57631, 1.58614, 1.60383" \
+            "1.44238, 1.46096, 1.4903", \
+            "1.42631, 1.44336, 1.46845", \
+            "1.4107, 1.42039, 1.43841" \
           );
         }
       }
@@ -374,60 +374,60 @@ library (on12_fs_100C_0v50) {
         timing_sense : non_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("1.74529, 13.9623, 55.8492");
+          index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "33.2266, 35.0502, 41.1429", \
-            "40.6771, 42.5041, 48.5984", \
-            "68.5074, 70.369, 76.4577" \
+            "32.304, 34.147, 40.2562", \
+            "39.7338, 41.584, 47.6936", \
+            "67.5487, 69.4339, 75.5467" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("1.74529, 13.9623, 55.8492");
+          index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "3.13181, 4.17381, 10.8421", \
-            "3.13994, 4.19217, 10.8454", \
-            "3.15299, 4.19132, 10.8626" \
+            "3.18762, 4.21936, 10.8557", \
+            "3.19865, 4.23333, 10.8607", \
+            "3.19501, 4.24176, 10.8697" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("1.74529, 13.9623, 55.8492");
+          index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "25.4098, 29.5099, 49.9198", \
-            "32.9412, 37.0389, 57.4461", \
-            "60.7411, 64.8345, 85.2239" \
+            "24.0943, 28.193, 48.6062", \
+            "31.7501, 35.8497, 56.2582", \
+            "59.6118, 63.7069, 84.0931" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("1.74529, 13.9623, 55.8492");
+          index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "4.48941, 9.36967, 34.9056", \
-            "4.48749, 9.36922, 34.9054", \
-            "4.50099, 9.38025, 34.9067" \
+            "4.48259, 9.36805, 34.906", \
+            "4.48226, 9.36975, 34.9064", \
+            "4.49856, 9.38002, 34.9086" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         rise_power (energy_template) {
-          index_1 ("1.74529, 13.9623, 55.8492");
+          index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.196122, 0.211423, 0.220599", \
-            "0.135054, 0.147564, 0.16015", \
-            "0.125616, 0.137417, 0.152726" \
+            "0.292493, 0.307994, 0.313956", \
+            "0.229615, 0.24343, 0.254762", \
+            "0.220608, 0.231623, 0.249231" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("1.74529, 13.9623, 55.8492");
+          index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.3518, 1.37372, 1.40748", \
-            "1.28886, 1.30801, 1.34209", \
-            "1.27321, 1.29206, 1.32419" \
+            "1.25285, 1.27686, 1.30255", \
+            "1.18405, 1.20363, 1.23733", \
+            "1.16846, 1.18745, 1.21966" \
           );
         }
       }

@@ -171,7 +171,7 @@ library (on12_fs_n40C_0v50) {
   }
   cell (on12_mux2_1) {
     area : 20.6448;
-    cell_leakage_power : 0.000814452;
+    cell_leakage_power : 0.00081532;
     leakage_power () {
       when : "!A0&!A1&!S";
       value : 0.000577665;
@@ -186,11 +186,11 @@ library (on12_fs_n40C_0v50) {
     }
     leakage_power () {
       when : "!A0&A1&S";
-      value : 0.00105124;
+      value : 0.00105297;
     }
     leakage_power () {
       when : "A0&!A1&!S";
-      value : 0.00057593;
+      value : 0.000577665;
     }
     leakage_power () {
       when : "A0&!A1&S";
@@ -198,11 +198,11 @@ library (on12_fs_n40C_0v50) {
     }
     leakage_power () {
       when : "A0&A1&!S";
-      value : 0.00057593;
+      value : 0.000577665;
     }
     leakage_power () {
       when : "A0&A1&S";
-      value : 0.00105124;
+      value : 0.00105297;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -214,28 +214,28 @@ library (on12_fs_n40C_0v50) {
     }
     pin (A0) {
       direction : input;
-      /* rise_capacitance with A1&!S, fall_capacitance with A1&!S */
-      capacitance : 6.27438;
-      rise_capacitance : 6.27438;
-      fall_capacitance : 6.27404;
+      /* rise_capacitance with A1&!S, fall_capacitance with !A1&!S */
+      capacitance : 5.58933;
+      rise_capacitance : 5.58928;
+      fall_capacitance : 5.58933;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
-      /* rise_capacitance with !A0&S, fall_capacitance with A0&S */
-      capacitance : 6.4394;
-      rise_capacitance : 6.43876;
-      fall_capacitance : 6.4394;
+      /* rise_capacitance with A0&S, fall_capacitance with A0&S */
+      capacitance : 5.75536;
+      rise_capacitance : 5.75522;
+      fall_capacitance : 5.75536;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 5.48932;
-      rise_capacitance : 5.48932;
-      fall_capacitance : 5.48684;
+      capacitance : 5.14916;
+      rise_capacitance : 5.14916;
+      fall_capacitance : 5.14792;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -250,60 +250,60 @@ library (on12_fs_n40C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("270.664, 2165.31, 8661.25");
+          index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2734.53, 3291.85, 6146.43", \
-            "3948.36, 4504.53, 7357.09", \
-            "8415.62, 8971.13, 11823.3" \
+            "1986.17, 2544.41, 5399.02", \
+            "3230.34, 3786.93, 6640.44", \
+            "7687.83, 8244.36, 11097" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("270.664, 2165.31, 8661.25");
+          index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "648.275, 1416.18, 5413.28", \
-            "648.693, 1416.36, 5413.29", \
-            "648.971, 1417.91, 5413.17" \
+            "648.041, 1416.01, 5413.31", \
+            "648.647, 1415.94, 5413.19", \
+            "651.697, 1417.66, 5413.17" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("270.664, 2165.31, 8661.25");
+          index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2689.37, 2829.32, 3300.71", \
-            "3984.25, 4123.98, 4595.37", \
-            "8603.29, 8743.89, 9216.24" \
+            "2638.02, 2778.45, 3250.14", \
+            "3936.65, 4076.97, 4547.93", \
+            "8521.79, 8662.64, 9134.58" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("270.664, 2165.31, 8661.25");
+          index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "276.004, 365.088, 860.187", \
-            "278.445, 366.785, 860.543", \
-            "275.909, 369.245, 863.745" \
+            "277.965, 366.001, 860.842", \
+            "277.789, 366.756, 860.747", \
+            "278.967, 369.711, 862.654" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
         rise_power (energy_template) {
-          index_1 ("270.664, 2165.31, 8661.25");
+          index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.0216241, 0.0267951, 0.0354551", \
-            "0.00386898, 0.00964148, 0.0175665", \
-            "-0.0073345, -0.00167601, 0.00534399" \
+            "0.175822, 0.181865, 0.190355", \
+            "0.156783, 0.162781, 0.170601", \
+            "0.14143, 0.146799, 0.154499" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("270.664, 2165.31, 8661.25");
+          index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.56978, 1.5782, 1.58583", \
-            "1.55582, 1.56329, 1.57039", \
-            "1.54305, 1.55, 1.55885" \
+            "1.42079, 1.42926, 1.43675", \
+            "1.40654, 1.41422, 1.42125", \
+            "1.39535, 1.4023, 1.41101" \
           );
         }
       }
@@ -312,60 +312,60 @@ library (on12_fs_n40C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("270.664, 2165.31, 8661.25");
+          index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2768.87, 3324.31, 6179.82", \
-            "3965.02, 4520.62, 7373.02", \
-            "8428.56, 8985.46, 11836.1" \
+            "2009.14, 2566.19, 5421.04", \
+            "3240.49, 3797.68, 6650.62", \
+            "7695.41, 8252.12, 11104" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("270.664, 2165.31, 8661.25");
+          index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "648.148, 1416.21, 5413.24", \
-            "648.303, 1416.37, 5413.28", \
-            "648.941, 1416.68, 5413.17" \
+            "648.032, 1416.24, 5413.3", \
+            "647.401, 1416.33, 5413.32", \
+            "650.59, 1416.95, 5413.17" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("270.664, 2165.31, 8661.25");
+          index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2566.99, 2707.38, 3178.79", \
-            "3932.21, 4072.85, 4544.39", \
-            "8580.97, 8721.12, 9192.84" \
+            "2532.42, 2673.27, 3144.77", \
+            "3895.9, 4036.74, 4506.72", \
+            "8504.02, 8644.91, 9116.49" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("270.664, 2165.31, 8661.25");
+          index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "275.776, 366.22, 860.256", \
-            "275.699, 368.252, 860.935", \
-            "278.793, 367.172, 862.858" \
+            "274.986, 366.485, 860.673", \
+            "275.888, 368.409, 860.254", \
+            "277.706, 368.533, 863.324" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
         rise_power (energy_template) {
-          index_1 ("270.664, 2165.31, 8661.25");
+          index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.167766, 0.172992, 0.181517", \
-            "0.152384, 0.158155, 0.16555", \
-            "0.140742, 0.147183, 0.153773" \
+            "0.311751, 0.317877, 0.326197", \
+            "0.295106, 0.30121, 0.30864", \
+            "0.279711, 0.284948, 0.292768" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("270.664, 2165.31, 8661.25");
+          index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.42546, 1.43386, 1.44118", \
-            "1.40805, 1.41617, 1.42435", \
-            "1.39629, 1.40301, 1.41181" \
+            "1.28532, 1.29347, 1.30074", \
+            "1.26944, 1.27574, 1.28357", \
+            "1.25724, 1.26386, 1.27311" \
           );
         }
       }
@@ -374,60 +374,60 @@ library (on12_fs_n40C_0v50) {
         timing_sense : non_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("270.664, 2165.31, 8661.25");
+          index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "3126.37, 3681.87, 6534.72", \
-            "4514.7, 5070.15, 7923.43", \
-            "8902.14, 9458.78, 12310.5" \
+            "2322.12, 2879.13, 5732.95", \
+            "3709.85, 4266.44, 7121.17", \
+            "8040.55, 8596.87, 11450.6" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("270.664, 2165.31, 8661.25");
+          index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "648.2, 1416.2, 5413.29", \
-            "648.394, 1416.42, 5413.33", \
-            "648.507, 1415.93, 5413.16" \
+            "648.027, 1415.87, 5413.3", \
+            "648.61, 1416.01, 5413.19", \
+            "652.606, 1417.54, 5413.16" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("270.664, 2165.31, 8661.25");
+          index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "4545.78, 4686.48, 5158.09", \
-            "5774.09, 5916.33, 6387.28", \
-            "10063.4, 10204.3, 10675.7" \
+            "4339.53, 4480.38, 4951.88", \
+            "5567.49, 5708.95, 6180.05", \
+            "9856.82, 9997.58, 10469.4" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("270.664, 2165.31, 8661.25");
+          index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "275.963, 366.416, 860.098", \
-            "275.366, 367.935, 860.355", \
-            "277.577, 367.903, 861.324" \
+            "275.621, 366.657, 860.535", \
+            "276.594, 368.448, 860.601", \
+            "277.542, 366.929, 864.085" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         rise_power (energy_template) {
-          index_1 ("270.664, 2165.31, 8661.25");
+          index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.231294, 0.236774, 0.244595", \
-            "0.210821, 0.216879, 0.224425", \
-            "0.191387, 0.19788, 0.204977" \
+            "0.314612, 0.319963, 0.328115", \
+            "0.290584, 0.296623, 0.30556", \
+            "0.270075, 0.27599, 0.284071" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("270.664, 2165.31, 8661.25");
+          index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.42563, 2.43344, 2.44172", \
-            "2.40812, 2.4145, 2.42261", \
-            "2.39569, 2.40366, 2.41158" \
+            "2.25961, 2.26773, 2.27506", \
+            "2.24099, 2.24744, 2.25587", \
+            "2.22806, 2.23611, 2.2437" \
           );
         }
       }

@@ -171,38 +171,38 @@ library (on12_sf_100C_0v50) {
   }
   cell (on12_mux2_1) {
     area : 20.6448;
-    cell_leakage_power : 44.1739;
+    cell_leakage_power : 43.8833;
     leakage_power () {
       when : "!A0&!A1&!S";
-      value : 52.176;
+      value : 51.59;
     }
     leakage_power () {
       when : "!A0&!A1&S";
-      value : 37.9903;
+      value : 37.4046;
     }
     leakage_power () {
       when : "!A0&A1&!S";
-      value : 51.41;
+      value : 51.1155;
     }
     leakage_power () {
       when : "!A0&A1&S";
-      value : 36.9425;
+      value : 36.6599;
     }
     leakage_power () {
       when : "A0&!A1&!S";
-      value : 51.128;
+      value : 50.8455;
     }
     leakage_power () {
       when : "A0&!A1&S";
-      value : 37.2242;
+      value : 36.9299;
     }
     leakage_power () {
       when : "A0&A1&!S";
-      value : 50.353;
+      value : 50.3535;
     }
     leakage_power () {
       when : "A0&A1&S";
-      value : 36.1675;
+      value : 36.1676;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -214,28 +214,28 @@ library (on12_sf_100C_0v50) {
     }
     pin (A0) {
       direction : input;
-      /* rise_capacitance with !A1&!S, fall_capacitance with A1&!S */
-      capacitance : 7.17804;
-      rise_capacitance : 7.17675;
-      fall_capacitance : 7.17804;
+      /* rise_capacitance with A1&!S, fall_capacitance with A1&!S */
+      capacitance : 6.23633;
+      rise_capacitance : 6.23252;
+      fall_capacitance : 6.23633;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
-      /* rise_capacitance with A0&S, fall_capacitance with !A0&S */
-      capacitance : 7.36507;
-      rise_capacitance : 7.33984;
-      fall_capacitance : 7.36507;
+      /* rise_capacitance with A0&S, fall_capacitance with A0&S */
+      capacitance : 6.40696;
+      rise_capacitance : 6.40696;
+      fall_capacitance : 6.40236;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 6.11087;
-      rise_capacitance : 6.11087;
-      fall_capacitance : 6.09612;
+      capacitance : 5.69978;
+      rise_capacitance : 5.6971;
+      fall_capacitance : 5.69978;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -250,60 +250,60 @@ library (on12_sf_100C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("4.38205, 35.0564, 140.226");
+          index_1 ("4.38503, 35.0802, 140.321");
           index_2 ("0.5, 3, 16");
           values ( \
-            "38.0239, 47.5188, 95.7481", \
-            "53.4266, 62.8993, 111.053", \
-            "102.961, 112.291, 160.103" \
+            "59.9375, 69.4025, 117.551", \
+            "70.2258, 79.6733, 127.767", \
+            "115.591, 125.131, 172.878" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("4.38205, 35.0564, 140.226");
+          index_1 ("4.38503, 35.0802, 140.321");
           index_2 ("0.5, 3, 16");
           values ( \
-            "11.0116, 23.3271, 87.6397", \
-            "11.0256, 23.3362, 87.6401", \
-            "12.3187, 23.7618, 87.6704" \
+            "11.5203, 23.6, 87.7004", \
+            "11.5811, 23.6167, 87.7024", \
+            "14.5772, 24.6423, 87.7959" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("4.38205, 35.0564, 140.226");
+          index_1 ("4.38503, 35.0802, 140.321");
           index_2 ("0.5, 3, 16");
           values ( \
-            "34.5318, 37.1638, 42.9176", \
-            "52.0404, 54.7196, 60.4552", \
-            "112.978, 116.238, 122.526" \
+            "34.399, 37.0383, 42.8026", \
+            "52.183, 54.8373, 60.5551", \
+            "113.276, 116.518, 122.763" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("4.38205, 35.0564, 140.226");
+          index_1 ("4.38503, 35.0802, 140.321");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5.11819, 5.95067, 8.3097", \
-            "5.10007, 5.96865, 8.34628", \
-            "6.91992, 7.22833, 8.73223" \
+            "5.13875, 5.93327, 8.31273", \
+            "5.15431, 5.963, 8.31232", \
+            "6.86433, 7.17795, 8.70509" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
         rise_power (energy_template) {
-          index_1 ("4.38205, 35.0564, 140.226");
+          index_1 ("4.38503, 35.0802, 140.321");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0822206, -0.0698222, -0.0515731", \
-            "-0.101039, -0.0905816, -0.0742571", \
-            "-0.0585051, -0.0547789, -0.045229" \
+            "0.109159, 0.117981, 0.135359", \
+            "0.0962933, 0.104577, 0.121301", \
+            "0.154322, 0.156326, 0.1633" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("4.38205, 35.0564, 140.226");
+          index_1 ("4.38503, 35.0802, 140.321");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.84373, 1.8539, 1.87124", \
-            "1.81472, 1.82626, 1.84151", \
-            "1.81722, 1.82275, 1.83605" \
+            "1.64964, 1.66221, 1.67828", \
+            "1.62179, 1.63395, 1.64821", \
+            "1.61578, 1.62162, 1.6358" \
           );
         }
       }
@@ -312,60 +312,60 @@ library (on12_sf_100C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("4.38205, 35.0564, 140.226");
+          index_1 ("4.3851, 35.0808, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "39.1744, 48.6686, 96.8907", \
-            "53.8017, 63.2684, 111.422", \
-            "103.452, 112.776, 160.593" \
+            "61.954, 71.4268, 119.558", \
+            "70.9748, 80.4197, 128.515", \
+            "116.322, 125.852, 173.594" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("4.38205, 35.0564, 140.226");
+          index_1 ("4.3851, 35.0808, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "11.0178, 23.329, 87.6403", \
-            "11.0307, 23.3377, 87.6406", \
-            "12.3008, 23.7515, 87.6683" \
+            "11.5298, 23.6067, 87.7004", \
+            "11.5837, 23.6243, 87.7044", \
+            "14.4902, 24.6439, 87.7916" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("4.38205, 35.0564, 140.226");
+          index_1 ("4.3851, 35.0808, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "33.584, 36.2257, 41.9674", \
-            "51.7502, 54.4113, 60.1423", \
-            "112.804, 116.05, 122.38" \
+            "33.5204, 36.1689, 41.9269", \
+            "51.8969, 54.5161, 60.2659", \
+            "113.126, 116.337, 122.613" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("4.38205, 35.0564, 140.226");
+          index_1 ("4.3851, 35.0808, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5.11745, 5.95104, 8.30811", \
-            "5.14372, 5.97453, 8.33893", \
-            "6.95371, 7.336, 8.7386" \
+            "5.14322, 5.94483, 8.30061", \
+            "5.16009, 5.98781, 8.31446", \
+            "6.88974, 7.28845, 8.71432" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
         rise_power (energy_template) {
-          index_1 ("4.38205, 35.0564, 140.226");
+          index_1 ("4.3851, 35.0808, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.124908, 0.135109, 0.154748", \
-            "0.108269, 0.119336, 0.136205", \
-            "0.152216, 0.155991, 0.165671" \
+            "0.304776, 0.313767, 0.330555", \
+            "0.295986, 0.30466, 0.320669", \
+            "0.354653, 0.35744, 0.3635" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("4.38205, 35.0564, 140.226");
+          index_1 ("4.3851, 35.0808, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.64142, 1.65441, 1.66628", \
-            "1.60744, 1.61888, 1.63303", \
-            "1.60845, 1.61396, 1.6276" \
+            "1.45552, 1.46821, 1.48429", \
+            "1.42456, 1.43493, 1.45079", \
+            "1.41701, 1.42255, 1.4369" \
           );
         }
       }
@@ -374,60 +374,60 @@ library (on12_sf_100C_0v50) {
         timing_sense : non_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("4.38205, 35.0564, 140.226");
+          index_1 ("4.38509, 35.0807, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "54.1393, 63.6326, 111.859", \
-            "71.0983, 80.592, 128.817", \
-            "132.532, 142.006, 190.19" \
+            "91.3252, 100.781, 148.908", \
+            "108.343, 117.798, 165.918", \
+            "169.89, 179.355, 227.452" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("4.38205, 35.0564, 140.226");
+          index_1 ("4.38509, 35.0807, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "11.0217, 23.329, 87.6414", \
-            "11.0259, 23.3335, 87.6406", \
-            "11.0232, 23.3349, 87.6435" \
+            "11.5381, 23.6096, 87.7019", \
+            "11.5382, 23.6125, 87.7017", \
+            "11.5837, 23.6211, 87.7029" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("4.38205, 35.0564, 140.226");
+          index_1 ("4.38509, 35.0807, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "62.5312, 65.1385, 70.8948", \
-            "79.8387, 82.4924, 88.245", \
-            "141.131, 143.726, 149.444" \
+            "60.0147, 62.6614, 68.4106", \
+            "77.4022, 80.0486, 85.7982", \
+            "137.855, 140.518, 146.257" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("4.38205, 35.0564, 140.226");
+          index_1 ("4.38509, 35.0807, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5.09841, 5.93199, 8.30133", \
-            "5.11788, 5.91906, 8.33277", \
-            "5.14715, 5.94105, 8.30863" \
+            "5.14222, 5.95363, 8.31834", \
+            "5.11914, 5.97389, 8.3159", \
+            "5.10535, 5.97301, 8.38987" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         rise_power (energy_template) {
-          index_1 ("4.38205, 35.0564, 140.226");
+          index_1 ("4.38509, 35.0807, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.28631, 1.29766, 1.31442", \
-            "1.25538, 1.26719, 1.28738", \
-            "1.28222, 1.2932, 1.31208" \
+            "1.32123, 1.33188, 1.33991", \
+            "1.29421, 1.30309, 1.3206", \
+            "1.32895, 1.33809, 1.35629" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("4.38205, 35.0564, 140.226");
+          index_1 ("4.38509, 35.0807, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.66135, 2.67138, 2.68588", \
-            "2.63327, 2.64444, 2.66009", \
-            "2.66441, 2.67677, 2.69099" \
+            "2.45538, 2.469, 2.4843", \
+            "2.42687, 2.43964, 2.45443", \
+            "2.45918, 2.47133, 2.48566" \
           );
         }
       }

@@ -171,38 +171,38 @@ library (on12_sf_n40C_0v50) {
   }
   cell (on12_mux2_1) {
     area : 20.6448;
-    cell_leakage_power : 0.00545961;
+    cell_leakage_power : 0.00545962;
     leakage_power () {
       when : "!A0&!A1&!S";
-      value : 0.0072737;
+      value : 0.0072789;
     }
     leakage_power () {
       when : "!A0&!A1&S";
-      value : 0.00364118;
+      value : 0.00364292;
     }
     leakage_power () {
       when : "!A0&A1&!S";
-      value : 0.0072737;
+      value : 0.00727545;
     }
     leakage_power () {
       when : "!A0&A1&S";
-      value : 0.00364465;
+      value : 0.00364292;
     }
     leakage_power () {
       when : "A0&!A1&!S";
-      value : 0.00728065;
+      value : 0.00727545;
     }
     leakage_power () {
       when : "A0&!A1&S";
-      value : 0.00364118;
+      value : 0.00364292;
     }
     leakage_power () {
       when : "A0&A1&!S";
-      value : 0.00727715;
+      value : 0.00727545;
     }
     leakage_power () {
       when : "A0&A1&S";
-      value : 0.00364465;
+      value : 0.00364292;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -215,27 +215,27 @@ library (on12_sf_n40C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with A1&!S, fall_capacitance with !A1&!S */
-      capacitance : 6.52432;
-      rise_capacitance : 6.52432;
-      fall_capacitance : 6.5242;
+      capacitance : 5.72859;
+      rise_capacitance : 5.72718;
+      fall_capacitance : 5.72859;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
-      /* rise_capacitance with A0&S, fall_capacitance with !A0&S */
-      capacitance : 6.77128;
-      rise_capacitance : 6.69192;
-      fall_capacitance : 6.77128;
+      /* rise_capacitance with A0&S, fall_capacitance with A0&S */
+      capacitance : 5.89702;
+      rise_capacitance : 5.89382;
+      fall_capacitance : 5.89702;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 5.72639;
-      rise_capacitance : 5.72639;
-      fall_capacitance : 5.722;
+      capacitance : 5.37853;
+      rise_capacitance : 5.37853;
+      fall_capacitance : 5.37175;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -250,60 +250,60 @@ library (on12_sf_n40C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("9416.65, 75333.2, 301333");
+          index_1 ("9415.31, 75322.5, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "32195.2, 50648.9, 145912", \
-            "39752.4, 58141.1, 153166", \
-            "21387.8, 39772.6, 134743" \
+            "35178.3, 53607.3, 148796", \
+            "39419.5, 57785.5, 152850", \
+            "21156.2, 39513, 134536" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("9416.65, 75333.2, 301333");
+          index_1 ("9415.31, 75322.5, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "22801.6, 49475.3, 188335", \
-            "23186.8, 49641.2, 188305", \
-            "23753.5, 50005.1, 188445" \
+            "22922.8, 49515.6, 188306", \
+            "23182.4, 49668.5, 188304", \
+            "23659.9, 50040.6, 188457" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("9416.65, 75333.2, 301333");
+          index_1 ("9415.31, 75322.5, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "41614.7, 44270.7, 49365.8", \
-            "87150.2, 89743.1, 94904.8", \
-            "245550, 248955, 254615" \
+            "41633.2, 44322.4, 49340.7", \
+            "87081.8, 89772.8, 94889.1", \
+            "245551, 248868, 254597" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("9416.65, 75333.2, 301333");
+          index_1 ("9415.31, 75322.5, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "6564.31, 7137.92, 8021.88", \
-            "6565.41, 7110.93, 8043.57", \
-            "8851.13, 8745.94, 8642.66" \
+            "6559.02, 7154.7, 8031.11", \
+            "6566.4, 7135.59, 8053.73", \
+            "8760.28, 8776.22, 8645.21" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
         rise_power (energy_template) {
-          index_1 ("9416.65, 75333.2, 301333");
+          index_1 ("9415.31, 75322.5, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0649074, -0.0598657, -0.0519485", \
-            "-0.0783652, -0.07327, -0.0656844", \
-            "-0.0876132, -0.0824536, -0.0767629" \
+            "0.110158, 0.115182, 0.123276", \
+            "0.0983708, 0.103138, 0.110578", \
+            "0.0889486, 0.0936326, 0.100612" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("9416.65, 75333.2, 301333");
+          index_1 ("9415.31, 75322.5, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.65968, 1.66558, 1.66694", \
-            "1.63446, 1.63822, 1.64164", \
-            "1.62659, 1.62913, 1.63334" \
+            "1.48389, 1.48788, 1.48947", \
+            "1.45843, 1.46194, 1.46513", \
+            "1.44982, 1.45229, 1.45651" \
           );
         }
       }
@@ -312,60 +312,60 @@ library (on12_sf_n40C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("9416.64, 75333.1, 301332");
+          index_1 ("9415.42, 75323.3, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "33717, 52170.4, 147496", \
-            "40418.3, 58786.3, 153813", \
-            "21466.2, 39872.9, 134838" \
+            "37604.1, 56020.2, 151225", \
+            "40031.4, 58411.7, 153452", \
+            "21253.2, 39631.9, 134604" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("9416.64, 75333.1, 301332");
+          index_1 ("9415.42, 75323.3, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "22794.2, 49465.5, 188334", \
-            "23205.5, 49645.1, 188301", \
-            "23780.3, 50033.6, 188442" \
+            "22923.1, 49527.2, 188309", \
+            "23213.6, 49678.3, 188298", \
+            "23654.1, 50027.3, 188467" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("9416.64, 75333.1, 301332");
+          index_1 ("9415.42, 75323.3, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "41587.3, 44256.5, 49304.7", \
-            "87070.7, 89670.1, 94807.1", \
-            "245461, 248791, 254498" \
+            "41557.2, 44248.7, 49328.4", \
+            "87080.3, 89693.6, 94780.9", \
+            "245385, 248857, 254528" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("9416.64, 75333.1, 301332");
+          index_1 ("9415.42, 75323.3, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "6572.98, 7153.76, 8027.25", \
-            "6578.49, 7139.48, 8028.38", \
-            "8766.85, 8721.24, 8668.43" \
+            "6504.97, 7131.4, 7998.24", \
+            "6580.31, 7168.02, 8009.26", \
+            "8857.46, 8743.44, 8621.04" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
         rise_power (energy_template) {
-          index_1 ("9416.64, 75333.1, 301332");
+          index_1 ("9415.42, 75323.3, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.106146, 0.111245, 0.118985", \
-            "0.0933754, 0.097999, 0.105334", \
-            "0.0842824, 0.0889739, 0.0954993" \
+            "0.271301, 0.2764, 0.28417", \
+            "0.260408, 0.26495, 0.27255", \
+            "0.25141, 0.256146, 0.262881" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("9416.64, 75333.1, 301332");
+          index_1 ("9415.42, 75323.3, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.48902, 1.49551, 1.49184", \
-            "1.46278, 1.46664, 1.46984", \
-            "1.45366, 1.45635, 1.46058" \
+            "1.32258, 1.32826, 1.32625", \
+            "1.29611, 1.29907, 1.30251", \
+            "1.28679, 1.28922, 1.29343" \
           );
         }
       }
@@ -374,60 +374,60 @@ library (on12_sf_n40C_0v50) {
         timing_sense : non_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("9416.72, 75333.8, 301335");
+          index_1 ("9415.42, 75323.4, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "67335.1, 85770.1, 181028", \
-            "112650, 131088, 226337", \
-            "270076, 288482, 383731" \
+            "98017.3, 116449, 211609", \
+            "143918, 162344, 257504", \
+            "304048, 322502, 417598" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("9416.72, 75333.8, 301335");
+          index_1 ("9415.42, 75323.4, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "22779.3, 49463.7, 188333", \
-            "22787.8, 49451.3, 188335", \
-            "22780, 49470.5, 188344" \
+            "22939.4, 49524.3, 188304", \
+            "22929.3, 49533.5, 188308", \
+            "23088.5, 49498.6, 188297" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("9416.72, 75333.8, 301335");
+          index_1 ("9415.42, 75323.4, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "78754.7, 81441.7, 86531.7", \
-            "124747, 127505, 132547", \
-            "284374, 287157, 292154" \
+            "75547.6, 78261.2, 83347.4", \
+            "121657, 124321, 129384", \
+            "280604, 283371, 288423" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("9416.72, 75333.8, 301335");
+          index_1 ("9415.42, 75323.4, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "6516.98, 7125.17, 8023.27", \
-            "6537.39, 7148.03, 7974.1", \
-            "6541.82, 7142.72, 8021.38" \
+            "6544.98, 7145.75, 8018.75", \
+            "6554.28, 7139.07, 8019.29", \
+            "6544.37, 7138.25, 8004.56" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         rise_power (energy_template) {
-          index_1 ("9416.72, 75333.8, 301335");
+          index_1 ("9415.42, 75323.4, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.20586, 1.21147, 1.22002", \
-            "1.1892, 1.19473, 1.20254", \
-            "1.18308, 1.18795, 1.19581" \
+            "1.22207, 1.22694, 1.23493", \
+            "1.20718, 1.21188, 1.2196", \
+            "1.20406, 1.20857, 1.21684" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("9416.72, 75333.8, 301335");
+          index_1 ("9415.42, 75323.4, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.41326, 2.41896, 2.41834", \
-            "2.40012, 2.40389, 2.40545", \
-            "2.39948, 2.40305, 2.40417" \
+            "2.22725, 2.23101, 2.23228", \
+            "2.21412, 2.21759, 2.21899", \
+            "2.21244, 2.21634, 2.2178" \
           );
         }
       }

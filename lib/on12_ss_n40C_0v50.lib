@@ -183,7 +183,7 @@ library (on12_ss_n40C_0v50) {
   }
   cell (on12_mux2_1) {
     area : 20.6448;
-    cell_leakage_power : 0.00010842;
+    cell_leakage_power : 0.000107553;
     leakage_power () {
       when : "!A0&!A1&!S";
       value : 0.000137043;
@@ -198,11 +198,11 @@ library (on12_ss_n40C_0v50) {
     }
     leakage_power () {
       when : "!A0&A1&S";
-      value : 7.97975e-05;
+      value : 7.80625e-05;
     }
     leakage_power () {
       when : "A0&!A1&!S";
-      value : 0.000138778;
+      value : 0.000137043;
     }
     leakage_power () {
       when : "A0&!A1&S";
@@ -210,11 +210,11 @@ library (on12_ss_n40C_0v50) {
     }
     leakage_power () {
       when : "A0&A1&!S";
-      value : 0.000138778;
+      value : 0.000137043;
     }
     leakage_power () {
       when : "A0&A1&S";
-      value : 7.97975e-05;
+      value : 7.80625e-05;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -227,27 +227,27 @@ library (on12_ss_n40C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with A1&!S, fall_capacitance with A1&!S */
-      capacitance : 6.39632;
-      rise_capacitance : 6.39632;
-      fall_capacitance : 6.39342;
+      capacitance : 5.61808;
+      rise_capacitance : 5.61808;
+      fall_capacitance : 5.61722;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
-      /* rise_capacitance with A0&S, fall_capacitance with !A0&S */
-      capacitance : 6.56263;
-      rise_capacitance : 6.56263;
-      fall_capacitance : 6.56203;
+      /* rise_capacitance with A0&S, fall_capacitance with A0&S */
+      capacitance : 5.78394;
+      rise_capacitance : 5.78365;
+      fall_capacitance : 5.78394;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 5.4585;
-      rise_capacitance : 5.4584;
-      fall_capacitance : 5.4585;
+      capacitance : 5.1235;
+      rise_capacitance : 5.12304;
+      fall_capacitance : 5.1235;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -265,44 +265,44 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.8, 60285.5, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "27310.6, 29501.1, 35110.8, 47507.7, 75304.8", \
-            "32018.9, 34208.6, 39821.8, 52209.1, 80014.9", \
-            "44811.6, 46997.5, 52606.5, 65004.2, 92800.4", \
-            "66008.5, 68194.5, 73804.1, 86201.8, 113994", \
-            "108778, 110962, 116561, 128962, 156743" \
+            "33499.2, 35683.7, 41281.9, 53668.4, 81448", \
+            "37780.8, 39963.4, 45565.5, 57953.9, 85743.9", \
+            "49946.9, 52140.1, 57734.8, 70120.1, 97912.6", \
+            "70475.9, 72661.2, 78255.9, 90646.9, 118433", \
+            "112341, 114512, 120102, 132481, 160269" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("3767.84, 11303.5, 30142.8, 60285.5, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "9306.12, 12293.9, 19957.4, 37005.8, 75356.1", \
-            "9307.69, 12289, 19957.7, 37005.7, 75355.8", \
-            "9309.69, 12291.1, 19955.6, 37006.4, 75355.6", \
-            "9306.18, 12291.2, 19958.5, 37007.4, 75358", \
-            "9306.29, 12292.2, 19967.3, 37004.8, 75358.6" \
+            "9327.78, 12296.4, 19959.5, 37004.4, 75356", \
+            "9324.54, 12295.5, 19960.4, 37003.3, 75355.3", \
+            "9325.9, 12295.4, 19961.2, 37005.6, 75356.8", \
+            "9343.2, 12291.7, 19965.4, 37002.1, 75357.6", \
+            "9327.95, 12295, 19975.2, 37013.6, 75356.7" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("3767.84, 11303.5, 30142.8, 60285.5, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "25763.1, 26174.3, 26954.1, 28047.3, 29361.4", \
-            "30909.9, 31325.5, 32115, 33169.6, 34508.4", \
-            "44025.3, 44448.8, 45213.4, 46272.7, 47615.8", \
-            "65082.9, 65518.6, 66294, 67331.4, 68683.8", \
-            "107296, 107734, 108500, 109602, 110882" \
+            "25738.6, 26141.9, 26929.5, 28014.5, 29327.8", \
+            "30884.8, 31287.8, 32079.2, 33153.2, 34484.2", \
+            "43956.6, 44396.3, 45168.1, 46222.5, 47537.8", \
+            "65012.4, 65457.8, 66249.8, 67316.7, 68629.5", \
+            "107200, 107634, 108451, 109532, 110848" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("3767.84, 11303.5, 30142.8, 60285.5, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "3048, 3158.29, 3330.93, 3561.08, 3819.72", \
-            "3049.54, 3166.14, 3343.34, 3586.25, 3823.18", \
-            "3048.42, 3171.02, 3339.35, 3596.17, 3830.61", \
-            "3051.51, 3175.14, 3355.83, 3597.33, 3821.44", \
-            "3076.6, 3194.37, 3346.84, 3569.26, 3841.16" \
+            "3048.68, 3145.91, 3322.59, 3567.21, 3832.4", \
+            "3049.94, 3152.97, 3340.72, 3581.56, 3816.96", \
+            "3030.19, 3168.15, 3335.74, 3593.68, 3848.54", \
+            "3031.54, 3173.74, 3357.4, 3564.38, 3824.45", \
+            "3067.2, 3165.93, 3379.58, 3563.4, 3818.15" \
           );
         }
       }
@@ -312,22 +312,22 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.8, 60285.5, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "-0.00408595, -0.00229194, 0.000817066, 0.00417709, 0.00836714", \
-            "-0.00937691, -0.00731341, -0.0045464, -0.00111638, 0.00268867", \
-            "-0.0172636, -0.0155306, -0.0120901, -0.00895004, -0.00497", \
-            "-0.0232709, -0.0215029, -0.0178639, -0.0144839, -0.0110689", \
-            "-0.0307757, -0.0291522, -0.0261917, -0.0221116, -0.0193916" \
+            "0.166201, 0.168216, 0.170947, 0.174287, 0.178472", \
+            "0.160841, 0.162539, 0.165964, 0.169369, 0.173484", \
+            "0.15356, 0.155315, 0.158895, 0.161885, 0.16578", \
+            "0.147414, 0.149138, 0.152147, 0.155892, 0.159467", \
+            "0.141003, 0.142614, 0.145249, 0.149924, 0.152354" \
           );
         }
         fall_power (energy_template) {
           index_1 ("3767.84, 11303.5, 30142.8, 60285.5, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.62741, 1.62816, 1.63231, 1.63457, 1.63528", \
-            "1.61854, 1.62056, 1.6232, 1.62612, 1.62742", \
-            "1.61131, 1.61305, 1.61597, 1.61893, 1.62102", \
-            "1.60566, 1.60718, 1.6098, 1.61214, 1.61511", \
-            "1.59831, 1.59982, 1.60192, 1.60501, 1.60804" \
+            "1.4557, 1.45639, 1.46063, 1.46272, 1.46348", \
+            "1.44623, 1.44892, 1.45342, 1.45461, 1.45535", \
+            "1.43977, 1.44112, 1.44429, 1.44674, 1.44873", \
+            "1.43342, 1.43497, 1.43745, 1.44007, 1.44286", \
+            "1.42612, 1.42774, 1.42974, 1.43249, 1.4358" \
           );
         }
       }
@@ -339,44 +339,44 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "27694.2, 29880.1, 35486.8, 47883, 75659.2", \
-            "32193.7, 34382.2, 39992.7, 52382.5, 80171.1", \
-            "44945.6, 47132.9, 52745.4, 65142, 92934.1", \
-            "66128.6, 68316.1, 73928.5, 86324.8, 114120", \
-            "108905, 111090, 116695, 129084, 156872" \
+            "34034.8, 36223.2, 41820, 54157.6, 82018.2", \
+            "38068.8, 40255.7, 45857.5, 58238.2, 86015.7", \
+            "50173.1, 52358.7, 57951.6, 70339.8, 98129.4", \
+            "70680, 72857.5, 78448.3, 90833.9, 118625", \
+            "112521, 114700, 120286, 132672, 160452" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "9308.4, 12291.5, 19958.1, 37003.6, 75355.4", \
-            "9303.35, 12284.8, 19956.7, 37005.6, 75357.2", \
-            "9302.97, 12285.2, 19963.4, 37005.9, 75356.6", \
-            "9301.3, 12289.6, 19963.8, 37008.6, 75353.8", \
-            "9308.19, 12287.6, 19981.3, 37015.6, 75357.9" \
+            "9327.84, 12296.4, 19959.9, 37002.7, 75356.8", \
+            "9324.74, 12295.3, 19960.5, 37003.4, 75355.7", \
+            "9330.81, 12289.7, 19962.4, 37002.9, 75357.3", \
+            "9325.31, 12292.3, 19956.6, 37005.5, 75356.7", \
+            "9322.69, 12293.9, 19968.5, 37013.5, 75357.1" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "25534.8, 25979.3, 26742.5, 27808.7, 29142.5", \
-            "30742.9, 31181.8, 31972.3, 33032, 34350.3", \
-            "43901, 44344.1, 45121.6, 46201.8, 47502.5", \
-            "64978.3, 65409.7, 66227, 67244, 68578.4", \
-            "107223, 107656, 108436, 109520, 110871" \
+            "25547.8, 25970.7, 26752.3, 27809.6, 29124.4", \
+            "30735.6, 31160.7, 31955.8, 33015.3, 34324.3", \
+            "43874.8, 44316.5, 45085.1, 46177.6, 47477", \
+            "64957.7, 65387.3, 66140, 67251.6, 68546.7", \
+            "107147, 107609, 108374, 109479, 110784" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "3035, 3169.23, 3349.82, 3577.14, 3832.21", \
-            "3043.48, 3158.81, 3356.56, 3587.28, 3831.07", \
-            "3035.67, 3170.37, 3347.75, 3582.84, 3833.74", \
-            "3032.25, 3161.67, 3360.67, 3603.06, 3825.4", \
-            "3053.27, 3191.08, 3348, 3568.16, 3814.2" \
+            "3049.98, 3164.97, 3355.3, 3589.3, 3843.62", \
+            "3048.56, 3139.83, 3344.89, 3587.75, 3849.37", \
+            "3039.44, 3170.49, 3368.94, 3575.46, 3834.57", \
+            "3049.79, 3173.85, 3343.7, 3565.34, 3836.1", \
+            "3066.46, 3190.86, 3360.79, 3562.25, 3827.95" \
           );
         }
       }
@@ -386,22 +386,22 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.141711, 0.143676, 0.146446, 0.150016, 0.153986", \
-            "0.137912, 0.139774, 0.142839, 0.146034, 0.150054", \
-            "0.130594, 0.132378, 0.135884, 0.138919, 0.142329", \
-            "0.124233, 0.125938, 0.129466, 0.132741, 0.136411", \
-            "0.11709, 0.118575, 0.12175, 0.1254, 0.12847" \
+            "0.30285, 0.304971, 0.307626, 0.311106, 0.315236", \
+            "0.298671, 0.300484, 0.303699, 0.306719, 0.310909", \
+            "0.291565, 0.293245, 0.29677, 0.299805, 0.303485", \
+            "0.285636, 0.287357, 0.290477, 0.293817, 0.297557", \
+            "0.279412, 0.281096, 0.283611, 0.288426, 0.290821" \
           );
         }
         fall_power (energy_template) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.48011, 1.48339, 1.48671, 1.48879, 1.48921", \
-            "1.47228, 1.47392, 1.47703, 1.47988, 1.48217", \
-            "1.46461, 1.46605, 1.46898, 1.47194, 1.47391", \
-            "1.45789, 1.45921, 1.46218, 1.46488, 1.46697", \
-            "1.45037, 1.4516, 1.45398, 1.45683, 1.46029" \
+            "1.31898, 1.3197, 1.3226, 1.32531, 1.32712", \
+            "1.30977, 1.3116, 1.31454, 1.31745, 1.31846", \
+            "1.30189, 1.30358, 1.30616, 1.30909, 1.31113", \
+            "1.29526, 1.29677, 1.29883, 1.30169, 1.30419", \
+            "1.28816, 1.28893, 1.29086, 1.29473, 1.29715" \
           );
         }
       }
@@ -413,44 +413,44 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "35303.2, 37498.8, 43111.6, 55499.8, 83301.1", \
-            "40338.8, 42533.3, 48146.9, 60542.7, 88341.1", \
-            "53170.8, 55365, 60976.4, 73375.2, 101164", \
-            "73819, 76017.7, 81626.7, 94027, 121821", \
-            "115261, 117458, 123066, 135474, 163265" \
+            "46114.1, 48300.2, 53896.1, 66274.7, 94068.7", \
+            "50964.5, 53147.9, 58742.5, 71128.6, 98928", \
+            "63468.5, 65651.4, 71244.1, 83626.9, 111424", \
+            "83629.8, 85818.1, 91407.3, 103803, 131593", \
+            "124125, 126309, 131906, 144298, 172082" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "9311.44, 12293.9, 19961, 37005.5, 75355.9", \
-            "9309.72, 12293.6, 19960.1, 37005.9, 75355.9", \
-            "9311.51, 12293.7, 19959.8, 37004, 75355.4", \
-            "9309.51, 12291.4, 19964, 37007, 75355.1", \
-            "9307.37, 12297.5, 19970, 37005.8, 75356.1" \
+            "9327.9, 12296.4, 19959.7, 37002.3, 75356.1", \
+            "9325.44, 12295.2, 19960.2, 37003.2, 75355.7", \
+            "9331.62, 12295.7, 19960.9, 37003.7, 75355.7", \
+            "9336.18, 12290.8, 19965.6, 37002.7, 75355.4", \
+            "9337.32, 12295.9, 19971.6, 37013.9, 75356" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "48805.9, 49243.2, 50017.9, 51093.9, 52428", \
-            "53890.1, 54324.1, 55104.1, 56191.6, 57491.6", \
-            "66913.8, 67350.4, 68130.1, 69234.8, 70539.5", \
-            "87925, 88371.3, 89142.6, 90238.6, 91573.4", \
-            "130101, 130545, 131321, 132421, 133746" \
+            "46889.3, 47298.2, 48088.1, 49149.9, 50471", \
+            "51955.6, 52384.9, 53170.5, 54224.8, 55546.4", \
+            "64990.2, 65420.3, 66211.3, 67257.8, 68575.9", \
+            "85990.7, 86425.2, 87223.4, 88280.1, 89589.9", \
+            "128169, 128612, 129379, 130481, 131758" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "3044.28, 3160.48, 3339.16, 3582.72, 3813.58", \
-            "3020.72, 3147.95, 3330.61, 3579.61, 3845.44", \
-            "3039.97, 3147.71, 3322.51, 3562.59, 3820.87", \
-            "3039.5, 3139.07, 3329.17, 3582.7, 3813.59", \
-            "3037.29, 3137.16, 3318.89, 3571.86, 3813.06" \
+            "3049.02, 3143.71, 3319.59, 3573.55, 3848.97", \
+            "3031.16, 3166, 3341.68, 3576.44, 3849.69", \
+            "3027.11, 3159, 3366.66, 3570.6, 3844.97", \
+            "3028.39, 3153.53, 3337.57, 3589.31, 3844.64", \
+            "3021.36, 3159.43, 3313.74, 3553.48, 3850.51" \
           );
         }
       }
@@ -460,22 +460,22 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.27401, 1.2763, 1.27892, 1.28235, 1.28642", \
-            "1.26451, 1.26651, 1.26978, 1.27297, 1.27692", \
-            "1.25459, 1.2567, 1.26017, 1.26342, 1.26731", \
-            "1.24621, 1.24802, 1.25166, 1.255, 1.2585", \
-            "1.23694, 1.2386, 1.24179, 1.24611, 1.24923" \
+            "1.29454, 1.29657, 1.29921, 1.30269, 1.30677", \
+            "1.28533, 1.28687, 1.29029, 1.29346, 1.29752", \
+            "1.27565, 1.27735, 1.28101, 1.28398, 1.28811", \
+            "1.26773, 1.26938, 1.27244, 1.27631, 1.2799", \
+            "1.25866, 1.26045, 1.26322, 1.26821, 1.27098" \
           );
         }
         fall_power (energy_template) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "2.41831, 2.41876, 2.42291, 2.42423, 2.42602", \
-            "2.40893, 2.41088, 2.41386, 2.41654, 2.41873", \
-            "2.40118, 2.40294, 2.40617, 2.4089, 2.40972", \
-            "2.39684, 2.39871, 2.40174, 2.40458, 2.40546", \
-            "2.39174, 2.39397, 2.39694, 2.39993, 2.40066" \
+            "2.24166, 2.24364, 2.24621, 2.24871, 2.24952", \
+            "2.23131, 2.23509, 2.23627, 2.24062, 2.24083", \
+            "2.22375, 2.22562, 2.22858, 2.23129, 2.23221", \
+            "2.2184, 2.22037, 2.2235, 2.22633, 2.22699", \
+            "2.21333, 2.21516, 2.21854, 2.22116, 2.22176" \
           );
         }
       }

@@ -183,38 +183,38 @@ library (on12_tt_025C_0v50) {
   }
   cell (on12_mux2_1) {
     area : 20.6448;
-    cell_leakage_power : 0.282937;
+    cell_leakage_power : 0.282818;
     leakage_power () {
       when : "!A0&!A1&!S";
-      value : 0.277526;
+      value : 0.277288;
     }
     leakage_power () {
       when : "!A0&!A1&S";
-      value : 0.289128;
+      value : 0.28889;
     }
     leakage_power () {
       when : "!A0&A1&!S";
-      value : 0.277193;
+      value : 0.277081;
     }
     leakage_power () {
       when : "!A0&A1&S";
-      value : 0.288683;
+      value : 0.288565;
     }
     leakage_power () {
       when : "A0&!A1&!S";
-      value : 0.277082;
+      value : 0.276954;
     }
     leakage_power () {
       when : "A0&!A1&S";
-      value : 0.288795;
+      value : 0.288669;
     }
     leakage_power () {
       when : "A0&A1&!S";
-      value : 0.27674;
+      value : 0.276745;
     }
     leakage_power () {
       when : "A0&A1&S";
-      value : 0.288349;
+      value : 0.288347;
     }
     pg_pin (VPWR) {
       pg_type : primary_power;
@@ -226,28 +226,28 @@ library (on12_tt_025C_0v50) {
     }
     pin (A0) {
       direction : input;
-      /* rise_capacitance with A1&!S, fall_capacitance with !A1&!S */
-      capacitance : 6.66995;
-      rise_capacitance : 6.66526;
-      fall_capacitance : 6.66995;
+      /* rise_capacitance with !A1&!S, fall_capacitance with A1&!S */
+      capacitance : 5.87289;
+      rise_capacitance : 5.872;
+      fall_capacitance : 5.87289;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 6.83593;
-      rise_capacitance : 6.83593;
-      fall_capacitance : 6.83484;
+      capacitance : 6.03994;
+      rise_capacitance : 6.03741;
+      fall_capacitance : 6.03994;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 5.74534;
-      rise_capacitance : 5.74534;
-      fall_capacitance : 5.74528;
+      capacitance : 5.39026;
+      rise_capacitance : 5.39026;
+      fall_capacitance : 5.38894;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -262,72 +262,72 @@ library (on12_tt_025C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("28.0363, 84.1089, 224.29, 448.581, 897.161");
+          index_1 ("28.0363, 84.109, 224.291, 448.581, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "263.161, 279.913, 322.188, 416.172, 625.91", \
-            "291.839, 308.544, 351.063, 444.775, 654.391", \
-            "376.725, 393.436, 435.953, 529.653, 739.226", \
-            "520.575, 537.255, 579.788, 673.477, 882.988", \
-            "810.493, 827.192, 869.619, 963.177, 1172.56" \
+            "318.089, 334.837, 377.025, 470.88, 680.573", \
+            "343.122, 359.808, 402.301, 495.854, 705.404", \
+            "423.062, 439.74, 482.19, 575.725, 785.259", \
+            "562.268, 578.974, 621.353, 714.897, 924.396", \
+            "848.575, 865.209, 907.476, 1000.91, 1210.29" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("28.0363, 84.1089, 224.29, 448.581, 897.161");
+          index_1 ("28.0363, 84.109, 224.291, 448.581, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "68.426, 90.625, 147.719, 274.765, 560.728", \
-            "68.4503, 90.6384, 147.715, 274.763, 560.72", \
-            "68.4243, 90.6576, 147.729, 274.791, 560.727", \
-            "68.4446, 90.6615, 147.79, 274.802, 560.707", \
-            "68.5181, 90.6736, 147.907, 274.843, 560.735" \
+            "68.7273, 90.8009, 147.797, 274.795, 560.722", \
+            "68.7213, 90.8359, 147.821, 274.796, 560.727", \
+            "68.7819, 90.8241, 147.817, 274.794, 560.728", \
+            "68.6889, 90.8029, 147.901, 274.832, 560.718", \
+            "68.776, 90.8404, 147.839, 274.856, 560.715" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("28.0363, 84.1089, 224.29, 448.581, 897.161");
+          index_1 ("28.0363, 84.109, 224.291, 448.581, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "233.023, 238.096, 247.198, 260.383, 278.906", \
-            "266.833, 271.819, 280.903, 294.09, 312.664", \
-            "358.112, 362.747, 372.166, 385.002, 403.744", \
-            "502.196, 507.28, 516.277, 529.176, 548.181", \
-            "788.319, 793.151, 802.398, 815.594, 834.592" \
+            "231.672, 236.731, 245.843, 258.96, 277.52", \
+            "266.011, 270.775, 280.115, 293.163, 311.636", \
+            "356.981, 361.854, 371.003, 384.058, 402.706", \
+            "500.839, 505.664, 515.007, 528.143, 546.834", \
+            "786.582, 791.68, 801.006, 814.1, 832.96" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("28.0363, 84.1089, 224.29, 448.581, 897.161");
+          index_1 ("28.0363, 84.109, 224.291, 448.581, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "28.8318, 30.1827, 33.2209, 38.4816, 48.7997", \
-            "28.7325, 30.5042, 33.5136, 38.6509, 49.169", \
-            "28.9132, 30.1402, 33.5823, 38.6921, 48.8229", \
-            "28.9674, 30.6169, 33.9077, 38.6604, 49.1636", \
-            "29.4995, 31.1751, 34.0961, 39.0276, 49.4508" \
+            "28.8425, 30.1873, 33.4869, 38.4431, 48.9188", \
+            "28.8599, 30.5638, 33.2948, 38.6099, 49.1243", \
+            "28.9364, 30.5449, 33.6662, 38.4411, 48.8953", \
+            "29.0354, 30.4719, 33.4795, 38.7674, 49.0536", \
+            "29.6235, 30.959, 33.9802, 38.8832, 49.5126" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
         rise_power (energy_template) {
-          index_1 ("28.0363, 84.1089, 224.29, 448.581, 897.161");
+          index_1 ("28.0363, 84.109, 224.291, 448.581, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "-0.031098, -0.026676, -0.022326, -0.0164461, -0.00830617", \
-            "-0.0412663, -0.0382333, -0.0339478, -0.0273378, -0.0195729", \
-            "-0.0539775, -0.0503262, -0.045948, -0.0403522, -0.0329773", \
-            "-0.0617608, -0.0588863, -0.0530353, -0.0479804, -0.0416505", \
-            "-0.0664924, -0.0647194, -0.0591699, -0.052275, -0.0491801" \
+            "0.137172, 0.138896, 0.143989, 0.149514, 0.155419", \
+            "0.125848, 0.128649, 0.134287, 0.140202, 0.147167", \
+            "0.113828, 0.116451, 0.122353, 0.127748, 0.134678", \
+            "0.106837, 0.110008, 0.115796, 0.121031, 0.127181", \
+            "0.103854, 0.106488, 0.110836, 0.116591, 0.121946" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("28.0363, 84.1089, 224.29, 448.581, 897.161");
+          index_1 ("28.0363, 84.109, 224.291, 448.581, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.69217, 1.69405, 1.7, 1.70919, 1.71412", \
-            "1.67987, 1.6843, 1.69141, 1.69762, 1.70214", \
-            "1.67033, 1.67391, 1.68007, 1.68862, 1.69184", \
-            "1.66162, 1.66461, 1.67054, 1.67678, 1.6821", \
-            "1.65312, 1.65522, 1.66107, 1.66747, 1.6741" \
+            "1.51984, 1.52545, 1.53115, 1.53852, 1.5437", \
+            "1.51102, 1.51649, 1.52119, 1.52945, 1.53219", \
+            "1.5001, 1.50516, 1.51048, 1.51822, 1.52186", \
+            "1.49141, 1.49452, 1.50032, 1.50675, 1.51216", \
+            "1.48189, 1.48494, 1.4903, 1.49657, 1.50328" \
           );
         }
       }
@@ -336,72 +336,72 @@ library (on12_tt_025C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("28.0363, 84.1089, 224.29, 448.581, 897.161");
+          index_1 ("28.0363, 84.109, 224.291, 448.581, 897.162");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "267.984, 284.645, 327.298, 420.949, 630.834", \
-            "294.535, 311.262, 353.833, 447.476, 657.098", \
-            "378.434, 395.142, 437.698, 531.328, 740.903", \
-            "521.976, 538.689, 581.25, 674.883, 884.388", \
-            "812.056, 828.641, 871.076, 964.615, 1173.98" \
+            "324.698, 341.312, 383.699, 477.409, 687.183", \
+            "346.734, 363.427, 405.969, 499.553, 709.07", \
+            "425.365, 442.065, 484.482, 578.039, 787.558", \
+            "564.273, 580.905, 623.289, 716.878, 926.334", \
+            "850.473, 867.13, 909.41, 1002.9, 1212.23" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("28.0363, 84.1089, 224.29, 448.581, 897.161");
+          index_1 ("28.0363, 84.109, 224.291, 448.581, 897.162");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "68.4356, 90.5978, 147.725, 274.774, 560.723", \
-            "68.4062, 90.6395, 147.741, 274.784, 560.729", \
-            "68.4508, 90.6516, 147.738, 274.787, 560.729", \
-            "68.4315, 90.6476, 147.694, 274.765, 560.739", \
-            "68.5158, 90.6661, 147.842, 274.794, 560.729" \
+            "68.6852, 90.828, 147.795, 274.795, 560.727", \
+            "68.7587, 90.827, 147.823, 274.797, 560.728", \
+            "68.8006, 90.831, 147.851, 274.797, 560.727", \
+            "68.749, 90.8485, 147.862, 274.784, 560.71", \
+            "68.8167, 90.8848, 147.882, 274.829, 560.77" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("28.0363, 84.1089, 224.29, 448.581, 897.161");
+          index_1 ("28.0363, 84.109, 224.291, 448.581, 897.162");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "225.628, 230.606, 239.697, 252.824, 271.366", \
-            "262.858, 267.767, 276.886, 290.024, 308.631", \
-            "355.575, 360.659, 369.564, 382.689, 401.244", \
-            "500.572, 505.397, 514.426, 527.855, 546.495", \
-            "787.114, 792.312, 801.44, 814.341, 833.484" \
+            "224.921, 229.987, 239.111, 252.248, 270.745", \
+            "262.298, 267.241, 276.349, 289.57, 308.062", \
+            "354.803, 359.542, 368.966, 381.974, 400.527", \
+            "499.646, 504.361, 513.676, 526.885, 545.423", \
+            "785.441, 790.366, 799.907, 812.852, 831.948" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("28.0363, 84.1089, 224.29, 448.581, 897.161");
+          index_1 ("28.0363, 84.109, 224.291, 448.581, 897.162");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "28.8178, 30.1523, 33.4902, 38.4454, 48.9326", \
-            "28.8341, 30.1471, 33.559, 38.2629, 49.1675", \
-            "28.9251, 30.5739, 33.6293, 38.4905, 48.9827", \
-            "29.026, 30.4144, 33.6444, 38.768, 49.3895", \
-            "29.7608, 31.3655, 33.9513, 38.9747, 49.3457" \
+            "28.9114, 30.1277, 33.4714, 38.4843, 48.907", \
+            "28.8529, 30.1971, 33.5787, 38.6253, 49.1726", \
+            "28.9273, 30.1944, 33.5025, 38.5216, 48.9635", \
+            "28.9788, 30.461, 33.8996, 38.792, 49.0669", \
+            "29.6628, 31.1953, 33.9776, 39.0033, 49.3162" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
         rise_power (energy_template) {
-          index_1 ("28.0363, 84.1089, 224.29, 448.581, 897.161");
+          index_1 ("28.0363, 84.109, 224.291, 448.581, 897.162");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.141878, 0.145709, 0.150573, 0.157418, 0.164698", \
-            "0.133671, 0.136773, 0.141754, 0.147424, 0.154849", \
-            "0.121472, 0.124063, 0.129685, 0.136059, 0.141884", \
-            "0.114437, 0.117318, 0.122933, 0.128253, 0.134659", \
-            "0.109594, 0.112968, 0.117991, 0.123182, 0.127662" \
+            "0.299379, 0.303598, 0.308053, 0.313443, 0.320703", \
+            "0.290943, 0.294515, 0.299519, 0.305069, 0.311804", \
+            "0.279476, 0.282425, 0.287455, 0.293175, 0.29995", \
+            "0.273284, 0.275729, 0.281618, 0.287224, 0.293294", \
+            "0.270472, 0.272532, 0.277357, 0.283092, 0.288373" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("28.0363, 84.1089, 224.29, 448.581, 897.161");
+          index_1 ("28.0363, 84.109, 224.291, 448.581, 897.162");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.51951, 1.52317, 1.52993, 1.53705, 1.54121", \
-            "1.50678, 1.51116, 1.51807, 1.52456, 1.52813", \
-            "1.49505, 1.49921, 1.50634, 1.51335, 1.51721", \
-            "1.48635, 1.48979, 1.49564, 1.50204, 1.50774", \
-            "1.47753, 1.4809, 1.48595, 1.4925, 1.49892" \
+            "1.3588, 1.36324, 1.37009, 1.37745, 1.38098", \
+            "1.34713, 1.35094, 1.35782, 1.36594, 1.36845", \
+            "1.33544, 1.33924, 1.34674, 1.35358, 1.3575", \
+            "1.32611, 1.32936, 1.33496, 1.34149, 1.34667", \
+            "1.31668, 1.3198, 1.32507, 1.33145, 1.33814" \
           );
         }
       }
@@ -410,72 +410,72 @@ library (on12_tt_025C_0v50) {
         timing_sense : non_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("28.0363, 84.1088, 224.29, 448.58, 897.161");
+          index_1 ("28.0364, 84.1091, 224.291, 448.582, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "328.393, 345.126, 387.67, 481.385, 690.995", \
-            "360.841, 377.575, 420.141, 513.854, 723.457", \
-            "445.564, 462.283, 504.842, 598.55, 808.165", \
-            "582.923, 599.642, 642.219, 735.933, 945.517", \
-            "858.74, 875.469, 918.032, 1011.74, 1221.23" \
+            "420.649, 437.401, 479.841, 573.454, 782.983", \
+            "451.692, 468.412, 510.863, 604.443, 813.985", \
+            "534.813, 551.508, 593.925, 687.521, 897.041", \
+            "670.268, 686.988, 729.45, 823.025, 1032.56", \
+            "943.562, 960.275, 1002.68, 1096.31, 1305.79" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("28.0363, 84.1088, 224.29, 448.58, 897.161");
+          index_1 ("28.0364, 84.1091, 224.291, 448.582, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "68.4225, 90.6396, 147.716, 274.78, 560.722", \
-            "68.4311, 90.6178, 147.725, 274.786, 560.724", \
-            "68.4388, 90.6453, 147.732, 274.784, 560.73", \
-            "68.427, 90.6365, 147.758, 274.793, 560.742", \
-            "68.4447, 90.5897, 147.92, 274.839, 560.732" \
+            "68.7051, 90.7929, 147.81, 274.796, 560.73", \
+            "68.7136, 90.8325, 147.821, 274.797, 560.721", \
+            "68.773, 90.7921, 147.803, 274.791, 560.723", \
+            "68.7342, 90.8388, 147.838, 274.834, 560.741", \
+            "68.7511, 90.7904, 147.966, 274.844, 560.771" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("28.0363, 84.1088, 224.29, 448.58, 897.161");
+          index_1 ("28.0364, 84.1091, 224.291, 448.582, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "419.075, 424.084, 433.176, 446.198, 464.79", \
-            "451.9, 456.779, 465.951, 479.117, 497.648", \
-            "538.018, 542.75, 552.055, 565.063, 583.742", \
-            "677.548, 682.42, 691.455, 704.479, 723.195", \
-            "956.769, 961.391, 970.897, 983.754, 1002.41" \
+            "402.259, 407.305, 416.402, 429.455, 448.023", \
+            "435.157, 440.063, 449.202, 462.347, 480.885", \
+            "521.241, 526.018, 535.23, 548.299, 567.03", \
+            "660.85, 665.484, 674.673, 687.749, 706.733", \
+            "938.445, 943.056, 952.301, 965.156, 984.326" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("28.0363, 84.1088, 224.29, 448.58, 897.161");
+          index_1 ("28.0364, 84.1091, 224.291, 448.582, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "28.5775, 30.1325, 33.4972, 38.2485, 48.8976", \
-            "28.8788, 30.3563, 33.5852, 38.5923, 49.1715", \
-            "28.8945, 30.1688, 33.598, 38.6535, 49.4549", \
-            "28.8977, 30.4459, 33.6831, 38.6157, 49.003", \
-            "28.8536, 30.2632, 33.6602, 38.6225, 49.0059" \
+            "28.847, 30.1593, 33.4977, 38.4932, 48.9184", \
+            "28.8441, 30.1724, 33.5869, 38.2214, 48.9902", \
+            "28.8817, 30.146, 33.5842, 38.6378, 49.3572", \
+            "28.9373, 30.1682, 33.5999, 38.6011, 49.2062", \
+            "28.8994, 30.1799, 33.7429, 38.3342, 49.3986" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         rise_power (energy_template) {
-          index_1 ("28.0363, 84.1088, 224.29, 448.58, 897.161");
+          index_1 ("28.0364, 84.1091, 224.291, 448.582, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.29793, 1.30064, 1.30672, 1.3122, 1.3193", \
-            "1.28277, 1.28599, 1.29091, 1.29749, 1.3039", \
-            "1.26853, 1.27225, 1.27695, 1.28256, 1.28967", \
-            "1.25684, 1.25979, 1.26579, 1.27114, 1.27795", \
-            "1.2463, 1.24782, 1.25519, 1.2603, 1.26678" \
+            "1.3174, 1.31859, 1.32531, 1.33115, 1.3377", \
+            "1.30152, 1.30547, 1.31019, 1.31599, 1.32325", \
+            "1.2891, 1.29232, 1.2976, 1.30316, 1.31021", \
+            "1.27967, 1.28271, 1.28805, 1.29418, 1.3003", \
+            "1.27082, 1.27375, 1.27914, 1.28622, 1.29113" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("28.0363, 84.1088, 224.29, 448.58, 897.161");
+          index_1 ("28.0364, 84.1091, 224.291, 448.582, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "2.51877, 2.52311, 2.52867, 2.53735, 2.54041", \
-            "2.50418, 2.50848, 2.51432, 2.52186, 2.52544", \
-            "2.49337, 2.4969, 2.50442, 2.51184, 2.51552", \
-            "2.48848, 2.49265, 2.4992, 2.5059, 2.50971", \
-            "2.48497, 2.48915, 2.4961, 2.50257, 2.50655" \
+            "2.33796, 2.34157, 2.34848, 2.35597, 2.35947", \
+            "2.32278, 2.3263, 2.33302, 2.34065, 2.34451", \
+            "2.31084, 2.31545, 2.32155, 2.32963, 2.33347", \
+            "2.30609, 2.3101, 2.31676, 2.32355, 2.32729", \
+            "2.30226, 2.30604, 2.31284, 2.31958, 2.32368" \
           );
         }
       }

@@ -27,6 +27,24 @@ def row(name, area=1.0, delay=1e-6, levels=0.0):
 
 # pick rule
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_passes_over_a_candidate_the_layout_cannot_draw(order):
+    undrawn = sizing.Row("undrawn", 1.0, 1e-6, 0.0, drawn=False)
+    drawn = sizing.Row("drawn", 2.0, 1.1e-6, 0.0)
+    assert sizing.pick([undrawn, drawn][::order], 0.1, 1.25).name == "drawn"
+
+
+def test_nothing_drawable_is_refused():
+    with pytest.raises(sizing.BenchError, match="can draw no candidate"):
+        sizing.pick([sizing.Row("undrawn", 1.0, 1e-6, 0.0, drawn=False)], 0.1, 1.25)
+
+
+def test_drawable_needs_equal_buffer_widths():
+    candidate = sizing.load(ROOT / "benches" / "mux2" / "candidates.toml").candidates
+    found = {item.name: sizing.drawable(item) for item in candidate}
+    assert found["inverters15"] and found["minimum"]
+    assert not found["first10_out15"]
+
 def test_pick_takes_less_area_in_either_order():
     small, large = row("small", area=1.0), row("large", area=1.5)
     assert sizing.pick([small, large], 0.1, 1.25).name == "small"

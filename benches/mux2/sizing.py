@@ -443,11 +443,18 @@ class Row:
     area: float         # um2
     delay: float        # s, worst over arcs and corners
     levels: float       # worst level error, share of VDD
+    drawn: bool = True  # the layout can draw it
+
+
+def drawable(candidate):
+    """The layout runs both buffer inverters in one diffusion strip a band, so their widths must match."""
+    return tuple(candidate.first) == tuple(candidate.output)
 
 
 def qualified(rows, level_share, delay_bound):
-    """Rows that meet every level, and of those the ones within the delay bound of the fastest."""
-    meeting = [row for row in rows if row.levels <= level_share]
+    """Rows that the layout can draw and that meet every level, and of those the ones within the delay
+    bound of the fastest."""
+    meeting = [row for row in rows if row.drawn and row.levels <= level_share]
     if not meeting:
         return meeting, []
     fastest = min(row.delay for row in meeting)
@@ -460,7 +467,10 @@ def pick(rows, level_share, delay_bound):
         raise BenchError("no candidate to pick from")
     meeting, within = qualified(rows, level_share, delay_bound)
     if not meeting:
-        worst = min(rows, key=lambda row: row.levels)
+        drawn = [row for row in rows if row.drawn]
+        if not drawn:
+            raise BenchError("the layout can draw no candidate: each has buffer inverters of unequal widths")
+        worst = min(drawn, key=lambda row: row.levels)
         raise BenchError(f"no candidate holds its levels within {level_share:.0%} of VDD; the best is "
                          f"{worst.name} at {worst.levels:.1%}")
     return min(within, key=lambda row: (row.area, row.delay, row.name))
@@ -468,7 +478,7 @@ def pick(rows, level_share, delay_bound):
 
 def rows_of(bench, results):
     return [Row(candidate.name, bench.area(candidate), worst_delay(bench, results, candidate.name)[0],
-                level_error(bench, results, candidate.name)) for candidate in bench.candidates]
+                level_error(bench, results, candidate.name), drawable(candidate)) for candidate in bench.candidates]
 
 
 # report
@@ -510,7 +520,8 @@ def report(bench, results, chosen):
         row = rows[candidate.name]
         delay, corner, arc, edge = worst_delay(bench, results, candidate.name)
         verdict = ("chosen" if candidate.name == chosen else "within bound" if candidate.name in within
-                   else "over delay bound" if candidate.name in meeting else "misses levels")
+                   else "over delay bound" if candidate.name in meeting
+                   else "buffer widths differ" if not row.drawn else "misses levels")
         body.append([candidate.name, pair(candidate.select), pair(candidate.gates), pair(candidate.first),
                      pair(candidate.output), f"{bench.width(candidate):.2f}", f"{row.area:.3f}",
                      f"{row.levels:.2%}", seconds(delay), f"{corner}, {arc.upper()} {edge}", verdict])

@@ -35,7 +35,7 @@ do not cover (an nfet_01v8_lvt finger under 0.42 um, for example).
 | cell | function | devices, W/L in um | sites | area |
 | --- | --- | --- | --- | --- |
 | on12_inv_1 | Y = !A | nfet_01v8_lvt 0.42/0.35, pfet_01v8 1.50/0.18 | 3 | 5.63 um2 |
-| on12_mux2_1 | X = S ? A1 : A0 | nfet_01v8_lvt 0.42/0.35 (five), pfet_01v8 1.50/0.18 (inverters) and 1.00/0.18 (transmission gates) | 11 | 20.64 um2 |
+| on12_mux2_1 | X = S ? A1 : A0 | nfet_01v8_lvt 0.42/0.35 (five), pfet_01v8 1.50/0.18 (inverters) and 0.42/0.18 (transmission gates) | 11 | 20.64 um2 |
 | on12_tap_1 | ntap to VPWR, ptap to VGND | none | 1 | 1.88 um2 |
 | on12_fill_1 | wells, implants and rails | none | 1 | 1.88 um2 |
 | on12_fill_2 | wells, implants and rails | none | 2 | 3.75 um2 |
@@ -53,7 +53,8 @@ inverter, transmission gates, buffer). Each nfet_01v8_lvt at the length rule's
 narrowest breaks and edge margins, more than the 4.60 um of 10 sites. The cell
 is therefore 11 sites, 1.83 times sky130_fd_sc_hd__mux2_1 (11.26 um2), above
 the plan's bound of 1.5 times. Its pins S, A0, A1 and X are on li1 tracks 0,
-3, 5 and 10.
+3, 5 and 10. Its widths come from a bench of our own at the seven corners
+(`make mux-sizing`), whose account is in benches/mux2/results.md.
 
 Gate lengths follow the library's length rule in doc/devices.rst, chosen from
 a table of on and off current against length at the seven corners (`make

@@ -15,23 +15,30 @@ fs_100C_0v50, where M sits 0.29 mV off its rail.
 
 Delay does. sf_n40C_0v50 (fast n, slow p, cold) is the slowest corner for every candidate, and there
 the slowest arc is from S, because the select inverter's pfet has to lift SB before the gates change
-over. With a 0.42 um select pfet the worst delay is 78.1 us. A 1.0 um select pfet brings it to 58.3 us,
-while wider buffer pfets gain little, because each one mostly drives the gate of the next pfet.
+over. With a 0.42 um select pfet the worst delay is 78.1 us, and a 1.0 or 1.5 um select pfet brings it
+near 60 us, while wider buffer pfets gain little, because each one mostly drives the gate of the next
+pfet.
 
-The pick rule is written in the candidates file. A candidate qualifies when its levels hold at every
-corner, and its worst delay over all arcs, edges and corners must lie within 1.25 times the best such
-figure (58.3 us, so at most 72.9 us). Of the three that do, the one with the least gate area wins:
+The layout runs both buffer inverters in one diffusion strip in each band, so their widths must match.
+The fastest candidate, select10_first10_out15 (58.3 us), has a 1.0 um pfet in the first inverter and a
+1.5 um one in the second, so it cannot be drawn as it stands, and the bench passes over it.
+
+The pick rule is written in the candidates file. A candidate qualifies when the layout can draw it and
+its levels hold at every corner, and its worst delay over all arcs, edges and corners must lie within
+1.25 times the best such figure (62.3 us, so at most 77.9 us). Of the two that do, the one with the
+least gate area wins:
 
 | stage | nfet_01v8_lvt W (um) | pfet_01v8 W (um) |
 | --- | --- | --- |
-| select inverter (XMSN, XMSP) | 0.42 | 1.0 |
+| select inverter (XMSN, XMSP) | 0.42 | 1.5 |
 | transmission gates (XT0N, XT0P, XT1N, XT1P) | 0.42 | 0.42 |
-| first buffer inverter (XB1N, XB1P) | 0.42 | 1.0 |
+| first buffer inverter (XB1N, XB1P) | 0.42 | 1.5 |
 | output inverter (XB2N, XB2P) | 0.42 | 1.5 |
 
-This is the candidate select10_first10_out15, with 1.516 um2 of gate area against 1.696 um2 for the
-next (inverters15, 62.3 us). Its worst delay is 58.3 us (S rising at sf_n40C_0v50), and at
-tt_025C_0v50 it is 323 ns. Its leakage peaks at fs_100C_0v50 with 1.25 nW (A0 = 0, A1 = 1, S = 1).
+This is the candidate inverters15, whose inverters are sized as on12_inv_1, with 1.696 um2 of gate
+area against 2.085 um2 for the other (inverters15_gates15, 70.3 us). Its worst delay is 62.3 us (S
+falling at sf_n40C_0v50), and at tt_025C_0v50 it is 345 ns. Its leakage peaks at fs_100C_0v50 with
+979 pW (A0 = 1, A1 = 0, S = 1).
 
 ## Off current of a transmission gate
 
@@ -75,19 +82,19 @@ Every figure below was printed by `make mux-sizing`: one ngspice run per corner 
 | candidate | select | gates | first | output | width um | gate area um2 | worst level | worst delay | at | verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | minimum | 0.42/0.42 | 0.42/0.42 | 0.42/0.42 | 0.42/0.42 | 4.20 | 1.113 | 0.06% | 104 us | sf_n40C_0v50, S rise | over delay bound |
-| out15 | 0.42/0.42 | 0.42/0.42 | 0.42/0.42 | 0.42/1.5 | 5.28 | 1.307 | 0.06% | 110 us | sf_n40C_0v50, S fall | over delay bound |
-| first10_out15 | 0.42/0.42 | 0.42/0.42 | 0.42/1 | 0.42/1.5 | 5.86 | 1.412 | 0.06% | 78.1 us | sf_n40C_0v50, S fall | over delay bound |
+| out15 | 0.42/0.42 | 0.42/0.42 | 0.42/0.42 | 0.42/1.5 | 5.28 | 1.307 | 0.06% | 110 us | sf_n40C_0v50, S fall | buffer widths differ |
+| first10_out15 | 0.42/0.42 | 0.42/0.42 | 0.42/1 | 0.42/1.5 | 5.86 | 1.412 | 0.06% | 78.1 us | sf_n40C_0v50, S fall | buffer widths differ |
 | first15_out15 | 0.42/0.42 | 0.42/0.42 | 0.42/1.5 | 0.42/1.5 | 6.36 | 1.502 | 0.06% | 81.4 us | sf_n40C_0v50, S fall | over delay bound |
-| first10_out18 | 0.42/0.42 | 0.42/0.42 | 0.42/1 | 0.42/1.82 | 6.18 | 1.469 | 0.06% | 80.1 us | sf_n40C_0v50, S fall | over delay bound |
-| first15_out18 | 0.42/0.42 | 0.42/0.42 | 0.42/1.5 | 0.42/1.82 | 6.68 | 1.559 | 0.06% | 83.4 us | sf_n40C_0v50, S fall | over delay bound |
+| first10_out18 | 0.42/0.42 | 0.42/0.42 | 0.42/1 | 0.42/1.82 | 6.18 | 1.469 | 0.06% | 80.1 us | sf_n40C_0v50, S fall | buffer widths differ |
+| first15_out18 | 0.42/0.42 | 0.42/0.42 | 0.42/1.5 | 0.42/1.82 | 6.68 | 1.559 | 0.06% | 83.4 us | sf_n40C_0v50, S fall | buffer widths differ |
 | first18_out18 | 0.42/0.42 | 0.42/0.42 | 0.42/1.82 | 0.42/1.82 | 7.00 | 1.617 | 0.06% | 84.7 us | sf_n40C_0v50, S fall | over delay bound |
-| gates84_first10_out15 | 0.42/0.42 | 0.42/0.84 | 0.42/1 | 0.42/1.5 | 6.70 | 1.563 | 0.05% | 86.8 us | sf_n40C_0v50, S fall | over delay bound |
-| gatesn64_first10_out15 | 0.42/0.42 | 0.64/0.42 | 0.42/1 | 0.42/1.5 | 6.30 | 1.566 | 0.04% | 87.9 us | sf_n40C_0v50, S fall | over delay bound |
-| select10_first10_out15 | 0.42/1 | 0.42/0.42 | 0.42/1 | 0.42/1.5 | 6.44 | 1.516 | 0.06% | 58.3 us | sf_n40C_0v50, S rise | chosen |
-| inverters15 | 0.42/1.5 | 0.42/0.42 | 0.42/1.5 | 0.42/1.5 | 7.44 | 1.696 | 0.06% | 62.3 us | sf_n40C_0v50, S fall | within bound |
+| gates84_first10_out15 | 0.42/0.42 | 0.42/0.84 | 0.42/1 | 0.42/1.5 | 6.70 | 1.563 | 0.05% | 86.8 us | sf_n40C_0v50, S fall | buffer widths differ |
+| gatesn64_first10_out15 | 0.42/0.42 | 0.64/0.42 | 0.42/1 | 0.42/1.5 | 6.30 | 1.566 | 0.04% | 87.9 us | sf_n40C_0v50, S fall | buffer widths differ |
+| select10_first10_out15 | 0.42/1 | 0.42/0.42 | 0.42/1 | 0.42/1.5 | 6.44 | 1.516 | 0.06% | 58.3 us | sf_n40C_0v50, S rise | buffer widths differ |
+| inverters15 | 0.42/1.5 | 0.42/0.42 | 0.42/1.5 | 0.42/1.5 | 7.44 | 1.696 | 0.06% | 62.3 us | sf_n40C_0v50, S fall | chosen |
 | inverters15_gates15 | 0.42/1.5 | 0.42/1.5 | 0.42/1.5 | 0.42/1.5 | 9.60 | 2.085 | 0.03% | 70.3 us | sf_n40C_0v50, S fall | within bound |
-| first10_out15n64 | 0.42/0.42 | 0.42/0.42 | 0.42/1 | 0.64/1.5 | 6.08 | 1.489 | 0.06% | 81.6 us | sf_n40C_0v50, S fall | over delay bound |
-| widest | 0.42/1 | 0.88/1.82 | 0.42/1.82 | 0.88/1.82 | 11.76 | 2.708 | 0.01% | 87 us | sf_n40C_0v50, S fall | over delay bound |
+| first10_out15n64 | 0.42/0.42 | 0.42/0.42 | 0.42/1 | 0.64/1.5 | 6.08 | 1.489 | 0.06% | 81.6 us | sf_n40C_0v50, S fall | buffer widths differ |
+| widest | 0.42/1 | 0.88/1.82 | 0.42/1.82 | 0.88/1.82 | 11.76 | 2.708 | 0.01% | 87 us | sf_n40C_0v50, S fall | buffer widths differ |
 
 ## Worst delay of every candidate at every corner
 
@@ -108,19 +115,19 @@ Every figure below was printed by `make mux-sizing`: one ngspice run per corner 
 | first10_out15n64 | 334 ns | 38.2 us | 12.7 ns | 81.6 us | 2.48 us | 72.6 ns | 24.7 ns |
 | widest | 430 ns | 45.1 us | 16.1 ns | 87 us | 4.58 us | 69.4 ns | 37 ns |
 
-## select10_first10_out15: delays
+## inverters15: delays
 
 | corner | ramp | window | A0 rise | A0 fall | A1 rise | A1 fall | S rise | S fall |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C_0v50 | 122 ns | 612 ns | 295 ns | 203 ns | 296 ns | 201 ns | 323 ns | 294 ns |
-| ss_n40C_0v50 | 16.1 us | 80.7 us | 34.9 us | 19.8 us | 34.9 us | 19.8 us | 37.3 us | 28.8 us |
-| ff_100C_0v50 | 3.07 ns | 27.7 ns | 10.5 ns | 8.46 ns | 10.6 ns | 8.2 ns | 12.1 ns | 11.3 ns |
-| sf_n40C_0v50 | 36.2 us | 181 us | 45.3 us | 38.8 us | 45.9 us | 38.8 us | 58.3 us | 56.4 us |
-| fs_n40C_0v50 | 1.12 us | 5.62 us | 2.19 us | 1.94 us | 2.2 us | 1.91 us | 2.41 us | 2.66 us |
-| sf_100C_0v50 | 19.7 ns | 98.7 ns | 51.4 ns | 33.8 ns | 51.9 ns | 33.4 ns | 58.1 ns | 49.9 ns |
-| fs_100C_0v50 | 8.8 ns | 44 ns | 17.5 ns | 19.8 ns | 17.7 ns | 19.7 ns | 24.4 ns | 22.4 ns |
+| tt_025C_0v50 | 122 ns | 612 ns | 315 ns | 212 ns | 316 ns | 210 ns | 345 ns | 314 ns |
+| ss_n40C_0v50 | 16.1 us | 80.7 us | 37.1 us | 22.8 us | 37.2 us | 22.8 us | 39.8 us | 34.6 us |
+| ff_100C_0v50 | 3.07 ns | 27.7 ns | 11.3 ns | 8.7 ns | 11.4 ns | 8.46 ns | 13.1 ns | 11.8 ns |
+| sf_n40C_0v50 | 36.2 us | 181 us | 47.1 us | 41.8 us | 47.8 us | 41.7 us | 60.1 us | 62.3 us |
+| fs_n40C_0v50 | 1.12 us | 5.62 us | 2.29 us | 2.3 us | 2.3 us | 2.25 us | 2.53 us | 3.28 us |
+| sf_100C_0v50 | 19.7 ns | 98.7 ns | 55.3 ns | 32.5 ns | 55.8 ns | 32.2 ns | 62.4 ns | 48.5 ns |
+| fs_100C_0v50 | 8.8 ns | 44 ns | 18.8 ns | 21 ns | 19 ns | 20.8 ns | 26.6 ns | 23.9 ns |
 
-## select10_first10_out15: levels
+## inverters15: levels
 
 The worst distance from the selected input's rail over the eight input states, in mV.
 
@@ -134,21 +141,21 @@ The worst distance from the selected input's rail over the eight input states, i
 | sf_100C_0v50 | 0.0298 | 0.115 |
 | fs_100C_0v50 | 0.147 | 0.289 |
 
-## select10_first10_out15: leakage
+## inverters15: leakage
 
 Power into every pin in each input state (A0 A1 S), in pW. The pass inputs carry the current of the off gate between them.
 
 | corner | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_025C_0v50 | 0.278 | 0.384 | 0.56 | 0.761 | 0.655 | 0.666 | 0.372 | 0.479 |
-| ss_n40C_0v50 | 0.000127 | 7.11e-05 | 0.000194 | 0.000144 | 0.000199 | 0.000139 | 0.000132 | 7.66e-05 |
-| ff_100C_0v50 | 206 | 412 | 400 | 653 | 447 | 606 | 253 | 459 |
-| sf_n40C_0v50 | 0.00728 | 0.00364 | 0.0109 | 0.00727 | 0.0109 | 0.00727 | 0.00728 | 0.00364 |
-| fs_n40C_0v50 | 0.000571 | 0.00225 | 0.0121 | 0.015 | 0.0133 | 0.0138 | 0.00178 | 0.00346 |
-| sf_100C_0v50 | 52.5 | 40.2 | 76 | 65.7 | 78 | 63.8 | 54.5 | 42.2 |
-| fs_100C_0v50 | 251 | 630 | 735 | 1.25e+03 | 869 | 1.11e+03 | 386 | 765 |
+| tt_025C_0v50 | 0.278 | 0.289 | 0.56 | 0.572 | 0.56 | 0.572 | 0.278 | 0.289 |
+| ss_n40C_0v50 | 0.000137 | 8.15e-05 | 0.000204 | 0.000148 | 0.000203 | 0.000148 | 0.000137 | 8.09e-05 |
+| ff_100C_0v50 | 206 | 365 | 400 | 559 | 400 | 559 | 206 | 365 |
+| sf_n40C_0v50 | 0.00727 | 0.00365 | 0.0109 | 0.00728 | 0.0109 | 0.00728 | 0.00727 | 0.00365 |
+| fs_n40C_0v50 | 0.000581 | 0.00105 | 0.0121 | 0.0126 | 0.0121 | 0.0126 | 0.00058 | 0.00105 |
+| sf_100C_0v50 | 52.5 | 38.3 | 76 | 61.9 | 76.1 | 61.8 | 52.6 | 38.4 |
+| fs_100C_0v50 | 251 | 496 | 735 | 978 | 734 | 979 | 252 | 496 |
 
-## select10_first10_out15: off current of a transmission gate
+## inverters15: off current of a transmission gate
 
 Current at the off input, with M held at the other rail by a source and the selected input at M. It is the channel current of the off gate into M plus the reverse current of that input's own junctions, so it is what a bus ending on the input sees. Low means the off input at 0 V and M at VDD (current out of the input), high the reverse (current into it). In pA.
 
