@@ -9,9 +9,11 @@ CARD = tomllib.loads((Path(__file__).parent / "card.toml").read_text())
 
 
 def build(rules, card=CARD):
-    layout, cell, width, devices = template.logic_cell(rules, card)
+    layout, cell = template.new_cell(rules, card["name"])
     sites = card["sites"]
+    width = template.frame(cell, rules, sites, kind="logic", npc=True)
     regions = rules["regions"]
+    devices = {device["name"]: device for device in card["device"]}
     nfet, pfet = devices["MN"], devices["MP"]
     contact_y = regions["poly_contact_y"]
 
