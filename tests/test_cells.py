@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -138,7 +139,12 @@ def test_mux_refuses_unmatched_widths_on_shared_diffusion(root, rules):
 def test_mux_generator_reads_a_card_given_to_it(root, tmp_path):
     text = (root / "cells" / "on12_mux2_1" / "card.toml").read_text()
     card = tmp_path / "card.toml"
-    card.write_text(text.replace("w = 1.0\n", "w = 1.7\n"))
+
+    def gates_at(width):
+        """The card with both transmission-gate pfets at width."""
+        return re.sub(r'(name = "XT[01]P"\nmodel = "pfet_01v8"\n)w = [\d.]+', rf"\g<1>w = {width}", text)
+    assert gates_at(1.7) != text
+    card.write_text(gates_at(1.7))
     command = [sys.executable, str(root / "cells" / "on12_mux2_1" / "layout.py"), str(tmp_path / "x.gds"),
                "--card", str(card)]
     result = subprocess.run(command, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(root)})
@@ -146,7 +152,7 @@ def test_mux_generator_reads_a_card_given_to_it(root, tmp_path):
     assert "leaves no li1 channel" in result.stderr
     assert not (tmp_path / "x.gds").exists()
 
-    card.write_text(text.replace("w = 1.0\n", "w = 0.9\n"))
+    card.write_text(gates_at(0.9))
     result = subprocess.run(command, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(root)})
     assert result.returncode == 0, result.stderr
     layout = kdb.Layout()

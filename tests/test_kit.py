@@ -165,10 +165,11 @@ def test_counterparts_refused(case, message):
 
 def test_counterparts_of_the_library():
     counterparts = compare.load(ROOT / "benches" / "kit" / "counterparts.toml")
-    assert [(pair.ours, pair.kit, pair.paths) for pair in counterparts.made] == [("on12_inv_1", KIT, [PATH])]
-    assert {pair.ours for pair in counterparts.waiting} == {"on12_mux2_1", "on12_gdimux2_1", "on12_rdtg_1",
-                                                            "on12_buf_2", "on12_conb_1"}
-    muxes = [pair for pair in counterparts.waiting if pair.kit == "sky130_fd_sc_hd__mux2_1"]
+    assert [(pair.ours, pair.kit, pair.paths) for pair in counterparts.made] == [
+        ("on12_inv_1", KIT, [PATH]), ("on12_mux2_1", "sky130_fd_sc_hd__mux2_1", ["A0>X", "S>X"])]
+    assert {pair.ours for pair in counterparts.waiting} == {"on12_gdimux2_1", "on12_rdtg_1", "on12_buf_2",
+                                                            "on12_conb_1"}
+    muxes = [pair for pair in counterparts.made + counterparts.waiting if pair.kit == "sky130_fd_sc_hd__mux2_1"]
     assert len(muxes) == 2
     for pair in muxes:
         assert pair.paths == ["A0>X", "S>X"] and pair.outputs == {"X": "(A0&!S)|(A1&S)"}
@@ -199,9 +200,12 @@ def cells(tmp_path):
 
 
 def test_mux_pair_made_once_its_cell_has_a_card(tmp_path, cells):
-    counterparts = compare.load(made(tmp_path, "on12_mux2_1"), cells)
-    assert [(pair.ours, pair.paths) for pair in counterparts.made] == [("on12_inv_1", [PATH]),
-                                                                       ("on12_mux2_1", ["A0>X", "S>X"])]
+    (cells / "on12_gdimux2_1").mkdir()
+    (cells / "on12_gdimux2_1" / "card.toml").write_text(
+        (cells / "on12_mux2_1" / "card.toml").read_text().replace('"on12_mux2_1"', '"on12_gdimux2_1"'))
+    counterparts = compare.load(made(tmp_path, "on12_gdimux2_1"), cells)
+    assert [(pair.ours, pair.paths) for pair in counterparts.made] == [
+        ("on12_inv_1", [PATH]), ("on12_mux2_1", ["A0>X", "S>X"]), ("on12_gdimux2_1", ["A0>X", "S>X"])]
 
 
 def test_mux_pair_made_without_a_card(tmp_path, cells):

@@ -44,8 +44,8 @@ def bench(tmp_path_factory):
     """The test mux against the kit's mux2_1 at tt along the paths of on12_mux2_1's pair, each cell
     characterised here for its windows and tables. The test mux's output is Y, so its paths are renamed."""
     out = tmp_path_factory.mktemp("mux")
-    mux = next(pair for pair in compare.load(ROOT / "benches" / "kit" / "counterparts.toml").waiting
-               if pair.ours == "on12_mux2_1")
+    counterparts = compare.load(ROOT / "benches" / "kit" / "counterparts.toml")
+    mux = next(pair for pair in counterparts.made + counterparts.waiting if pair.ours == "on12_mux2_1")
     pair = compare.Pair(OURS, mux.kit, mux.outputs, mux.paths)
     assert pair.kit == KIT
 
