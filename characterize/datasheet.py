@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 from characterize import library
+from characterize.liberty import ReadError, area_and_leakage, cell_group, read
 from characterize.rst import list_table
 
 GENERATOR = "characterize.datasheet (make datasheet)"
@@ -32,25 +33,8 @@ def read_text(path):
     return found
 
 
-def read_liberty(path):
-    from liberty.parser import parse_liberty
-    try:
-        return parse_liberty(Path(path).read_text())
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error}") from None
-    except Exception as error:      # the parser raises its own kinds on a garbled file
-        raise DatasheetError(f"{path}: cannot parse: {error}") from None
-
-
 def text(value):
     return str(value).strip('"')
-
-
-def cell_group(group, name, path):
-    found = [cell for cell in group.get_groups("cell") if text(cell.args[0]) == name]
-    if len(found) != 1:
-        raise DatasheetError(f"{path}: {len(found)} cells named {name}")
-    return found[0]
 
 
 def point(table, slew, load, where):
@@ -97,13 +81,6 @@ def arcs(cell, load, where):
     return rows
 
 
-def leakage(cell, where):
-    states = {text(group["when"]): float(group["value"]) for group in cell.get_groups("leakage_power")}
-    if not states:
-        raise DatasheetError(f"{where}: no leakage_power")
-    return states
-
-
 def number(value, digits=3):
     return "none" if value is None else f"{value:.{digits}g}"
 
@@ -129,7 +106,7 @@ def devices(card):
 
 def cell_tables(name, card, libraries, corners, vdd, search, load):
     where = name
-    first = cell_group(libraries[corners[0]], name, corners[0])
+    area, _ = area_and_leakage(cell_group(libraries[corners[0]], name, corners[0]), f"{name} at {corners[0]}")
     if name not in search:
         raise DatasheetError(f"the supply record has no {name}")
     record = search[name]
@@ -138,13 +115,13 @@ def cell_tables(name, card, libraries, corners, vdd, search, load):
     else:
         lowest = f"{record['highest_v']:.2f} V at {record['corner']}"
     summary = list_table(["function", "devices, W/L in um", "sites", "area um2", "lowest working supply"],
-                         [[card["function"], devices(card), str(card["sites"]), f"{float(first['area']):.3f}",
+                         [[card["function"], devices(card), str(card["sites"]), f"{area:.3f}",
                            lowest]])
 
     timing = []
     for corner in corners:
         cell = cell_group(libraries[corner], name, corner)
-        states = leakage(cell, f"{name} at {corner}")
+        _, states = area_and_leakage(cell, f"{name} at {corner}")
         for arc, slew, figures, energy in arcs(cell, load, f"{name} at {corner}"):
             timing.append([corner, arc, f"{slew:.4g}", number(figures["cell_rise"], 4), number(figures["cell_fall"], 4),
                            number(figures["rise_transition"], 4), number(figures["fall_transition"], 4),
@@ -203,13 +180,13 @@ def main(argv=None):
         found = library.corners(settings.config)
         corners = [corner.name for corner in found]
         vdd = {corner.name: corner.vdd for corner in found}
-        libraries = {corner: read_liberty(Path(arguments.liberty) / f"{settings.library}_{corner}.lib")
+        libraries = {corner: read(Path(arguments.liberty) / f"{settings.library}_{corner}.lib")
                      for corner in corners}
         cards = {name: read_toml(Path(arguments.cards) / name / "card.toml") for name in arguments.cells}
         search = read_toml(arguments.supply)
         comparison = read_text(arguments.kit)
         tables = write(cards, arguments.cells, libraries, corners, vdd, search, arguments.load, comparison)
-    except (DatasheetError, library.SetupError) as error:
+    except (DatasheetError, ReadError, library.SetupError) as error:
         sys.stderr.write(f"characterize.datasheet: {error}\n")
         return 1
     out = Path(arguments.out)

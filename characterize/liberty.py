@@ -1,5 +1,7 @@
 """NLDM Liberty of one corner: units of 1 ns, 1 fF, 1 fJ and 1 pW."""
 
+from pathlib import Path
+
 from characterize.logic import when
 
 NS, FF, FJ, PW = 1e9, 1e15, 1e15, 1e12
@@ -162,3 +164,42 @@ def write(library, corner, settings, cells, generator):
         lines += logic_cell(result, area, settings) if result else physical_cell(cell, area)
     lines.append("}")
     return "\n".join(lines) + "\n"
+
+
+# reading back, through liberty-parser
+
+class ReadError(Exception):
+    pass
+
+
+def read(path):
+    from liberty.parser import parse_liberty
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ReadError(f"{path}: {error}") from None
+    try:
+        return parse_liberty(text)
+    except Exception as error:      # the parser raises its own kinds on a garbled file
+        raise ReadError(f"{path}: not readable as Liberty ({type(error).__name__}: {error})") from None
+
+
+def cell_group(group, name, path):
+    found = [cell for cell in group.get_groups("cell") if str(cell.args[0]).strip('"') == name]
+    if not found:
+        raise ReadError(f"{path}: no cell {name}")
+    if len(found) > 1:
+        raise ReadError(f"{path}: {len(found)} cells named {name}")
+    return found[0]
+
+
+def area_and_leakage(cell, where):
+    """A cell group's area in um2 and its leakage by state in pW."""
+    try:
+        states = {str(item["when"]).strip('"'): float(item["value"]) for item in cell.get_groups("leakage_power")}
+        area = float(cell["area"])
+    except (TypeError, ValueError) as error:
+        raise ReadError(f"{where}: an unreadable area or leakage ({error})") from None
+    if not states:
+        raise ReadError(f"{where}: no leakage state")
+    return area, states

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from characterize import datasheet, rst
+from characterize import datasheet, liberty, rst
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt_025C_0v50", "ss_n40C_0v50", "ff_100C_0v50", "sf_n40C_0v50", "fs_n40C_0v50", "sf_100C_0v50",
@@ -15,7 +15,7 @@ VDD = {corner: 0.5 for corner in CORNERS}
 
 @pytest.fixture(scope="module")
 def libraries():
-    return {corner: datasheet.read_liberty(ROOT / "lib" / f"on12_{corner}.lib") for corner in CORNERS}
+    return {corner: liberty.read(ROOT / "lib" / f"on12_{corner}.lib") for corner in CORNERS}
 
 
 def record(**changes):
@@ -77,15 +77,15 @@ def test_transfer_curve_at_some_corners_only(libraries):
 
 
 def test_cell_missing_from_a_liberty(libraries):
-    with pytest.raises(datasheet.DatasheetError, match="0 cells named nocell"):
+    with pytest.raises(liberty.ReadError, match="no cell nocell"):
         datasheet.write({"nocell": CARD}, ["nocell"], libraries, CORNERS, VDD, record(), 3.0)
 
 
 def test_garbled_liberty(tmp_path):
     path = tmp_path / "garbled.lib"
     path.write_text("library (x) { cell (y) { area : ; }")
-    with pytest.raises(datasheet.DatasheetError, match="cannot parse"):
-        datasheet.read_liberty(path)
+    with pytest.raises(liberty.ReadError, match="not readable as Liberty"):
+        liberty.read(path)
 
 
 def test_like_devices_counted_once():

@@ -14,7 +14,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from characterize import fo4, kit, library, ngspice
+from characterize import fo4, kit, liberty, library, ngspice
 from characterize.rst import list_table
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -216,23 +216,18 @@ def levels_figures(names, corner, figures):
 
 
 def liberty_figures(out, names, figures):
-    from liberty.parser import parse_liberty
     for corner in CHARACTERISED:
         path = out / "lib" / f"on12_{corner}.lib"
         try:
-            group = parse_liberty(path.read_text())
-        except OSError as error:
-            raise StudyError(f"{path}: {error}") from None
-        cells = {str(cell.args[0]).strip('"'): cell for cell in group.get_groups("cell")}
-        for name in names:
-            if name not in cells:
-                raise StudyError(f"{path}: no cell {name}")
-            cell = cells[name]
-            figures[name].area = float(cell["area"])
-            states = {str(item["when"]).strip('"'): float(item["value"]) for item in cell.get_groups("leakage_power")}
-            if sorted(states) != ["!A", "A"]:
-                raise StudyError(f"{path}: {name} has leakage states {sorted(states)}")
-            figures[name].leakage[corner] = states
+            group = liberty.read(path)
+            for name in names:
+                figures[name].area, states = liberty.area_and_leakage(liberty.cell_group(group, name, path),
+                                                                      f"{path}: {name}")
+                if sorted(states) != ["!A", "A"]:
+                    raise StudyError(f"{path}: {name} has leakage states {sorted(states)}")
+                figures[name].leakage[corner] = states
+        except liberty.ReadError as error:
+            raise StudyError(str(error)) from None
 
 
 # judging

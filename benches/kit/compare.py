@@ -13,7 +13,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from characterize import cli, fo4, kit, library, ngspice
+from characterize import cli, fo4, kit, liberty, library, ngspice
 from characterize.logic import Function, LogicError
 from characterize.rst import list_table
 
@@ -135,26 +135,10 @@ class Side:
 
 def liberty_cell(path, name):
     """A cell's area and leakage by state (pW) from one Liberty."""
-    from liberty.parser import parse_liberty
     try:
-        group = parse_liberty(Path(path).read_text())
-    except OSError as error:
-        raise CompareError(f"{path}: {error}") from None
-    except Exception as error:
-        raise CompareError(f"{path}: not readable as Liberty ({type(error).__name__}: {error})") from None
-    cells = [cell for cell in group.get_groups("cell") if str(cell.args[0]).strip('"') == name]
-    if not cells:
-        raise CompareError(f"{path}: no cell {name}")
-    if len(cells) > 1:
-        raise CompareError(f"{path}: {len(cells)} cells named {name}")
-    try:
-        states = {str(item["when"]).strip('"'): float(item["value"]) for item in cells[0].get_groups("leakage_power")}
-        area = float(cells[0]["area"])
-    except (TypeError, ValueError) as error:
-        raise CompareError(f"{path}: {name} has an unreadable area or leakage ({error})") from None
-    if not states:
-        raise CompareError(f"{path}: {name} has no leakage state")
-    return area, states
+        return liberty.area_and_leakage(liberty.cell_group(liberty.read(path), name, path), f"{path}: {name}")
+    except liberty.ReadError as error:
+        raise CompareError(str(error)) from None
 
 
 def unswitched_records(path):

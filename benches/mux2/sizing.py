@@ -109,7 +109,7 @@ def load(path=CANDIDATES, root=ROOT, corners=None):
             sizes = {stage: tuple(float(width) for width in entry[stage]) for stage in STAGES}
             candidates.append(Candidate(entry["name"], **sizes))
         settings = library.settings(root / table["settings"])
-        every = library.corners(settings.config, root)
+        every = library.chosen(settings.config, corners, root)
         bench = Bench(table["cell"], candidates, float(table["nfet_length"]), float(table["pfet_length"]),
                       float(table["diffusion_um"]), float(table["load_ff"]) * 1e-15,
                       (float(table["reference"]["nfet"]), float(table["reference"]["pfet"])),
@@ -139,13 +139,6 @@ def load(path=CANDIDATES, root=ROOT, corners=None):
                                      f"{low:g} to {high:g} um")
     if not 0 < bench.level_share < 0.5 or bench.delay_bound < 1:
         raise BenchError(f"{path}: level_share must lie between 0 and 0.5 and delay_bound be at least 1")
-
-    if corners:
-        known = {corner.name: corner for corner in every}
-        unknown = [name for name in corners if name not in known]
-        if unknown:
-            raise BenchError(f"no corner {', '.join(unknown)} in {settings.config}")
-        bench.corners = [known[name] for name in corners]
     return bench
 
 
