@@ -169,6 +169,17 @@ build/mux2/results.md: benches/mux2/sizing.py benches/mux2/candidates.toml chara
 	rm -rf build/mux2
 	$(RUN) benches/mux2/sizing.py --out build/mux2
 
+# on12_gdimux2_1 design study at the seven corners; gdi-study-doc copies its tables into doc/gdi_study.rst
+gdi-study: build/gdi/study.rst
+
+build/gdi/study.rst: benches/gdi/study.py benches/gdi/candidates.toml characterize/ngspice.py characterize/library.py \
+		characterize/rst.py characterize/settings.toml signoff/on12.toml signoff/on12.limits.toml $(SOURCES) | $(PYTHON)
+	rm -rf build/gdi
+	$(RUN) benches/gdi/study.py --out build/gdi
+
+gdi-study-doc: build/gdi/study.rst
+	$(RUN) -m characterize.rst $< doc/gdi_study.rst
+
 signoff: all decks inverters
 	signoff run signoff/on12.toml
 
@@ -177,4 +188,4 @@ test: | $(PYTHON)
 
 clean:
 	rm -rf build/gds build/lef build/extracted build/lib build/cards build/characterize build/verilog build/qa build/decks \
-		build/devices build/inverters build/supply build/kit build/datasheet build/mux2
+		build/devices build/inverters build/supply build/kit build/datasheet build/mux2 build/gdi
