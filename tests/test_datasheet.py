@@ -136,3 +136,30 @@ def test_kit_comparison_missing_or_empty(tmp_path, text):
         path.write_text(text)
     with pytest.raises(datasheet.DatasheetError, match="comparison.rst"):
         datasheet.read_text(path)
+
+
+# spec values from signoff sim
+
+VALUES = ROOT / "tests" / "cases" / "datasheet"
+
+
+def test_values_read_by_row_and_corner():
+    found = datasheet.read_values([VALUES / "values.csv"])
+    assert found == {("gdi_swing", "tt_025C_0v50"): 210.5, ("gdi_swing", "ss_n40C_0v50"): 120.0}
+
+
+@pytest.mark.parametrize("case, message", [("garbled", "reads '21O.5'"), ("twice", "not one finite value"),
+                                           ("schematic", "on the schematic"), ("columns", "no row, where"),
+                                           ("absent", "No such file")])
+def test_bad_values_are_refused(case, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_values([VALUES / f"{case}.csv"])
+
+
+def test_node_table_needs_every_row_at_every_corner():
+    rows = [key for key, _ in datasheet.NODE_ROWS["on12_gdimux2_1"]]
+    values = {(key, corner): 1.0 for key in rows for corner in CORNERS}
+    assert "1.0" in datasheet.node_table("on12_gdimux2_1", values, CORNERS)
+    del values[(rows[-1], CORNERS[-1])]
+    with pytest.raises(datasheet.DatasheetError, match=f"no {rows[-1]} at {CORNERS[-1]}"):
+        datasheet.node_table("on12_gdimux2_1", values, CORNERS)
