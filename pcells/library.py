@@ -9,7 +9,7 @@ from pcells import geometry
 
 NAME = "on12"
 DEFAULT_RULES = Path(__file__).resolve().parents[1] / "rules" / "on12.toml"
-DEVICES = ("nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt")
+DEVICES = ("nfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "pfet_01v8_hvt")
 
 
 def _fet_class(device):

@@ -63,6 +63,66 @@ def frame(cell, rules, sites, kind="logic", hvtp=False, npc=False):
     return width
 
 
+def standard_nfet_bottom(rules):
+    """Lowest diffusion edge of an nfet_01v8, which leaves a whole lvtn strip along the row edge below it."""
+    return round(rules["implants"]["lvtn_bottom"] + rules.kit("lvtn.1a") + lvtn_clearance(rules), 6)
+
+
+def lvtn_clearance(rules):
+    # Magic keeps a standard gate lvtn.3a from any lvt gate, which sits lvtn.4b inside the band, so the band
+    # stays the difference away from a standard gate; the KLayout deck asks the same 0.18 um (its lvtn.3a)
+    return round(rules.kit("lvtn.3a") - rules.kit("lvtn.4b"), 6)
+
+
+def standard_threshold(cell, rules, fet):
+    """Open the lvtn band over the gates of a placed nfet_01v8.
+
+    The window reaches up through the band's top, and a whole strip of the band runs below it and past both cell
+    edges, so that neither a neighbour in the row nor one in the flipped row below sees any change.
+    """
+    implants = rules["implants"]
+    clearance = lvtn_clearance(rules)
+    left = geometry._down(rules, min(fet.gates) - fet.l / 2 - clearance)
+    right = geometry._up(rules, max(fet.gates) + fet.l / 2 + clearance)
+    strip_top = round(implants["lvtn_bottom"] + rules.kit("lvtn.1a"), 6)
+    top = implants["lvtn_top"]
+    width = cell.bbox_per_layer(cell.layout().layer(*rules.layer("boundary"))).to_dtype(cell.layout().dbu).right
+
+    if fet.diff[1] < standard_nfet_bottom(rules) - 1e-9:
+        raise geometry.SizeError(f"{fet.device} at y = {fet.diff[1]} um leaves less than lvtn.1a of lvtn below "
+                                 f"its gate; it must start at {standard_nfet_bottom(rules)} um or above")
+    if right - left < rules.kit("lvtn.2") - 1e-9:
+        raise geometry.SizeError(f"lvtn window of {right - left:.3f} um is under lvtn.2")
+    if left < rules.kit("lvtn.1a") - 1e-9 or width - right < rules.kit("lvtn.1a") - 1e-9:
+        raise geometry.SizeError(f"lvtn window from x = {left} to {right} um leaves less than lvtn.1a of the "
+                                 "band at a cell edge")
+
+    # every other n gate stays lvt: lvtn.4b inside the band, and lvtn.3b from the standard gates along the row
+    layout = cell.layout()
+    gates = (kdb.Region(cell.begin_shapes_rec(layout.layer(*rules.layer("poly"))))
+             & kdb.Region(cell.begin_shapes_rec(layout.layer(*rules.layer("diff"))))).merged()
+    window = kdb.Box(geometry.dbu(left), geometry.dbu(strip_top), geometry.dbu(right), geometry.dbu(top))
+    own = kdb.Box(geometry.dbu(min(fet.gates) - fet.l / 2), geometry.dbu(fet.diff[1]),
+                  geometry.dbu(max(fet.gates) + fet.l / 2), geometry.dbu(fet.diff[3]))
+    for gate in gates.each():
+        box = gate.bbox()
+        if box.top > geometry.dbu(implants["select_boundary"]) or own.contains(box.center()):
+            continue
+        if box.enlarged(geometry.dbu(rules.kit("lvtn.4b"))).overlaps(window):
+            raise geometry.SizeError(f"lvt gate at x = {box.left / 1000:.3f} um lies within lvtn.4b of the "
+                                     f"lvtn window of {fet.device}")
+        along = box.top > own.bottom and box.bottom < own.top
+        if along and box.enlarged(geometry.dbu(rules.kit("lvtn.3b")), 0).overlaps(own):
+            raise geometry.SizeError(f"lvt gate at x = {box.left / 1000:.3f} um lies within lvtn.3b of "
+                                     f"{fet.device} along the row")
+
+    index = layout.layer(*rules.layer("lvtn"))
+    band = kdb.Region(cell.shapes(index)) - kdb.Region(window)
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(band.merged())
+    return left, right
+
+
 def logic_cell(rules, card):
     """A logic cell framed from its card: the layout, the cell, its width and its devices by name."""
     layout, cell = new_cell(rules, card["name"])

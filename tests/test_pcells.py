@@ -1,7 +1,7 @@
 import klayout.db as kdb
 import pytest
 
-from pcells import geometry, library
+from pcells import geometry, library, template
 from rowguard import rules as rule_table
 
 DEVICES = ["nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt"]
@@ -98,8 +98,16 @@ def test_endcap_limit(rules):
 
 
 def test_unknown_pcell(rules):
-    with pytest.raises(geometry.SizeError, match="no PCell 'nfet_01v8'"):
-        build(rules, "nfet_01v8", {})
+    with pytest.raises(geometry.SizeError, match="no PCell 'pfet_01v8_lvt'"):
+        build(rules, "pfet_01v8_lvt", {})
+
+
+def test_standard_nfet_model_range(rules):
+    top = build(rules, "nfet_01v8", {"w": 0.36, "l": 0.15, "nf": 1})
+    [diff] = shapes(top, rules, "diff")
+    assert diff.height() == pytest.approx(0.36)
+    with pytest.raises(geometry.SizeError, match="nfet_01v8: finger width 0.355 um is outside the model range"):
+        build(rules, "nfet_01v8", {"w": 0.355, "l": 0.15, "nf": 1})
 
 
 # drawn geometry
@@ -172,3 +180,57 @@ def test_diffusion_follows_the_larger_rule(rules, tmp_path, table_text):
     path.write_text(table_text.replace('"poly.7" = 0.25', '"poly.7" = 0.3'))
     wide = geometry.fet_geometry(rule_table.load(path), "nfet_01v8_lvt", 0.42, 0.15, 1)
     assert wide.diff[2] - (wide.gates[0] + 0.075) == pytest.approx(0.3)
+
+
+# lvtn left off a standard-threshold nfet
+
+def framed(rules, standard_x, standard_y=None, lvt_x=None, sites=6):
+    """A logic frame with one nfet_01v8 and maybe one nfet_01v8_lvt, the lvtn window cut for the first."""
+    layout, cell = template.new_cell(rules, "probe")
+    _layouts.append(layout)
+    template.frame(cell, rules, sites, npc=True)
+    y = template.standard_nfet_bottom(rules) if standard_y is None else standard_y
+    library.place(cell, rules, "nfet_01v8", {"w": 0.42, "l": 0.5, "nf": 1}, standard_x, y)
+    if lvt_x is not None:
+        library.place(cell, rules, "nfet_01v8_lvt", {"w": 0.42, "l": 0.35, "nf": 1}, lvt_x,
+                      rules["regions"]["n_bottom"])
+    fet = geometry.fet_geometry(rules, "nfet_01v8", 0.42, 0.5, 1, standard_x, y)
+    template.standard_threshold(cell, rules, fet)
+    return cell
+
+
+def region(cell, rules, name):
+    return kdb.Region(cell.begin_shapes_rec(cell.layout().find_layer(*rules.layer(name))))
+
+
+def test_standard_nfet_has_no_lvtn_over_its_gate(rules):
+    cell = framed(rules, 1.2, lvt_x=0.3)
+    lvtn = region(cell, rules, "lvtn")
+    gates = region(cell, rules, "poly") & region(cell, rules, "diff")
+    standard = gates.interacting(kdb.Region(kdb.Box(1500, 0, 1700, 1400)))
+    lvt = gates - standard
+    assert (standard & lvtn).is_empty()
+    assert (standard.sized(180) & lvtn).is_empty()
+    assert (lvt.sized(180) - lvtn).is_empty()
+
+
+def test_lvtn_band_stays_whole_at_the_cell_edges(rules):
+    cell = framed(rules, 1.2, lvt_x=0.3)
+    lvtn = region(cell, rules, "lvtn").merged()
+    assert lvtn.count() == 1
+    width = 6 * 460
+    for x1, x2 in ((0, 380), (width - 380, width)):
+        edge = kdb.Region(kdb.Box(x1, 0, x2, 1400))
+        assert (edge - lvtn).is_empty()
+    # a whole strip runs under the window, so the flipped row below meets an unbroken band
+    assert (kdb.Region(kdb.Box(0, 0, width, 380)) - lvtn).is_empty()
+
+
+@pytest.mark.parametrize("standard_x, standard_y, lvt_x, message", [
+    (0.36, None, None, "less than lvtn.1a of the band at a cell edge"),
+    (1.2, 0.34, None, "less than lvtn.1a of lvtn below its gate"),
+    (1.2, None, 0.67, "within lvtn.4b of the lvtn window"),
+])
+def test_lvtn_window_refused(rules, standard_x, standard_y, lvt_x, message):
+    with pytest.raises(geometry.SizeError, match=message):
+        framed(rules, standard_x, standard_y, lvt_x)

@@ -66,8 +66,8 @@ def test_area_needs_no_grid(rules):
 
 
 def test_unknown_device(rules):
-    with pytest.raises(rule_table.RuleError, match="no device 'nfet_01v8'"):
-        rules.device("nfet_01v8")
+    with pytest.raises(rule_table.RuleError, match="no device 'pfet_01v8_lvt'"):
+        rules.device("pfet_01v8_lvt")
 
 
 @pytest.mark.parametrize("old, new, message", [
