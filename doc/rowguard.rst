@@ -93,7 +93,10 @@ height high. Each signal pin is found by its label on the pin layer's label
 or pin datatype. Its column is the stretch of the labelled shape along the
 label's row, and the centre of that stretch must fall exactly on a track at
 ``li_offset`` plus a whole number of site widths, inside the cell. A label on
-no shape is a finding too.
+no shape is a finding too. A label on the label datatype that lies on drawn
+metal outside every pin shape names an inner net, as Magic reads it, and is
+no pin, so a testbench can probe the net after extraction (N of
+on12_gdimux2_1, for example). The checks that look for pins pass over it.
 
 **wells** has two parts. In each cell, every bottom edge of the nwell must
 lie at ``nwell_bottom``, so a notch gives a finding even where the main edge
@@ -120,8 +123,9 @@ Diffusion with no tap of its kind anywhere in the layout is reported as such.
 **lef_gds** matches each GDS cell with the LEF macro of its name. The macro's
 SIZE, read as klayout.db's cell outline, must equal the prBoundary. Every LEF
 pin shape must lie inside a drawn shape of the same metal that carries a
-label of the pin's own net, and every labelled net of a metal must have a
-LEF PIN. Every shape on the metals that ``[lef] metals`` names must lie under
+label of the pin's own net, and every net labelled as a pin on a metal must
+have a LEF PIN. A LEF pin whose only labels in the GDS name an inner net has
+lost its pin shape, and is a finding. Every shape on the metals that ``[lef] metals`` names must lie under
 a PIN or an OBS of that metal, and a PIN or OBS on any other metal is a
 finding. Each macro's PIN and OBS are read from its own shapes, so a macro
 without OBS has none, even when another macro of the same LEF file has OBS

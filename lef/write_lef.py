@@ -59,10 +59,12 @@ def macro(rules, gds):
     if boundary.empty():
         raise ViewError(f"{gds}: no prBoundary")
 
-    # pins from labels on the pin layers
+    # pins from labels on the pin layers; a label of no pin on drawn metal names an inner net for probing
     pins = {}
+    ports = {pin["name"] for pin in card.get("pin", [])}
     for drawn, pin_layer, label_layer in METALS:
         shapes = region(pin_layer)
+        metal = region(drawn).merged()
         index = layout.find_layer(*rules.layer(label_layer))
         if index is None:
             continue
@@ -72,6 +74,9 @@ def macro(rules, gds):
             point = kdb.Point(shape.text.x, shape.text.y)
             hit = [polygon for polygon in shapes.merged().each() if polygon.inside(point)]
             if not hit:
+                inner = shape.text.string not in ports and any(polygon.inside(point) for polygon in metal.each())
+                if inner:
+                    continue
                 raise ViewError(f"{gds}: label {shape.text.string} lies on no {pin_layer} shape")
             pins.setdefault(shape.text.string, []).append((drawn, kdb.Region(hit[0])))
 

@@ -80,12 +80,15 @@ def frame(rules, view, findings):
 
 
 def pin_labels(rules, view):
-    """Signal pins: labels on the pin layer's label and pin datatypes, once per name and place."""
+    """Signal pins: labels on the pin layer's label and pin datatypes, once per name and place, less the names
+    of inner nets."""
     layer = rules["tracks"]["pin_layer"]
+    inner = {(name, point.x, point.y) for name, point in view.net_labels(rules, layer)}
     seen = {}
     for purpose in (f"{layer}_label", f"{layer}_pin"):
         for name, point in view.texts(rules, purpose):
-            seen.setdefault((name, point.x, point.y), (name, point))
+            if (name, point.x, point.y) not in inner:
+                seen.setdefault((name, point.x, point.y), (name, point))
     supplies = {rules["rails"]["ground"], rules["rails"]["power"]}
     return [(name, point) for name, point in seen.values() if name not in supplies]
 

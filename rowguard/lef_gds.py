@@ -66,11 +66,20 @@ def pins(rules, view, macro):
                                         f"LEF pin {net} on {metal} lies outside its labelled shape over "
                                         f"{length(box.width())} x {length(box.height())} um"))
 
-    # labelled in the GDS but not in the LEF
+    # labelled as a pin in the GDS but not in the LEF, or a LEF pin whose every label names an inner net
     for metal in metals:
-        for net in sorted(set(nets[metal]) - set(macro.pins)):
+        inner = {(net, point.x, point.y) for net, point in view.net_labels(rules, metal)}
+        labels = view.texts(rules, f"{metal}_label") + view.texts(rules, f"{metal}_pin")
+        pinned = {net for net, point in labels if (net, point.x, point.y) not in inner}
+        for net in sorted((set(nets[metal]) & pinned) - set(macro.pins)):
             findings.append(Finding(view.name, NAME, "lef.pin", 0.0, 0.0,
                                     f"{metal} label {net} has no LEF PIN"))
+        for net in sorted(({net for net, _, _ in inner} - pinned) & set(macro.pins)):
+            if metal in macro.pins[net]:
+                box = macro.pins[net][metal].bbox()
+                findings.append(Finding(view.name, NAME, "lef.pin", box.left / 1000, box.bottom / 1000,
+                                        f"LEF pin {net} on {metal} has no {metal} pin shape in the GDS, only a "
+                                        "label of an inner net"))
     return findings
 
 

@@ -38,6 +38,18 @@ class GdsCell:
         return found
 
 
+    def net_labels(self, rules, metal):
+        """Labels on the label datatype that lie on drawn metal outside every pin shape: names of inner nets,
+        which Magic reads as plain labels, not pins."""
+        drawn = self.region(rules, metal).merged()
+        pins = self.region(rules, f"{metal}_pin").merged()
+        found = []
+        for net, point in self.texts(rules, f"{metal}_label"):
+            on_drawn = any(polygon.inside(point) for polygon in drawn.each())
+            if on_drawn and not any(polygon.inside(point) for polygon in pins.each()):
+                found.append((net, point))
+        return found
+
     def labelled(self, rules, metal):
         """Drawn shapes of one metal that carry a label on its label or pin datatype, merged by net."""
         drawn = self.region(rules, metal).merged()

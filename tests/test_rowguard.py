@@ -271,6 +271,37 @@ def test_pin_on_another_net(check, library, tmp_path):
     assert "li1 label A has no LEF PIN" in out
 
 
+def label_inner_net(rules, net):
+    """A plain li1 label on the inverter's li1 outside every pin shape, as a bench probe would have."""
+    def change(layout, cell):
+        drawn = kdb.Region(cell.begin_shapes_rec(layer(layout, rules, "li1"))).merged()
+        pins = kdb.Region(cell.begin_shapes_rec(layer(layout, rules, "li1_pin")))
+        spot = next((drawn - pins).each()).decompose_trapezoids()[0].bbox().center()
+        cell.shapes(layer(layout, rules, "li1_label")).insert(kdb.Text(net, kdb.Trans(spot.x, spot.y)))
+    return change
+
+
+def test_inner_net_label_is_no_pin(check, library, tmp_path, rules):
+    cell = edited(library, tmp_path, "on12_inv_1", label_inner_net(rules, "M"))
+    code, out, _ = check("--gds", *gds(library, on12_inv_1=cell), "--lef", library / "on12.lef")
+    assert code == 0, out
+
+
+def test_pin_shape_lost_under_its_label(check, library, tmp_path, rules):
+    def change(layout, cell):
+        shapes = cell.shapes(layer(layout, rules, "li1_pin"))
+        point = next(shape.text for shape in cell.shapes(layer(layout, rules, "li1_label")).each()
+                     if shape.text.string == "A")
+        for shape in list(shapes.each()):
+            if shape.polygon.inside(kdb.Point(point.x, point.y)):
+                shapes.erase(shape)
+    cell = edited(library, tmp_path, "on12_inv_1", change)
+    code, out, _ = check("--gds", *gds(library, on12_inv_1=cell), "--lef", library / "on12.lef", "--only", "lef_gds")
+    assert code == 1
+    [row] = findings(out)
+    assert "LEF pin A on li1 has no li1 pin shape in the GDS, only a label of an inner net" in row
+
+
 def test_obstruction_missing(check, library, tmp_path):
     lef = macro_edit(library, tmp_path, lambda macro: macro[:macro.index("  OBS")])
     code, out, _ = check("--gds", *gds(library), "--lef", lef, "--only", "lef_gds")

@@ -118,3 +118,20 @@ def test_lef_label_off_its_pin(root, library, tmp_path):
     result = run(root, root / "lef" / "write_lef.py", "--out", tmp_path / "x.lef", moved)
     assert result.returncode == 2
     assert "label A lies on no li1_pin shape" in result.stderr
+
+
+def test_lef_skips_a_label_of_an_inner_net(root, library, tmp_path):
+    layout = kdb.Layout()
+    layout.read(str(library / "on12_inv_1.gds"))
+    cell = layout.top_cell()
+    drawn = kdb.Region(cell.begin_shapes_rec(layout.find_layer(67, 20))).merged()
+    pins = kdb.Region(cell.begin_shapes_rec(layout.find_layer(67, 16)))
+    spot = next((drawn - pins).each()).decompose_trapezoids()[0].bbox().center()
+    cell.shapes(layout.find_layer(67, 5)).insert(kdb.Text("M", kdb.Trans(spot.x, spot.y)))
+    labelled = tmp_path / "on12_inv_1.gds"
+    layout.write(str(labelled))
+    result = run(root, root / "lef" / "write_lef.py", "--out", tmp_path / "x.lef", labelled)
+    assert result.returncode == 0, result.stderr
+    result = run(root, root / "lef" / "write_lef.py", "--out", tmp_path / "plain.lef", library / "on12_inv_1.gds")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "x.lef").read_text() == (tmp_path / "plain.lef").read_text()
