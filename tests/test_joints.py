@@ -131,7 +131,7 @@ def test_landing_inside_the_cell(library, tmp_path, rules, table_text, capsys, e
     table = tmp_path / "on12.toml"
     table.write_text(table_text.replace('"m1.4" = 0.03 ', f'"m1.4" = {enclosure} ')
                      .replace('"m1.5" = 0.06 ', f'"m1.5" = {enclosure} '))
-    change = added(rules, ("li1", kdb.Box(145, 1365, 315, 2035)))
+    change = added(rules, ("li1", kdb.Box(145, 1365, 315, 2035)), ("li1_pin", kdb.Box(145, 1365, 315, 2035)))
 
     def label(layout, cell):
         change(layout, cell)

@@ -296,7 +296,8 @@ def test_pin_shape_lost_under_its_label(check, library, tmp_path, rules):
             if shape.polygon.inside(kdb.Point(point.x, point.y)):
                 shapes.erase(shape)
     cell = edited(library, tmp_path, "on12_inv_1", change)
-    code, out, _ = check("--gds", *gds(library, on12_inv_1=cell), "--lef", library / "on12.lef", "--only", "lef_gds")
+    code, out, _ = check("--gds", *gds(library, on12_inv_1=cell), "--lef", library / "on12.lef",
+                         "--only", "lef_gds")
     assert code == 1
     [row] = findings(out)
     assert "LEF pin A on li1 has no li1 pin shape in the GDS, only a label of an inner net" in row
