@@ -10,7 +10,7 @@ import pytest
 
 from pcells import geometry, template
 
-CELLS = ["on12_inv_1", "on12_mux2_1", "on12_tap_1", "on12_fill_1", "on12_fill_2"]
+CELLS = ["on12_inv_1", "on12_mux2_1", "on12_gdimux2_1", "on12_tap_1", "on12_fill_1", "on12_fill_2"]
 
 
 def generator(root, name):
@@ -54,14 +54,18 @@ def test_taps_only_in_tap_cell(built, rules, name):
 
 
 def pins_on_tracks(layout, cell, rules, sites):
-    """Each pin label's li1 stripe: 0.17 um wide, centred on a track of the cell, across a free met1 track."""
+    """Each pin label's li1 stripe: 0.17 um wide, centred on a track of the cell, across a free met1 track.
+    Labels on no pin shape name inner nets and are passed over."""
     pins = region(cell, rules, "li1_pin").merged()
     labels = cell.shapes(layout.find_layer(*rules.layer("li1_label")))
     free = [rules.met1_track(k) for k in range(1, 11)]
     seen = set()
     for text in labels.each():
         point = kdb.Point(text.text.x, text.text.y)
-        [shape] = [polygon for polygon in pins.each() if polygon.inside(point)]
+        under = [polygon for polygon in pins.each() if polygon.inside(point)]
+        if not under:
+            continue
+        [shape] = under
         # the column the label sits on is the pin's track
         column = kdb.Region(shape) & kdb.Region(kdb.Box(point.x - 85, -1000, point.x + 85, 5000))
         stripe = column.bbox().to_dtype(layout.dbu)
@@ -168,3 +172,113 @@ def test_generator_refuses_garbled_rules(root, tmp_path):
     assert result.returncode == 2
     assert "not a valid rule table" in result.stderr
     assert not (tmp_path / "x.gds").exists()
+
+
+# the GDI mux: fingers from the card's widths, lvtn off its standard-threshold nfet, labels of N and NB
+
+def threshold_gates(cell, rules):
+    """Drawn (model, finger width, length) of every gate, the nfet's threshold told by lvtn over it."""
+    layout = cell.layout()
+    lvtn = region(cell, rules, "lvtn")
+    found = []
+    for gate in (region(cell, rules, "poly") & region(cell, rules, "diff")).each():
+        box = gate.bbox().to_dtype(layout.dbu)
+        if box.top > rules["regions"]["n_top"] + 1e-6:
+            model = "pfet_01v8"
+        else:
+            model = "nfet_01v8" if (kdb.Region(gate) & lvtn).is_empty() else "nfet_01v8_lvt"
+        found.append((model, round(box.height(), 3), round(box.width(), 3)))
+    return sorted(found)
+
+
+def totals(entries):
+    summed = {}
+    for model, w, l in entries:
+        summed[(model, l)] = round(summed.get((model, l), 0.0) + w, 3)
+    return summed
+
+
+def gdimux_card(card, **sizes):
+    card = {**card, "device": [dict(device) for device in card["device"]]}
+    for device in card["device"]:
+        if device["name"] in sizes:
+            device["w"], device["l"] = sizes[device["name"]]
+    return card
+
+
+def test_gdimux_draws_the_card_sizes_in_fingers(built, rules):
+    _, cell, card = built["on12_gdimux2_1"]
+    drawn = threshold_gates(cell, rules)
+    # the stacks' 2 um devices: three n fingers of 0.665 um and two p fingers of 1 um each
+    assert drawn.count(("nfet_01v8_lvt", 0.665, 0.35)) == 6
+    assert drawn.count(("pfet_01v8", 1.0, 0.15)) == 4
+    expected = totals((device["model"], device["w"], device["l"]) for device in card["device"])
+    for key, width in totals(drawn).items():
+        assert width == pytest.approx(expected[key], rel=0.01)
+    assert set(totals(drawn)) == set(expected)
+
+
+def test_gdimux_pins_and_inner_labels(built, rules):
+    layout, cell, card = built["on12_gdimux2_1"]
+    assert pins_on_tracks(layout, cell, rules, card["sites"]) == {"A0", "A1", "S", "X"}
+    drawn = region(cell, rules, "li1").merged()
+    pins = region(cell, rules, "li1_pin")
+    inner = {}
+    for text in cell.shapes(layout.find_layer(*rules.layer("li1_label"))).each():
+        point = kdb.Point(text.text.x, text.text.y)
+        if not any(polygon.inside(point) for polygon in pins.each()):
+            assert any(polygon.inside(point) for polygon in drawn.each())
+            inner[text.text.string] = point
+    assert set(inner) == {"N", "NB"}
+
+
+def test_gdimux_lvtn_band(built, rules):
+    layout, cell, card = built["on12_gdimux2_1"]
+    lvtn = region(cell, rules, "lvtn").merged()
+    width = geometry.dbu(card["sites"] * rules.site_width)
+    for x1, x2 in ((0, 380), (width - 380, width)):
+        assert (kdb.Region(kdb.Box(x1, 0, x2, 1400)) - lvtn).is_empty()
+    assert (kdb.Region(kdb.Box(0, 0, width, 380)) - lvtn).is_empty()
+    assert [model for model, _, _ in threshold_gates(cell, rules)].count("nfet_01v8") == 1
+
+
+def test_gdimux_has_its_fewest_sites(root, rules):
+    module = generator(root, "on12_gdimux2_1")
+    assert module.least_sites(rules) == module.CARD["sites"] == 18
+
+
+@pytest.mark.parametrize("sizes", [
+    {},
+    {"XGN": (1.5, 0.5), "XGP": (3.0, 0.18), "XRN": (1.5, 0.5), "XRP": (2.0, 0.25), "XON": (3.0, 0.35),
+     "XOP": (3.0, 0.18)},
+    {"XSN1": (3.0, 1.0), "XSN2": (3.0, 1.0), "XSP1": (0.42, 1.0), "XSP2": (0.42, 1.0), "XRN": (0.42, 0.15)},
+    {"XSN1": (0.42, 0.35), "XSN2": (0.42, 0.35), "XSP1": (3.0, 0.15), "XSP2": (3.0, 0.15), "XON": (0.84, 1.0)},
+], ids=["card", "wide", "long_n_stack", "wide_p_stack"])
+def test_gdimux_builds_across_the_size_range(root, rules, sizes):
+    module = generator(root, "on12_gdimux2_1")
+    card = gdimux_card(module.CARD, **sizes)
+    card["sites"] = module.least_sites(rules, card)
+    layout, cell = module.build(rules, card)
+    expected = totals((device["model"], device["w"], device["l"]) for device in card["device"])
+    drawn = totals(threshold_gates(cell, rules))
+    assert set(drawn) == set(expected)
+    for key, width in drawn.items():
+        assert width == pytest.approx(expected[key], rel=0.01)
+    assert pins_on_tracks(layout, cell, rules, card["sites"]) == {"A0", "A1", "S", "X"}
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ({"XSN2": (1.5, 0.35)}, "XSN1 and XSN2 share diffusion"),
+    ({"XGN": (2.0, 0.35)}, "XGN: 3 fingers would split its input"),
+    ({"XRN": (0.355, 0.5)}, "XRN: nfet_01v8: finger width 0.355 um is outside the model range"),
+])
+def test_gdimux_refuses(root, rules, sizes, message):
+    module = generator(root, "on12_gdimux2_1")
+    with pytest.raises(geometry.SizeError, match=message):
+        module.build(rules, gdimux_card(module.CARD, **sizes))
+
+
+def test_gdimux_refuses_too_few_sites(root, rules):
+    module = generator(root, "on12_gdimux2_1")
+    with pytest.raises(geometry.SizeError, match="do not fit in 17 sites"):
+        module.build(rules, {**module.CARD, "sites": 17})
