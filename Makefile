@@ -3,11 +3,13 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 CELLS := $(sort $(notdir $(wildcard cells/on12_*)))
+# every drawn cell has GDS, LEF and QA; only those that sign-off lists are characterised and modelled
+LIBRARY := $(sort $(shell sed -n 's/^cells = \[\(.*\)\]$$/\1/p' signoff/on12.toml | tr -d '",'))
 GDS := $(CELLS:%=build/gds/%.gds)
-VERILOG := $(CELLS:%=build/verilog/%.v)
+VERILOG := $(LIBRARY:%=build/verilog/%.v)
 SOURCES := rules/on12.toml rowguard/rules.py $(wildcard pcells/*.py)
 # cells with an output are characterised; taps and fills only take area in the Liberty
-LOGIC := $(sort $(notdir $(patsubst %/card.toml,%,$(shell grep -l '^direction = "output"' cells/on12_*/card.toml))))
+LOGIC := $(sort $(notdir $(patsubst %/card.toml,%,$(shell grep -l '^direction = "output"' $(LIBRARY:%=cells/%/card.toml)))))
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/on12.limits.toml)
 LIBS := $(CORNERS:%=build/lib/on12_%.lib)
 TYPICAL := build/lib/on12_tt_025C_0v50.lib
@@ -47,11 +49,11 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.spice signoff/on12.toml
 # every corner in one run of the characteriser, which writes the cards' pilot windows too
 lib: build/lib/characterized
 
-build/lib/characterized: $(LOGIC:%=build/extracted/%.spice) $(CELLS:%=cells/%/card.toml) build/lef/on12.lef \
+build/lib/characterized: $(LOGIC:%=build/extracted/%.spice) $(LIBRARY:%=cells/%/card.toml) build/lef/on12.lef \
 		$(wildcard characterize/*.py) characterize/settings.toml signoff/on12.limits.toml signoff/pending | $(PYTHON)
 	rm -rf build/characterize
 	$(RUN) -m characterize --settings characterize/settings.toml --cards cells --netlists build/extracted \
-		--lef build/lef/on12.lef --cells $(CELLS) --out build/lib --cards-out build/cards \
+		--lef build/lef/on12.lef --cells $(LIBRARY) --out build/lib --cards-out build/cards \
 		--runs build/characterize --pending signoff/pending
 	touch $@
 
