@@ -408,8 +408,10 @@ def test_pin_shape_over_another_net(check, library, tmp_path, rules):
     cell = edited(library, tmp_path, "on12_inv_1", change)
     code, out, _ = check("--gds", *gds(library, on12_inv_1=cell), "--lef", library / "on12.lef", "--only", "lef_gds")
     assert code == 1
-    [row] = findings(out)
-    assert "layers.li1_pin" in row and "pin A on li1 overlaps li1 of net Y over 0.170 x 0.200 um" in row
+    # Y's label, left on its li1 with no pin shape under it, now names an inner net
+    overlap, lost = sorted(findings(out), key=lambda row: "lef.pin" in row)
+    assert "layers.li1_pin" in overlap and "pin A on li1 overlaps li1 of net Y over 0.170 x 0.200 um" in overlap
+    assert "LEF pin Y on li1 has no li1 pin shape in the GDS, only a label of an inner net" in lost
 
 
 def test_met1_pin_shape_off_its_rail(check, library, tmp_path, rules):
