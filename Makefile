@@ -12,6 +12,7 @@ SOURCES := rules/on12.toml rowguard/rules.py $(wildcard pcells/*.py)
 LOGIC := $(sort $(notdir $(patsubst %/card.toml,%,$(shell grep -l '^direction = "output"' $(LIBRARY:%=cells/%/card.toml)))))
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/on12.limits.toml)
 LIBS := $(CORNERS:%=build/lib/on12_%.lib)
+GDI_VALUES := build/signoff/on12.sim.gdi/spec/values.csv build/signoff/on12.sim.gdi_swing/spec/values.csv
 TYPICAL := build/lib/on12_tt_025C_0v50.lib
 MATPLOTLIB := matplotlib==3.9.2
 DEVICE_SOURCES := benches/devices/table.py benches/devices/devices.toml $(wildcard characterize/*.py) \
@@ -86,9 +87,16 @@ build/supply/lowest.toml: build/lib/characterized $(wildcard characterize/*.py) 
 datasheet: build/datasheet/tables.rst
 
 build/datasheet/tables.rst: build/lib/characterized build/supply/lowest.toml build/kit/comparison.rst characterize/datasheet.py \
-		characterize/rst.py $(CELLS:%=cells/%/card.toml) | $(PYTHON)
+		characterize/rst.py $(CELLS:%=cells/%/card.toml) $(GDI_VALUES) | $(PYTHON)
 	$(RUN) -m characterize.datasheet --settings characterize/settings.toml --cards cells --liberty build/lib \
-		--supply build/supply/lowest.toml --kit build/kit/comparison.rst --cells $(LOGIC) --out $@
+		--supply build/supply/lowest.toml --kit build/kit/comparison.rst --cells $(LOGIC) --values $(GDI_VALUES) --out $@
+
+# on12_gdimux2_1's inner node and DC margins on its extracted netlist at every corner, by signoff sim
+gdi-figures: $(GDI_VALUES)
+
+build/signoff/on12.sim.%/spec/values.csv: benches/gdi/cell.py benches/gdi/study.py build/extracted/on12_gdimux2_1.spice \
+		signoff/on12.toml signoff/on12.limits.toml
+	signoff sim signoff/on12.toml $*
 
 datasheet-doc: build/datasheet/tables.rst
 	$(RUN) -m characterize.rst $< doc/datasheet.rst

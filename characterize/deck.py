@@ -1,6 +1,7 @@
 """One ngspice deck a cell and corner: pilot starts, pilots, every grid, then the leakage points."""
 
 import itertools
+import re
 from dataclasses import dataclass, field
 
 from characterize.logic import states, when
@@ -8,6 +9,10 @@ from characterize.logic import states, when
 HOLD_SIEMENS = 1e-3
 SETTLE_AFTER_RAMP = 0.1     # of the ramp, for a driven Z that settles in picoseconds
 MAX_SEGMENTS = 8
+
+
+def transient_reltol(options):
+    return float(re.search(r"\breltol=(\S+)", options).group(1))
 
 
 @dataclass
@@ -226,7 +231,9 @@ class Writer:
             held = output in point.holds
             self.line(f"alter vg_{node(output)} dc = {HOLD_SIEMENS if held else 0:g}")
             self.line(f"alter vt_{node(output)} dc = {point.holds.get(output, 0) * self.vdd:.6g}")
+        self.line(f"option reltol={self.settings.op_reltol:g}")
         self.line("op")
+        self.line(f"option reltol={transient_reltol(self.settings.options):g}")
         self.line("echo point done")
 
     def reset_clamps(self):

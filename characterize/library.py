@@ -1,6 +1,7 @@
 """Settings, corners and cells for one characterisation run."""
 
 import os
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -106,6 +107,7 @@ class Settings:
     settle_share: float
     options: str
     leakage_options: str
+    op_reltol: float        # for every DC operating point; transients go back to the options' own
     gmin_check_corner: str
     gmin_check: str
     gmin_agreement: float
@@ -132,7 +134,7 @@ def settings(path):
             pilot_doublings=int(table["pilot_doublings"]),
             delay_share=table["delay_share"], slew_low=table["slew_low"], slew_high=table["slew_high"],
             settle_share=table["settle_share"],
-            options=spice["options"], leakage_options=spice["leakage"],
+            options=spice["options"], leakage_options=spice["leakage"], op_reltol=float(spice["op_reltol"]),
             gmin_check_corner=spice["gmin_check_corner"], gmin_check=spice["gmin_check"],
             gmin_agreement=spice["gmin_agreement"],
             resolved=spice["resolved_a"], instances=int(spice["parallel_instances"]),
@@ -141,6 +143,8 @@ def settings(path):
         raise SetupError(f"{path}: no {error.args[0]}") from None
     if sorted(result.loads) != result.loads or sorted(result.slew_factors) != result.slew_factors:
         raise SetupError(f"{path}: loads and slews must rise")
+    if not re.search(r"\breltol=", result.options):
+        raise SetupError(f"{path}: the options must set reltol, which the operating points change and restore")
     if result.resolved <= 0 or result.instances < 2 or result.rounds < 1:
         raise SetupError(f"{path}: resolved_a, parallel_instances and parallel_rounds must be positive, "
                          "with at least two instances")

@@ -77,7 +77,7 @@ MACRO on12_gdimux2_1
   CLASS CORE ;
   FOREIGN on12_gdimux2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 8.280 BY 4.080 ;
+  SIZE 6.440 BY 4.080 ;
   SYMMETRY X Y ;
   SITE on12site ;
   PIN A0
@@ -85,7 +85,7 @@ MACRO on12_gdimux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.865 0.315 3.825 ;
+        RECT 0.145 2.205 0.315 3.825 ;
     END
   END A0
   PIN A1
@@ -93,7 +93,7 @@ MACRO on12_gdimux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.255 0.315 1.195 ;
+        RECT 1.065 0.255 1.235 1.195 ;
     END
   END A1
   PIN S
@@ -110,7 +110,7 @@ MACRO on12_gdimux2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 8.280 0.240 ;
+        RECT 0.000 -0.240 6.440 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -119,7 +119,7 @@ MACRO on12_gdimux2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.840 8.280 4.320 ;
+        RECT 0.000 3.840 6.440 4.320 ;
     END
   END VPWR
   PIN X
@@ -127,63 +127,52 @@ MACRO on12_gdimux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 7.965 0.255 8.135 3.825 ;
+        RECT 6.125 0.255 6.295 3.825 ;
     END
   END X
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 8.280 0.085 ;
-      RECT 1.325 0.085 1.495 0.935 ;
-      RECT 5.145 0.085 5.315 1.005 ;
-      RECT 6.405 0.085 6.575 1.005 ;
-      RECT 7.305 0.085 7.475 0.715 ;
-      RECT 2.625 0.335 2.795 1.865 ;
-      RECT 3.255 0.335 3.425 1.005 ;
-      RECT 3.885 0.335 4.055 1.865 ;
-      RECT 4.515 0.335 4.685 1.005 ;
-      RECT 5.775 0.335 5.945 1.005 ;
-      RECT 7.935 0.385 7.965 1.695 ;
-      RECT 0.315 0.425 0.345 1.095 ;
-      RECT 0.805 0.425 0.975 1.365 ;
-      RECT 2.105 0.605 2.275 1.865 ;
-      RECT 0.175 1.365 0.345 1.695 ;
-      RECT 0.805 1.365 1.180 1.865 ;
-      RECT 4.720 1.365 4.890 1.695 ;
-      RECT 7.595 1.365 7.765 1.865 ;
-      RECT 0.635 1.865 1.180 2.035 ;
-      RECT 1.685 1.865 7.765 2.035 ;
-      RECT 7.935 1.865 7.965 3.705 ;
+      RECT 0.000 -0.085 6.440 0.085 ;
+      RECT 2.215 0.085 2.385 0.935 ;
+      RECT 4.775 0.085 4.945 1.095 ;
+      RECT 5.465 0.085 5.635 0.715 ;
+      RECT 6.095 0.385 6.125 1.695 ;
+      RECT 0.435 0.425 0.605 1.865 ;
+      RECT 1.695 0.425 1.865 1.365 ;
+      RECT 3.515 0.425 3.685 1.865 ;
+      RECT 4.145 0.425 4.315 1.095 ;
+      RECT 2.995 0.605 3.165 1.865 ;
+      RECT 1.065 1.365 1.235 1.695 ;
+      RECT 1.695 1.365 2.070 1.865 ;
+      RECT 4.350 1.365 4.520 1.695 ;
+      RECT 5.755 1.365 5.925 1.865 ;
+      RECT 0.435 1.865 2.070 2.035 ;
+      RECT 2.255 1.865 5.925 2.035 ;
+      RECT 6.095 1.865 6.125 3.705 ;
       RECT 0.635 2.035 0.805 3.695 ;
-      RECT 1.685 2.035 1.855 3.735 ;
-      RECT 4.055 2.035 4.225 3.785 ;
-      RECT 7.475 2.355 7.645 3.995 ;
-      RECT 3.595 2.775 3.765 3.785 ;
-      RECT 4.515 2.775 4.685 3.785 ;
-      RECT 4.975 2.775 5.145 3.995 ;
-      RECT 5.435 2.775 5.605 3.785 ;
+      RECT 2.255 2.035 2.425 3.735 ;
+      RECT 3.685 2.035 3.855 3.665 ;
+      RECT 5.635 2.355 5.805 3.995 ;
+      RECT 3.225 2.995 3.395 3.665 ;
+      RECT 4.145 2.995 4.315 3.665 ;
+      RECT 4.605 2.995 4.775 3.995 ;
+      RECT 5.065 2.995 5.235 3.665 ;
       RECT 0.315 3.025 0.345 3.695 ;
-      RECT 1.155 3.405 1.325 3.995 ;
-      RECT 0.000 3.995 8.280 4.165 ;
+      RECT 1.625 3.405 1.795 3.995 ;
+      RECT 0.000 3.995 6.440 4.165 ;
     LAYER met1 ;
-      RECT 3.195 0.395 3.485 0.440 ;
-      RECT 4.455 0.395 4.745 0.440 ;
-      RECT 5.715 0.395 6.005 0.440 ;
-      RECT 3.195 0.440 6.005 0.580 ;
-      RECT 3.195 0.580 3.485 0.625 ;
-      RECT 4.455 0.580 4.745 0.625 ;
-      RECT 5.715 0.580 6.005 0.625 ;
-      RECT 0.115 1.415 0.405 1.460 ;
-      RECT 4.660 1.415 4.950 1.460 ;
-      RECT 0.115 1.460 4.950 1.600 ;
-      RECT 0.115 1.600 0.405 1.645 ;
-      RECT 4.660 1.600 4.950 1.645 ;
-      RECT 3.535 3.455 3.825 3.500 ;
-      RECT 4.455 3.455 4.745 3.500 ;
-      RECT 5.375 3.455 5.665 3.500 ;
-      RECT 3.535 3.500 5.665 3.640 ;
-      RECT 3.535 3.640 3.825 3.685 ;
-      RECT 4.455 3.640 4.745 3.685 ;
-      RECT 5.375 3.640 5.665 3.685 ;
+      RECT 1.005 1.415 1.295 1.460 ;
+      RECT 4.290 1.415 4.580 1.460 ;
+      RECT 1.005 1.460 4.580 1.600 ;
+      RECT 1.005 1.600 1.295 1.645 ;
+      RECT 4.290 1.600 4.580 1.645 ;
+      RECT 3.165 3.455 3.455 3.500 ;
+      RECT 4.085 3.455 4.375 3.500 ;
+      RECT 5.005 3.455 5.295 3.500 ;
+      RECT 3.165 3.500 5.295 3.640 ;
+      RECT 3.165 3.640 3.455 3.685 ;
+      RECT 4.085 3.640 4.375 3.685 ;
+      RECT 5.005 3.640 5.295 3.685 ;
   END
 END on12_gdimux2_1
 

@@ -450,3 +450,22 @@ def test_parallel_settings_limits(root, tmp_path, key, value, refused):
             library.settings(path)
     else:
         library.settings(path)
+
+
+# operating points at their own reltol
+
+def test_every_operating_point_runs_at_its_reltol_and_restores_the_transients(root, settings):
+    cell = library.cell(root / CASES / "cards" / "rc_buf" / "card.toml", root / CASES / "netlists" / "rc_buf.spice")
+    corner = next(item for item in library.corners(root / settings.config, root) if item.name == "tt_025C_0v50")
+    lines = deck.write(cell, corner, settings)[2].splitlines()
+    ops = [index for index, line in enumerate(lines) if line == "op"]
+    assert ops
+    for index in ops:
+        assert lines[index - 1] == "option reltol=0.005"
+        assert lines[index + 1] == "option reltol=0.0001"
+
+
+def test_settings_whose_options_lack_reltol_refused(root, tmp_path):
+    settings_with(root, tmp_path, options='"gmin=1e-18 abstol=1e-18 chgtol=1e-18 method=trap"')
+    with pytest.raises(library.SetupError, match="must set reltol"):
+        library.settings(tmp_path / "settings.toml")

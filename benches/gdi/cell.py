@@ -15,14 +15,15 @@ CELL = "on12_gdimux2_1"
 # DC sweep settings: a 1 mV step, and crossings within 3 mV, as in the study
 STEP = 1e-3
 SPREAD = 3e-3
-# the leakage points' settings, at the reltol that the study's sweeps need at ss_n40C
-LEAKAGE = "gmin=1e-22 abstol=1e-20 reltol=1e-3"
+# the leakage points' settings at the characteriser's op_reltol, as the study runs them, and the transients'
+LEAKAGE = "gmin=1e-22 abstol=1e-20 reltol=5e-3"
+TRANSIENT = "gmin=1e-18 abstol=1e-18 chgtol=1e-18 reltol=1e-4 method=trap"
 # weak arcs as the study runs them: load, input edge, first window, doublings, and N read that many
 # delays after the edge with X within its share of the rail
 LOAD = 3e-15
 EDGE = 1e-9
 WINDOW = 10e-6
-DOUBLINGS = 16
+DOUBLINGS = 24
 SETTLE = 0.1
 SETTLE_DELAYS = 20
 
@@ -81,7 +82,7 @@ def arc_deck(env, arc, window):
     low, high = (0, vdd) if edge == "rise" else (vdd, 0)
     levels = {name: vdd * level for name, level in held.items()}
     lines = [f"* {CELL} {arc} arc", f".include {env['HEADER']}", f".include {env['NETLIST']}",
-             f"vpwr vpwr 0 {vdd:g}", f"vin in 0 pwl(0 {low:g} {start:g} {low:g} {start + EDGE:g} {high:g})"]
+             f".options {TRANSIENT}", f"vpwr vpwr 0 {vdd:g}", f"vin in 0 pwl(0 {low:g} {start:g} {low:g} {start + EDGE:g} {high:g})"]
     lines += [f"v{name.lower()} {name.lower()} 0 {level:g}" for name, level in levels.items()]
     nets = {name: name.lower() for name in held} | {pin: "in"}
     lines += [f"xdut {nets['A0']} {nets['A1']} {nets['S']} 0 vpwr x {CELL}", f"cx x 0 {LOAD:g}",

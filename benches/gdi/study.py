@@ -51,6 +51,7 @@ class Device:
     model: str
     w: float
     l: float
+    fingers: int = 1
 
 
 @dataclass(frozen=True)
@@ -83,6 +84,7 @@ def _device(candidate, entry, path):
     try:
         nodes = entry["nodes"].split()
         model, width, length, name = entry["model"], float(entry["w"]), float(entry["l"]), entry["name"]
+        fingers = int(entry.get("fingers", 1))
     except KeyError as error:
         raise StudyError(f"{path}: a device of {candidate} has no {error.args[0]}") from None
     except (AttributeError, TypeError, ValueError) as error:
@@ -91,12 +93,12 @@ def _device(candidate, entry, path):
         raise StudyError(f"{path}: {candidate} {name} needs drain, gate, source and body nets in capitals")
     if model not in MODELS:
         raise StudyError(f"{path}: {candidate} {name} has model '{model}'; known: {', '.join(MODELS)}")
-    if not (width > 0 and length > 0):
-        raise StudyError(f"{path}: {candidate} {name} needs a positive width and length")
+    if not (width > 0 and length > 0 and fingers >= 1):
+        raise StudyError(f"{path}: {candidate} {name} needs a positive width, length and finger count")
     body = "VPWR" if model.startswith("pfet") else "VGND"
     if nodes[3] != body:
         raise StudyError(f"{path}: {candidate} {name} has its body on {nodes[3]}, not {body}")
-    return Device(name, *nodes, model, width, length)
+    return Device(name, *nodes, model, width, length, fingers)
 
 
 def check_candidate(candidate, path):
@@ -167,11 +169,14 @@ def load(path=CANDIDATES, root=ROOT, corners=None):
 # netlists
 
 def device_line(device, diffusion):
-    area = device.w * diffusion
-    perimeter = 2 * (device.w + diffusion)
-    return (f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} "
-            f"sky130_fd_pr__{device.model} w={device.w:g} l={device.l:g} "
-            f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
+    """One line a finger, as the drawn cell extracts, because the models bin by the finger's width."""
+    width = device.w / device.fingers
+    area = width * diffusion
+    perimeter = 2 * (width + diffusion)
+    return "\n".join(f"X{device.name}{'' if device.fingers == 1 else f'_{finger}'} {device.drain} {device.gate} "
+                     f"{device.source} {device.body} sky130_fd_pr__{device.model} w={width:g} l={device.l:g} "
+                     f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}"
+                     for finger in range(device.fingers))
 
 
 def subcircuit(candidate, diffusion):
@@ -437,7 +442,7 @@ def mv(value):
 
 
 def delay(value):
-    for unit, scale in (("ms", 1e-3), ("us", 1e-6), ("ns", 1e-9)):
+    for unit, scale in (("s", 1.0), ("ms", 1e-3), ("us", 1e-6), ("ns", 1e-9)):
         if value >= scale:
             return f"{value / scale:.3g} {unit}"
     return f"{value * 1e12:.3g} ps"
