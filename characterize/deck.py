@@ -12,7 +12,8 @@ MAX_SEGMENTS = 8
 
 
 def transient_reltol(options):
-    return float(re.search(r"\breltol=(\S+)", options).group(1))
+    """The reltol that the options leave in force: the last one given."""
+    return float(re.findall(r"\breltol=(\S+)", options)[-1])
 
 
 @dataclass
@@ -137,6 +138,7 @@ class Writer:
 
     def __init__(self, cell, corner, settings, experiments):
         self.cell, self.corner, self.settings = cell, corner, settings
+        self.transient_options = f"{settings.options} {cell.options}".strip()
         self.experiments = experiments
         self.vdd = corner.vdd
         self.lines = []
@@ -231,9 +233,9 @@ class Writer:
             held = output in point.holds
             self.line(f"alter vg_{node(output)} dc = {HOLD_SIEMENS if held else 0:g}")
             self.line(f"alter vt_{node(output)} dc = {point.holds.get(output, 0) * self.vdd:.6g}")
-        self.line(f"option reltol={self.settings.op_reltol:g}")
+        self.line(f"option reltol={self.cell.op_reltol or self.settings.op_reltol:g}")
         self.line("op")
-        self.line(f"option reltol={transient_reltol(self.settings.options):g}")
+        self.line(f"option reltol={transient_reltol(self.transient_options):g}")
         self.line("echo point done")
 
     def reset_clamps(self):
@@ -450,7 +452,7 @@ class Writer:
         lines = [f"* {cell.name} at {corner.name}: {title}, written by characterize",
                  f'.lib "{corner.models}" {corner.process}',
                  f".temp {corner.temp:g}",
-                 f".option {self.settings.options}",
+                 f".option {self.transient_options}",
                  f'.include "{cell.netlist.resolve()}"']
         for pin in cell.supplies:
             level = self.vdd if pin.use == "power" else 0.0

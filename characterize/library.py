@@ -170,6 +170,8 @@ class Cell:
     pins: dict
     netlist: Path = None
     windows: dict = field(default_factory=dict)
+    options: str = ""       # the card's own transient options, after the library's
+    op_reltol: float = None # the card's own reltol for its DC operating points
 
     @property
     def inputs(self):
@@ -213,10 +215,16 @@ def cell(card_path, netlist=None):
     ports = card["ports"].split()
     if sorted(ports) != sorted(pins):
         raise SetupError(f"{card_path}: ports {' '.join(ports)} are not the pins {' '.join(sorted(pins))}")
+    spice = card.get("spice", {})
+    if spice and not (isinstance(spice.get("reason"), str) and set(spice) <= {"options", "op_reltol", "reason"}
+                      and isinstance(spice.get("options", ""), str)
+                      and isinstance(spice.get("op_reltol", 1.0), float) and len(spice) > 1):
+        raise SetupError(f"{card_path}: [spice] takes options (text) and op_reltol (a number), and the reason "
+                         "for them")
     if not any(pin.use == "power" for pin in pins.values()):
         raise SetupError(f"{card_path}: no power pin")
     result = Cell(card["name"], Path(card_path), ports, pins, Path(netlist) if netlist else None,
-                  card.get("window", {}))
+                  card.get("window", {}), spice.get("options", ""), spice.get("op_reltol"))
     if result.netlist is not None and not result.netlist.is_file():
         raise SetupError(f"{result.name}: no netlist at {result.netlist}")
     try:

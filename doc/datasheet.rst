@@ -84,6 +84,22 @@ of its sizing bench (``make mux-sizing``). The Liberty gives a pass input's
 capacitance with its path on into the cell's own buffer, and names the select
 state that each figure was taken in.
 
+GDI mux
+-------
+
+on12_gdimux2_1 selects with a GDI stage onto its inner node N and restores N
+with a stage steered by S, as the GDI mux study explains. A 1 from A1 and a
+0 from A0 reach N as weak levels, so its own table gives, per corner, where
+N stands 20 delays after each weak arc (A0 falling with S low, A1 rising
+with S high), the swing between the two, and the DC margins of the
+restoring stage against the weak and the strong level in each S state.
+These come from the extracted cell through ``make gdi-figures``, which runs
+``signoff sim`` on the benches ``gdi`` and ``gdi_swing``, and the spec rows
+``gdi_swing``, ``gdi_level0``, ``gdi_level1`` and ``gdi_margin_*`` hold them
+at every corner. The weak 0 passes through the GDI pfet with its drain as
+the source, so A0 falling with S low is the cell's slowest arc at the cold
+corners, and the Liberty gives it as it is.
+
 Against the kit
 ---------------
 
@@ -100,11 +116,9 @@ slower at 0.2 V.
 on12_mux2_1 is compared with sky130_fd_sc_hd__mux2_1 along A0 and along S. At
 ss_n40C_0v50 the kit's mux2_1 could not be characterised, because one of its
 operating points needed gmin stepping, and the table says so in place of its
-figures. The kit's ebufn_1 (for on12_rdtg_1), buf_2 and conb_1, and mux2_1
-once more for on12_gdimux2_1, are compared once their on12 cells are drawn,
-and each stands in ``signoff/pending`` until then. Each mux will have its
-FO4 delay, energy a cycle and leakage energy per FO4 delay along two paths,
-from A0 to X and from S to X, beside its area and leakage.
+figures. on12_gdimux2_1 is compared with the same kit cell along the same two paths.
+The kit's ebufn_1 (for on12_rdtg_1), buf_2 and conb_1 are compared once their
+on12 cells are drawn, and each stands in ``signoff/pending`` until then.
 
 Tables
 ------

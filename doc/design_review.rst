@@ -149,9 +149,10 @@ the opposite of the comment at the top of ``sky130.lib.spice``.
      - on12_gdimux2_1 must resolve both weak levels at sf and fs, -40 C and
        100 C, as well as at tt and ss. The cell is not built yet, and the
        rule stands in its pending row.
-     - ``benches/review/gdi_skew.sp`` at six corners. Not built yet:
-       the cell's own logic runs at the skewed corners
-       (``cells:on12_gdimux2_1``, ``characteriser:gdi_swing``).
+     - ``benches/review/gdi_skew.sp`` at six corners. The GDI mux study
+       and the spec rows ``gdi_margin_*`` and
+       ``gdi_swing`` on the extracted on12_gdimux2_1 at all seven corners,
+       with signoff's logic check of the cell there.
    * - C2
      - The lowest working supply is searched only at ss_n40C, where DC
        levels are best. on12_inv_1 keeps its levels down to 200 mV at
@@ -233,8 +234,10 @@ raised five more cases. Each row names the test or run that now covers it.
      - medium
      - Weak levels from a forced-node current crossing, and the chosen
        sizing confirmed in transient at all seven corners.
-     - Not built yet (``cells:on12_gdimux2_1``,
-       ``characteriser:gdi_swing``).
+     - ``benches/gdi/study.py`` and ``benches/gdi/cell.py`` read every level
+       from a forced-node crossing, ``tests/test_gdi_study.py`` holds the
+       crossings against free operating points at tt, and the weak arcs run
+       in transient in the study and in the ``gdi_swing`` bench.
    * - D5
      - abstol 1e-20 A stops transients with "timestep too small", and a
        bench that cannot run fails CI.
@@ -307,3 +310,35 @@ The three cases below are the characteriser's, and each is covered now.
        settles at its second doubling, and a path that drives the wrong way
        has no start. on12_inv_1's start lies within one doubling of its
        slowest 50% delay at sf_n40C and fs_100C, in the same file.
+
+Case of the GDI study
+---------------------
+
+The GDI mux study changed the design of on12_gdimux2_1, so its
+finding is kept here as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - G1
+     - A restoring inverter's threshold moves against both weak levels of
+       the GDI node from sf to fs, by far more than sizing can move it in
+       subthreshold. The plan's best plain design keeps 17.8 mV at
+       fs_100C and parallel branches enabled by S keep 32.3 mV at sf_n40C
+       (``make gdi-study``).
+     - high
+     - The restoring stage is steered by S: its always-on pair is weak
+       (nfet_01v8 0.42/0.5 and pfet_01v8 0.42/0.35), and the branches
+       enabled by S carry the drive, so the threshold with S low sits well
+       above the threshold with S high. The extracted cell keeps at least
+       54.6 mV at every corner.
+     - Spec rows ``gdi_margin_weak0``, ``gdi_margin_strong1``,
+       ``gdi_margin_weak1`` and ``gdi_margin_strong0`` (at least 50 mV at
+       every corner), and signoff's logic check of the cell at all seven
+       corners.

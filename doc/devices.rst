@@ -80,6 +80,28 @@ from the drive that the cell needs.
        port) may go longer in its own study, because there the off current
        counts for more than the drive. At 0.20 um the off current at ff_100C
        is 90.5 against 584 pA/um.
+   * - GDI stage, p
+     - pfet_01v8
+     - 0.16
+     - The weak 0 of on12_gdimux2_1 passes through it with its own drain as
+       the source, and at sf_n40C_0v50 that arc is the library's slowest. At
+       0.18 um it ran past the characteriser's last pilot window, and 0.16 um
+       drives 2.6 times more there (0.11 against 0.0415 nA/um). GDI mux
+       study, Choice.
+   * - GDI stage, n
+     - nfet_01v8_lvt
+     - 0.35
+     - As the pull-down.
+   * - steered restoring stage, branch pull-up
+     - pfet_01v8
+     - 0.16
+     - At 0.15 um its off current at fs_100C_0v50 lifts the threshold with S
+       high to the weak 1, and at 0.17 um the weak 0 arc at sf_n40C_0v50
+       slows toward the pilot's last window. GDI mux study, Choice.
+   * - steered restoring stage, weak pair
+     - nfet_01v8, pfet_01v8
+     - 0.5, 0.35
+     - Weak on purpose, so that the branches enabled by S set the threshold.
    * - precharge
      - pfet_01v8_hvt
      - 0.15

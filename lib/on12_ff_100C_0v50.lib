@@ -72,6 +72,270 @@ library (on12_ff_100C_0v50) {
       voltage_name : VGND;
     }
   }
+  cell (on12_gdimux2_1) {
+    area : 26.2752;
+    cell_leakage_power : 813.334;
+    leakage_power () {
+      when : "!A0&!A1&!S";
+      value : 215.075;
+    }
+    leakage_power () {
+      when : "!A0&!A1&S";
+      value : 225.966;
+    }
+    leakage_power () {
+      when : "!A0&A1&!S";
+      value : 218.577;
+    }
+    leakage_power () {
+      when : "!A0&A1&S";
+      value : 923.64;
+    }
+    leakage_power () {
+      when : "A0&!A1&!S";
+      value : 2010.85;
+    }
+    leakage_power () {
+      when : "A0&!A1&S";
+      value : 225.294;
+    }
+    leakage_power () {
+      when : "A0&A1&!S";
+      value : 2010.57;
+    }
+    leakage_power () {
+      when : "A0&A1&S";
+      value : 676.71;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pin (A0) {
+      direction : input;
+      /* rise_capacitance with !A1&!S, fall_capacitance with A1&!S */
+      capacitance : 10.1253;
+      rise_capacitance : 10.1253;
+      fall_capacitance : 6.05014;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (A1) {
+      direction : input;
+      /* rise_capacitance with A0&S, fall_capacitance with A0&S */
+      capacitance : 9.39378;
+      rise_capacitance : 8.05492;
+      fall_capacitance : 9.39378;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (S) {
+      direction : input;
+      /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
+      capacitance : 9.68035;
+      rise_capacitance : 9.68035;
+      fall_capacitance : 9.40934;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (X) {
+      direction : output;
+      function : "(A0&!S)|(A1&S)";
+      max_capacitance : 16;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "A0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.867757, 6.94205, 27.7682");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "32.3938, 36.6623, 47.2033", \
+            "36.1632, 40.4312, 50.9709", \
+            "48.76, 53.023, 63.5689" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.867757, 6.94205, 27.7682");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "7.52826, 9.35869, 17.3527", \
+            "7.53238, 9.35894, 17.3571", \
+            "7.53739, 9.36942, 17.368" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.867757, 6.94205, 27.7682");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "56.4446, 59.893, 67.3519", \
+            "54.3388, 57.7892, 65.2537", \
+            "48.6562, 52.1458, 59.6671" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.867757, 6.94205, 27.7682");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "6.51925, 7.49116, 10.2464", \
+            "6.5287, 7.50431, 10.2567", \
+            "6.63487, 7.61738, 10.3381" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A0";
+        rise_power (energy_template) {
+          index_1 ("0.867757, 6.94205, 27.7682");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "-0.030924, -0.0202754, 0.0122639", \
+            "-0.0352044, -0.0239422, 0.00813469", \
+            "-0.0775015, -0.0666733, -0.0352502" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("0.867757, 6.94205, 27.7682");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "1.92598, 1.91723, 1.91172", \
+            "1.95495, 1.94498, 1.94018", \
+            "2.02769, 2.01744, 2.01024" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("2.25569, 18.0455, 72.182");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "210.82, 224.039, 255.338", \
+            "205.364, 218.578, 249.882", \
+            "195.454, 208.7, 240.05" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("2.25569, 18.0455, 72.182");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "27.2669, 34.3413, 45.1149", \
+            "27.2926, 34.3476, 45.1339", \
+            "27.3668, 34.4749, 45.2497" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("2.25569, 18.0455, 72.182");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "112.766, 123.682, 148.758", \
+            "121.895, 132.812, 157.886", \
+            "151.275, 162.204, 187.289" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("2.25569, 18.0455, 72.182");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "21.8411, 26.267, 33.5077", \
+            "21.8511, 26.2612, 33.5259", \
+            "21.8693, 26.3328, 33.5483" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A1";
+        rise_power (energy_template) {
+          index_1 ("2.25569, 18.0455, 72.182");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "1.05882, 1.03164, 0.980125", \
+            "1.04953, 1.02235, 0.971085", \
+            "1.02543, 0.997788, 0.945875" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("2.25569, 18.0455, 72.182");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "1.94403, 1.89397, 1.80668", \
+            "1.9495, 1.89756, 1.82334", \
+            "1.98754, 1.93841, 1.85168" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("2.2525, 18.02, 72.0801");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "217.188, 230.6, 261.688", \
+            "221.38, 234.603, 265.908", \
+            "250.485, 263.73, 295.08" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("2.2525, 18.02, 72.0801");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "27.2059, 34.2859, 45.0487", \
+            "27.2806, 34.3521, 45.1295", \
+            "27.3886, 34.4329, 45.2308" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("2.2525, 18.02, 72.0801");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "100.115, 111.644, 136.548", \
+            "109.522, 120.428, 145.526", \
+            "120.736, 131.653, 156.75" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("2.2525, 18.02, 72.0801");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "21.7713, 26.2234, 33.4394", \
+            "21.7978, 26.2356, 33.4761", \
+            "21.8284, 26.2278, 33.4404" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        rise_power (energy_template) {
+          index_1 ("2.2525, 18.02, 72.0801");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "0.431365, 0.405577, 0.353061", \
+            "0.38969, 0.362468, 0.311355", \
+            "0.354094, 0.327888, 0.274736" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("2.2525, 18.02, 72.0801");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "1.44478, 1.38461, 1.25987", \
+            "1.45218, 1.38778, 1.26779", \
+            "1.4707, 1.40763, 1.29147" \
+          );
+        }
+      }
+    }
+  }
   cell (on12_inv_1) {
     area : 5.6304;
     cell_leakage_power : 107.02;

@@ -72,6 +72,270 @@ library (on12_fs_100C_0v50) {
       voltage_name : VGND;
     }
   }
+  cell (on12_gdimux2_1) {
+    area : 26.2752;
+    cell_leakage_power : 1172.65;
+    leakage_power () {
+      when : "!A0&!A1&!S";
+      value : 250.981;
+    }
+    leakage_power () {
+      when : "!A0&!A1&S";
+      value : 252.489;
+    }
+    leakage_power () {
+      when : "!A0&A1&!S";
+      value : 251.058;
+    }
+    leakage_power () {
+      when : "!A0&A1&S";
+      value : 1745.29;
+    }
+    leakage_power () {
+      when : "A0&!A1&!S";
+      value : 2749;
+    }
+    leakage_power () {
+      when : "A0&!A1&S";
+      value : 251.811;
+    }
+    leakage_power () {
+      when : "A0&A1&!S";
+      value : 2748.97;
+    }
+    leakage_power () {
+      when : "A0&A1&S";
+      value : 1131.59;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pin (A0) {
+      direction : input;
+      /* rise_capacitance with !A1&!S, fall_capacitance with A1&!S */
+      capacitance : 9.28825;
+      rise_capacitance : 9.28825;
+      fall_capacitance : 7.28488;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (A1) {
+      direction : input;
+      /* rise_capacitance with A0&S, fall_capacitance with A0&S */
+      capacitance : 9.61209;
+      rise_capacitance : 9.61209;
+      fall_capacitance : 9.45992;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (S) {
+      direction : input;
+      /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
+      capacitance : 9.29633;
+      rise_capacitance : 9.17339;
+      fall_capacitance : 9.29633;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (X) {
+      direction : output;
+      function : "(A0&!S)|(A1&S)";
+      max_capacitance : 16;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "A0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("2.61347, 20.9077, 83.631");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "102.558, 117.772, 155.091", \
+            "110.888, 126.085, 163.362", \
+            "146.856, 162.049, 199.294" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("2.61347, 20.9077, 83.631");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "28.3745, 35.3737, 52.2672", \
+            "28.3524, 35.3492, 52.2058", \
+            "28.3633, 35.3482, 52.2003" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("2.61347, 20.9077, 83.631");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "43.389, 48.0784, 68.9272", \
+            "39.9488, 44.6627, 65.5868", \
+            "24.7727, 29.7553, 50.8215" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("2.61347, 20.9077, 83.631");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "6.5823, 10.9347, 35.8444", \
+            "6.65151, 10.9684, 35.8473", \
+            "7.61186, 11.5758, 36.0601" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A0";
+        rise_power (energy_template) {
+          index_1 ("2.61347, 20.9077, 83.631");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "-0.0132238, 0.0135569, 0.0930496", \
+            "-0.0189542, 0.00872377, 0.0902826", \
+            "-0.0485902, -0.0208558, 0.06082" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("2.61347, 20.9077, 83.631");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "1.90403, 1.90266, 1.87292", \
+            "1.97579, 1.97416, 1.94513", \
+            "2.0004, 1.99726, 1.96363" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("19.5048, 156.038, 624.154");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "2031.99, 2102.66, 2318.68", \
+            "1994.85, 2065.18, 2281.41", \
+            "1961.55, 2031.99, 2248.88" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("19.5048, 156.038, 624.154");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "208.67, 258.137, 390.132", \
+            "208.823, 258.244, 390.225", \
+            "209.398, 258.381, 390.354" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("19.5048, 156.038, 624.154");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "98.5312, 107.086, 132.71", \
+            "187.826, 196.717, 222.243", \
+            "452.437, 463.621, 494.394" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("19.5048, 156.038, 624.154");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "15.227, 19.2822, 40.1358", \
+            "15.8764, 20.0132, 40.3305", \
+            "24.2183, 29.7254, 45.8792" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A1";
+        rise_power (energy_template) {
+          index_1 ("19.5048, 156.038, 624.154");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "5.27689, 5.26504, 5.26187", \
+            "5.38964, 5.37808, 5.37657", \
+            "5.59149, 5.57949, 5.58222" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("19.5048, 156.038, 624.154");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "1.7564, 1.74923, 1.73392", \
+            "1.91735, 1.91599, 1.88619", \
+            "1.97864, 1.95775, 1.90291" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("19.5073, 156.058, 624.232");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "2051.53, 2122.8, 2340.12", \
+            "2135.9, 2206.28, 2422.83", \
+            "2437.42, 2507.73, 2724.58" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("19.5073, 156.058, 624.232");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "208.724, 258.167, 390.139", \
+            "208.882, 258.248, 390.134", \
+            "209.469, 258.26, 390.198" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("19.5073, 156.058, 624.232");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "97.1171, 105.702, 131.195", \
+            "169.02, 177.603, 203.153", \
+            "342.618, 351.006, 376.029" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("19.5073, 156.058, 624.232");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "14.9142, 19.0134, 40.0011", \
+            "15.1549, 19.2106, 40.0691", \
+            "15.7976, 19.695, 39.8959" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        rise_power (energy_template) {
+          index_1 ("19.5073, 156.058, 624.232");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "4.57319, 4.56347, 4.56231", \
+            "4.65754, 4.64539, 4.64482", \
+            "4.82167, 4.81013, 4.8128" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("19.5073, 156.058, 624.232");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "1.24978, 1.22493, 1.16871", \
+            "1.23199, 1.20483, 1.14749", \
+            "1.30093, 1.27534, 1.21829" \
+          );
+        }
+      }
+    }
+  }
   cell (on12_inv_1) {
     area : 5.6304;
     cell_leakage_power : 123.85;

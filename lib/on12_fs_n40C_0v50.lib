@@ -72,6 +72,270 @@ library (on12_fs_n40C_0v50) {
       voltage_name : VGND;
     }
   }
+  cell (on12_gdimux2_1) {
+    area : 26.2752;
+    cell_leakage_power : 0.0158694;
+    leakage_power () {
+      when : "!A0&!A1&!S";
+      value : 0.000584275;
+    }
+    leakage_power () {
+      when : "!A0&!A1&S";
+      value : 0.000653395;
+    }
+    leakage_power () {
+      when : "!A0&A1&!S";
+      value : 0.000612355;
+    }
+    leakage_power () {
+      when : "!A0&A1&S";
+      value : 0.0137304;
+    }
+    leakage_power () {
+      when : "A0&!A1&!S";
+      value : 0.050686;
+    }
+    leakage_power () {
+      when : "A0&!A1&S";
+      value : 0.000653125;
+    }
+    leakage_power () {
+      when : "A0&A1&!S";
+      value : 0.0506845;
+    }
+    leakage_power () {
+      when : "A0&A1&S";
+      value : 0.00935105;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pin (A0) {
+      direction : input;
+      /* rise_capacitance with !A1&!S, fall_capacitance with A1&!S */
+      capacitance : 8.8372;
+      rise_capacitance : 8.8372;
+      fall_capacitance : 5.23923;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (A1) {
+      direction : input;
+      /* rise_capacitance with A0&S, fall_capacitance with A0&S */
+      capacitance : 6.50192;
+      rise_capacitance : 5.98352;
+      fall_capacitance : 6.50192;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (S) {
+      direction : input;
+      /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
+      capacitance : 7.82828;
+      rise_capacitance : 7.8031;
+      fall_capacitance : 7.82828;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (X) {
+      direction : output;
+      function : "(A0&!S)|(A1&S)";
+      max_capacitance : 16;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "A0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("344.44, 2755.52, 11022.1");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "10689.1, 11692.3, 14771.3", \
+            "12298.6, 13312.3, 16395.9", \
+            "17922.5, 18942.7, 22017.3" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("344.44, 2755.52, 11022.1");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "1929.89, 2373.77, 5674.08", \
+            "1904.92, 2356.25, 5667.31", \
+            "1916.83, 2398.76, 5685.02" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("344.44, 2755.52, 11022.1");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "57927.8, 60546.2, 65437.6", \
+            "57053.5, 59676.5, 64562.2", \
+            "55186.8, 57811.5, 62710" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("344.44, 2755.52, 11022.1");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "5720.32, 6156.48, 6890.77", \
+            "5731.04, 6170.07, 6897.45", \
+            "5753.18, 6171.83, 6907.6" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A0";
+        rise_power (energy_template) {
+          index_1 ("344.44, 2755.52, 11022.1");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "0.0215192, 0.025703, 0.0347323", \
+            "0.0249357, 0.0436775, 0.041777", \
+            "-0.0215271, -0.00903197, -0.00509293" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("344.44, 2755.52, 11022.1");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "1.68067, 1.68356, 1.69367", \
+            "1.67341, 1.67911, 1.68713", \
+            "1.67179, 1.67661, 1.68459" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("8671.83, 69374.6, 277499");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "1.1106e+06, 1.16144e+06, 1.27396e+06", \
+            "1.0815e+06, 1.1324e+06, 1.24502e+06", \
+            "1.04487e+06, 1.09572e+06, 1.20852e+06" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("8671.83, 69374.6, 277499");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "121604, 142734, 173519", \
+            "121863, 142914, 173657", \
+            "122176, 142951, 173836" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("8671.83, 69374.6, 277499");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "42106.6, 44213.8, 48837.2", \
+            "84138.4, 86324.9, 90941", \
+            "225905, 228890, 234152" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("8671.83, 69374.6, 277499");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "5553.49, 6061.65, 6740.18", \
+            "5555.7, 6060.44, 7180.05", \
+            "8903.46, 7379.4, 7138.55" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A1";
+        rise_power (energy_template) {
+          index_1 ("8671.83, 69374.6, 277499");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "0.792517, 0.767427, 0.726369", \
+            "0.771915, 0.747261, 0.704228", \
+            "0.752149, 0.729544, 0.701544" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("8671.83, 69374.6, 277499");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "1.43769, 1.49147, 1.50046", \
+            "1.42327, 1.464, 1.4949", \
+            "1.50056, 1.50846, 1.50211" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("8672.67, 69381.4, 277526");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "1.12992e+06, 1.18081e+06, 1.29304e+06", \
+            "1.15716e+06, 1.20806e+06, 1.32058e+06", \
+            "1.29505e+06, 1.34601e+06, 1.45854e+06" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("8672.67, 69381.4, 277526");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "121644, 142576, 173468", \
+            "121815, 142818, 173595", \
+            "121822, 143085, 173856" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("8672.67, 69381.4, 277526");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "37966.3, 40405.3, 44884.3", \
+            "64406.6, 66837.3, 71313.4", \
+            "129638, 131638, 136301" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("8672.67, 69381.4, 277526");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "5110.11, 5422.67, 5977.04", \
+            "5189.07, 5447.96, 6023.31", \
+            "5328.25, 5591.54, 6742.93" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        rise_power (energy_template) {
+          index_1 ("8672.67, 69381.4, 277526");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "0.210743, 0.185179, 0.145886", \
+            "0.18913, 0.162732, 0.120813", \
+            "0.170832, 0.146535, 0.106047" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("8672.67, 69381.4, 277526");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "1.25342, 1.25782, 1.26883", \
+            "1.2346, 1.23448, 1.24394", \
+            "1.27014, 1.24445, 1.25403" \
+          );
+        }
+      }
+    }
+  }
   cell (on12_inv_1) {
     area : 5.6304;
     cell_leakage_power : 0.000273219;

@@ -72,6 +72,270 @@ library (on12_sf_100C_0v50) {
       voltage_name : VGND;
     }
   }
+  cell (on12_gdimux2_1) {
+    area : 26.2752;
+    cell_leakage_power : 57.9364;
+    leakage_power () {
+      when : "!A0&!A1&!S";
+      value : 29.9639;
+    }
+    leakage_power () {
+      when : "!A0&!A1&S";
+      value : 44.1271;
+    }
+    leakage_power () {
+      when : "!A0&A1&!S";
+      value : 61.6445;
+    }
+    leakage_power () {
+      when : "!A0&A1&S";
+      value : 51.7925;
+    }
+    leakage_power () {
+      when : "A0&!A1&!S";
+      value : 93.5655;
+    }
+    leakage_power () {
+      when : "A0&!A1&S";
+      value : 43.4303;
+    }
+    leakage_power () {
+      when : "A0&A1&!S";
+      value : 93.4715;
+    }
+    leakage_power () {
+      when : "A0&A1&S";
+      value : 45.4955;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pin (A0) {
+      direction : input;
+      /* rise_capacitance with !A1&!S, fall_capacitance with !A1&!S */
+      capacitance : 9.85108;
+      rise_capacitance : 9.85108;
+      fall_capacitance : 5.9094;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (A1) {
+      direction : input;
+      /* rise_capacitance with A0&S, fall_capacitance with A0&S */
+      capacitance : 9.00314;
+      rise_capacitance : 8.60782;
+      fall_capacitance : 9.00314;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (S) {
+      direction : input;
+      /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
+      capacitance : 9.42649;
+      rise_capacitance : 9.42649;
+      fall_capacitance : 9.24603;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (X) {
+      direction : output;
+      function : "(A0&!S)|(A1&S)";
+      max_capacitance : 16;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "A0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("4.39826, 35.1861, 140.744");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "77.9879, 87.7136, 135.985", \
+            "97.635, 107.368, 155.609", \
+            "165.206, 174.958, 223.206" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("4.39826, 35.1861, 140.744");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "12.7281, 24.1664, 87.9451", \
+            "12.7164, 24.128, 87.97", \
+            "12.7165, 24.2012, 87.9969" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("4.39826, 35.1861, 140.744");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "530.675, 558.886, 621.216", \
+            "519.348, 547.506, 609.867", \
+            "493.338, 521.565, 583.979" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("4.39826, 35.1861, 140.744");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "60.9149, 71.001, 84.8215", \
+            "60.9677, 71.0077, 84.8013", \
+            "61.0667, 71.0596, 84.8684" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A0";
+        rise_power (energy_template) {
+          index_1 ("4.39826, 35.1861, 140.744");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "-0.0498329, -0.0315193, -0.00984917", \
+            "-0.0417227, -0.0339497, -0.0106715", \
+            "-0.0654119, -0.0508232, -0.0329895" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("4.39826, 35.1861, 140.744");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "2.88662, 2.85163, 2.78788", \
+            "2.9453, 2.90788, 2.8444", \
+            "3.10795, 3.07263, 3.00868" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("8.53295, 68.2636, 273.054");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "167.663, 181.754, 232.771", \
+            "160.066, 174.018, 224.849", \
+            "150.922, 165.509, 216.651" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("8.53295, 68.2636, 273.054");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "25.0319, 33.8516, 91.3678", \
+            "25.2908, 34.0123, 91.3724", \
+            "27.5777, 35.7522, 91.6675" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("8.53295, 68.2636, 273.054");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "421.729, 466.202, 588.072", \
+            "434.212, 478.412, 596.817", \
+            "544.366, 588.658, 706.65" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("8.53295, 68.2636, 273.054");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "94.1407, 120.495, 170.651", \
+            "93.4871, 119.663, 169.782", \
+            "93.0676, 119.052, 169.275" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A1";
+        rise_power (energy_template) {
+          index_1 ("8.53295, 68.2636, 273.054");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "0.57753, 0.576923, 0.575519", \
+            "0.565581, 0.563278, 0.561803", \
+            "0.540194, 0.546696, 0.533588" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("8.53295, 68.2636, 273.054");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "2.11564, 2.05781, 1.94581", \
+            "2.11712, 2.0651, 1.95674", \
+            "2.14253, 2.08755, 1.97564" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("8.40325, 67.226, 268.904");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "176.29, 190.182, 241.019", \
+            "207.519, 221.457, 272.285", \
+            "321.832, 335.967, 386.805" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("8.40325, 67.226, 268.904");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "24.84, 33.6221, 91.3172", \
+            "24.9386, 33.7584, 91.3291", \
+            "25.9051, 34.1434, 91.3564" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("8.40325, 67.226, 268.904");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "377.829, 405.99, 510.838", \
+            "426.59, 454.69, 516.835", \
+            "581.435, 609.696, 671.976" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("8.40325, 67.226, 268.904");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "59.8836, 69.9136, 167.475", \
+            "60.4737, 70.5505, 84.3908", \
+            "60.9693, 70.9305, 84.7618" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        rise_power (energy_template) {
+          index_1 ("8.40325, 67.226, 268.904");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "0.141579, 0.139061, 0.141255", \
+            "0.0744063, 0.0720945, 0.0739187", \
+            "0.0480923, 0.0404025, 0.0443417" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("8.40325, 67.226, 268.904");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "2.57687, 2.53942, 1.60465", \
+            "2.80803, 2.77312, 2.71049", \
+            "3.35294, 3.31673, 3.25694" \
+          );
+        }
+      }
+    }
+  }
   cell (on12_inv_1) {
     area : 5.6304;
     cell_leakage_power : 14.4199;

@@ -72,6 +72,270 @@ library (on12_sf_n40C_0v50) {
       voltage_name : VGND;
     }
   }
+  cell (on12_gdimux2_1) {
+    area : 26.2752;
+    cell_leakage_power : 0.0118969;
+    leakage_power () {
+      when : "!A0&!A1&!S";
+      value : 0.00251448;
+    }
+    leakage_power () {
+      when : "!A0&!A1&S";
+      value : 0.00470024;
+    }
+    leakage_power () {
+      when : "!A0&A1&!S";
+      value : 0.068604;
+    }
+    leakage_power () {
+      when : "!A0&A1&S";
+      value : 0.00365094;
+    }
+    leakage_power () {
+      when : "A0&!A1&!S";
+      value : 0.00367848;
+    }
+    leakage_power () {
+      when : "A0&!A1&S";
+      value : 0.00469763;
+    }
+    leakage_power () {
+      when : "A0&A1&!S";
+      value : 0.00367848;
+    }
+    leakage_power () {
+      when : "A0&A1&S";
+      value : 0.00365073;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pin (A0) {
+      direction : input;
+      /* rise_capacitance with !A1&!S, fall_capacitance with !A1&!S */
+      capacitance : 8.4218;
+      rise_capacitance : 8.4218;
+      fall_capacitance : 5.79338;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (A1) {
+      direction : input;
+      /* rise_capacitance with A0&S, fall_capacitance with A0&S */
+      capacitance : 7.59049;
+      rise_capacitance : 7.58148;
+      fall_capacitance : 7.59049;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (S) {
+      direction : input;
+      /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
+      capacitance : 8.49815;
+      rise_capacitance : 8.49815;
+      fall_capacitance : 8.24279;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (X) {
+      direction : output;
+      function : "(A0&!S)|(A1&S)";
+      max_capacitance : 16;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "A0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("1.28909e+06, 1.03128e+07, 4.1251e+07");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "906687, 912263, 1.06162e+06", \
+            "5.11761e+06, 5.12246e+06, 5.25924e+06", \
+            "1.52538e+07, 1.5258e+07, 1.53424e+07" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("1.28909e+06, 1.03128e+07, 4.1251e+07");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "209237, 215928, 310580", \
+            "205805, 211399, 360460", \
+            "443552, 448466, 549654" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("1.28909e+06, 1.03128e+07, 4.1251e+07");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "3.49209e+08, 3.50458e+08, 3.56286e+08", \
+            "3.50394e+08, 3.51612e+08, 3.57515e+08", \
+            "3.5623e+08, 3.57559e+08, 3.63384e+08" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("1.28909e+06, 1.03128e+07, 4.1251e+07");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "2.36432e+07, 2.37775e+07, 2.58003e+07", \
+            "2.36015e+07, 2.37241e+07, 2.58123e+07", \
+            "2.37249e+07, 2.37667e+07, 2.58248e+07" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A0";
+        rise_power (energy_template) {
+          index_1 ("1.28909e+06, 1.03128e+07, 4.1251e+07");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "0.1275, 0.132402, 0.123135", \
+            "0.24631, 0.129076, 0.117865", \
+            "0.717451, 0.714671, 0.697519" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("1.28909e+06, 1.03128e+07, 4.1251e+07");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "287.604, 287.308, 285.844", \
+            "295.422, 295.136, 293.683", \
+            "320.837, 320.539, 319.096" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("24588.3, 196706, 786824");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "55945.9, 74440.5, 169553", \
+            "50581.3, 68841.2, 163615", \
+            "-12303.4, 5336.77, 100106" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("24588.3, 196706, 786824");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "23734.1, 49884, 188504", \
+            "23787.8, 50107, 188560", \
+            "29658.4, 52185.2, 189096" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("24588.3, 196706, 786824");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "1.32145e+06, 1.34509e+06, 1.77129e+06", \
+            "1.27039e+06, 1.41626e+06, 1.73086e+06", \
+            "1.82484e+06, 1.97206e+06, 2.28928e+06" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("24588.3, 196706, 786824");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "372829, 421473, 492111", \
+            "367123, 419860, 487217", \
+            "372112, 424580, 491668" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A1";
+        rise_power (energy_template) {
+          index_1 ("24588.3, 196706, 786824");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "0.317714, 0.325588, 0.329462", \
+            "0.31138, 0.307703, 0.322823", \
+            "0.31716, 0.314822, 0.328167" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("24588.3, 196706, 786824");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "1.41972, 1.34988, 1.29465", \
+            "1.43381, 1.38013, 1.31543", \
+            "1.53988, 1.49361, 1.42287" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("1.28701e+06, 1.02961e+07, 4.11844e+07");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "824187, 842428, 937146", \
+            "4.5686e+06, 4.59519e+06, 4.69321e+06", \
+            "1.59301e+07, 1.61006e+07, 1.62115e+07" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("1.28701e+06, 1.02961e+07, 4.11844e+07");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "26764.1, 51147.7, 188597", \
+            "59656.3, 80940.7, 193733", \
+            "321768, 294554, 303066" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("1.28701e+06, 1.02961e+07, 4.11844e+07");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "3.50368e+08, 3.51604e+08, 3.57473e+08", \
+            "3.56639e+08, 3.57868e+08, 3.63785e+08", \
+            "3.78957e+08, 3.8021e+08, 3.86025e+08" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("1.28701e+06, 1.02961e+07, 4.11844e+07");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "2.36879e+07, 2.37341e+07, 2.58263e+07", \
+            "2.36161e+07, 2.37719e+07, 2.58149e+07", \
+            "2.37332e+07, 2.37351e+07, 2.58397e+07" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        rise_power (energy_template) {
+          index_1 ("1.28701e+06, 1.02961e+07, 4.11844e+07");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "0.7577, 0.796897, 0.761935", \
+            "0.780582, 0.771985, 0.791185", \
+            "1.55735, 1.07652, 0.999754" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("1.28701e+06, 1.02961e+07, 4.11844e+07");
+          index_2 ("0.5, 3, 16");
+          values ( \
+            "287.87, 287.539, 286.113", \
+            "293.57, 293.256, 291.83", \
+            "312.777, 312.48, 311.02" \
+          );
+        }
+      }
+    }
+  }
   cell (on12_inv_1) {
     area : 5.6304;
     cell_leakage_power : 0.00182146;

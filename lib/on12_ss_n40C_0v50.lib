@@ -72,6 +72,306 @@ library (on12_ss_n40C_0v50) {
       voltage_name : VGND;
     }
   }
+  cell (on12_gdimux2_1) {
+    area : 26.2752;
+    cell_leakage_power : 0.000283248;
+    leakage_power () {
+      when : "!A0&!A1&!S";
+      value : 0.000163335;
+    }
+    leakage_power () {
+      when : "!A0&!A1&S";
+      value : 0.00026693;
+    }
+    leakage_power () {
+      when : "!A0&A1&!S";
+      value : 0.000950355;
+    }
+    leakage_power () {
+      when : "!A0&A1&S";
+      value : 0.000112215;
+    }
+    leakage_power () {
+      when : "A0&!A1&!S";
+      value : 0.000198626;
+    }
+    leakage_power () {
+      when : "A0&!A1&S";
+      value : 0.000267256;
+    }
+    leakage_power () {
+      when : "A0&A1&!S";
+      value : 0.000198626;
+    }
+    leakage_power () {
+      when : "A0&A1&S";
+      value : 0.000108637;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pin (A0) {
+      direction : input;
+      /* rise_capacitance with !A1&!S, fall_capacitance with A1&!S */
+      capacitance : 8.86845;
+      rise_capacitance : 8.86845;
+      fall_capacitance : 4.87475;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (A1) {
+      direction : input;
+      /* rise_capacitance with A0&S, fall_capacitance with A0&S */
+      capacitance : 6.73931;
+      rise_capacitance : 6.21117;
+      fall_capacitance : 6.73931;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (S) {
+      direction : input;
+      /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
+      capacitance : 7.77587;
+      rise_capacitance : 7.77587;
+      fall_capacitance : 7.73033;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (X) {
+      direction : output;
+      function : "(A0&!S)|(A1&S)";
+      max_capacitance : 16;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "A0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("40723.4, 122170, 325787, 651575, 1.30315e+06");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "62658.1, 64835.4, 70437.3, 82910.8, 110745", \
+            "119218, 121408, 127022, 139427, 167415", \
+            "257812, 260082, 267288, 279454, 307076", \
+            "463093, 465708, 473736, 486514, 513644", \
+            "805961, 809672, 819279, 831173, 858131" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("40723.4, 122170, 325787, 651575, 1.30315e+06");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "9413.13, 12483.9, 20939.5, 38757.8, 75480.8", \
+            "9464.98, 12425.1, 20738.1, 39568.2, 75688.1", \
+            "28951.4, 26918.3, 28233.3, 39983.8, 75968.8", \
+            "20027.8, 22898.4, 29012.6, 41736.4, 75342.8", \
+            "23403, 29675.8, 32163.9, 43110.5, 76511.5" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("40723.4, 122170, 325787, 651575, 1.30315e+06");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "5.38794e+06, 5.48652e+06, 5.67242e+06, 5.92847e+06, 6.24372e+06", \
+            "5.37506e+06, 5.47299e+06, 5.65886e+06, 5.91486e+06, 6.23021e+06", \
+            "5.36044e+06, 5.45962e+06, 5.64468e+06, 5.90096e+06, 6.21584e+06", \
+            "5.35553e+06, 5.45472e+06, 5.63964e+06, 5.89563e+06, 6.21093e+06", \
+            "5.37481e+06, 5.47335e+06, 5.65882e+06, 5.91494e+06, 6.23022e+06" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("40723.4, 122170, 325787, 651575, 1.30315e+06");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "655911, 685365, 729846, 774993, 814605", \
+            "656506, 685279, 730038, 774939, 814645", \
+            "656444, 685623, 730137, 775118, 814730", \
+            "656405, 685843, 729784, 774968, 814398", \
+            "656446, 686167, 730020, 774938, 814638" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A0";
+        rise_power (energy_template) {
+          index_1 ("40723.4, 122170, 325787, 651575, 1.30315e+06");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "0.00604387, 0.00717494, 0.0653551, 0.0113456, 0.0576416", \
+            "0.0245908, 0.0934774, -0.0426294, 0.031456, 0.061912", \
+            "0.0447049, 0.041699, 0.0086127, 0.0425272, -0.0793522", \
+            "0.00310203, 0.00232862, 0.0029279, 0.00285335, 0.00528431", \
+            "-0.0298986, -0.0847245, -0.104547, -0.0305467, -0.0291858" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("40723.4, 122170, 325787, 651575, 1.30315e+06");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "2.62995, 2.62314, 2.61082, 2.60208, 2.5883", \
+            "2.68112, 2.67389, 2.66374, 2.65327, 2.63834", \
+            "2.80219, 2.79619, 2.78569, 2.77387, 2.7613", \
+            "2.98767, 2.98203, 2.971, 2.95897, 2.94729", \
+            "3.32889, 3.32251, 3.31246, 3.30023, 3.28874" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("6124.08, 18372.2, 48992.6, 97985.2, 195970");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "796590, 809394, 832934, 865891, 910979", \
+            "793274, 806052, 829634, 862553, 907742", \
+            "786671, 799450, 823085, 855952, 901152", \
+            "779838, 792565, 816098, 849048, 894252", \
+            "769457, 782226, 805821, 838681, 883885" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("6124.08, 18372.2, 48992.6, 97985.2, 195970");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "82199.1, 84918.4, 90271.9, 99706.3, 122430", \
+            "82215.7, 84935.5, 90294.8, 99824.1, 122490", \
+            "82325.1, 85004.9, 90300.4, 99844.4, 122448", \
+            "82399.3, 85029.3, 90371.8, 99788.8, 122562", \
+            "82344.2, 84942.1, 90450.1, 99775.7, 122537" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("6124.08, 18372.2, 48992.6, 97985.2, 195970");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "358103, 367212, 383477, 407687, 440140", \
+            "366749, 375263, 391808, 415459, 448204", \
+            "388252, 397426, 413975, 437869, 470353", \
+            "422838, 431975, 449034, 472839, 505469", \
+            "493003, 502293, 519058, 542926, 575556" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("6124.08, 18372.2, 48992.6, 97985.2, 195970");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "59414.7, 61628.3, 66248.1, 74045.7, 86424.5", \
+            "59360.6, 61736.1, 66266.8, 74051, 86412.8", \
+            "59499.7, 61778, 66345, 74125.8, 86384.3", \
+            "59648.7, 61922.4, 66294.6, 74273.8, 86456.4", \
+            "59752.9, 61826.1, 66322.4, 74095.7, 86612.3" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A1";
+        rise_power (energy_template) {
+          index_1 ("6124.08, 18372.2, 48992.6, 97985.2, 195970");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "0.519211, 0.522354, 0.525681, 0.528311, 0.528619", \
+            "0.517196, 0.519684, 0.523405, 0.52273, 0.529778", \
+            "0.516096, 0.513504, 0.520691, 0.517946, 0.528989", \
+            "0.510493, 0.510601, 0.514367, 0.520517, 0.525405", \
+            "0.50239, 0.506893, 0.509905, 0.518674, 0.517562" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("6124.08, 18372.2, 48992.6, 97985.2, 195970");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "1.51655, 1.5168, 1.51922, 1.51411, 1.52928", \
+            "1.51687, 1.51793, 1.51723, 1.52742, 1.52455", \
+            "1.5167, 1.47107, 1.51926, 1.47006, 1.48236", \
+            "1.51458, 1.50922, 1.51292, 1.55259, 1.5602", \
+            "1.5326, 1.52374, 1.53044, 1.52542, 1.53934" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("40701.2, 122104, 325610, 651220, 1.30244e+06");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "836379, 848338, 872814, 906270, 951606", \
+            "888267, 901078, 924963, 958576, 1.00427e+06", \
+            "1.0297e+06, 1.04151e+06, 1.06514e+06, 1.09814e+06, 1.14454e+06", \
+            "1.25508e+06, 1.26663e+06, 1.28974e+06, 1.32317e+06, 1.3699e+06", \
+            "1.69744e+06, 1.70985e+06, 1.73528e+06, 1.76838e+06, 1.81634e+06" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("40701.2, 122104, 325610, 651220, 1.30244e+06");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "86586.2, 88361.2, 95621.2, 104757, 125783", \
+            "87281.5, 88730.3, 95140.7, 105380, 126160", \
+            "85830, 90184.3, 94727.1, 103360, 124674", \
+            "85344.8, 88466.9, 97974.8, 107128, 126444", \
+            "92531, 99770.9, 98622.1, 108998, 129920" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("40701.2, 122104, 325610, 651220, 1.30244e+06");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "4.09164e+06, 4.19059e+06, 4.37581e+06, 4.63125e+06, 4.94698e+06", \
+            "4.16074e+06, 4.2589e+06, 4.44404e+06, 4.7004e+06, 5.01572e+06", \
+            "4.34396e+06, 4.44157e+06, 4.62808e+06, 4.8846e+06, 5.20043e+06", \
+            "4.64324e+06, 4.74191e+06, 4.9271e+06, 5.18348e+06, 5.49883e+06", \
+            "5.23856e+06, 5.33744e+06, 5.52257e+06, 5.7787e+06, 6.09433e+06" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("40701.2, 122104, 325610, 651220, 1.30244e+06");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "654968, 684051, 729081, 774260, 814080", \
+            "655537, 684615, 729208, 774467, 814256", \
+            "655886, 684871, 729700, 774772, 814071", \
+            "656501, 685266, 729722, 775032, 814735", \
+            "656853, 685305, 730409, 775563, 815012" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        rise_power (energy_template) {
+          index_1 ("40701.2, 122104, 325610, 651220, 1.30244e+06");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "0.0342916, 0.0335605, 0.068431, 0.072603, 0.11756", \
+            "0.0284748, 0.0231015, 0.03953, 0.0208618, 0.0861485", \
+            "0.00553147, 0.0320656, 0.0113793, 0.0218666, 0.0238527", \
+            "-0.00154264, -0.00167583, -0.0063582, 0.0496988, 0.0283646", \
+            "-0.00624184, -0.00709074, 0.0164449, -0.00287779, 0.025612" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("40701.2, 122104, 325610, 651220, 1.30244e+06");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "2.95289, 2.94637, 2.9364, 2.92525, 2.91298", \
+            "2.98337, 2.97847, 2.96731, 2.95669, 2.9437", \
+            "3.07514, 3.0706, 3.05912, 3.04755, 3.03632", \
+            "3.22545, 3.22044, 3.2092, 3.19765, 3.18679", \
+            "3.51172, 3.50511, 3.49566, 3.48331, 3.47191" \
+          );
+        }
+      }
+    }
+  }
   cell (on12_inv_1) {
     area : 5.6304;
     cell_leakage_power : 3.67544e-05;

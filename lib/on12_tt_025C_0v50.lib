@@ -72,6 +72,306 @@ library (on12_tt_025C_0v50) {
       voltage_name : VGND;
     }
   }
+  cell (on12_gdimux2_1) {
+    area : 26.2752;
+    cell_leakage_power : 1.07137;
+    leakage_power () {
+      when : "!A0&!A1&!S";
+      value : 0.212664;
+    }
+    leakage_power () {
+      when : "!A0&!A1&S";
+      value : 0.303794;
+    }
+    leakage_power () {
+      when : "!A0&A1&!S";
+      value : 0.332587;
+    }
+    leakage_power () {
+      when : "!A0&A1&S";
+      value : 0.99568;
+    }
+    leakage_power () {
+      when : "A0&!A1&!S";
+      value : 2.82668;
+    }
+    leakage_power () {
+      when : "A0&!A1&S";
+      value : 0.303488;
+    }
+    leakage_power () {
+      when : "A0&A1&!S";
+      value : 2.82658;
+    }
+    leakage_power () {
+      when : "A0&A1&S";
+      value : 0.76945;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power;
+      voltage_name : VPWR;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground;
+      voltage_name : VGND;
+    }
+    pin (A0) {
+      direction : input;
+      /* rise_capacitance with !A1&!S, fall_capacitance with A1&!S */
+      capacitance : 9.279;
+      rise_capacitance : 9.279;
+      fall_capacitance : 5.3219;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (A1) {
+      direction : input;
+      /* rise_capacitance with A0&S, fall_capacitance with A0&S */
+      capacitance : 7.76021;
+      rise_capacitance : 6.91768;
+      fall_capacitance : 7.76021;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (S) {
+      direction : input;
+      /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
+      capacitance : 8.5752;
+      rise_capacitance : 8.5752;
+      fall_capacitance : 8.41667;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+    }
+    pin (X) {
+      direction : output;
+      function : "(A0&!S)|(A1&S)";
+      max_capacitance : 16;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "A0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("28.1768, 84.5305, 225.415, 450.829, 901.659");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "503.509, 521.658, 564.88, 658.68, 868.04", \
+            "539.177, 557.062, 600.302, 694.078, 903.851", \
+            "634.596, 652.534, 695.657, 789.407, 999.056", \
+            "784.699, 802.866, 845.99, 939.836, 1149.33", \
+            "1083.7, 1101.95, 1144.98, 1238.98, 1448.14" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("28.1768, 84.5305, 225.415, 450.829, 901.659");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "83.4793, 102.831, 154.858, 278.286, 563.428", \
+            "84.0584, 102.027, 154.651, 278.257, 563.5", \
+            "83.6439, 102.298, 155.342, 278.143, 563.518", \
+            "83.651, 102.781, 155.548, 278.406, 563.551", \
+            "83.5721, 102.769, 155.749, 278.457, 563.612" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("28.1768, 84.5305, 225.415, 450.829, 901.659");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "3917.02, 3992.16, 4129.92, 4316.02, 4544.71", \
+            "3894.79, 3969.82, 4107.47, 4293.66, 4522.49", \
+            "3844.12, 3918.9, 4056.63, 4243.09, 4471.7", \
+            "3777.27, 3852.4, 3990.1, 4176.58, 4405.19", \
+            "3678.05, 3752.79, 3890.65, 4077.47, 4306.01" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("28.1768, 84.5305, 225.415, 450.829, 901.659");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "451.386, 468.405, 494.75, 524.21, 556.497", \
+            "451.528, 468.359, 494.951, 524.481, 556.594", \
+            "451.611, 468.534, 495.034, 524.561, 556.713", \
+            "451.391, 468.925, 495.366, 524.437, 557.108", \
+            "452.609, 469.695, 496.019, 525.555, 557.757" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A0";
+        rise_power (energy_template) {
+          index_1 ("28.1768, 84.5305, 225.415, 450.829, 901.659");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "-0.0261011, -0.0231477, -0.0123197, 0.00237551, -0.00382722", \
+            "-0.0203631, -0.0172768, -0.00975531, -0.00417518, 0.00197817", \
+            "-0.0244327, -0.0218848, -0.0112216, -0.00860654, -0.00211852", \
+            "-0.0217517, -0.0202887, -0.0109165, -0.00910621, -0.000133577", \
+            "-0.0452639, -0.0313642, -0.0427007, -0.0235, -0.0189283" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("28.1768, 84.5305, 225.415, 450.829, 901.659");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "1.86853, 1.86597, 1.86208, 1.85961, 1.85938", \
+            "1.87388, 1.87139, 1.86785, 1.86509, 1.86493", \
+            "1.88399, 1.88191, 1.87875, 1.87555, 1.87554", \
+            "1.90134, 1.89874, 1.89515, 1.89365, 1.89279", \
+            "1.93351, 1.93025, 1.92723, 1.92487, 1.92456" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("53.76, 161.28, 430.08, 860.161, 1720.32");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "5607.09, 5728.77, 5959.46, 6285.46, 6714.26", \
+            "5569.78, 5692.12, 5919.06, 6246.98, 6676.18", \
+            "5502.59, 5624.18, 5854.22, 6180.82, 6608.7", \
+            "5424.21, 5544.82, 5775.24, 6101.7, 6530.18", \
+            "5310.41, 5431.36, 5661.42, 5989.02, 6416.9" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("53.76, 161.28, 430.08, 860.161, 1720.32");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "723.111, 766.317, 837.451, 927.373, 1074.48", \
+            "724.105, 766.502, 837.699, 928.127, 1075.27", \
+            "723.999, 766.081, 838.161, 928.587, 1075.22", \
+            "724.569, 766.704, 838.156, 929.069, 1076.16", \
+            "726.68, 768.906, 840.235, 929.86, 1076.35" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("53.76, 161.28, 430.08, 860.161, 1720.32");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "3125.1, 3246.34, 3478, 3786.24, 4159.73", \
+            "3190.19, 3316.69, 3544.03, 3847.62, 4216.75", \
+            "3369.58, 3492.48, 3717.43, 4028.71, 4399.99", \
+            "3645.35, 3767.75, 3995.81, 4305.06, 4675.57", \
+            "4200.47, 4323.03, 4550.58, 4859.19, 5230.48" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("53.76, 161.28, 430.08, 860.161, 1720.32");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "699.405, 739.826, 796.141, 840.386, 875.081", \
+            "698.686, 739.581, 795.304, 840.485, 875.33", \
+            "698.838, 739.894, 795.911, 840.606, 874.981", \
+            "699.297, 739.649, 796.205, 840.981, 875.149", \
+            "699.981, 741.22, 796.608, 841.795, 875.356" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A1";
+        rise_power (energy_template) {
+          index_1 ("53.76, 161.28, 430.08, 860.161, 1720.32");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "0.650932, 0.649766, 0.645546, 0.642542, 0.634868", \
+            "0.648792, 0.644436, 0.641908, 0.63668, 0.631532", \
+            "0.643013, 0.639147, 0.634151, 0.630712, 0.629923", \
+            "0.634859, 0.630223, 0.626057, 0.627848, 0.617474", \
+            "0.622017, 0.615795, 0.61595, 0.604386, 0.602387" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("53.76, 161.28, 430.08, 860.161, 1720.32");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "1.63224, 1.64087, 1.63689, 1.62856, 1.63018", \
+            "1.64437, 1.64097, 1.6344, 1.63067, 1.62756", \
+            "1.61545, 1.6384, 1.63366, 1.62408, 1.61974", \
+            "1.63276, 1.62983, 1.62571, 1.61838, 1.6216", \
+            "1.6551, 1.64503, 1.64032, 1.63549, 1.63195" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("53.6815, 161.044, 429.452, 858.904, 1717.81");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "5814.34, 5935.08, 6164.84, 6491.15, 6921.53", \
+            "5821.21, 5941.83, 6172.08, 6497.63, 6924.79", \
+            "5938.49, 6059.65, 6289.64, 6615.98, 7043.83", \
+            "6186.31, 6307.05, 6537.24, 6863.61, 7292.18", \
+            "6720.52, 6842.33, 7072.3, 7398.81, 7827.97" \
+          );
+        }
+        rise_transition (delay_template) {
+          index_1 ("53.6815, 161.044, 429.452, 858.904, 1717.81");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "721.797, 764.524, 835.884, 926.5, 1073.37", \
+            "722.043, 765.321, 836.125, 926.941, 1074.34", \
+            "722.673, 766.022, 837.541, 927.847, 1074.94", \
+            "723.694, 766.178, 838.176, 928.836, 1075.37", \
+            "725.273, 767.959, 838.486, 929.03, 1077.18" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("53.6815, 161.044, 429.452, 858.904, 1717.81");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "2791.48, 2835.31, 3095.65, 3404.23, 3774.8", \
+            "2737, 2856.44, 3090.65, 3387.11, 3755.28", \
+            "2828.66, 2948.33, 3172.2, 3476.8, 3846.18", \
+            "2953.59, 3072.7, 3296.45, 3600, 3969.27", \
+            "3172.57, 3276.27, 3498.81, 3801.61, 4169.69" \
+          );
+        }
+        fall_transition (delay_template) {
+          index_1 ("53.6815, 161.044, 429.452, 858.904, 1717.81");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "684.615, 722.678, 781.884, 830.263, 869.236", \
+            "680.433, 721.718, 780.414, 829.566, 869.012", \
+            "678.991, 720.507, 778.748, 828.628, 868.445", \
+            "676.665, 718.209, 776.743, 827.424, 867.818", \
+            "439.174, 713.107, 772.748, 824.455, 866.399" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        rise_power (energy_template) {
+          index_1 ("53.6815, 161.044, 429.452, 858.904, 1717.81");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "0.161621, 0.157299, 0.153125, 0.146806, 0.145866", \
+            "0.137221, 0.133628, 0.129542, 0.122728, 0.120776", \
+            "0.115764, 0.112124, 0.107478, 0.101999, 0.0997929", \
+            "0.0983968, 0.0939148, 0.089989, 0.0911654, 0.0797746", \
+            "0.0808405, 0.0794523, 0.0771377, 0.0671192, 0.0649438" \
+          );
+        }
+        fall_power (energy_template) {
+          index_1 ("53.6815, 161.044, 429.452, 858.904, 1717.81");
+          index_2 ("0.5, 1.2, 3, 7, 16");
+          values ( \
+            "1.40877, 1.40062, 1.38728, 1.38282, 1.36226", \
+            "1.3573, 1.3528, 1.34978, 1.3426, 1.33941", \
+            "1.34126, 1.33737, 1.33153, 1.32631, 1.32389", \
+            "1.32204, 1.31819, 1.31254, 1.30755, 1.30515", \
+            "2.21598, 1.31735, 1.31099, 1.30664, 1.30399" \
+          );
+        }
+      }
+    }
+  }
   cell (on12_inv_1) {
     area : 5.6304;
     cell_leakage_power : 0.0941847;

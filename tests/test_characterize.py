@@ -461,7 +461,7 @@ def test_every_operating_point_runs_at_its_reltol_and_restores_the_transients(ro
     ops = [index for index, line in enumerate(lines) if line == "op"]
     assert ops
     for index in ops:
-        assert lines[index - 1] == "option reltol=0.005"
+        assert lines[index - 1] == "option reltol=0.001"
         assert lines[index + 1] == "option reltol=0.0001"
 
 
@@ -469,3 +469,23 @@ def test_settings_whose_options_lack_reltol_refused(root, tmp_path):
     settings_with(root, tmp_path, options='"gmin=1e-18 abstol=1e-18 chgtol=1e-18 method=trap"')
     with pytest.raises(library.SetupError, match="must set reltol"):
         library.settings(tmp_path / "settings.toml")
+
+
+def test_a_cards_own_options_follow_the_librarys(root, settings, tmp_path):
+    card = (root / CASES / "cards" / "rc_buf" / "card.toml").read_text()
+    (tmp_path / "card.toml").write_text(card + '\n[spice]\noptions = "reltol=1e-3 gminsteps=0"\nreason = "a probe"\n')
+    cell = library.cell(tmp_path / "card.toml", root / CASES / "netlists" / "rc_buf.spice")
+    corner = next(item for item in library.corners(root / settings.config, root) if item.name == "tt_025C_0v50")
+    lines = deck.write(cell, corner, settings)[2].splitlines()
+    assert f".option {settings.options} reltol=1e-3 gminsteps=0" in lines
+    ops = [index for index, line in enumerate(lines) if line == "op"]
+    assert ops and all(lines[index + 1] == "option reltol=0.001" for index in ops)
+
+
+@pytest.mark.parametrize("table", ['options = "reltol=1e-3"\n', 'reason = "a probe"\n',
+                                   'options = "reltol=1e-3"\nreason = "a probe"\nextra = 1\n'])
+def test_a_cards_options_need_their_reason(root, tmp_path, table):
+    card = (root / CASES / "cards" / "rc_buf" / "card.toml").read_text()
+    (tmp_path / "card.toml").write_text(card + "\n[spice]\n" + table)
+    with pytest.raises(library.SetupError, match="reason"):
+        library.cell(tmp_path / "card.toml", root / CASES / "netlists" / "rc_buf.spice")

@@ -15,9 +15,8 @@ CELL = "on12_gdimux2_1"
 # DC sweep settings: a 1 mV step, and crossings within 3 mV, as in the study
 STEP = 1e-3
 SPREAD = 3e-3
-# the leakage points' settings at the characteriser's op_reltol, as the study runs them, and the transients'
-LEAKAGE = "gmin=1e-22 abstol=1e-20 reltol=5e-3"
-TRANSIENT = "gmin=1e-18 abstol=1e-18 chgtol=1e-18 reltol=1e-4 method=trap"
+SETTINGS = HERE.parents[1] / "characterize" / "settings.toml"
+CARD = HERE.parents[1] / "cells" / CELL / "card.toml"
 # weak arcs as the study runs them: load, input edge, first window, doublings, and N read that many
 # delays after the edge with X within its share of the rail
 LOAD = 3e-15
@@ -39,10 +38,13 @@ def environment():
         raise BenchError(f"{error.args[0]} is not set; the bench runs under signoff") from None
 
 
-def margin_deck(env):
+def margin_deck(env, settings, cell):
+    """The characteriser's leakage points' settings at the cell's op_reltol, as the study sweeps."""
     vdd = float(env["VDD"])
     lines = [f"* {CELL} forced-node margins", f".include {env['HEADER']}", f".include {env['NETLIST']}",
-             f".options {LEAKAGE}", f"vpwr vpwr 0 {vdd:g}", "vsweep sweep 0 0"]
+             f".options {settings.leakage_options} reltol={cell.op_reltol or settings.op_reltol:g}",
+             f"vpwr vpwr 0 {vdd:g}",
+             "vsweep sweep 0 0"]
     rail = {0: "0", 1: "vpwr"}
     vectors = []
     for state, (s, a0, a1, _) in study.STATES.items():
@@ -54,8 +56,8 @@ def margin_deck(env):
     return "\n".join(lines) + "\n", vectors
 
 
-def margins(env, models):
-    deck, vectors = margin_deck(env)
+def margins(env, models, settings, cell):
+    deck, vectors = margin_deck(env, settings, cell)
     text, log = ngspice.run_log(deck, env["DIR"], models, "margin")
     ngspice.trouble(text, log)
     sweep, values = study.read_columns(Path(env["DIR"]) / "margin.txt", vectors)
@@ -74,7 +76,7 @@ def margins(env, models):
     return figures
 
 
-def arc_deck(env, arc, window):
+def arc_deck(env, arc, window, settings, cell):
     """One weak arc of the cell, with 3 fF on X, as the study runs it."""
     vdd = float(env["VDD"])
     pin, edge, held = study.ARCS[arc]
@@ -82,7 +84,8 @@ def arc_deck(env, arc, window):
     low, high = (0, vdd) if edge == "rise" else (vdd, 0)
     levels = {name: vdd * level for name, level in held.items()}
     lines = [f"* {CELL} {arc} arc", f".include {env['HEADER']}", f".include {env['NETLIST']}",
-             f".options {TRANSIENT}", f"vpwr vpwr 0 {vdd:g}", f"vin in 0 pwl(0 {low:g} {start:g} {low:g} {start + EDGE:g} {high:g})"]
+             f".options {settings.options} {cell.options}", f"vpwr vpwr 0 {vdd:g}",
+             f"vin in 0 pwl(0 {low:g} {start:g} {low:g} {start + EDGE:g} {high:g})"]
     lines += [f"v{name.lower()} {name.lower()} 0 {level:g}" for name, level in levels.items()]
     nets = {name: name.lower() for name in held} | {pin: "in"}
     lines += [f"xdut {nets['A0']} {nets['A1']} {nets['S']} 0 vpwr x {CELL}", f"cx x 0 {LOAD:g}",
@@ -91,7 +94,7 @@ def arc_deck(env, arc, window):
     return "\n".join(lines) + "\n"
 
 
-def swing(env, models):
+def swing(env, models, settings, cell):
     """N settling delays after each weak arc's input edge; each window doubles until X has crossed and
     the window reaches that far."""
     vdd = float(env["VDD"])
@@ -99,7 +102,8 @@ def swing(env, models):
     for arc, (pin, edge, held) in study.ARCS.items():
         window = WINDOW
         for attempt in range(DOUBLINGS + 1):
-            text, log = ngspice.run_log(arc_deck(env, arc, window), env["DIR"], models, f"{arc}{attempt}")
+            text, log = ngspice.run_log(arc_deck(env, arc, window, settings, cell), env["DIR"], models,
+                                        f"{arc}{attempt}")
             ngspice.trouble(text, log)
             times, values = study.read_columns(Path(env["DIR"]) / "arc.txt", ["v(in)", "v(x)", "v(xdut.N)"])
             figures = study.arc_figures(times, values["v(in)"], values["v(x)"], values["v(xdut.N)"], vdd,
@@ -122,7 +126,9 @@ def main(argv=None):
     try:
         env = environment()
         models = library.models("sky130")
-        figures = (margins if arguments.bench == "margin" else swing)(env, models)
+        settings = library.settings(SETTINGS)
+        cell = library.cell(CARD)
+        figures = (margins if arguments.bench == "margin" else swing)(env, models, settings, cell)
     except (BenchError, study.StudyError, ngspice.SimulationError, library.SetupError) as error:
         sys.stderr.write(f"benches/gdi/cell.py: {error}\n")
         return 1

@@ -14,7 +14,7 @@ settle_share = 0.1
 [spice]
 options = "gmin=1e-18 abstol=1e-18 chgtol=1e-18 reltol=1e-4 method=trap"
 leakage = "gmin=1e-22 abstol=1e-20"
-op_reltol = 5e-3
+op_reltol = 1e-3
 gmin_check_corner = "ss_n40C_0v50"
 gmin_check = "gmin=1e-23"
 gmin_agreement = 0.01

@@ -23,7 +23,7 @@ options = "gmin=1e-18 abstol=1e-18 chgtol=1e-18 reltol=1e-4 method=trap"
 # Leakage points run far below the transients' gmin. ngspice reads branch currents in steps of
 # about 2.7e-20 A, so a point under resolved_a is measured again on instances of the cell in parallel.
 leakage = "gmin=1e-22 abstol=1e-20"
-op_reltol = 5e-3
+op_reltol = 1e-3
 gmin_check_corner = "ss_n40C_0v50"
 gmin_check = "gmin=1e-23"
 gmin_agreement = 0.01

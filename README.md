@@ -36,14 +36,13 @@ do not cover (an nfet_01v8_lvt finger under 0.42 um, for example).
 | --- | --- | --- | --- | --- |
 | on12_inv_1 | Y = !A | nfet_01v8_lvt 0.42/0.35, pfet_01v8 1.50/0.18 | 3 | 5.63 um2 |
 | on12_mux2_1 | X = S ? A1 : A0 | nfet_01v8_lvt 0.42/0.35 (five), pfet_01v8 1.50/0.18 (inverters) and 0.42/0.18 (transmission gates) | 11 | 20.64 um2 |
-| on12_gdimux2_1 | X = S ? A1 : A0 | nfet_01v8_lvt 0.84/0.35 (GDI), 2.00/0.35 (two, stack) and 0.42/0.35 (output), nfet_01v8 0.42/0.50 (restoring), pfet_01v8 0.84/0.18 (GDI), 0.42/0.25 (restoring), 2.00/0.15 (two, stack) and 1.50/0.18 (output) | 18 | 33.78 um2 |
+| on12_gdimux2_1 | X = S ? A1 : A0 | nfet_01v8_lvt 1.68/0.35 (GDI), 0.84/0.35 (two, stack) and 0.42/0.35 (output), nfet_01v8 0.42/0.50 (restoring), pfet_01v8 0.84/0.16 (GDI), 0.42/0.35 (restoring), 1.80/0.16 (two, stack) and 1.50/0.18 (output) | 14 | 26.28 um2 |
 | on12_tap_1 | ntap to VPWR, ptap to VGND | none | 1 | 1.88 um2 |
 | on12_fill_1 | wells, implants and rails | none | 1 | 1.88 um2 |
 | on12_fill_2 | wells, implants and rails | none | 2 | 3.75 um2 |
 
 The areas are signoff's `CELL.area_um2` figures from `signoff run
-signoff/on12.toml`, and on12_gdimux2_1's from a run of the drawn checks on it
-alone, because it is not characterised yet. For comparison, sky130_fd_sc_hd__inv_1 is 3.75 um2 on its
+signoff/on12.toml`. For comparison, sky130_fd_sc_hd__inv_1 is 3.75 um2 on its
 9-track site, so on12_inv_1 costs 1.5 times the area for the taller template.
 The pins are on li1. A is on track 1 and Y on track 2, and each crosses free
 met1 tracks where an mcon and a met1 landing fit.
@@ -67,21 +66,19 @@ from the candidate sizings that `make inverters` draws, extracts, characterises
 and compares with its first drawing and with sky130_fd_sc_hd__inv_1.
 
 on12_gdimux2_1 is a GDI stage onto N (S on both gates, A0 at the pfet's
-source and A1 at the nfet's), a restoring inverter and two S-steered stacks
-onto NB, and an output inverter, placed in that order from left to right.
-Its sizes are provisional until the GDI sizing study picks them, and the
-generator reads them from the card. A device wider than its band is split
-into the fewest fingers that fit, at these lengths up to 0.88 um of
-nfet_01v8_lvt, 0.63 um of nfet_01v8 and 1.65 um of pfet_01v8, so each 2 um
-stack nfet is drawn as three fingers of 0.665 um (1.995 um, within the 1%
-that LVS allows) and each stack pfet as two of 1 um. The two devices of a
-stack share diffusion and must match in size, and each GDI device may take
-at most two fingers, so that its input stays on one column. The n row sets
-the width: 7.90 um with the narrowest breaks and edge margins, more than the
-7.82 um of 17 sites, so the cell is 18 sites. A0 and A1 share li1 track 0,
-A1 below the contact row and A0 above it, S is on track 11 and X on track 17.
-N and NB carry plain li1 labels, so a testbench can probe `xdut.N` in the
-extracted netlist.
+source and A1 at the nfet's), a restoring stage onto NB steered by S (a weak
+always-on pair and a branch of two devices in series each way, enabled by S),
+and an output inverter, placed in that order from left to right. Its sizes
+come from the GDI mux study (`make gdi-study`), which keeps
+every DC margin of the restoring stage above 50 mV at the seven corners, and
+the generator reads them from the card. A device wider than its band is split
+into the fewest fingers that fit, so the GDI nfet is two fingers of 0.84 um
+and each branch pfet two of 0.9 um. The two devices of a branch share
+diffusion and must match in size, and each GDI device may take at most two
+fingers, so that its input stays on one column. The cell is 14 sites. A0 is
+on li1 track 0, A1 on track 2, S on track 11 and X on track 13. N and NB
+carry plain li1 labels, so a testbench can probe `xdut.N` in the extracted
+netlist.
 
 The restoring nfet is nfet_01v8, the standard-threshold device. It sits
 0.56 um up in the n band, and the frame opens the lvtn band over its gate by
@@ -91,8 +88,7 @@ both cell edges, so a neighbour in the row or in the flipped row below meets
 the same band as beside any other cell.
 
 The Makefile draws, abstracts and checks every cell folder, but it
-characterises and models only the cells that signoff/on12.toml lists, so a
-drawn cell joins the Liberty when it is signed off. The read port, precharge,
+characterises and models only the cells that signoff/on12.toml lists. The read port, precharge,
 buffer and tie cells of the plan are not drawn yet. They are listed with
 every other open item in `signoff/pending`.
 
