@@ -404,33 +404,26 @@ class Undecided(str):
     """Why a candidate's figures at a corner could not be taken; the report prints it in their place."""
 
 
-def _levels(job):
-    study, corner, candidate, folder = job
+def _guarded(job):
+    """One candidate at one corner, its DC levels or its weak arcs; a failure is kept as its reason."""
+    work, study, corner, candidate, folder = job
     try:
-        return corner.name, candidate.name, levels(study, corner, candidate, folder)
-    except (StudyError, ngspice.SimulationError) as error:
-        return corner.name, candidate.name, Undecided(str(error))
-
-
-def _arcs(job):
-    study, corner, candidate, folder = job
-    try:
-        return corner.name, candidate.name, arcs(study, corner, candidate, folder)
+        return corner.name, candidate.name, work(study, corner, candidate, folder)
     except (StudyError, ngspice.SimulationError) as error:
         return corner.name, candidate.name, Undecided(str(error))
 
 
 def run(study, out, jobs=1):
     out = Path(out)
-    level_jobs = [(study, corner, candidate, out / f"dc_{corner.name}_{candidate.name}")
+    level_jobs = [(levels, study, corner, candidate, out / f"dc_{corner.name}_{candidate.name}")
                   for corner in study.corners for candidate in study.candidates]
-    arc_jobs = [(study, corner, candidate, out / f"arcs_{corner.name}_{candidate.name}")
+    arc_jobs = [(arcs, study, corner, candidate, out / f"arcs_{corner.name}_{candidate.name}")
                 for corner in study.arc_corners for candidate in study.candidates]
     dc = {corner.name: {} for corner in study.corners}
     transient = {corner.name: {} for corner in study.arc_corners}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        arc_results = pool.map(_arcs, arc_jobs)
-        for corner, name, found in pool.map(_levels, level_jobs):
+        arc_results = pool.map(_guarded, arc_jobs)
+        for corner, name, found in pool.map(_guarded, level_jobs):
             dc[corner][name] = found
         for corner, name, found in arc_results:
             transient[corner][name] = found
