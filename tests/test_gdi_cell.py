@@ -84,3 +84,27 @@ def test_swing_lies_inside_the_dc_weak_levels(typical):
     assert weak1 - 100 < figures["weak1_mv"] <= weak1 + 1
     assert weak0 - 1 <= figures["weak0_mv"] < weak0 + 100
     assert figures["swing_mv"] == pytest.approx(figures["weak1_mv"] - figures["weak0_mv"], abs=0.01)
+
+
+def test_weak_arc_delays_against_the_liberty(root):
+    """The swing bench's weak arcs on the netlist that the Liberty was characterised from, against the
+    typical tables (ns) at their least input slew and 3 fF, and against the opposite edges."""
+    from characterize import datasheet, liberty
+    subprocess.run(["make", "-s", "build/extracted/on12_gdimux2_1.spice"], cwd=root, check=True,
+                   capture_output=True)
+    env, found, _ = signoff_env(SCRATCH / "liberty", TYPICAL)
+    env["SIGNOFF_NETLIST"] = str(root / "build" / "extracted" / "on12_gdimux2_1.spice")
+    result, figures = run("swing", env)
+    assert result.returncode == 0, result.stderr
+    cell = liberty.cell_group(liberty.read(root / "lib" / f"on12_{TYPICAL}.lib"), "on12_gdimux2_1", TYPICAL)
+    tables = {}
+    for timing in next(pin for pin in cell.get_groups("pin") if datasheet.text(pin.args[0]) == "X").get_groups(
+            "timing"):
+        for key in ("cell_rise", "cell_fall"):
+            table = timing.get_groups(key)[0]
+            slew = table.get_array("index_1")[0].tolist()[0]
+            tables[(datasheet.text(timing["related_pin"]), key)] = datasheet.point(table, slew, 3.0, "tt")
+    assert figures["weak1_delay_us"] * 1e3 == pytest.approx(tables[("A1", "cell_rise")], rel=0.2)
+    assert figures["weak0_delay_us"] * 1e3 == pytest.approx(tables[("A0", "cell_fall")], rel=0.2)
+    assert figures["weak1_delay_us"] * 1e3 != pytest.approx(tables[("A1", "cell_fall")], rel=0.2)
+    assert figures["weak0_delay_us"] * 1e3 != pytest.approx(tables[("A0", "cell_rise")], rel=0.2)
