@@ -116,7 +116,11 @@ slower at 0.2 V.
 on12_mux2_1 is compared with sky130_fd_sc_hd__mux2_1 along A0 and along S. At
 ss_n40C_0v50 the kit's mux2_1 could not be characterised, because one of its
 operating points needed gmin stepping, and the table says so in place of its
-figures. on12_gdimux2_1 is compared with the same kit cell along the same two paths.
+figures. on12_gdimux2_1 is compared with the same kit cell along the same two paths at
+tt_025C_0v50. At ss_n40C_0v50 its FO4 chain still draws a changing supply
+current at the end of each half of the bench, because N creeps toward its
+weak level for many delays, so the bench has no steady current to take the
+cycle's energy from, and the table says so in place of its figures.
 The kit's ebufn_1 (for on12_rdtg_1), buf_2 and conb_1 are compared once their
 on12 cells are drawn, and each stands in ``signoff/pending`` until then.
 

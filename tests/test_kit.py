@@ -166,9 +166,9 @@ def test_counterparts_refused(case, message):
 def test_counterparts_of_the_library():
     counterparts = compare.load(ROOT / "benches" / "kit" / "counterparts.toml")
     assert [(pair.ours, pair.kit, pair.paths) for pair in counterparts.made] == [
-        ("on12_inv_1", KIT, [PATH]), ("on12_mux2_1", "sky130_fd_sc_hd__mux2_1", ["A0>X", "S>X"])]
-    assert {pair.ours for pair in counterparts.waiting} == {"on12_gdimux2_1", "on12_rdtg_1", "on12_buf_2",
-                                                            "on12_conb_1"}
+        ("on12_inv_1", KIT, [PATH]), ("on12_mux2_1", "sky130_fd_sc_hd__mux2_1", ["A0>X", "S>X"]),
+        ("on12_gdimux2_1", "sky130_fd_sc_hd__mux2_1", ["A0>X", "S>X"])]
+    assert {pair.ours for pair in counterparts.waiting} == {"on12_rdtg_1", "on12_buf_2", "on12_conb_1"}
     muxes = [pair for pair in counterparts.made + counterparts.waiting if pair.kit == "sky130_fd_sc_hd__mux2_1"]
     assert len(muxes) == 2
     for pair in muxes:
@@ -179,9 +179,9 @@ def made(tmp_path, *names):
     """The library's counterparts with the named pairs made, in a folder of their own."""
     text = (ROOT / "benches" / "kit" / "counterparts.toml").read_text()
     for name in names:
-        marker = f'ours = "{name}"\nkit = "sky130_fd_sc_hd__mux2_1"\nmade = false'
+        marker = f'ours = "{name}"\nkit = "sky130_fd_sc_hd__mux2_1"\nmade = '
         assert text.count(marker) == 1, name
-        text = text.replace(marker, marker.replace("false", "true"))
+        text = text.replace(marker + "false", marker + "true")
     path = tmp_path / "counterparts.toml"
     path.write_text(text)
     return path
@@ -219,6 +219,16 @@ def test_every_waiting_pair_stands_in_the_pending_list():
             if line.strip() and not line.startswith("#")}
     listed = {row.rsplit(":", 1)[1] for row in rows if row.startswith("characteriser:kit_compare:")}
     assert listed == {pair.ours for pair in counterparts.waiting}
+    corners = {row.split(":", 2)[2] for row in rows if row.startswith("characteriser:kit_compare_at:")}
+    assert corners == {f"{pair.ours}/{corner}" for pair in counterparts.made for corner in pair.not_compared}
+
+
+def test_a_corner_left_out_needs_its_reason(tmp_path, cells):
+    text = (ROOT / "benches" / "kit" / "counterparts.toml").read_text().replace(
+        'not_compared = { ss_n40C_0v50 = "', 'not_compared = { ss_n55C_0v50 = "')
+    (tmp_path / "counterparts.toml").write_text(text)
+    with pytest.raises(compare.CompareError, match="needs a reason"):
+        compare.load(tmp_path / "counterparts.toml", cells)
 
 
 @pytest.mark.parametrize("path, name, message", [

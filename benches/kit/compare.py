@@ -32,6 +32,7 @@ class Pair:
     kit: str
     outputs: dict = None    # the kit cell's outputs and their functions
     paths: list = None      # INPUT>OUTPUT, the same pins on both cells
+    not_compared: dict = None   # corner: why our cell is not compared there
 
 
 @dataclass
@@ -52,7 +53,11 @@ def load(path, cells=ROOT / "cells"):
         for entry in table["pair"]:
             if not isinstance(entry["made"], bool):
                 raise CompareError(f"{path}: made of {entry['ours']} is not true or false")
-            pair = Pair(entry["ours"], entry["kit"])
+            pair = Pair(entry["ours"], entry["kit"], not_compared=dict(entry.get("not_compared", {})))
+            unknown = set(pair.not_compared) - set(CORNERS)
+            if unknown or not all(isinstance(reason, str) and reason for reason in pair.not_compared.values()):
+                raise CompareError(f"{path}: not_compared of {entry['ours']} needs a reason for each of "
+                                   f"{', '.join(CORNERS)} that it names")
             if entry["made"] or "paths" in entry or "outputs" in entry:
                 pair.outputs, pair.paths = dict(entry["outputs"]), entry["paths"]
             (made if entry["made"] else waiting).append(pair)
@@ -380,6 +385,8 @@ def compare(counterparts, arguments):
     pairs = []
     for pair in counterparts.made:
         sides = {pair.ours: ours_side(pair.ours, arguments.lib), pair.kit: kit_side(pair.kit, out, areas)}
+        for corner, reason in pair.not_compared.items():
+            sides[pair.ours].unswitched[corner] = f"not compared: {reason}"
         library_fo4(pair, sides, arguments, [corners[name] for name in CORNERS])
         ours, theirs = sides[pair.ours], sides[pair.kit]
         pairs.append(((ours, theirs), rows(ours, theirs, pair.paths)))
