@@ -395,3 +395,12 @@ def test_sweep_covers_every_supply_and_slows_down(built):
         assert [float(row["supply_v"]) for row in rows] == supply.supplies()
         delays = [float(row["fo4_ns"]) for row in rows if row["fo4_ns"]]
         assert delays == sorted(delays), cell
+
+
+def test_a_corner_where_neither_side_runs_makes_no_bench(tmp_path):
+    pair = compare.Pair("on12_gdimux2_1", "sky130_fd_sc_hd__mux2_1", paths=["A0>X"])
+    sides = {name: compare.Side(name, unswitched={"ss_n40C_0v50": "not compared: a probe"})
+             for name in (pair.ours, pair.kit)}
+    corner = type("Corner", (), {"name": "ss_n40C_0v50"})()
+    compare.fo4_figures(pair, sides, {}, {}, {}, [corner], tmp_path, 1)
+    assert all(not side.delay and not side.energy for side in sides.values())

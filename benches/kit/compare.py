@@ -210,10 +210,14 @@ def fo4_figures(pair, sides, cards, windows, netlists, corners, out, jobs, famil
     for path in pair.paths:
         for corner in corners:
             names = [name for name in (pair.ours, pair.kit) if corner.name not in sides[name].unswitched]
+            if not names:
+                continue
             own = {name: families.get(name, {}).get(path, path) for name in names}
             chains = [fo4.chain(name, cards[name], netlists[name], own[name]) for name in names]
             tasks.append((path, chains, {name: fo4.window(windows[name], corner.name, own[name]) for name in names},
                           corner, run_folder(out, pair.ours, path, corner.name)))
+    if not tasks:
+        return
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(tasks)))) as pool:
         for path, corner, found in pool.map(bench, tasks):
             for name, (delay, energy) in found.items():
