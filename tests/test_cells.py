@@ -209,9 +209,9 @@ def gdimux_card(card, **sizes):
 def test_gdimux_draws_the_card_sizes_in_fingers(built, rules):
     _, cell, card = built["on12_gdimux2_1"]
     drawn = threshold_gates(cell, rules)
-    # the stacks' 2 um devices: three n fingers of 0.665 um and two p fingers of 1 um each
-    assert drawn.count(("nfet_01v8_lvt", 0.665, 0.35)) == 6
-    assert drawn.count(("pfet_01v8", 1.0, 0.15)) == 4
+    # the GDI nfet of 1.68 um in two fingers of 0.84, and each branch pfet of 1.8 um in two of 0.9
+    assert drawn.count(("nfet_01v8_lvt", 0.84, 0.35)) == 4
+    assert drawn.count(("pfet_01v8", 0.9, 0.16)) == 4
     expected = totals((device["model"], device["w"], device["l"]) for device in card["device"])
     for key, width in totals(drawn).items():
         assert width == pytest.approx(expected[key], rel=0.01)
@@ -244,7 +244,7 @@ def test_gdimux_lvtn_band(built, rules):
 
 def test_gdimux_has_its_fewest_sites(root, rules):
     module = generator(root, "on12_gdimux2_1")
-    assert module.least_sites(rules) == module.CARD["sites"] == 18
+    assert module.least_sites(rules) == module.CARD["sites"] == 14
 
 
 @pytest.mark.parametrize("sizes", [
@@ -280,5 +280,5 @@ def test_gdimux_refuses(root, rules, sizes, message):
 
 def test_gdimux_refuses_too_few_sites(root, rules):
     module = generator(root, "on12_gdimux2_1")
-    with pytest.raises(geometry.SizeError, match="do not fit in 17 sites"):
-        module.build(rules, {**module.CARD, "sites": 17})
+    with pytest.raises(geometry.SizeError, match="do not fit in 13 sites"):
+        module.build(rules, {**module.CARD, "sites": 13})

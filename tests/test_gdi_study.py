@@ -1,12 +1,16 @@
+import importlib.util
 import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches" / "gdi"))
+# loaded under a name of its own, because the inverter study is also a module named study
+_SPEC = importlib.util.spec_from_file_location("gdi_study", ROOT / "benches" / "gdi" / "study.py")
+study = importlib.util.module_from_spec(_SPEC)
+sys.modules["gdi_study"] = study
+_SPEC.loader.exec_module(study)
 
-import study  # noqa: E402
 from characterize import library, ngspice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "gdi"
