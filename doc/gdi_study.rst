@@ -26,9 +26,10 @@ the candidates in ``benches/gdi/candidates.toml``) at the seven locked
 corners. Its device lines carry the junction areas of one finger, and a
 device drawn in fingers is written one line a finger, because the models bin
 by the finger's width. With the fingers written as drawn, the study's levels
-and thresholds of the chosen sizes agree with the extracted cell within
-0.1 mV at fs_100C_0v50. Written as one wide device, its threshold with S
-high read 24 mV low there.
+and thresholds of the chosen sizes agree within 0.1 mV with those of the
+extracted cell at fs_100C_0v50 (``signoff sim signoff/on12.toml gdi``). A
+wide device written as one line reads a different threshold, because it
+falls in another bin.
 
 - A weak or strong level of N is the zero crossing of the current into N
   while N is forced by a swept source, in the DC state that gives it. The
