@@ -103,6 +103,16 @@ on12_inv_1 at fs_n40C_0v50 stopped with "timestep too small" 3 ps into the
 run, on the input source's branch, and with trapezoidal integration the same
 deck ran and gave delays within 0.05% of Gear's at abstol 1e-17 A.
 
+A cell whose inner node settles on femtoampere currents may set its own
+solver options in a ``[spice]`` table of its card, with the reason for them:
+``options`` follow the library's for its transients, and ``op_reltol`` is the
+reltol of its DC operating points, which otherwise run at the library's
+``op_reltol`` (1e-4, as the transients). Each operating point sets its reltol
+and the transient's is restored after it. on12_gdimux2_1 is the only such
+cell. Its weak-0 state at the cold corners converges only from reltol 5e-3 at
+gmin 1e-22 S, and its transients' own operating point at sf_n40C_0v50 only
+from 1e-3 with gmin stepping left out. The GDI mux study gives the figures.
+
 Three-state outputs and pass inputs
 -----------------------------------
 
