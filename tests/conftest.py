@@ -115,3 +115,14 @@ def layer(layout, rules, name):
 
 def findings(out):
     return [line for line in out.splitlines() if line.startswith(("on12_", "tap_", "block"))]
+
+
+def gdi_study():
+    """benches/gdi/study.py, loaded under a name of its own because the inverter study is also named study."""
+    import importlib.util
+    if "gdi_study" not in sys.modules:
+        spec = importlib.util.spec_from_file_location("gdi_study", ROOT / "benches" / "gdi" / "study.py")
+        module = importlib.util.module_from_spec(spec)
+        sys.modules["gdi_study"] = module
+        spec.loader.exec_module(module)
+    return sys.modules["gdi_study"]

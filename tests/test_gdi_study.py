@@ -1,17 +1,12 @@
-import importlib.util
-import sys
 from pathlib import Path
 
 import pytest
+from conftest import gdi_study
+
+from characterize import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
-# loaded under a name of its own, because the inverter study is also a module named study
-_SPEC = importlib.util.spec_from_file_location("gdi_study", ROOT / "benches" / "gdi" / "study.py")
-study = importlib.util.module_from_spec(_SPEC)
-sys.modules["gdi_study"] = study
-_SPEC.loader.exec_module(study)
-
-from characterize import library, ngspice  # noqa: E402
+study = gdi_study()
 
 CASES = ROOT / "tests" / "cases" / "gdi"
 SCRATCH = ROOT / "build" / "scratch" / "gdi"
