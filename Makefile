@@ -13,6 +13,7 @@ LOGIC := $(sort $(notdir $(patsubst %/card.toml,%,$(shell grep -l '^direction = 
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/on12.limits.toml)
 LIBS := $(CORNERS:%=build/lib/on12_%.lib)
 GDI_VALUES := build/signoff/on12.sim.gdi/spec/values.csv build/signoff/on12.sim.gdi_swing/spec/values.csv
+GDI_HOLD := build/gdi_hold/hold.csv
 TYPICAL := build/lib/on12_tt_025C_0v50.lib
 MATPLOTLIB := matplotlib==3.9.2
 DEVICE_SOURCES := benches/devices/table.py benches/devices/devices.toml $(wildcard characterize/*.py) \
@@ -87,9 +88,10 @@ build/supply/lowest.toml: build/lib/characterized $(wildcard characterize/*.py) 
 datasheet: build/datasheet/tables.rst
 
 build/datasheet/tables.rst: build/lib/characterized build/supply/lowest.toml build/kit/comparison.rst characterize/datasheet.py \
-		characterize/rst.py $(CELLS:%=cells/%/card.toml) $(GDI_VALUES) | $(PYTHON)
+		characterize/rst.py $(CELLS:%=cells/%/card.toml) $(GDI_VALUES) $(GDI_HOLD) | $(PYTHON)
 	$(RUN) -m characterize.datasheet --settings characterize/settings.toml --cards cells --liberty build/lib \
-		--supply build/supply/lowest.toml --kit build/kit/comparison.rst --cells $(LOGIC) --values $(GDI_VALUES) --out $@
+		--supply build/supply/lowest.toml --kit build/kit/comparison.rst --cells $(LOGIC) --values $(GDI_VALUES) \
+		--hold $(GDI_HOLD) --out $@
 
 # on12_gdimux2_1's inner node and DC margins on its extracted netlist at every corner, by signoff sim
 gdi-figures: $(GDI_VALUES)
@@ -97,6 +99,16 @@ gdi-figures: $(GDI_VALUES)
 build/signoff/on12.sim.%/spec/values.csv: benches/gdi/cell.py benches/gdi/study.py build/extracted/on12_gdimux2_1.spice \
 		signoff/on12.toml signoff/on12.limits.toml
 	signoff sim signoff/on12.toml $*
+
+# on12_gdimux2_1's S to X fall after S was held high for a number of delays, at tt and ss
+gdi-hold: $(GDI_HOLD)
+
+$(GDI_HOLD): benches/gdi/hold.py build/extracted/on12_gdimux2_1.spice cells/on12_gdimux2_1/card.toml \
+		build/lib/characterized characterize/datasheet.py characterize/liberty.py characterize/ngspice.py \
+		characterize/library.py characterize/rst.py characterize/settings.toml signoff/on12.toml \
+		signoff/on12.limits.toml | $(PYTHON)
+	rm -rf build/gdi_hold
+	$(RUN) benches/gdi/hold.py --out build/gdi_hold
 
 datasheet-doc: build/datasheet/tables.rst
 	$(RUN) -m characterize.rst $< doc/datasheet.rst
@@ -198,4 +210,4 @@ test: | $(PYTHON)
 
 clean:
 	rm -rf build/gds build/lef build/extracted build/lib build/cards build/characterize build/verilog build/qa build/decks \
-		build/devices build/inverters build/supply build/kit build/datasheet build/mux2 build/gdi
+		build/devices build/inverters build/supply build/kit build/datasheet build/mux2 build/gdi build/gdi_hold

@@ -64,6 +64,77 @@ def node_table(name, values, corners):
     return list_table(["corner"] + [header for _, header in NODE_ROWS[name]], rows)
 
 
+# on12_gdimux2_1's S to X fall against the time S was held high, from make gdi-hold
+HOLD_CELL = "on12_gdimux2_1"
+HOLD_FIGURES = ("delay_ns", "n_mv", "share")
+DC_POINT = "dc"
+
+
+def finite(value, where):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{where} reads '{value}'") from None
+    if not math.isfinite(number):
+        raise DatasheetError(f"{where} reads '{value}'")
+    return number
+
+
+def read_hold(path):
+    """The hold bench's rows by corner in the file's order, the DC point first and then the holds in
+    DC-point delays, as (hold, hold_ns, figures)."""
+    found = {}
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            columns = {"corner", "hold", "hold_ns", *HOLD_FIGURES}
+            if reader.fieldnames is None or not columns <= set(reader.fieldnames):
+                raise DatasheetError(f"{path}: no {', '.join(sorted(columns))} columns")
+            for entry in reader:
+                corner, hold = entry["corner"], entry["hold"]
+                where = f"{path}: {corner}, hold {hold}"
+                if None in entry.values():
+                    raise DatasheetError(f"{where} is short of a column")
+                figures = {key: finite(entry[key], f"{where}, {key}") for key in HOLD_FIGURES}
+                if hold == DC_POINT:
+                    if entry["hold_ns"]:
+                        raise DatasheetError(f"{where}: the DC point has no hold time, but reads '{entry['hold_ns']}'")
+                    held = None
+                else:
+                    if not hold.isdigit() or int(hold) < 1:
+                        raise DatasheetError(f"{where}: a hold is a whole number of DC-point delays")
+                    held = finite(entry["hold_ns"], f"{where}, hold_ns")
+                rows = found.setdefault(corner, {})
+                if hold in rows:
+                    raise DatasheetError(f"{where} is given twice")
+                rows[hold] = (held, figures)
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if not found:
+        raise DatasheetError(f"{path}: no rows")
+    holds = None
+    for corner, rows in found.items():
+        if DC_POINT not in rows:
+            raise DatasheetError(f"{path}: no DC point at {corner}")
+        others = sorted((hold for hold in rows if hold != DC_POINT), key=int)
+        if holds is not None and others != holds:
+            raise DatasheetError(f"{path}: {corner} has holds {', '.join(others) or 'none'}, "
+                                 f"not {', '.join(holds)} as the corner before it")
+        holds = others
+    return {corner: [(hold, *rows[hold]) for hold in [DC_POINT] + holds] for corner, rows in found.items()}
+
+
+def hold_table(rows):
+    lines = []
+    for corner, entries in rows.items():
+        for hold, held, figures in entries:
+            when = "from its DC point" if hold == DC_POINT else f"{hold} delays ({held:.4g} ns)"
+            lines.append([corner, when, f"{figures['n_mv']:.1f}", f"{figures['delay_ns']:.4g}",
+                          f"{figures['share']:.3f}"])
+    return list_table(["corner", "S held high", "N as S falls mV", "S to X fall ns", "share of the DC point"],
+                      lines)
+
+
 def read_toml(path):
     try:
         return tomllib.loads(Path(path).read_text())
@@ -152,7 +223,7 @@ def devices(card):
     return ", ".join(key if count == 1 else f"{key} ({count})" for key, count in counts.items())
 
 
-def cell_tables(name, card, libraries, corners, vdd, search, load, values=None):
+def cell_tables(name, card, libraries, corners, vdd, search, load, values=None, hold=None):
     where = name
     area, _ = area_and_leakage(cell_group(libraries[corners[0]], name, corners[0]), f"{name} at {corners[0]}")
     if name not in search:
@@ -202,13 +273,18 @@ def cell_tables(name, card, libraries, corners, vdd, search, load, values=None):
              "Lowest working supply (make supply):", "", supply_table]
     if name in NODE_ROWS:
         parts += ["Inner node and DC margins (make gdi-figures):", "", node_table(name, values or {}, corners)]
+    if hold and name == HOLD_CELL:
+        parts += ["S to X fall with A0 low and A1 high, at the least input slew and load of the S to X table, "
+                  "against the time S was held high before it (make gdi-hold):", "", hold_table(hold)]
     return "\n".join(parts)
 
 
-def write(cards, names, libraries, corners, vdd, search, load, comparison="", values=None):
+def write(cards, names, libraries, corners, vdd, search, load, comparison="", values=None, hold=None):
+    if hold and HOLD_CELL not in names:
+        raise DatasheetError(f"the hold table is of {HOLD_CELL}, which is not among the cells")
     parts = [f".. Generated by {GENERATOR}, which writes build/datasheet/tables.rst.", ""]
     for name in names:
-        parts.append(cell_tables(name, cards[name], libraries, corners, vdd, search, load, values))
+        parts.append(cell_tables(name, cards[name], libraries, corners, vdd, search, load, values, hold))
     if comparison:
         parts += ["Against sky130_fd_sc_hd (make kit):", "", comparison.rstrip("\n") + "\n"]
     return "\n".join(parts)
@@ -223,6 +299,7 @@ def main(argv=None):
     parser.add_argument("--kit", required=True, help="comparison.rst of make kit")
     parser.add_argument("--cells", required=True, nargs="+")
     parser.add_argument("--values", nargs="*", default=[], help="values.csv of signoff sim runs")
+    parser.add_argument("--hold", help=f"hold.csv of make gdi-hold, for {HOLD_CELL}")
     parser.add_argument("--load", type=float, default=3.0, help="fF")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
@@ -237,7 +314,9 @@ def main(argv=None):
         search = read_toml(arguments.supply)
         comparison = read_text(arguments.kit)
         values = read_values(arguments.values)
-        tables = write(cards, arguments.cells, libraries, corners, vdd, search, arguments.load, comparison, values)
+        hold = read_hold(arguments.hold) if arguments.hold else None
+        tables = write(cards, arguments.cells, libraries, corners, vdd, search, arguments.load, comparison, values,
+                       hold)
     except (DatasheetError, ReadError, library.SetupError) as error:
         sys.stderr.write(f"characterize.datasheet: {error}\n")
         return 1

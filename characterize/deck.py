@@ -4,11 +4,14 @@ import itertools
 import re
 from dataclasses import dataclass, field
 
+from characterize.library import merged_options
 from characterize.logic import states, when
 
 HOLD_SIEMENS = 1e-3
 SETTLE_AFTER_RAMP = 0.1     # of the ramp, for a driven Z that settles in picoseconds
 MAX_SEGMENTS = 8
+STEPS_PER_SLEW = 20         # the largest time step of a grid point, in its pilot's output slews
+STEPS_PER_SEGMENT = 200
 
 
 def transient_reltol(options):
@@ -53,10 +56,11 @@ class Experiment:
     initial: dict
     initial_clamps: dict
     segments: list
+    sequence: int = 0   # experiments cut from one input sequence share their pilot's start
 
 
-def experiments(cell):
-    """Transients that cover every edge of every arc, one side state (or pair) each."""
+def sequences(cell):
+    """Input sequences that cover every edge of every arc, one side state (or pair) each."""
     found = []
     arcs = cell.arcs()
     enables = {}
@@ -71,8 +75,7 @@ def experiments(cell):
                                 "delay", number, arc.related, arc.output, up[0].direction)),
                             Segment({**state, arc.related: 0}, measure=Measure(
                                 "delay", number, arc.related, arc.output, down[0].direction))]
-                found.append(Experiment(len(found), f"{arc.related}>{arc.output}", arc.output,
-                                        {**state, arc.related: 0}, {}, segments))
+                found.append((f"{arc.related}>{arc.output}", arc.output, {**state, arc.related: 0}, {}, segments))
         else:
             enables.setdefault((arc.related, arc.output), {})[arc.kind] = number
 
@@ -87,7 +90,6 @@ def experiments(cell):
         for count in range(max(len(rising), len(falling))):
             high = rising[count % len(rising)].state
             low = falling[count % len(falling)].state
-            family = f"{related}>{output}"
             segments = [
                 Segment({**high, related: on}, measure=Measure(
                     "delay", numbers["three_state_enable"], related, output, "rise")),
@@ -104,9 +106,37 @@ def experiments(cell):
                 Segment({**low, related: off}, {output: ("drive", 0)}, Measure(
                     "charge", None, related, output, "fall")),
             ]
-            found.append(Experiment(len(found), family, output, {**high, related: off},
-                                    {output: ("hold", 0)}, segments))
+            found.append((f"{related}>{output}", output, {**high, related: off}, {output: ("hold", 0)}, segments))
     return found
+
+
+def experiments(cell):
+    """One transient for each measured edge, starting from the DC operating point of the state before it.
+
+    A weak inner node creeps toward its DC level for many delays, so an edge taken as the second of one
+    transient starts from a level that has not settled and reads fast. The charge steps of a disabled
+    output follow each other in one transient, because the clamp drives that node alone."""
+    found = []
+    for sequence, (family, output, initial, clamps, segments) in enumerate(sequences(cell)):
+        levels, held = initial, clamps
+        steps = []
+        for segment in segments:
+            measure = segment.measure
+            if measure and measure.kind == "charge":
+                if not steps:
+                    start = (levels, held)
+                steps.append(segment)
+            elif measure:
+                found.append(Experiment(len(found), family, output, levels, held, [segment], sequence))
+            levels, held = segment.levels, segment.clamps
+        if steps:
+            found.append(Experiment(len(found), family, output, *start, steps, sequence))
+    return found
+
+
+def timed(experiment):
+    """Whether the experiment measures an edge in time, which its pilot must settle."""
+    return any(segment.measure and segment.measure.kind != "charge" for segment in experiment.segments)
 
 
 def leakage_points(cell, settings, corner):
@@ -138,18 +168,19 @@ class Writer:
 
     def __init__(self, cell, corner, settings, experiments):
         self.cell, self.corner, self.settings = cell, corner, settings
-        self.transient_options = f"{settings.options} {cell.options}".strip()
+        self.transient_options = merged_options(settings.options, cell.options)
         self.experiments = experiments
         self.vdd = corner.vdd
         self.lines = []
         self.kept = ["w", "ramp", "eps", "seglen", "tend", "tstop", "tmax", "gpull", "gdrive", "doubling", "crossed",
-                     "pick", "refused"]
-        self.kept += [f"s{index}" for index in range(1, MAX_SEGMENTS + 2)]
-        self.kept += [f"r{index}" for index in range(1, MAX_SEGMENTS + 1)]
-        self.kept += [f"q{index}" for index in range(1, MAX_SEGMENTS + 1)]
-        self.kept += [f"u{index}" for index in range(1, MAX_SEGMENTS + 1)]
-        self.kept += [f"a{index}" for index in range(1, MAX_SEGMENTS + 2)]
+                     "pick", "refused", "bound"]
+        self.kept += [f"edge{index}" for index in range(1, MAX_SEGMENTS + 2)]
+        self.kept += [f"ramp_end{index}" for index in range(1, MAX_SEGMENTS + 1)]
+        self.kept += [f"step_end{index}" for index in range(1, MAX_SEGMENTS + 1)]
+        self.kept += [f"settled{index}" for index in range(1, MAX_SEGMENTS + 1)]
+        self.kept += [f"steady{index}" for index in range(1, MAX_SEGMENTS + 2)]
         self.families = sorted({experiment.family for experiment in experiments})
+        self.timed = [experiment for experiment in experiments if timed(experiment)]
         # every output has a clamp, which is exactly open while its conductance is zero
         self.clamped = list(cell.outputs)
         self.points = {}
@@ -159,35 +190,43 @@ class Writer:
 
     # one transient of an experiment, with w and ramp already set
 
-    def run(self, experiment, load):
+    def run(self, experiment, load, bound=None):
+        """bound names a vector that the largest step may not exceed."""
         count = len(experiment.segments)
         self.line("let eps = w / 10000")
         self.line("let seglen = w + ramp")
-        self.line("let s1 = w / 100")
+        self.line("let edge1 = w / 100")
         for index in range(2, count + 2):
-            self.line(f"let s{index} = s{index - 1} + seglen")
+            self.line(f"let edge{index} = edge{index - 1} + seglen")
         for index in range(1, count + 1):
-            self.line(f"let r{index} = s{index} + ramp")
-            self.line(f"let q{index} = s{index} + eps")
-            self.line(f"let u{index} = r{index} + ramp * {SETTLE_AFTER_RAMP:g}")
-        self.line("let a1 = 0")
+            self.line(f"let ramp_end{index} = edge{index} + ramp")
+            self.line(f"let step_end{index} = edge{index} + eps")
+            self.line(f"let settled{index} = ramp_end{index} + ramp * {SETTLE_AFTER_RAMP:g}")
+        self.line("let steady1 = 0")
         for index in range(2, count + 2):
-            self.line(f"let a{index} = s{index} - seglen / 4")
-        self.line(f"let tend = s{count + 1}")
+            self.line(f"let steady{index} = edge{index} - seglen / 4")
+        self.line(f"let tend = edge{count + 1}")
         self.line("let tstop = tend + eps")
-        self.line("let tmax = seglen / 200")
+        self.line(f"let tmax = seglen / {STEPS_PER_SEGMENT}")
+        if bound:
+            # a fast output edge in a long window is otherwise crossed in one step
+            self.line(f"let bound = {bound} / {STEPS_PER_SLEW}")
+            self.line("if bound lt tmax")
+            self.line("let tmax = bound")
+            self.line("end")
         # a driven Z follows its step within a hundredth of the ramp, slowly enough to integrate smoothly
         self.line(f"let gdrive = {self.settings.loads[-1]:.6g} * 100 / ramp")
 
         for pin in self.cell.inputs:
             points = self._points(experiment.initial[pin] * self.vdd,
-                                  [segment.levels[pin] * self.vdd for segment in experiment.segments], "r")
+                                  [segment.levels[pin] * self.vdd for segment in experiment.segments], "ramp_end")
             self.line(f"alter @vi_{node(pin)}[pwl] = [ {points} ]")
         for output in self.clamped:
             modes = [segment.clamps.get(output) for segment in experiment.segments]
             first = experiment.initial_clamps.get(output)
             conductance = [self._siemens(mode) for mode in modes]
-            self.line(f"alter @vg_{node(output)}[pwl] = [ {self._points(self._siemens(first), conductance, 'q')} ]")
+            steps = self._points(self._siemens(first), conductance, "step_end")
+            self.line(f"alter @vg_{node(output)}[pwl] = [ {steps} ]")
             # every target steps, so a driven Z settles in picoseconds and leaks at its new level at once
             targets = []
             level = first[1] * self.vdd if first else 0.0
@@ -196,7 +235,7 @@ class Writer:
                     level = mode[1] * self.vdd
                 targets.append(level)
             first_level = first[1] * self.vdd if first else 0.0
-            self.line(f"alter @vt_{node(output)}[pwl] = [ {self._points(first_level, targets, 'q')} ]")
+            self.line(f"alter @vt_{node(output)}[pwl] = [ {self._points(first_level, targets, 'step_end')} ]")
         for output in self.cell.outputs:
             value = load if output == experiment.output else self.settings.loads[0]
             self.line(f"alter cl_{node(output)} = {value:.6g}")
@@ -208,12 +247,12 @@ class Writer:
         return {"pull": "gpull", "drive": "gdrive"}.get(mode[0], HOLD_SIEMENS)
 
     def _points(self, first, values, end):
-        """PWL pairs: each change starts at its segment's edge and ends at r (a ramp) or q (a step)."""
+        """PWL pairs: each change starts at its segment's edge and ends at the ramp's or the step's end."""
         points = [("0", first)]
         previous = first
         for index, value in enumerate(values, start=1):
             if value != previous:
-                points += [(f"$&s{index}", previous), (f"$&{end}{index}", value)]
+                points += [(f"$&edge{index}", previous), (f"$&{end}{index}", value)]
                 previous = value
         return " ".join(f"{time} {self._value(value)}" for time, value in points)
 
@@ -251,12 +290,16 @@ class Writer:
             if not measure or measure.kind == "charge":
                 continue
             name = f"{tag}_{index}_v"
-            self.line(f"meas tran {name} find v({node(measure.output)}) at=$&s{index + 1}")
-            high, low = (1 - self.settings.settle_share) * self.vdd, self.settings.settle_share * self.vdd
+            self.line(f"meas tran {name} find v({node(measure.output)}) at=$&edge{index + 1}")
             if measure.kind == "delay":
+                # near enough to its rail that the edge's energy is all in the window
+                share = self.settings.energy_share
+                high, low = (1 - share) * self.vdd, share * self.vdd
                 bound = f"gt {high:.6g}" if measure.direction == "rise" else f"lt {low:.6g}"
             else:
                 # a disabled Z has left its driven rail
+                share = self.settings.settle_share
+                high, low = (1 - share) * self.vdd, share * self.vdd
                 bound = f"lt {high:.6g}" if measure.direction == "fall" else f"gt {low:.6g}"
             conditions.append(f"({name} {bound})")
         return " & ".join(conditions)
@@ -269,11 +312,11 @@ class Writer:
             if not measure:
                 continue
             name = f"{tag}_{index}"
-            start = f"td=$&s{index}"
+            start = f"td=$&edge{index}"
             output = node(measure.output)
             if measure.kind == "charge":
                 if "charge" in quantities:
-                    self.charge(name, "z", f"vm_{output}", index, f"u{index}")
+                    self.charge(name, "z", f"vm_{output}", index, f"settled{index}")
                 continue
             previous = experiment.segments[index - 2].levels if index > 1 else experiment.initial
             edge = "rise" if segment.levels[measure.related] > previous[measure.related] else "fall"
@@ -291,20 +334,22 @@ class Writer:
                 self.line(f"meas tran {name}_d trig v({related}) val={half:.6g} {edge}=1 {start} "
                           f"targ v({output}) val={moved:.6g} {sense}=1 {start}")
             if "energy" in quantities:
+                # the load takes the charge of the output's own swing, which settles short of its rail
+                self.line(f"meas tran {name}_v0 find v({output}) at=$&edge{index}")
                 for pin in self.cell.supplies:
                     if pin.use == "power":
                         self.line(f"meas tran {name}_e_{node(pin.name)} integ i(vs_{node(pin.name)}) "
-                                  f"from=$&s{index} to=$&s{index + 1}")
-                self.charge(name, "c", f"vi_{related}", index, f"s{index + 1}")
+                                  f"from=$&edge{index} to=$&edge{index + 1}")
+                self.charge(name, "c", f"vi_{related}", index, f"edge{index + 1}")
 
     def charge(self, name, kind, source, index, end):
         """A source's charge from the segment's edge to end, and its steady current before and after.
 
         The steady currents are averages over the last quarter of each segment, because trapezoidal
         integration rings from point to point in the current of an ideal source."""
-        self.line(f"meas tran {name}_{kind} integ i({source}) from=$&s{index} to=$&{end}")
-        self.line(f"meas tran {name}_{kind}0 avg i({source}) from=$&a{index} to=$&s{index}")
-        self.line(f"meas tran {name}_{kind}1 avg i({source}) from=$&a{index + 1} to=$&s{index + 1}")
+        self.line(f"meas tran {name}_{kind} integ i({source}) from=$&edge{index} to=$&{end}")
+        self.line(f"meas tran {name}_{kind}0 avg i({source}) from=$&steady{index} to=$&edge{index}")
+        self.line(f"meas tran {name}_{kind}1 avg i({source}) from=$&steady{index + 1} to=$&edge{index + 1}")
 
     # the whole deck
 
@@ -315,7 +360,7 @@ class Writer:
         and the slowest edge of an experiment sets its start."""
         charge = self.settings.loads[-1] * self.vdd * self.settings.delay_share
         self.line("let refused = 0")
-        for experiment in self.experiments:
+        for experiment in self.timed:
             tag = f"p{experiment.index}"
             start = f"{tag}_start"
             self.kept.append(start)
@@ -342,7 +387,15 @@ class Writer:
                 self.line("else")
                 self.line("let refused = 1")
                 self.line("end")
-            self.line(f"print {start} {' '.join(currents)}")
+            self.line(f"print {' '.join(currents)}")
+        # a slow inner node shows in no output current, so each edge starts from the slowest of its sequence
+        for sequence in sorted({experiment.sequence for experiment in self.timed}):
+            members = [f"p{experiment.index}_start" for experiment in self.timed if experiment.sequence == sequence]
+            if len(members) > 1:
+                self.maximum(f"q{sequence}_start", members)
+                for member in members:
+                    self.line(f"let {member} = q{sequence}_start")
+        self.line(f"print {' '.join(f'p{experiment.index}_start' for experiment in self.timed)}")
         self.reset_clamps()
         # a path that drives no current has no start, and collect names it
         self.line("if refused gt 0")
@@ -397,11 +450,15 @@ class Writer:
         span = self.settings.slew_high - self.settings.slew_low
         self.line(f"* grid {experiment.index}")
         self.line(f"let gpull = {self.settings.loads[-1]:.6g} / (2 * {tag}_window)")
+        if not timed(experiment):
+            # a pin's charge is taken at the fastest slew and the least load alone
+            slews, loads = slews[:1], loads[:1]
+        bound = f"{tag}_slew" if timed(experiment) else None
         for slew in slews:
             for load in loads:
                 self.line(f"let ramp = {family}_slew * {self.settings.slew_factors[slew]:.6g} / {span:.6g}")
                 self.line(f"let w = {tag}_window + ramp")
-                self.run(experiment, self.settings.loads[load])
+                self.run(experiment, self.settings.loads[load], bound)
                 point = f"g{experiment.index}_{slew}{load}"
                 self.settle(point, experiment)
                 self.edges(point, experiment, ("energy", "charge"))
@@ -433,11 +490,17 @@ class Writer:
 
     def text(self, points):
         self.starts()
-        for experiment in self.experiments:
+        for experiment in self.timed:
             self.pilot(experiment)
         for number, family in enumerate(self.families):
-            self.maximum(f"f{number}_slew", [f"p{experiment.index}_slew" for experiment in self.experiments
-                                             if experiment.family == family])
+            members = [experiment for experiment in self.timed if experiment.family == family]
+            self.maximum(f"f{number}_slew", [f"p{experiment.index}_slew" for experiment in members])
+            self.maximum(f"f{number}_window", [f"p{experiment.index}_window" for experiment in members])
+        for experiment in self.experiments:
+            if not timed(experiment):
+                tag = f"p{experiment.index}"
+                self.kept.append(f"{tag}_window")
+                self.line(f"let {tag}_window = f{self.families.index(experiment.family)}_window")
         for experiment in self.experiments:
             self.grid(experiment)
         self.leakage(points)

@@ -105,6 +105,7 @@ class Settings:
     slew_low: float
     slew_high: float
     settle_share: float
+    energy_share: float     # of the swing, from its rail, that an edge's output must reach in its window
     options: str
     leakage_options: str
     op_reltol: float        # for every DC operating point; transients go back to the options' own
@@ -122,6 +123,21 @@ class Settings:
         return list(self.reduced), list(self.reduced)
 
 
+def merged_options(*parts):
+    """Option lines joined with each key once, a later value replacing an earlier one in its place.
+
+    ngspice keeps the first of two values given on one line, so a card's own reltol written after the
+    library's would be ignored."""
+    found = {}
+    for part in parts:
+        for word in part.split():
+            key, equals, value = word.partition("=")
+            if not equals or not key or not value:
+                raise SetupError(f"'{word}' in the options '{part}' is not KEY=VALUE")
+            found[key.lower()] = f"{key}={value}"
+    return " ".join(found.values())
+
+
 def settings(path):
     table = _toml(path)
     spice = table.get("spice", {})
@@ -133,7 +149,7 @@ def settings(path):
             full_grid=list(table["full_grid"]), reduced=list(table["reduced"]),
             pilot_doublings=int(table["pilot_doublings"]),
             delay_share=table["delay_share"], slew_low=table["slew_low"], slew_high=table["slew_high"],
-            settle_share=table["settle_share"],
+            settle_share=table["settle_share"], energy_share=table["energy_share"],
             options=spice["options"], leakage_options=spice["leakage"], op_reltol=float(spice["op_reltol"]),
             gmin_check_corner=spice["gmin_check_corner"], gmin_check=spice["gmin_check"],
             gmin_agreement=spice["gmin_agreement"],
@@ -145,6 +161,8 @@ def settings(path):
         raise SetupError(f"{path}: loads and slews must rise")
     if not re.search(r"\breltol=", result.options):
         raise SetupError(f"{path}: the options must set reltol, which the operating points change and restore")
+    if not 0 < result.energy_share <= result.settle_share:
+        raise SetupError(f"{path}: energy_share must be positive and no larger than settle_share")
     if result.resolved <= 0 or result.instances < 2 or result.rounds < 1:
         raise SetupError(f"{path}: resolved_a, parallel_instances and parallel_rounds must be positive, "
                          "with at least two instances")

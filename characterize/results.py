@@ -90,6 +90,11 @@ def operating_points(cell, corner, points, figures, instances=1):
     return found
 
 
+def repeat_difference(first, again):
+    """How far a leakage figure moved when repeated at the check's gmin, as a share of the repeat."""
+    return abs(first - again) / abs(again) if again else float("inf")
+
+
 def state_key(state):
     return tuple(sorted(state.items()))
 
@@ -101,6 +106,7 @@ def hold_key(holds):
 def pilots(cell, corner, settings, experiments, figures):
     """Each family's window, once every pilot has a start and has settled."""
     where = f"{cell.name} at {corner.name}"
+    experiments = [experiment for experiment in experiments if deck.timed(experiment)]
     for experiment in experiments:
         tag = f"p{experiment.index}"
         for index, segment in enumerate(experiment.segments, start=1):
@@ -157,7 +163,7 @@ def collect(cell, corner, settings, experiments, figures, points, readings):
         again = max(repeated.get(state_key(leakage[0][0]), [None]) or [None])
         if again is None:
             raise ResultError(f"{where}: no leakage point repeated at {settings.gmin_check}")
-        gmin = (leakage[0][1], again, abs(leakage[0][1] - again) / abs(again) if again else float("inf"))
+        gmin = (leakage[0][1], again, repeat_difference(leakage[0][1], again))
 
     def supply_power(levels, clamps):
         """Supply power in a state, with each disabled output where its clamp left it."""
@@ -202,7 +208,8 @@ def collect(cell, corner, settings, experiments, figures, points, readings):
         after = supply_power(segment.levels, {})
         supplied -= before * crossing + after * (length - crossing)
         if segment.measure.kind == "delay" and segment.measure.direction == "rise":
-            supplied -= settings.loads[load] * vdd ** 2
+            swing = _figure(figures, f"{prefix}_v", where) - _figure(figures, f"{prefix}_v0", where)
+            supplied -= settings.loads[load] * vdd * swing
         return supplied
 
     results = []
@@ -242,8 +249,10 @@ def collect(cell, corner, settings, experiments, figures, points, readings):
                         rows[names["energy"]].append(energy(experiment, index, slew, load))
                         settled = _figure(figures, f"{prefix}_v", where)
                         target = vdd if direction == "rise" else 0.0
-                        if abs(settled - target) > settings.settle_share * vdd:
-                            raise ResultError(f"{where}: {prefix} ends at {settled:.3f} V, not near {target:g} V")
+                        if abs(settled - target) > settings.energy_share * vdd:
+                            raise ResultError(f"{where}: {prefix} ends at {settled * 1e3:.1f} mV, not within "
+                                              f"{settings.energy_share:.0%} of {target:g} V, so its energy is "
+                                              "not all in its window")
                     picks.append(when(experiment.segments[index - 1].levels))
                 for name in tables:
                     tables[name].append(rows[name])

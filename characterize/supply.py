@@ -134,7 +134,8 @@ class Writer:
         count = len(self.vectors)
         lines = [f"* {cell.name} at {corner.name}: lowest working supply, written by characterize.supply",
                  f'.lib "{corner.models}" {corner.process}', f".temp {corner.temp:g}",
-                 f".option {self.search.options} {cell.options}".rstrip(), f'.include "{Path(self.netlist).resolve()}"',
+                 f".option {library.merged_options(self.search.options, cell.options)}",
+                 f'.include "{Path(self.netlist).resolve()}"',
                  f".param vsupply={corner.vdd:g} slot=1e-9 ramp=1e-11"]
         for pin in cell.supplies:
             lines.append(f"vs_{node(pin.name)} {node(pin.name)} 0 {'{vsupply}' if pin.use == 'power' else 0}")

@@ -100,6 +100,18 @@ at every corner. The weak 0 passes through the GDI pfet with its drain as
 the source, so A0 falling with S low is the cell's slowest arc at the cold
 corners, and the Liberty gives it as it is.
 
+While S is high with A0 low and A1 high, N creeps up toward its weak 1 for a
+very long time, so the S to X fall depends on how long S was held high
+before it. The cell's hold table gives that fall at tt_025C_0v50 and
+ss_n40C_0v50 for an edge that starts from the DC point, and for S held high
+for 10, 100 and 1000 of those delays after it rose from the DC point with S
+low. The hold runs from the half-swing point of S rising to that of S
+falling. Each row also gives N as S begins to fall and the delay as a share
+of the DC point's. A short hold gives the faster fall, and by 1000 delays
+the fall is back at the DC point's. The table comes from ``make gdi-hold``,
+which runs the extracted cell at the least input slew and load of the
+Liberty's S to X table.
+
 Against the kit
 ---------------
 
@@ -451,6 +463,57 @@ Inner node and DC margins (make gdi-figures):
      - 63.2
      - 54.6
      - 288.8
+
+S to X fall with A0 low and A1 high, at the least input slew and load of the S to X table, against the time S was held high before it (make gdi-hold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S held high
+     - N as S falls mV
+     - S to X fall ns
+     - share of the DC point
+   * - tt_025C_0v50
+     - from its DC point
+     - 432.7
+     - 3833
+     - 1.000
+   * - tt_025C_0v50
+     - 10 delays (3.833e+04 ns)
+     - 340.2
+     - 3043
+     - 0.794
+   * - tt_025C_0v50
+     - 100 delays (3.833e+05 ns)
+     - 406.5
+     - 3729
+     - 0.973
+   * - tt_025C_0v50
+     - 1000 delays (3.833e+06 ns)
+     - 432.7
+     - 3832
+     - 1.000
+   * - ss_n40C_0v50
+     - from its DC point
+     - 467.3
+     - 5.418e+06
+     - 1.000
+   * - ss_n40C_0v50
+     - 10 delays (5.418e+07 ns)
+     - 372.4
+     - 5.19e+06
+     - 0.958
+   * - ss_n40C_0v50
+     - 100 delays (5.418e+08 ns)
+     - 422.1
+     - 5.386e+06
+     - 0.994
+   * - ss_n40C_0v50
+     - 1000 delays (5.418e+09 ns)
+     - 463.6
+     - 5.417e+06
+     - 1.000
 
 on12_inv_1
 ~~~~~~~~~~

@@ -118,27 +118,27 @@ library (on12_ff_100C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with !A1&!S, fall_capacitance with A1&!S */
-      capacitance : 10.1253;
-      rise_capacitance : 10.1253;
-      fall_capacitance : 6.05014;
+      capacitance : 10.125;
+      rise_capacitance : 10.125;
+      fall_capacitance : 6.04333;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 9.39378;
-      rise_capacitance : 8.05492;
-      fall_capacitance : 9.39378;
+      capacitance : 11.5521;
+      rise_capacitance : 8.05339;
+      fall_capacitance : 11.5521;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 9.68035;
-      rise_capacitance : 9.68035;
-      fall_capacitance : 9.40934;
+      capacitance : 9.68023;
+      rise_capacitance : 9.68023;
+      fall_capacitance : 9.55926;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -158,7 +158,7 @@ library (on12_ff_100C_0v50) {
           values ( \
             "32.3938, 36.6623, 47.2033", \
             "36.1632, 40.4312, 50.9709", \
-            "48.76, 53.023, 63.5689" \
+            "48.7596, 53.0271, 63.5703" \
           );
         }
         rise_transition (delay_template) {
@@ -167,25 +167,25 @@ library (on12_ff_100C_0v50) {
           values ( \
             "7.52826, 9.35869, 17.3527", \
             "7.53238, 9.35894, 17.3571", \
-            "7.53739, 9.36942, 17.368" \
+            "7.53884, 9.35854, 17.3679" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.867757, 6.94205, 27.7682");
           index_2 ("0.5, 3, 16");
           values ( \
-            "56.4446, 59.893, 67.3519", \
-            "54.3388, 57.7892, 65.2537", \
-            "48.6562, 52.1458, 59.6671" \
+            "56.4482, 59.893, 67.3528", \
+            "54.3374, 57.7885, 65.2545", \
+            "48.6657, 52.155, 59.6723" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.867757, 6.94205, 27.7682");
           index_2 ("0.5, 3, 16");
           values ( \
-            "6.51925, 7.49116, 10.2464", \
-            "6.5287, 7.50431, 10.2567", \
-            "6.63487, 7.61738, 10.3381" \
+            "6.51731, 7.49323, 10.2479", \
+            "6.5247, 7.50712, 10.2601", \
+            "6.62086, 7.59298, 10.3231" \
           );
         }
       }
@@ -195,18 +195,18 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.867757, 6.94205, 27.7682");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.030924, -0.0202754, 0.0122639", \
-            "-0.0352044, -0.0239422, 0.00813469", \
-            "-0.0775015, -0.0666733, -0.0352502" \
+            "-0.030882, -0.0201973, 0.0124958", \
+            "-0.0352079, -0.0239041, 0.00838118", \
+            "-0.0765694, -0.0657177, -0.0334962" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.867757, 6.94205, 27.7682");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.92598, 1.91723, 1.91172", \
-            "1.95495, 1.94498, 1.94018", \
-            "2.02769, 2.01744, 2.01024" \
+            "1.92508, 1.91591, 1.91085", \
+            "1.95416, 1.94477, 1.93963", \
+            "2.0274, 2.01734, 2.01028" \
           );
         }
       }
@@ -220,7 +220,7 @@ library (on12_ff_100C_0v50) {
           values ( \
             "210.82, 224.039, 255.338", \
             "205.364, 218.578, 249.882", \
-            "195.454, 208.7, 240.05" \
+            "195.468, 208.712, 240.072" \
           );
         }
         rise_transition (delay_template) {
@@ -229,25 +229,25 @@ library (on12_ff_100C_0v50) {
           values ( \
             "27.2669, 34.3413, 45.1149", \
             "27.2926, 34.3476, 45.1339", \
-            "27.3668, 34.4749, 45.2497" \
+            "27.3658, 34.4502, 45.2187" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("2.25569, 18.0455, 72.182");
           index_2 ("0.5, 3, 16");
           values ( \
-            "112.766, 123.682, 148.758", \
-            "121.895, 132.812, 157.886", \
-            "151.275, 162.204, 187.289" \
+            "113.783, 124.705, 149.809", \
+            "120.866, 131.772, 156.845", \
+            "150.51, 161.401, 186.471" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("2.25569, 18.0455, 72.182");
           index_2 ("0.5, 3, 16");
           values ( \
-            "21.8411, 26.267, 33.5077", \
-            "21.8511, 26.2612, 33.5259", \
-            "21.8693, 26.3328, 33.5483" \
+            "21.7983, 26.2315, 33.4921", \
+            "21.7972, 26.2349, 33.4812", \
+            "21.8204, 26.2338, 33.4913" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (on12_ff_100C_0v50) {
           index_1 ("2.25569, 18.0455, 72.182");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.05882, 1.03164, 0.980125", \
-            "1.04953, 1.02235, 0.971085", \
-            "1.02543, 0.997788, 0.945875" \
+            "1.05883, 1.03169, 0.980372", \
+            "1.04954, 1.0224, 0.971359", \
+            "1.02444, 0.99742, 0.945952" \
           );
         }
         fall_power (energy_template) {
           index_1 ("2.25569, 18.0455, 72.182");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.94403, 1.89397, 1.80668", \
-            "1.9495, 1.89756, 1.82334", \
-            "1.98754, 1.93841, 1.85168" \
+            "2.17389, 2.12409, 2.03824", \
+            "2.01304, 1.96077, 1.86646", \
+            "1.99308, 1.94091, 1.84825" \
           );
         }
       }
@@ -282,7 +282,7 @@ library (on12_ff_100C_0v50) {
           values ( \
             "217.188, 230.6, 261.688", \
             "221.38, 234.603, 265.908", \
-            "250.485, 263.73, 295.08" \
+            "250.514, 263.757, 295.102" \
           );
         }
         rise_transition (delay_template) {
@@ -291,7 +291,7 @@ library (on12_ff_100C_0v50) {
           values ( \
             "27.2059, 34.2859, 45.0487", \
             "27.2806, 34.3521, 45.1295", \
-            "27.3886, 34.4329, 45.2308" \
+            "27.3538, 34.429, 45.2127" \
           );
         }
         cell_fall (delay_template) {
@@ -300,7 +300,7 @@ library (on12_ff_100C_0v50) {
           values ( \
             "100.115, 111.644, 136.548", \
             "109.522, 120.428, 145.526", \
-            "120.736, 131.653, 156.75" \
+            "120.746, 131.652, 156.753" \
           );
         }
         fall_transition (delay_template) {
@@ -309,7 +309,7 @@ library (on12_ff_100C_0v50) {
           values ( \
             "21.7713, 26.2234, 33.4394", \
             "21.7978, 26.2356, 33.4761", \
-            "21.8284, 26.2278, 33.4404" \
+            "21.8109, 26.2142, 33.4395" \
           );
         }
       }
@@ -319,18 +319,18 @@ library (on12_ff_100C_0v50) {
           index_1 ("2.2525, 18.02, 72.0801");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.431365, 0.405577, 0.353061", \
-            "0.38969, 0.362468, 0.311355", \
-            "0.354094, 0.327888, 0.274736" \
+            "0.43136, 0.405673, 0.353355", \
+            "0.389699, 0.36252, 0.311633", \
+            "0.353488, 0.326666, 0.275211" \
           );
         }
         fall_power (energy_template) {
           index_1 ("2.2525, 18.02, 72.0801");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.44478, 1.38461, 1.25987", \
-            "1.45218, 1.38778, 1.26779", \
-            "1.4707, 1.40763, 1.29147" \
+            "1.44483, 1.38464, 1.25992", \
+            "1.45217, 1.38777, 1.26778", \
+            "1.47744, 1.41416, 1.29769" \
           );
         }
       }
@@ -357,9 +357,9 @@ library (on12_ff_100C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 2.77004;
-      rise_capacitance : 2.77004;
-      fall_capacitance : 2.76734;
+      capacitance : 2.76872;
+      rise_capacitance : 2.75773;
+      fall_capacitance : 2.76872;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -374,60 +374,60 @@ library (on12_ff_100C_0v50) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("0.74062, 5.92496, 23.6998");
+          index_1 ("0.740619, 5.92495, 23.6998");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.15361, 3.70573, 11.5058", \
-            "5.06911, 6.59375, 14.4268", \
-            "11.5251, 15.6245, 24.5687" \
+            "2.15301, 3.70499, 11.5056", \
+            "5.06886, 6.59417, 14.4265", \
+            "11.5276, 15.6277, 24.5693" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("0.74062, 5.92496, 23.6998");
+          index_1 ("0.740619, 5.92495, 23.6998");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.7558, 3.86114, 14.8124", \
-            "2.08392, 3.86982, 14.8123", \
-            "7.53202, 8.48714, 15.2202" \
+            "1.7559, 3.85932, 14.8124", \
+            "2.07676, 3.87307, 14.8125", \
+            "7.53738, 8.49214, 15.219" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("0.74062, 5.92496, 23.6998");
+          index_1 ("0.740619, 5.92495, 23.6998");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.23546, 1.86275, 5.03033", \
-            "4.35311, 5.12236, 8.32267", \
-            "11.573, 14.2781, 19.6696" \
+            "1.23638, 1.86266, 5.03164", \
+            "4.35874, 5.12486, 8.32596", \
+            "11.5829, 14.291, 19.6749" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("0.74062, 5.92496, 23.6998");
+          index_1 ("0.740619, 5.92495, 23.6998");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.665058, 1.43639, 5.44983", \
-            "1.17079, 1.60949, 5.45095", \
-            "4.54353, 5.14587, 6.69506" \
+            "0.662272, 1.43193, 5.4488", \
+            "1.17165, 1.60029, 5.44962", \
+            "4.52879, 5.12878, 6.67962" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("0.74062, 5.92496, 23.6998");
+          index_1 ("0.740619, 5.92495, 23.6998");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.592228, 0.605927, 0.609997", \
-            "0.568867, 0.578407, 0.59639", \
-            "0.584965, 0.58214, 0.582579" \
+            "0.593591, 0.603616, 0.608598", \
+            "0.56885, 0.578174, 0.596539", \
+            "0.584987, 0.582032, 0.582843" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("0.74062, 5.92496, 23.6998");
+          index_1 ("0.740619, 5.92495, 23.6998");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0611725, -0.0544069, -0.0437114", \
-            "-0.100015, -0.0840002, -0.0583939", \
-            "-0.0965485, -0.0943665, -0.0773399" \
+            "-0.058853, -0.0514076, -0.044286", \
+            "-0.100572, -0.0838574, -0.0580151", \
+            "-0.0962813, -0.0941533, -0.0773441" \
           );
         }
       }
@@ -478,28 +478,28 @@ library (on12_ff_100C_0v50) {
     }
     pin (A0) {
       direction : input;
-      /* rise_capacitance with !A1&!S, fall_capacitance with A1&!S */
-      capacitance : 6.40133;
-      rise_capacitance : 6.38606;
-      fall_capacitance : 6.40133;
+      /* rise_capacitance with A1&!S, fall_capacitance with A1&!S */
+      capacitance : 6.39549;
+      rise_capacitance : 6.39226;
+      fall_capacitance : 6.39549;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 6.56204;
-      rise_capacitance : 6.55813;
-      fall_capacitance : 6.56204;
+      capacitance : 6.55928;
+      rise_capacitance : 6.55816;
+      fall_capacitance : 6.55928;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 5.89734;
-      rise_capacitance : 5.89734;
-      fall_capacitance : 5.84316;
+      capacitance : 5.8999;
+      rise_capacitance : 5.89143;
+      fall_capacitance : 5.8999;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -535,18 +535,18 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745139, 5.96111, 23.8444");
           index_2 ("0.5, 3, 16");
           values ( \
-            "9.64569, 10.5254, 13.8934", \
-            "12.4762, 13.3549, 16.7228", \
-            "23.2797, 24.1506, 27.522" \
+            "9.64746, 10.5248, 13.896", \
+            "12.4817, 13.3587, 16.7269", \
+            "23.279, 24.1511, 27.5222" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.745139, 5.96111, 23.8444");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.26376, 1.95433, 5.75292", \
-            "1.27068, 1.96324, 5.75507", \
-            "1.28672, 1.9796, 5.7648" \
+            "1.25704, 1.94846, 5.75183", \
+            "1.26413, 1.95201, 5.75305", \
+            "1.28396, 1.96883, 5.7551" \
           );
         }
       }
@@ -556,18 +556,18 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745139, 5.96111, 23.8444");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.112561, 0.125767, 0.13937", \
-            "0.0915345, 0.104108, 0.12378", \
-            "0.0843466, 0.0978091, 0.113036" \
+            "0.112559, 0.125815, 0.146394", \
+            "0.0915399, 0.104156, 0.124189", \
+            "0.0843415, 0.0978469, 0.113286" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.745139, 5.96111, 23.8444");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.65569, 1.67769, 1.70925", \
-            "1.63525, 1.65624, 1.67956", \
-            "1.64002, 1.65587, 1.67971" \
+            "1.65554, 1.67711, 1.70187", \
+            "1.63624, 1.65714, 1.68057", \
+            "1.64063, 1.65747, 1.67965" \
           );
         }
       }
@@ -597,18 +597,18 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745128, 5.96102, 23.8441");
           index_2 ("0.5, 3, 16");
           values ( \
-            "9.18013, 10.0597, 13.4267", \
-            "12.2731, 13.1512, 16.5187", \
-            "23.1985, 24.0772, 27.4469" \
+            "9.18186, 10.0603, 13.4312", \
+            "12.2784, 13.1561, 16.5238", \
+            "23.2026, 24.0768, 27.4477" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.745128, 5.96102, 23.8441");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.26434, 1.9527, 5.75303", \
-            "1.27247, 1.964, 5.75518", \
-            "1.28422, 1.98819, 5.76329" \
+            "1.25658, 1.94713, 5.7517", \
+            "1.26522, 1.95206, 5.75312", \
+            "1.28051, 1.9719, 5.75633" \
           );
         }
       }
@@ -618,18 +618,18 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745128, 5.96102, 23.8441");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.309259, 0.322613, 0.334956", \
-            "0.29037, 0.302958, 0.322675", \
-            "0.283368, 0.29488, 0.311598" \
+            "0.309266, 0.322656, 0.342727", \
+            "0.290384, 0.303006, 0.323083", \
+            "0.283373, 0.294943, 0.311852" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.745128, 5.96102, 23.8441");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.46427, 1.4863, 1.51745", \
-            "1.44067, 1.46187, 1.48475", \
-            "1.44446, 1.46012, 1.48384" \
+            "1.46381, 1.48557, 1.5103", \
+            "1.44186, 1.46265, 1.48588", \
+            "1.44466, 1.46147, 1.48378" \
           );
         }
       }
@@ -641,7 +641,7 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745144, 5.96115, 23.8446");
           index_2 ("0.5, 3, 16");
           values ( \
-            "14.9395, 16.5174, 24.3712", \
+            "14.9376, 16.5162, 24.3709", \
             "18.1025, 19.6799, 27.5336", \
             "28.4927, 30.0714, 37.922" \
           );
@@ -650,7 +650,7 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745144, 5.96115, 23.8446");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.9346, 3.98143, 14.9027", \
+            "1.93845, 3.98056, 14.9025", \
             "1.93983, 3.98299, 14.9028", \
             "1.9374, 3.98896, 14.9038" \
           );
@@ -659,18 +659,18 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745144, 5.96115, 23.8446");
           index_2 ("0.5, 3, 16");
           values ( \
-            "14.3744, 15.2531, 18.6197", \
-            "17.258, 18.1354, 21.5044", \
-            "27.3471, 28.2277, 31.5966" \
+            "14.3737, 15.2526, 18.6221", \
+            "17.2562, 18.1361, 21.5053", \
+            "27.3506, 28.2302, 31.5996" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.745144, 5.96115, 23.8446");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.26438, 1.95317, 5.7532", \
-            "1.26534, 1.95874, 5.75523", \
-            "1.27291, 1.96856, 5.76131" \
+            "1.26495, 1.95503, 5.7531", \
+            "1.27322, 1.96039, 5.75453", \
+            "1.26975, 1.96132, 5.75436" \
           );
         }
       }
@@ -680,18 +680,18 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745144, 5.96115, 23.8446");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.40202, 1.42575, 1.42192", \
-            "0.262573, 0.276066, 0.296018", \
-            "0.242036, 0.257351, 0.278562" \
+            "1.41088, 1.42216, 1.44165", \
+            "0.262586, 0.276109, 0.296795", \
+            "0.242064, 0.257429, 0.278817" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.745144, 5.96115, 23.8446");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.57489, 2.59863, 2.63917", \
-            "2.53325, 2.55529, 2.58028", \
-            "2.53481, 2.55555, 2.57913" \
+            "2.57479, 2.59842, 2.61669", \
+            "2.53479, 2.55526, 2.5781", \
+            "2.53538, 2.55632, 2.57923" \
           );
         }
       }

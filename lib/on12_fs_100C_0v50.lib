@@ -118,27 +118,27 @@ library (on12_fs_100C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with !A1&!S, fall_capacitance with A1&!S */
-      capacitance : 9.28825;
-      rise_capacitance : 9.28825;
-      fall_capacitance : 7.28488;
+      capacitance : 9.28686;
+      rise_capacitance : 9.28686;
+      fall_capacitance : 7.13309;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 9.61209;
-      rise_capacitance : 9.61209;
-      fall_capacitance : 9.45992;
+      capacitance : 12.1677;
+      rise_capacitance : 9.61362;
+      fall_capacitance : 12.1677;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 9.29633;
-      rise_capacitance : 9.17339;
-      fall_capacitance : 9.29633;
+      capacitance : 9.2869;
+      rise_capacitance : 9.17337;
+      fall_capacitance : 9.2869;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -174,18 +174,18 @@ library (on12_fs_100C_0v50) {
           index_1 ("2.61347, 20.9077, 83.631");
           index_2 ("0.5, 3, 16");
           values ( \
-            "43.389, 48.0784, 68.9272", \
-            "39.9488, 44.6627, 65.5868", \
-            "24.7727, 29.7553, 50.8215" \
+            "45.5432, 50.2613, 71.2249", \
+            "40.3048, 45.0228, 65.9699", \
+            "24.7735, 29.7509, 50.8149" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("2.61347, 20.9077, 83.631");
           index_2 ("0.5, 3, 16");
           values ( \
-            "6.5823, 10.9347, 35.8444", \
-            "6.65151, 10.9684, 35.8473", \
-            "7.61186, 11.5758, 36.0601" \
+            "6.56713, 10.9247, 35.8516", \
+            "6.64061, 10.9633, 35.8484", \
+            "7.43041, 11.5668, 36.0573" \
           );
         }
       }
@@ -195,18 +195,18 @@ library (on12_fs_100C_0v50) {
           index_1 ("2.61347, 20.9077, 83.631");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0132238, 0.0135569, 0.0930496", \
-            "-0.0189542, 0.00872377, 0.0902826", \
-            "-0.0485902, -0.0208558, 0.06082" \
+            "-0.0131581, 0.0140107, 0.0958679", \
+            "-0.0189138, 0.00899258, 0.0917779", \
+            "-0.0485533, -0.0206395, 0.0620061" \
           );
         }
         fall_power (energy_template) {
           index_1 ("2.61347, 20.9077, 83.631");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.90403, 1.90266, 1.87292", \
-            "1.97579, 1.97416, 1.94513", \
-            "2.0004, 1.99726, 1.96363" \
+            "1.97543, 1.97408, 1.94701", \
+            "1.98625, 1.98487, 1.95653", \
+            "2.00564, 1.99781, 1.96347" \
           );
         }
       }
@@ -220,7 +220,7 @@ library (on12_fs_100C_0v50) {
           values ( \
             "2031.99, 2102.66, 2318.68", \
             "1994.85, 2065.18, 2281.41", \
-            "1961.55, 2031.99, 2248.88" \
+            "1961, 2031.54, 2247.73" \
           );
         }
         rise_transition (delay_template) {
@@ -229,25 +229,25 @@ library (on12_fs_100C_0v50) {
           values ( \
             "208.67, 258.137, 390.132", \
             "208.823, 258.244, 390.225", \
-            "209.398, 258.381, 390.354" \
+            "208.749, 258.235, 390.154" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("19.5048, 156.038, 624.154");
           index_2 ("0.5, 3, 16");
           values ( \
-            "98.5312, 107.086, 132.71", \
-            "187.826, 196.717, 222.243", \
-            "452.437, 463.621, 494.394" \
+            "101.59, 110.185, 135.668", \
+            "189.308, 197.904, 223.388", \
+            "452.827, 464.525, 494.303" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("19.5048, 156.038, 624.154");
           index_2 ("0.5, 3, 16");
           values ( \
-            "15.227, 19.2822, 40.1358", \
-            "15.8764, 20.0132, 40.3305", \
-            "24.2183, 29.7254, 45.8792" \
+            "14.9037, 19.0139, 40.0072", \
+            "14.9439, 19.0367, 40.0132", \
+            "22.3365, 26.3944, 44.7473" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (on12_fs_100C_0v50) {
           index_1 ("19.5048, 156.038, 624.154");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5.27689, 5.26504, 5.26187", \
-            "5.38964, 5.37808, 5.37657", \
-            "5.59149, 5.57949, 5.58222" \
+            "5.27693, 5.2653, 5.26328", \
+            "5.38967, 5.37831, 5.37781", \
+            "5.59, 5.57864, 5.5785" \
           );
         }
         fall_power (energy_template) {
           index_1 ("19.5048, 156.038, 624.154");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.7564, 1.74923, 1.73392", \
-            "1.91735, 1.91599, 1.88619", \
-            "1.97864, 1.95775, 1.90291" \
+            "2.03144, 2.01716, 2.00181", \
+            "1.98626, 1.97375, 1.95694", \
+            "1.96969, 1.94379, 1.89768" \
           );
         }
       }
@@ -282,7 +282,7 @@ library (on12_fs_100C_0v50) {
           values ( \
             "2051.53, 2122.8, 2340.12", \
             "2135.9, 2206.28, 2422.83", \
-            "2437.42, 2507.73, 2724.58" \
+            "2437.2, 2507.57, 2723.87" \
           );
         }
         rise_transition (delay_template) {
@@ -291,7 +291,7 @@ library (on12_fs_100C_0v50) {
           values ( \
             "208.724, 258.167, 390.139", \
             "208.882, 258.248, 390.134", \
-            "209.469, 258.26, 390.198" \
+            "208.914, 258.272, 390.203" \
           );
         }
         cell_fall (delay_template) {
@@ -299,8 +299,8 @@ library (on12_fs_100C_0v50) {
           index_2 ("0.5, 3, 16");
           values ( \
             "97.1171, 105.702, 131.195", \
-            "169.02, 177.603, 203.153", \
-            "342.618, 351.006, 376.029" \
+            "169.022, 177.639, 203.136", \
+            "343.247, 351.287, 375.851" \
           );
         }
         fall_transition (delay_template) {
@@ -308,8 +308,8 @@ library (on12_fs_100C_0v50) {
           index_2 ("0.5, 3, 16");
           values ( \
             "14.9142, 19.0134, 40.0011", \
-            "15.1549, 19.2106, 40.0691", \
-            "15.7976, 19.695, 39.8959" \
+            "14.9412, 19.0412, 40.0144", \
+            "13.8891, 17.8782, 39.1123" \
           );
         }
       }
@@ -319,18 +319,18 @@ library (on12_fs_100C_0v50) {
           index_1 ("19.5073, 156.058, 624.232");
           index_2 ("0.5, 3, 16");
           values ( \
-            "4.57319, 4.56347, 4.56231", \
-            "4.65754, 4.64539, 4.64482", \
-            "4.82167, 4.81013, 4.8128" \
+            "4.57323, 4.56374, 4.56374", \
+            "4.65758, 4.64563, 4.6461", \
+            "4.82078, 4.80903, 4.80919" \
           );
         }
         fall_power (energy_template) {
           index_1 ("19.5073, 156.058, 624.232");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.24978, 1.22493, 1.16871", \
-            "1.23199, 1.20483, 1.14749", \
-            "1.30093, 1.27534, 1.21829" \
+            "1.2498, 1.22492, 1.1687", \
+            "1.22732, 1.20178, 1.14626", \
+            "1.29892, 1.27477, 1.21628" \
           );
         }
       }
@@ -357,9 +357,9 @@ library (on12_fs_100C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 2.69054;
-      rise_capacitance : 2.69054;
-      fall_capacitance : 2.68963;
+      capacitance : 2.69086;
+      rise_capacitance : 2.69032;
+      fall_capacitance : 2.69086;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -377,18 +377,18 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7345, 13.876, 55.5041");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.31242, 3.41241, 9.03753", \
-            "7.66347, 10.0502, 16.0004", \
-            "10.9713, 20.0865, 37.8477" \
+            "2.31366, 3.41301, 9.03973", \
+            "7.67777, 10.0669, 16.0078", \
+            "10.9863, 20.1049, 37.8598" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("1.7345, 13.876, 55.5041");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.25758, 2.71378, 10.2604", \
-            "4.23969, 4.67095, 10.2902", \
-            "16.2568, 18.6153, 20.7945" \
+            "1.24862, 2.7011, 10.2582", \
+            "4.21989, 4.65062, 10.2835", \
+            "16.2346, 18.5959, 20.7754" \
           );
         }
         cell_fall (delay_template) {
@@ -416,17 +416,17 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7345, 13.876, 55.5041");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.614915, 0.621667, 0.617626", \
-            "0.595764, 0.60199, 0.608055", \
-            "0.607631, 0.602577, 0.59352" \
+            "0.614907, 0.619137, 0.619919", \
+            "0.596557, 0.603302, 0.611637", \
+            "0.607484, 0.601984, 0.59769" \
           );
         }
         fall_power (energy_template) {
           index_1 ("1.7345, 13.876, 55.5041");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.088091, -0.0677921, -0.0462484", \
-            "-0.12901, -0.115091, -0.0813079", \
+            "-0.088059, -0.067771, -0.0462661", \
+            "-0.129009, -0.115091, -0.0813079", \
             "-0.119384, -0.119083, -0.106466" \
           );
         }
@@ -479,27 +479,27 @@ library (on12_fs_100C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with !A1&!S, fall_capacitance with !A1&!S */
-      capacitance : 6.43372;
-      rise_capacitance : 6.42279;
-      fall_capacitance : 6.43372;
+      capacitance : 6.4299;
+      rise_capacitance : 6.41625;
+      fall_capacitance : 6.4299;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with !A0&S, fall_capacitance with !A0&S */
-      capacitance : 6.59895;
-      rise_capacitance : 6.5906;
-      fall_capacitance : 6.59895;
+      capacitance : 6.60274;
+      rise_capacitance : 6.58342;
+      fall_capacitance : 6.60274;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 5.74496;
-      rise_capacitance : 5.7387;
-      fall_capacitance : 5.74496;
+      capacitance : 5.73924;
+      rise_capacitance : 5.73868;
+      fall_capacitance : 5.73924;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -514,60 +514,60 @@ library (on12_fs_100C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("1.74529, 13.9623, 55.8494");
+          index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "20.1827, 22.0316, 28.1432", \
-            "26.9921, 28.8391, 34.9479", \
-            "53.4765, 55.3296, 61.4561" \
+            "20.19, 22.0337, 28.1441", \
+            "26.9991, 28.8442, 34.9509", \
+            "53.4928, 55.3437, 61.4592" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("1.74529, 13.9623, 55.8494");
+          index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "3.16971, 4.21099, 10.8554", \
-            "3.18477, 4.22941, 10.8612", \
-            "3.27946, 4.31494, 10.8808" \
+            "3.15964, 4.19561, 10.8514", \
+            "3.17603, 4.21113, 10.8549", \
+            "3.27057, 4.27797, 10.8632" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("1.74529, 13.9623, 55.8494");
+          index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "20.2714, 24.3689, 44.7831", \
-            "26.2303, 30.3137, 50.6823", \
-            "50.8596, 54.8554, 75.1333" \
+            "20.2646, 24.3647, 44.7831", \
+            "26.2297, 30.3139, 50.6818", \
+            "50.8586, 54.8571, 75.1335" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("1.74529, 13.9623, 55.8494");
+          index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "4.48741, 9.36823, 34.9056", \
-            "4.49468, 9.37119, 34.9065", \
-            "4.57066, 9.40595, 34.91" \
+            "4.48623, 9.36823, 34.9056", \
+            "4.48659, 9.37136, 34.9068", \
+            "4.5717, 9.41012, 34.9101" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
         rise_power (energy_template) {
-          index_1 ("1.74529, 13.9623, 55.8494");
+          index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.154484, 0.166269, 0.178229", \
-            "0.126947, 0.139281, 0.150156", \
-            "0.0998024, 0.106874, 0.119554" \
+            "0.155205, 0.166527, 0.180994", \
+            "0.126695, 0.139234, 0.150117", \
+            "0.10074, 0.109272, 0.119839" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("1.74529, 13.9623, 55.8494");
+          index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.61351, 1.63214, 1.66157", \
-            "1.59842, 1.61607, 1.64094", \
-            "1.5832, 1.59242, 1.61083" \
+            "1.6133, 1.63218, 1.66155", \
+            "1.59844, 1.61582, 1.64208", \
+            "1.58326, 1.59338, 1.61085" \
           );
         }
       }
@@ -576,60 +576,60 @@ library (on12_fs_100C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("1.7453, 13.9624, 55.8496");
+          index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "20.665, 22.5132, 28.6267", \
-            "27.23, 29.074, 35.1822", \
-            "53.4967, 55.3788, 61.4993" \
+            "20.6729, 22.5164, 28.6279", \
+            "27.2373, 29.0795, 35.1856", \
+            "53.5376, 55.3877, 61.503" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("1.7453, 13.9624, 55.8496");
+          index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "3.17885, 4.21031, 10.8548", \
-            "3.18802, 4.23014, 10.8594", \
-            "3.28893, 4.30003, 10.8728" \
+            "3.16309, 4.19618, 10.8515", \
+            "3.17461, 4.21241, 10.8554", \
+            "3.27204, 4.27872, 10.8627" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("1.7453, 13.9624, 55.8496");
+          index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "19.9246, 24.023, 44.4338", \
-            "26.0882, 30.1745, 50.5398", \
-            "50.8305, 54.829, 75.1021" \
+            "19.9241, 24.0138, 44.4291", \
+            "26.0914, 30.1753, 50.5406", \
+            "50.8309, 54.8297, 75.1021" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("1.7453, 13.9624, 55.8496");
+          index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "4.48744, 9.36704, 34.906", \
-            "4.4914, 9.36698, 34.9068", \
-            "4.57573, 9.41312, 34.9082" \
+            "4.48758, 9.36581, 34.906", \
+            "4.49527, 9.36924, 34.9068", \
+            "4.57307, 9.39525, 34.907" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
         rise_power (energy_template) {
-          index_1 ("1.7453, 13.9624, 55.8496");
+          index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.326633, 0.339893, 0.350763", \
-            "0.302248, 0.314143, 0.325183", \
-            "0.274998, 0.282003, 0.295588" \
+            "0.32805, 0.339588, 0.353564", \
+            "0.301724, 0.313728, 0.325251", \
+            "0.275938, 0.284378, 0.294905" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("1.7453, 13.9624, 55.8496");
+          index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.44238, 1.46096, 1.4903", \
-            "1.42631, 1.44336, 1.46845", \
-            "1.4107, 1.42039, 1.43841" \
+            "1.44239, 1.46091, 1.4907", \
+            "1.42608, 1.44273, 1.46909", \
+            "1.41077, 1.42138, 1.4385" \
           );
         }
       }
@@ -638,60 +638,60 @@ library (on12_fs_100C_0v50) {
         timing_sense : non_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("1.7453, 13.9624, 55.8495");
+          index_1 ("1.74527, 13.9622, 55.8487");
           index_2 ("0.5, 3, 16");
           values ( \
-            "32.304, 34.147, 40.2562", \
-            "39.7338, 41.584, 47.6936", \
-            "67.5487, 69.4339, 75.5467" \
+            "32.3005, 34.1484, 40.2565", \
+            "39.7406, 41.5831, 47.6931", \
+            "67.5937, 69.4347, 75.5445" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("1.7453, 13.9624, 55.8495");
+          index_1 ("1.74527, 13.9622, 55.8487");
           index_2 ("0.5, 3, 16");
           values ( \
-            "3.18762, 4.21936, 10.8557", \
-            "3.19865, 4.23333, 10.8607", \
-            "3.19501, 4.24176, 10.8697" \
+            "3.17106, 4.21747, 10.8546", \
+            "3.18685, 4.20929, 10.8562", \
+            "3.18504, 4.20939, 10.8549" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("1.7453, 13.9624, 55.8495");
+          index_1 ("1.74527, 13.9622, 55.8487");
           index_2 ("0.5, 3, 16");
           values ( \
-            "24.0943, 28.193, 48.6062", \
-            "31.7501, 35.8497, 56.2582", \
-            "59.6118, 63.7069, 84.0931" \
+            "24.0942, 28.1934, 48.6057", \
+            "31.7498, 35.8495, 56.2581", \
+            "59.6112, 63.7063, 84.0926" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("1.7453, 13.9624, 55.8495");
+          index_1 ("1.74527, 13.9622, 55.8487");
           index_2 ("0.5, 3, 16");
           values ( \
-            "4.48259, 9.36805, 34.906", \
-            "4.48226, 9.36975, 34.9064", \
-            "4.49856, 9.38002, 34.9086" \
+            "4.48749, 9.36723, 34.906", \
+            "4.48876, 9.36963, 34.9064", \
+            "4.4986, 9.38003, 34.9086" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         rise_power (energy_template) {
-          index_1 ("1.7453, 13.9624, 55.8495");
+          index_1 ("1.74527, 13.9622, 55.8487");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.292493, 0.307994, 0.313956", \
-            "0.229615, 0.24343, 0.254762", \
-            "0.220608, 0.231623, 0.249231" \
+            "0.295559, 0.305726, 0.314145", \
+            "0.228233, 0.242261, 0.254006", \
+            "0.219849, 0.232241, 0.24564" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("1.7453, 13.9624, 55.8495");
+          index_1 ("1.74527, 13.9622, 55.8487");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.25285, 1.27686, 1.30255", \
-            "1.18405, 1.20363, 1.23733", \
-            "1.16846, 1.18745, 1.21966" \
+            "1.2529, 1.27433, 1.2988", \
+            "1.18403, 1.20365, 1.23759", \
+            "1.16847, 1.18746, 1.21939" \
           );
         }
       }

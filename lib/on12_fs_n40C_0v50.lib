@@ -118,27 +118,27 @@ library (on12_fs_n40C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with !A1&!S, fall_capacitance with A1&!S */
-      capacitance : 8.8372;
-      rise_capacitance : 8.8372;
-      fall_capacitance : 5.23923;
+      capacitance : 8.85886;
+      rise_capacitance : 8.85886;
+      fall_capacitance : 5.23441;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 6.50192;
-      rise_capacitance : 5.98352;
-      fall_capacitance : 6.50192;
+      capacitance : 9.82853;
+      rise_capacitance : 6.00754;
+      fall_capacitance : 9.82853;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 7.82828;
-      rise_capacitance : 7.8031;
-      fall_capacitance : 7.82828;
+      capacitance : 7.81294;
+      rise_capacitance : 7.80802;
+      fall_capacitance : 7.81294;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -153,60 +153,60 @@ library (on12_fs_n40C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("344.44, 2755.52, 11022.1");
+          index_1 ("344.553, 2756.42, 11025.7");
           index_2 ("0.5, 3, 16");
           values ( \
-            "10689.1, 11692.3, 14771.3", \
-            "12298.6, 13312.3, 16395.9", \
-            "17922.5, 18942.7, 22017.3" \
+            "10700.4, 11704, 14767", \
+            "12350.3, 13354.2, 16419", \
+            "17974.9, 18980.3, 22044.9" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("344.44, 2755.52, 11022.1");
+          index_1 ("344.553, 2756.42, 11025.7");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1929.89, 2373.77, 5674.08", \
-            "1904.92, 2356.25, 5667.31", \
-            "1916.83, 2398.76, 5685.02" \
+            "1882.32, 2328.1, 5659.02", \
+            "1881.9, 2331.34, 5659.57", \
+            "1887.14, 2335.7, 5661.38" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("344.44, 2755.52, 11022.1");
+          index_1 ("344.553, 2756.42, 11025.7");
           index_2 ("0.5, 3, 16");
           values ( \
-            "57927.8, 60546.2, 65437.6", \
-            "57053.5, 59676.5, 64562.2", \
-            "55186.8, 57811.5, 62710" \
+            "57966.3, 60586.1, 65475.5", \
+            "57090.8, 59713.6, 64603.8", \
+            "55211.1, 57834.8, 62731.1" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("344.44, 2755.52, 11022.1");
+          index_1 ("344.553, 2756.42, 11025.7");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5720.32, 6156.48, 6890.77", \
-            "5731.04, 6170.07, 6897.45", \
-            "5753.18, 6171.83, 6907.6" \
+            "5719.32, 6155.06, 6882.55", \
+            "5721.98, 6156.9, 6883.76", \
+            "5729.07, 6161.56, 6888.22" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
         rise_power (energy_template) {
-          index_1 ("344.44, 2755.52, 11022.1");
+          index_1 ("344.553, 2756.42, 11025.7");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.0215192, 0.025703, 0.0347323", \
-            "0.0249357, 0.0436775, 0.041777", \
-            "-0.0215271, -0.00903197, -0.00509293" \
+            "0.0120008, 0.0169566, 0.0238101", \
+            "0.000276151, 0.00410745, 0.016261", \
+            "-0.0258004, -0.0202675, -0.014269" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("344.44, 2755.52, 11022.1");
+          index_1 ("344.553, 2756.42, 11025.7");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.68067, 1.68356, 1.69367", \
-            "1.67341, 1.67911, 1.68713", \
-            "1.67179, 1.67661, 1.68459" \
+            "1.67893, 1.68345, 1.69192", \
+            "1.67452, 1.67862, 1.68718", \
+            "1.67058, 1.67481, 1.68309" \
           );
         }
       }
@@ -218,36 +218,36 @@ library (on12_fs_n40C_0v50) {
           index_1 ("8671.83, 69374.6, 277499");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.1106e+06, 1.16144e+06, 1.27396e+06", \
-            "1.0815e+06, 1.1324e+06, 1.24502e+06", \
-            "1.04487e+06, 1.09572e+06, 1.20852e+06" \
+            "1.1109e+06, 1.16177e+06, 1.27426e+06", \
+            "1.08218e+06, 1.13311e+06, 1.24573e+06", \
+            "1.0452e+06, 1.09617e+06, 1.20889e+06" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("8671.83, 69374.6, 277499");
           index_2 ("0.5, 3, 16");
           values ( \
-            "121604, 142734, 173519", \
-            "121863, 142914, 173657", \
-            "122176, 142951, 173836" \
+            "121611, 142675, 173485", \
+            "121763, 142748, 173631", \
+            "121913, 142917, 173776" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("8671.83, 69374.6, 277499");
           index_2 ("0.5, 3, 16");
           values ( \
-            "42106.6, 44213.8, 48837.2", \
-            "84138.4, 86324.9, 90941", \
-            "225905, 228890, 234152" \
+            "41641.1, 44083.6, 48564.7", \
+            "83314.7, 85758.1, 90238.4", \
+            "225122, 228160, 233201" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("8671.83, 69374.6, 277499");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5553.49, 6061.65, 6740.18", \
-            "5555.7, 6060.44, 7180.05", \
-            "8903.46, 7379.4, 7138.55" \
+            "5116.32, 5426.6, 5978.73", \
+            "5115.3, 5426.86, 5982.61", \
+            "6845.25, 6682.59, 6502.18" \
           );
         }
       }
@@ -257,18 +257,18 @@ library (on12_fs_n40C_0v50) {
           index_1 ("8671.83, 69374.6, 277499");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.792517, 0.767427, 0.726369", \
-            "0.771915, 0.747261, 0.704228", \
-            "0.752149, 0.729544, 0.701544" \
+            "0.790306, 0.766386, 0.724278", \
+            "0.771059, 0.74639, 0.704318", \
+            "0.750988, 0.726249, 0.684024" \
           );
         }
         fall_power (energy_template) {
           index_1 ("8671.83, 69374.6, 277499");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.43769, 1.49147, 1.50046", \
-            "1.42327, 1.464, 1.4949", \
-            "1.50056, 1.50846, 1.50211" \
+            "1.68072, 1.68558, 1.69548", \
+            "1.66532, 1.67014, 1.67902", \
+            "1.65041, 1.65304, 1.65982" \
           );
         }
       }
@@ -280,36 +280,36 @@ library (on12_fs_n40C_0v50) {
           index_1 ("8672.67, 69381.4, 277526");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.12992e+06, 1.18081e+06, 1.29304e+06", \
-            "1.15716e+06, 1.20806e+06, 1.32058e+06", \
-            "1.29505e+06, 1.34601e+06, 1.45854e+06" \
+            "1.1301e+06, 1.18098e+06, 1.29337e+06", \
+            "1.15763e+06, 1.20854e+06, 1.3211e+06", \
+            "1.29555e+06, 1.34648e+06, 1.45914e+06" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("8672.67, 69381.4, 277526");
           index_2 ("0.5, 3, 16");
           values ( \
-            "121644, 142576, 173468", \
-            "121815, 142818, 173595", \
-            "121822, 143085, 173856" \
+            "121553, 142596, 173397", \
+            "121682, 142674, 173541", \
+            "121804, 142795, 173670" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("8672.67, 69381.4, 277526");
           index_2 ("0.5, 3, 16");
           values ( \
-            "37966.3, 40405.3, 44884.3", \
-            "64406.6, 66837.3, 71313.4", \
-            "129638, 131638, 136301" \
+            "60063.6, 62685.4, 67576.2", \
+            "94401.7, 97054.1, 101984", \
+            "200739, 205153, 212808" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("8672.67, 69381.4, 277526");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5110.11, 5422.67, 5977.04", \
-            "5189.07, 5447.96, 6023.31", \
-            "5328.25, 5591.54, 6742.93" \
+            "5721.38, 6155.39, 6881.99", \
+            "5797.87, 6223.45, 6935.24", \
+            "10098.1, 10282.5, 10422.4" \
           );
         }
       }
@@ -319,18 +319,18 @@ library (on12_fs_n40C_0v50) {
           index_1 ("8672.67, 69381.4, 277526");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.210743, 0.185179, 0.145886", \
-            "0.18913, 0.162732, 0.120813", \
-            "0.170832, 0.146535, 0.106047" \
+            "0.209421, 0.184141, 0.146306", \
+            "0.190169, 0.165538, 0.123545", \
+            "0.172194, 0.146822, 0.105669" \
           );
         }
         fall_power (energy_template) {
           index_1 ("8672.67, 69381.4, 277526");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.25342, 1.25782, 1.26883", \
-            "1.2346, 1.23448, 1.24394", \
-            "1.27014, 1.24445, 1.25403" \
+            "2.02925, 2.03365, 2.04214", \
+            "2.08211, 2.0862, 2.0942", \
+            "2.34735, 2.34903, 2.35429" \
           );
         }
       }
@@ -357,9 +357,9 @@ library (on12_fs_n40C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 2.32162;
-      rise_capacitance : 2.31962;
-      fall_capacitance : 2.32162;
+      capacitance : 2.3217;
+      rise_capacitance : 2.3217;
+      fall_capacitance : 2.32142;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -374,60 +374,60 @@ library (on12_fs_n40C_0v50) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("270.268, 2162.14, 8648.57");
+          index_1 ("270.267, 2162.14, 8648.56");
           index_2 ("0.5, 3, 16");
           values ( \
-            "736.172, 1291.54, 4140.15", \
-            "1973.56, 2526.43, 5377.61", \
-            "5681.21, 6733, 9650.31" \
+            "736.044, 1291.57, 4139.57", \
+            "1972.48, 2525.15, 5376.16", \
+            "5678.55, 6732.25, 9650.02" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("270.268, 2162.14, 8648.57");
+          index_1 ("270.267, 2162.14, 8648.56");
           index_2 ("0.5, 3, 16");
           values ( \
-            "639.274, 1408.09, 5405.36", \
-            "670.656, 1408.2, 5405.4", \
-            "1927.54, 2158.01, 5405.42" \
+            "638.914, 1408.03, 5405.36", \
+            "673.603, 1408.41, 5405.37", \
+            "1927.03, 2156.2, 5405.73" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("270.268, 2162.14, 8648.57");
+          index_1 ("270.267, 2162.14, 8648.56");
           index_2 ("0.5, 3, 16");
           values ( \
-            "285.221, 366.366, 786.038", \
-            "1602.47, 1746.18, 2175.75", \
-            "5276.37, 5844.9, 6893.69" \
+            "284.815, 366.232, 786.089", \
+            "1605.34, 1749.29, 2176.88", \
+            "5280.78, 5851.49, 6898.71" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("270.268, 2162.14, 8648.57");
+          index_1 ("270.267, 2162.14, 8648.56");
           index_2 ("0.5, 3, 16");
           values ( \
-            "88.6226, 193.668, 743.21", \
-            "243.847, 281.302, 743.32", \
-            "994.562, 1077.52, 1200.46" \
+            "88.3197, 193.712, 743.119", \
+            "241.817, 278.879, 743.189", \
+            "988.614, 1075.22, 1196.48" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("270.268, 2162.14, 8648.57");
+          index_1 ("270.267, 2162.14, 8648.56");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.523399, 0.528229, 0.273928", \
-            "0.511813, 0.516617, 0.523951", \
-            "0.505268, 0.510022, 0.516316" \
+            "0.523344, 0.528854, 0.534067", \
+            "0.511442, 0.516542, 0.524051", \
+            "0.505757, 0.510597, 0.515945" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("270.268, 2162.14, 8648.57");
+          index_1 ("270.267, 2162.14, 8648.56");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0555464, -0.0524468, -0.0508171", \
-            "-0.0697252, -0.0635661, -0.0551244", \
-            "-0.0784954, -0.0731987, -0.0635382" \
+            "-0.0558033, -0.0528508, -0.0509601", \
+            "-0.0695756, -0.0634801, -0.0551874", \
+            "-0.0779344, -0.0727171, -0.0632076" \
           );
         }
       }
@@ -478,28 +478,28 @@ library (on12_fs_n40C_0v50) {
     }
     pin (A0) {
       direction : input;
-      /* rise_capacitance with A1&!S, fall_capacitance with !A1&!S */
-      capacitance : 5.58933;
-      rise_capacitance : 5.58928;
-      fall_capacitance : 5.58933;
+      /* rise_capacitance with A1&!S, fall_capacitance with A1&!S */
+      capacitance : 5.59192;
+      rise_capacitance : 5.58938;
+      fall_capacitance : 5.59192;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 5.75536;
-      rise_capacitance : 5.75522;
-      fall_capacitance : 5.75536;
+      capacitance : 5.7552;
+      rise_capacitance : 5.7552;
+      fall_capacitance : 5.75336;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 5.14916;
-      rise_capacitance : 5.14916;
-      fall_capacitance : 5.14792;
+      capacitance : 5.14738;
+      rise_capacitance : 5.14663;
+      fall_capacitance : 5.14738;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -535,18 +535,18 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2638.02, 2778.45, 3250.14", \
-            "3936.65, 4076.97, 4547.93", \
-            "8521.79, 8662.64, 9134.58" \
+            "2639.16, 2779.54, 3250.89", \
+            "3937.88, 4078.33, 4549.7", \
+            "8524.35, 8664.63, 9136.47" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "277.965, 366.001, 860.842", \
-            "277.789, 366.756, 860.747", \
-            "278.967, 369.711, 862.654" \
+            "273.325, 362.418, 860.18", \
+            "274.069, 362.909, 860.311", \
+            "275.305, 364.163, 860.515" \
           );
         }
       }
@@ -556,18 +556,18 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.175822, 0.181865, 0.190355", \
-            "0.156783, 0.162781, 0.170601", \
-            "0.14143, 0.146799, 0.154499" \
+            "0.17582, 0.18186, 0.190357", \
+            "0.156784, 0.162781, 0.170601", \
+            "0.141428, 0.146804, 0.154499" \
           );
         }
         fall_power (energy_template) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.42079, 1.42926, 1.43675", \
-            "1.40654, 1.41422, 1.42125", \
-            "1.39535, 1.4023, 1.41101" \
+            "1.42034, 1.42838, 1.43651", \
+            "1.40608, 1.41386, 1.42177", \
+            "1.39615, 1.40309, 1.41188" \
           );
         }
       }
@@ -597,18 +597,18 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2532.42, 2673.27, 3144.77", \
-            "3895.9, 4036.74, 4506.72", \
-            "8504.02, 8644.91, 9116.49" \
+            "2533.44, 2673.78, 3145.01", \
+            "3898.41, 4038.81, 4509.8", \
+            "8506.44, 8646.93, 9118.81" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "274.986, 366.485, 860.673", \
-            "275.888, 368.409, 860.254", \
-            "277.706, 368.533, 863.324" \
+            "273.322, 362.393, 860.196", \
+            "273.838, 363.223, 860.182", \
+            "275.003, 364.01, 860.288" \
           );
         }
       }
@@ -618,18 +618,18 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.311751, 0.317877, 0.326197", \
-            "0.295106, 0.30121, 0.30864", \
-            "0.279711, 0.284948, 0.292768" \
+            "0.311752, 0.317877, 0.326199", \
+            "0.295106, 0.30121, 0.308635", \
+            "0.27971, 0.284948, 0.292768" \
           );
         }
         fall_power (energy_template) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.28532, 1.29347, 1.30074", \
-            "1.26944, 1.27574, 1.28357", \
-            "1.25724, 1.26386, 1.27311" \
+            "1.2846, 1.29283, 1.30033", \
+            "1.26882, 1.2766, 1.2843", \
+            "1.25858, 1.26529, 1.27413" \
           );
         }
       }
@@ -638,60 +638,60 @@ library (on12_fs_n40C_0v50) {
         timing_sense : non_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("270.664, 2165.31, 8661.26");
+          index_1 ("270.664, 2165.31, 8661.25");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2322.12, 2879.13, 5732.95", \
+            "2322.12, 2879.12, 5732.95", \
             "3709.85, 4266.44, 7121.17", \
             "8040.55, 8596.87, 11450.6" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("270.664, 2165.31, 8661.26");
+          index_1 ("270.664, 2165.31, 8661.25");
           index_2 ("0.5, 3, 16");
           values ( \
             "648.027, 1415.87, 5413.3", \
             "648.61, 1416.01, 5413.19", \
-            "652.606, 1417.54, 5413.16" \
+            "652.607, 1417.54, 5413.16" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("270.664, 2165.31, 8661.26");
+          index_1 ("270.664, 2165.31, 8661.25");
           index_2 ("0.5, 3, 16");
           values ( \
-            "4339.53, 4480.38, 4951.88", \
-            "5567.49, 5708.95, 6180.05", \
-            "9856.82, 9997.58, 10469.4" \
+            "4340.34, 4480.75, 4952.06", \
+            "5570.11, 5710.59, 6181.84", \
+            "9858.15, 9998.58, 10469.9" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("270.664, 2165.31, 8661.26");
+          index_1 ("270.664, 2165.31, 8661.25");
           index_2 ("0.5, 3, 16");
           values ( \
-            "275.621, 366.657, 860.535", \
-            "276.594, 368.448, 860.601", \
-            "277.542, 366.929, 864.085" \
+            "274.027, 363.235, 860.261", \
+            "273.88, 363.331, 860.185", \
+            "273.991, 362.974, 860.362" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         rise_power (energy_template) {
-          index_1 ("270.664, 2165.31, 8661.26");
+          index_1 ("270.664, 2165.31, 8661.25");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.314612, 0.319963, 0.328115", \
-            "0.290584, 0.296623, 0.30556", \
-            "0.270075, 0.27599, 0.284071" \
+            "0.314418, 0.319963, 0.328108", \
+            "0.290586, 0.296623, 0.305555", \
+            "0.270075, 0.275925, 0.284071" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("270.664, 2165.31, 8661.26");
+          index_1 ("270.664, 2165.31, 8661.25");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.25961, 2.26773, 2.27506", \
-            "2.24099, 2.24744, 2.25587", \
-            "2.22806, 2.23611, 2.2437" \
+            "2.2592, 2.26747, 2.27509", \
+            "2.24039, 2.24835, 2.25605", \
+            "2.22871, 2.2367, 2.24423" \
           );
         }
       }

@@ -118,27 +118,27 @@ library (on12_sf_100C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with !A1&!S, fall_capacitance with !A1&!S */
-      capacitance : 9.85108;
-      rise_capacitance : 9.85108;
-      fall_capacitance : 5.9094;
+      capacitance : 9.83944;
+      rise_capacitance : 9.83944;
+      fall_capacitance : 5.92501;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 9.00314;
-      rise_capacitance : 8.60782;
-      fall_capacitance : 9.00314;
+      capacitance : 10.9005;
+      rise_capacitance : 8.06544;
+      fall_capacitance : 10.9005;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 9.42649;
-      rise_capacitance : 9.42649;
-      fall_capacitance : 9.24603;
+      capacitance : 9.42632;
+      rise_capacitance : 9.42632;
+      fall_capacitance : 9.2455;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -153,60 +153,60 @@ library (on12_sf_100C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("4.39826, 35.1861, 140.744");
+          index_1 ("4.39812, 35.1849, 140.74");
           index_2 ("0.5, 3, 16");
           values ( \
-            "77.9879, 87.7136, 135.985", \
-            "97.635, 107.368, 155.609", \
-            "165.206, 174.958, 223.206" \
+            "78.0784, 87.83, 136.124", \
+            "97.8398, 107.589, 155.877", \
+            "165.257, 174.989, 223.269" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("4.39826, 35.1861, 140.744");
+          index_1 ("4.39812, 35.1849, 140.74");
           index_2 ("0.5, 3, 16");
           values ( \
-            "12.7281, 24.1664, 87.9451", \
-            "12.7164, 24.128, 87.97", \
-            "12.7165, 24.2012, 87.9969" \
+            "12.5751, 24.0831, 87.9544", \
+            "12.5885, 24.0929, 87.9549", \
+            "12.6519, 24.1378, 87.9679" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("4.39826, 35.1861, 140.744");
+          index_1 ("4.39812, 35.1849, 140.74");
           index_2 ("0.5, 3, 16");
           values ( \
-            "530.675, 558.886, 621.216", \
-            "519.348, 547.506, 609.867", \
-            "493.338, 521.565, 583.979" \
+            "530.827, 558.976, 621.352", \
+            "519.442, 547.614, 609.961", \
+            "493.538, 521.676, 584.038" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("4.39826, 35.1861, 140.744");
+          index_1 ("4.39812, 35.1849, 140.74");
           index_2 ("0.5, 3, 16");
           values ( \
-            "60.9149, 71.001, 84.8215", \
-            "60.9677, 71.0077, 84.8013", \
-            "61.0667, 71.0596, 84.8684" \
+            "60.8393, 70.9464, 84.7842", \
+            "60.8498, 70.9507, 84.7862", \
+            "60.8662, 70.9921, 84.7705" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
         rise_power (energy_template) {
-          index_1 ("4.39826, 35.1861, 140.744");
+          index_1 ("4.39812, 35.1849, 140.74");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0498329, -0.0315193, -0.00984917", \
-            "-0.0417227, -0.0339497, -0.0106715", \
-            "-0.0654119, -0.0508232, -0.0329895" \
+            "-0.0474254, -0.0363138, -0.0119", \
+            "-0.0461842, -0.0356573, -0.0124146", \
+            "-0.0605468, -0.050987, -0.0286669" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("4.39826, 35.1861, 140.744");
+          index_1 ("4.39812, 35.1849, 140.74");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.88662, 2.85163, 2.78788", \
-            "2.9453, 2.90788, 2.8444", \
-            "3.10795, 3.07263, 3.00868" \
+            "2.89027, 2.85386, 2.79028", \
+            "2.94458, 2.90843, 2.84469", \
+            "3.10839, 3.07208, 3.00818" \
           );
         }
       }
@@ -215,60 +215,60 @@ library (on12_sf_100C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("8.53295, 68.2636, 273.054");
+          index_1 ("8.4997, 67.9976, 271.99");
           index_2 ("0.5, 3, 16");
           values ( \
-            "167.663, 181.754, 232.771", \
-            "160.066, 174.018, 224.849", \
-            "150.922, 165.509, 216.651" \
+            "168.046, 181.97, 232.849", \
+            "160.167, 174.09, 224.908", \
+            "151.174, 165.59, 216.631" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("8.53295, 68.2636, 273.054");
+          index_1 ("8.4997, 67.9976, 271.99");
           index_2 ("0.5, 3, 16");
           values ( \
-            "25.0319, 33.8516, 91.3678", \
-            "25.2908, 34.0123, 91.3724", \
-            "27.5777, 35.7522, 91.6675" \
+            "24.8571, 33.6606, 91.3217", \
+            "24.9733, 33.702, 91.3285", \
+            "26.3666, 34.8739, 91.5239" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("8.53295, 68.2636, 273.054");
+          index_1 ("8.4997, 67.9976, 271.99");
           index_2 ("0.5, 3, 16");
           values ( \
-            "421.729, 466.202, 588.072", \
-            "434.212, 478.412, 596.817", \
-            "544.366, 588.658, 706.65" \
+            "406.816, 457.226, 575.335", \
+            "408.492, 452.56, 570.256", \
+            "521.617, 565.508, 682.756" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("8.53295, 68.2636, 273.054");
+          index_1 ("8.4997, 67.9976, 271.99");
           index_2 ("0.5, 3, 16");
           values ( \
-            "94.1407, 120.495, 170.651", \
-            "93.4871, 119.663, 169.782", \
-            "93.0676, 119.052, 169.275" \
+            "93.5457, 120, 170.062", \
+            "92.4381, 118.427, 168.632", \
+            "92.1648, 117.979, 168.213" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
         rise_power (energy_template) {
-          index_1 ("8.53295, 68.2636, 273.054");
+          index_1 ("8.4997, 67.9976, 271.99");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.57753, 0.576923, 0.575519", \
-            "0.565581, 0.563278, 0.561803", \
-            "0.540194, 0.546696, 0.533588" \
+            "0.606337, 0.601077, 0.603345", \
+            "0.58492, 0.582945, 0.58619", \
+            "0.555596, 0.551665, 0.551241" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("8.53295, 68.2636, 273.054");
+          index_1 ("8.4997, 67.9976, 271.99");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.11564, 2.05781, 1.94581", \
-            "2.11712, 2.0651, 1.95674", \
-            "2.14253, 2.08755, 1.97564" \
+            "2.26531, 2.21948, 2.10599", \
+            "2.23533, 2.17898, 2.06933", \
+            "2.2468, 2.19126, 2.08229" \
           );
         }
       }
@@ -282,7 +282,7 @@ library (on12_sf_100C_0v50) {
           values ( \
             "176.29, 190.182, 241.019", \
             "207.519, 221.457, 272.285", \
-            "321.832, 335.967, 386.805" \
+            "321.933, 335.991, 386.797" \
           );
         }
         rise_transition (delay_template) {
@@ -291,25 +291,25 @@ library (on12_sf_100C_0v50) {
           values ( \
             "24.84, 33.6221, 91.3172", \
             "24.9386, 33.7584, 91.3291", \
-            "25.9051, 34.1434, 91.3564" \
+            "25.3686, 34.0335, 91.3043" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("8.40325, 67.226, 268.904");
           index_2 ("0.5, 3, 16");
           values ( \
-            "377.829, 405.99, 510.838", \
-            "426.59, 454.69, 516.835", \
-            "581.435, 609.696, 671.976" \
+            "518.174, 545.863, 608.221", \
+            "548.869, 577.039, 639.375", \
+            "659.893, 688.057, 750.404" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("8.40325, 67.226, 268.904");
           index_2 ("0.5, 3, 16");
           values ( \
-            "59.8836, 69.9136, 167.475", \
-            "60.4737, 70.5505, 84.3908", \
-            "60.9693, 70.9305, 84.7618" \
+            "60.8389, 70.9793, 84.7613", \
+            "60.8423, 70.9622, 84.7821", \
+            "60.8233, 70.9403, 84.7813" \
           );
         }
       }
@@ -319,18 +319,18 @@ library (on12_sf_100C_0v50) {
           index_1 ("8.40325, 67.226, 268.904");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.141579, 0.139061, 0.141255", \
-            "0.0744063, 0.0720945, 0.0739187", \
-            "0.0480923, 0.0404025, 0.0443417" \
+            "0.141593, 0.139102, 0.141514", \
+            "0.0744115, 0.0721458, 0.0741708", \
+            "0.0474185, 0.0455683, 0.0444922" \
           );
         }
         fall_power (energy_template) {
           index_1 ("8.40325, 67.226, 268.904");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.57687, 2.53942, 1.60465", \
-            "2.80803, 2.77312, 2.71049", \
-            "3.35294, 3.31673, 3.25694" \
+            "3.31997, 3.28459, 3.22351", \
+            "3.39079, 3.35561, 3.29449", \
+            "3.62357, 3.58845, 3.52713" \
           );
         }
       }
@@ -357,9 +357,9 @@ library (on12_sf_100C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 2.64226;
-      rise_capacitance : 2.64226;
-      fall_capacitance : 2.63356;
+      capacitance : 2.63791;
+      rise_capacitance : 2.63738;
+      fall_capacitance : 2.63791;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -374,60 +374,60 @@ library (on12_sf_100C_0v50) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("4.3776, 35.0208, 140.083");
+          index_1 ("4.37761, 35.0209, 140.084");
           index_2 ("0.5, 3, 16");
           values ( \
-            "12.7164, 22.2585, 70.5294", \
-            "30.4352, 39.6869, 87.7101", \
-            "77.4345, 97.6829, 149.392" \
+            "12.7172, 22.2597, 70.5285", \
+            "30.4355, 39.6834, 87.7098", \
+            "77.4278, 97.6819, 149.397" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("4.3776, 35.0208, 140.083");
+          index_1 ("4.37761, 35.0209, 140.084");
           index_2 ("0.5, 3, 16");
           values ( \
-            "10.8261, 23.1994, 87.5524", \
-            "12.5053, 23.2244, 87.5538", \
-            "36.8022, 43.7181, 88.727" \
+            "10.8329, 23.2014, 87.5529", \
+            "12.5042, 23.239, 87.5529", \
+            "36.807, 43.7225, 88.7554" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("4.3776, 35.0208, 140.083");
+          index_1 ("4.37761, 35.0209, 140.084");
           index_2 ("0.5, 3, 16");
           values ( \
-            "3.2745, 3.83643, 6.34793", \
-            "12.7357, 16.609, 24.3277", \
-            "21.3617, 35.2322, 63.3138" \
+            "3.27673, 3.83878, 6.34823", \
+            "12.7896, 16.7031, 24.4105", \
+            "21.419, 35.289, 63.3709" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("4.3776, 35.0208, 140.083");
+          index_1 ("4.37761, 35.0209, 140.084");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.883481, 1.2917, 4.42345", \
-            "6.80846, 7.51731, 9.02043", \
-            "24.922, 28.2909, 32.52" \
+            "0.870956, 1.28071, 4.36871", \
+            "6.71984, 7.48697, 8.90096", \
+            "24.8342, 28.2135, 32.3905" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("4.3776, 35.0208, 140.083");
+          index_1 ("4.37761, 35.0209, 140.084");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.527014, 0.542684, 0.564434", \
-            "0.51534, 0.519997, 0.533693", \
-            "0.56418, 0.554247, 0.540571" \
+            "0.528172, 0.54185, 0.564226", \
+            "0.515338, 0.520097, 0.533808", \
+            "0.564458, 0.554213, 0.540785" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("4.3776, 35.0208, 140.083");
+          index_1 ("4.37761, 35.0209, 140.084");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0172123, -0.0103892, -0.00561338", \
-            "-0.0362107, -0.0284556, -0.0146016", \
-            "0.0022059, -0.00657663, -0.0136491" \
+            "-0.0169648, -0.00912911, -0.00589801", \
+            "-0.035521, -0.0280072, -0.0140686", \
+            "0.00201604, -0.00659937, -0.0135455" \
           );
         }
       }
@@ -479,27 +479,27 @@ library (on12_sf_100C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with A1&!S, fall_capacitance with A1&!S */
-      capacitance : 6.23633;
-      rise_capacitance : 6.23252;
-      fall_capacitance : 6.23633;
+      capacitance : 6.23872;
+      rise_capacitance : 6.23872;
+      fall_capacitance : 6.23197;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 6.40696;
-      rise_capacitance : 6.40696;
-      fall_capacitance : 6.40236;
+      capacitance : 6.4069;
+      rise_capacitance : 6.4069;
+      fall_capacitance : 6.39313;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 5.69978;
-      rise_capacitance : 5.6971;
-      fall_capacitance : 5.69978;
+      capacitance : 5.70954;
+      rise_capacitance : 5.70954;
+      fall_capacitance : 5.708;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -535,18 +535,18 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.38503, 35.0802, 140.321");
           index_2 ("0.5, 3, 16");
           values ( \
-            "34.399, 37.0383, 42.8026", \
-            "52.183, 54.8373, 60.5551", \
-            "113.276, 116.518, 122.763" \
+            "34.4288, 37.071, 42.8087", \
+            "52.2269, 54.8568, 60.595", \
+            "113.356, 116.555, 122.791" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("4.38503, 35.0802, 140.321");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5.13875, 5.93327, 8.31273", \
-            "5.15431, 5.963, 8.31232", \
-            "6.86433, 7.17795, 8.70509" \
+            "5.06557, 5.87128, 8.21074", \
+            "5.07106, 5.88301, 8.21644", \
+            "6.75668, 7.14246, 8.63979" \
           );
         }
       }
@@ -556,18 +556,18 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.38503, 35.0802, 140.321");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.109159, 0.117981, 0.135359", \
-            "0.0962933, 0.104577, 0.121301", \
-            "0.154322, 0.156326, 0.1633" \
+            "0.109162, 0.118026, 0.136222", \
+            "0.0963075, 0.104633, 0.12155", \
+            "0.154329, 0.156372, 0.163545" \
           );
         }
         fall_power (energy_template) {
           index_1 ("4.38503, 35.0802, 140.321");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.64964, 1.66221, 1.67828", \
-            "1.62179, 1.63395, 1.64821", \
-            "1.61578, 1.62162, 1.6358" \
+            "1.65029, 1.66322, 1.67793", \
+            "1.62203, 1.63383, 1.64824", \
+            "1.61618, 1.62206, 1.6361" \
           );
         }
       }
@@ -597,18 +597,18 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.3851, 35.0808, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "33.5204, 36.1689, 41.9269", \
-            "51.8969, 54.5161, 60.2659", \
-            "113.126, 116.337, 122.613" \
+            "33.5592, 36.1991, 41.9348", \
+            "51.9356, 54.5664, 60.3046", \
+            "113.21, 116.417, 122.666" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("4.3851, 35.0808, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5.14322, 5.94483, 8.30061", \
-            "5.16009, 5.98781, 8.31446", \
-            "6.88974, 7.28845, 8.71432" \
+            "5.06797, 5.87106, 8.20958", \
+            "5.07165, 5.88346, 8.21316", \
+            "6.77768, 7.16148, 8.64765" \
           );
         }
       }
@@ -618,18 +618,18 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.3851, 35.0808, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.304776, 0.313767, 0.330555", \
-            "0.295986, 0.30466, 0.320669", \
-            "0.354653, 0.35744, 0.3635" \
+            "0.304794, 0.313823, 0.331544", \
+            "0.295999, 0.304701, 0.320918", \
+            "0.35466, 0.357486, 0.363745" \
           );
         }
         fall_power (energy_template) {
           index_1 ("4.3851, 35.0808, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.45552, 1.46821, 1.48429", \
-            "1.42456, 1.43493, 1.45079", \
-            "1.41701, 1.42255, 1.4369" \
+            "1.45579, 1.46871, 1.48333", \
+            "1.42425, 1.43582, 1.45035", \
+            "1.41742, 1.42317, 1.43712" \
           );
         }
       }
@@ -641,36 +641,36 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.38509, 35.0807, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "91.3252, 100.781, 148.908", \
-            "108.343, 117.798, 165.918", \
-            "169.89, 179.355, 227.452" \
+            "91.3259, 100.781, 148.907", \
+            "108.345, 117.8, 165.917", \
+            "169.886, 179.353, 227.453" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("4.38509, 35.0807, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "11.5381, 23.6096, 87.7019", \
-            "11.5382, 23.6125, 87.7017", \
-            "11.5837, 23.6211, 87.7029" \
+            "11.539, 23.6104, 87.7024", \
+            "11.5513, 23.6121, 87.7015", \
+            "11.6005, 23.6378, 87.706" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("4.38509, 35.0807, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "60.0147, 62.6614, 68.4106", \
-            "77.4022, 80.0486, 85.7982", \
-            "137.855, 140.518, 146.257" \
+            "60.0996, 62.7356, 68.4709", \
+            "77.4899, 80.1257, 85.8611", \
+            "137.952, 140.585, 146.32" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("4.38509, 35.0807, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5.14222, 5.95363, 8.31834", \
-            "5.11914, 5.97389, 8.3159", \
-            "5.10535, 5.97301, 8.38987" \
+            "5.06901, 5.87619, 8.21129", \
+            "5.06907, 5.87596, 8.21243", \
+            "5.06716, 5.87873, 8.21434" \
           );
         }
       }
@@ -680,18 +680,18 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.38509, 35.0807, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.32123, 1.33188, 1.33991", \
-            "1.29421, 1.30309, 1.3206", \
-            "1.32895, 1.33809, 1.35629" \
+            "1.32258, 1.33137, 1.35119", \
+            "1.29406, 1.30286, 1.32072", \
+            "1.32982, 1.33911, 1.35644" \
           );
         }
         fall_power (energy_template) {
           index_1 ("4.38509, 35.0807, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.45538, 2.469, 2.4843", \
-            "2.42687, 2.43964, 2.45443", \
-            "2.45918, 2.47133, 2.48566" \
+            "2.45576, 2.46929, 2.48287", \
+            "2.42824, 2.44063, 2.45505", \
+            "2.45968, 2.47199, 2.4862" \
           );
         }
       }

@@ -118,27 +118,27 @@ library (on12_sf_n40C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with !A1&!S, fall_capacitance with !A1&!S */
-      capacitance : 8.4218;
-      rise_capacitance : 8.4218;
-      fall_capacitance : 5.79338;
+      capacitance : 8.92735;
+      rise_capacitance : 8.92735;
+      fall_capacitance : 5.80206;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
-      /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 7.59049;
-      rise_capacitance : 7.58148;
-      fall_capacitance : 7.59049;
+      /* rise_capacitance with !A0&S, fall_capacitance with !A0&S */
+      capacitance : 9.6459;
+      rise_capacitance : 7.14746;
+      fall_capacitance : 9.6459;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 8.49815;
-      rise_capacitance : 8.49815;
-      fall_capacitance : 8.24279;
+      capacitance : 8.49674;
+      rise_capacitance : 8.49674;
+      fall_capacitance : 8.26666;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -153,60 +153,60 @@ library (on12_sf_n40C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("1.28909e+06, 1.03128e+07, 4.1251e+07");
+          index_1 ("1.29016e+06, 1.03213e+07, 4.12851e+07");
           index_2 ("0.5, 3, 16");
           values ( \
-            "906687, 912263, 1.06162e+06", \
-            "5.11761e+06, 5.12246e+06, 5.25924e+06", \
-            "1.52538e+07, 1.5258e+07, 1.53424e+07" \
+            "921987, 940491, 1.03546e+06", \
+            "5.07793e+06, 5.10386e+06, 5.20167e+06", \
+            "1.51877e+07, 1.526e+07, 1.54217e+07" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("1.28909e+06, 1.03128e+07, 4.1251e+07");
+          index_1 ("1.29016e+06, 1.03213e+07, 4.12851e+07");
           index_2 ("0.5, 3, 16");
           values ( \
-            "209237, 215928, 310580", \
-            "205805, 211399, 360460", \
-            "443552, 448466, 549654" \
+            "23777.1, 50001.5, 188376", \
+            "53189.2, 69325.3, 194028", \
+            "162154, 187353, 271990" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("1.28909e+06, 1.03128e+07, 4.1251e+07");
+          index_1 ("1.29016e+06, 1.03213e+07, 4.12851e+07");
           index_2 ("0.5, 3, 16");
           values ( \
-            "3.49209e+08, 3.50458e+08, 3.56286e+08", \
-            "3.50394e+08, 3.51612e+08, 3.57515e+08", \
-            "3.5623e+08, 3.57559e+08, 3.63384e+08" \
+            "3.49568e+08, 3.50787e+08, 3.56664e+08", \
+            "3.50718e+08, 3.5197e+08, 3.5781e+08", \
+            "3.56272e+08, 3.57567e+08, 3.63408e+08" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("1.28909e+06, 1.03128e+07, 4.1251e+07");
+          index_1 ("1.29016e+06, 1.03213e+07, 4.12851e+07");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.36432e+07, 2.37775e+07, 2.58003e+07", \
-            "2.36015e+07, 2.37241e+07, 2.58123e+07", \
-            "2.37249e+07, 2.37667e+07, 2.58248e+07" \
+            "2.3588e+07, 2.3688e+07, 2.5683e+07", \
+            "2.35856e+07, 2.3691e+07, 2.56896e+07", \
+            "2.3571e+07, 2.36865e+07, 2.56951e+07" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
         rise_power (energy_template) {
-          index_1 ("1.28909e+06, 1.03128e+07, 4.1251e+07");
+          index_1 ("1.29016e+06, 1.03213e+07, 4.12851e+07");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.1275, 0.132402, 0.123135", \
-            "0.24631, 0.129076, 0.117865", \
-            "0.717451, 0.714671, 0.697519" \
+            "-0.0545614, -0.0688409, -0.0455507", \
+            "0.0373499, 0.0401346, 0.040078", \
+            "0.644096, 0.635955, 0.624178" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("1.28909e+06, 1.03128e+07, 4.1251e+07");
+          index_1 ("1.29016e+06, 1.03213e+07, 4.12851e+07");
           index_2 ("0.5, 3, 16");
           values ( \
-            "287.604, 287.308, 285.844", \
-            "295.422, 295.136, 293.683", \
-            "320.837, 320.539, 319.096" \
+            "287.576, 287.255, 285.821", \
+            "295.363, 295.047, 293.605", \
+            "320.824, 320.517, 319.084" \
           );
         }
       }
@@ -215,60 +215,60 @@ library (on12_sf_n40C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("24588.3, 196706, 786824");
+          index_1 ("24945.3, 199562, 798250");
           index_2 ("0.5, 3, 16");
           values ( \
-            "55945.9, 74440.5, 169553", \
-            "50581.3, 68841.2, 163615", \
-            "-12303.4, 5336.77, 100106" \
+            "56033.1, 74461.1, 169599", \
+            "49514.2, 67901.5, 162967", \
+            "-14692.7, 3646.65, 98538" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("24588.3, 196706, 786824");
+          index_1 ("24945.3, 199562, 798250");
           index_2 ("0.5, 3, 16");
           values ( \
-            "23734.1, 49884, 188504", \
-            "23787.8, 50107, 188560", \
-            "29658.4, 52185.2, 189096" \
+            "23409.3, 49929.9, 188541", \
+            "23721.2, 50029.8, 188558", \
+            "26729, 51245.9, 189101" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("24588.3, 196706, 786824");
+          index_1 ("24945.3, 199562, 798250");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.32145e+06, 1.34509e+06, 1.77129e+06", \
-            "1.27039e+06, 1.41626e+06, 1.73086e+06", \
-            "1.82484e+06, 1.97206e+06, 2.28928e+06" \
+            "1.66159e+06, 1.81112e+06, 2.13367e+06", \
+            "1.40389e+06, 1.55037e+06, 1.8679e+06", \
+            "1.85837e+06, 2.00579e+06, 2.32344e+06" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("24588.3, 196706, 786824");
+          index_1 ("24945.3, 199562, 798250");
           index_2 ("0.5, 3, 16");
           values ( \
-            "372829, 421473, 492111", \
-            "367123, 419860, 487217", \
-            "372112, 424580, 491668" \
+            "379952, 433046, 500153", \
+            "372014, 424652, 491772", \
+            "372830, 425373, 492403" \
           );
         }
       }
       internal_power () {
         related_pin : "A1";
         rise_power (energy_template) {
-          index_1 ("24588.3, 196706, 786824");
+          index_1 ("24945.3, 199562, 798250");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.317714, 0.325588, 0.329462", \
-            "0.31138, 0.307703, 0.322823", \
-            "0.31716, 0.314822, 0.328167" \
+            "0.356699, 0.360759, 0.366869", \
+            "0.344157, 0.347173, 0.353953", \
+            "0.334907, 0.347386, 0.350631" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("24588.3, 196706, 786824");
+          index_1 ("24945.3, 199562, 798250");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.41972, 1.34988, 1.29465", \
-            "1.43381, 1.38013, 1.31543", \
-            "1.53988, 1.49361, 1.42287" \
+            "1.85593, 1.77186, 1.7139", \
+            "1.76553, 1.71317, 1.4631", \
+            "1.86607, 1.81705, 1.74581" \
           );
         }
       }
@@ -277,60 +277,60 @@ library (on12_sf_n40C_0v50) {
         timing_sense : non_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("1.28701e+06, 1.02961e+07, 4.11844e+07");
+          index_1 ("1.28961e+06, 1.03169e+07, 4.12674e+07");
           index_2 ("0.5, 3, 16");
           values ( \
-            "824187, 842428, 937146", \
-            "4.5686e+06, 4.59519e+06, 4.69321e+06", \
-            "1.59301e+07, 1.61006e+07, 1.62115e+07" \
+            "825983, 844471, 939448", \
+            "4.58417e+06, 4.6059e+06, 4.70164e+06", \
+            "1.61154e+07, 1.61535e+07, 1.62637e+07" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("1.28701e+06, 1.02961e+07, 4.11844e+07");
+          index_1 ("1.28961e+06, 1.03169e+07, 4.12674e+07");
           index_2 ("0.5, 3, 16");
           values ( \
-            "26764.1, 51147.7, 188597", \
-            "59656.3, 80940.7, 193733", \
-            "321768, 294554, 303066" \
+            "23833, 50137, 188416", \
+            "39833.7, 59616.8, 191115", \
+            "83214.6, 99634.8, 209266" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("1.28701e+06, 1.02961e+07, 4.11844e+07");
+          index_1 ("1.28961e+06, 1.03169e+07, 4.12674e+07");
           index_2 ("0.5, 3, 16");
           values ( \
-            "3.50368e+08, 3.51604e+08, 3.57473e+08", \
-            "3.56639e+08, 3.57868e+08, 3.63785e+08", \
-            "3.78957e+08, 3.8021e+08, 3.86025e+08" \
+            "3.50374e+08, 3.51607e+08, 3.57453e+08", \
+            "3.56784e+08, 3.5807e+08, 3.63907e+08", \
+            "3.79108e+08, 3.80357e+08, 3.86203e+08" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("1.28701e+06, 1.02961e+07, 4.11844e+07");
+          index_1 ("1.28961e+06, 1.03169e+07, 4.12674e+07");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.36879e+07, 2.37341e+07, 2.58263e+07", \
-            "2.36161e+07, 2.37719e+07, 2.58149e+07", \
-            "2.37332e+07, 2.37351e+07, 2.58397e+07" \
+            "2.35534e+07, 2.36628e+07, 2.56791e+07", \
+            "2.35579e+07, 2.36778e+07, 2.57082e+07", \
+            "2.35567e+07, 2.36769e+07, 2.56982e+07" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         rise_power (energy_template) {
-          index_1 ("1.28701e+06, 1.02961e+07, 4.11844e+07");
+          index_1 ("1.28961e+06, 1.03169e+07, 4.12674e+07");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.7577, 0.796897, 0.761935", \
-            "0.780582, 0.771985, 0.791185", \
-            "1.55735, 1.07652, 0.999754" \
+            "0.709512, 0.710134, 0.718527", \
+            "0.785707, 0.786045, 0.787832", \
+            "1.09364, 1.09233, 1.08817" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("1.28701e+06, 1.02961e+07, 4.11844e+07");
+          index_1 ("1.28961e+06, 1.03169e+07, 4.12674e+07");
           index_2 ("0.5, 3, 16");
           values ( \
-            "287.87, 287.539, 286.113", \
-            "293.57, 293.256, 291.83", \
-            "312.777, 312.48, 311.02" \
+            "287.703, 287.376, 285.938", \
+            "293.479, 293.167, 291.738", \
+            "312.747, 312.429, 310.988" \
           );
         }
       }
@@ -357,9 +357,9 @@ library (on12_sf_n40C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 2.44812;
-      rise_capacitance : 2.44739;
-      fall_capacitance : 2.44812;
+      capacitance : 2.448;
+      rise_capacitance : 2.448;
+      fall_capacitance : 2.4471;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -374,60 +374,60 @@ library (on12_sf_n40C_0v50) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("9415.32, 75322.6, 301290");
+          index_1 ("9415.41, 75323.2, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "23697.7, 42165.8, 137397", \
-            "69996.3, 88321.3, 183433", \
-            "221700, 248271, 342947" \
+            "23711.5, 42165.3, 137398", \
+            "69976.5, 88304.3, 183407", \
+            "221646, 248262, 342922" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("9415.32, 75322.6, 301290");
+          index_1 ("9415.41, 75323.2, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "22778.7, 49476.8, 188306", \
-            "23405.2, 49475.9, 188304", \
-            "52867.7, 63479.2, 188295" \
+            "22745.8, 49472.2, 188306", \
+            "23539.9, 49477.9, 188305", \
+            "52975.9, 63556.7, 188301" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("9415.32, 75322.6, 301290");
+          index_1 ("9415.41, 75323.2, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1793.52, 2396.01, 3518.88", \
-            "-37.1262, 4835.73, 13603.8", \
-            "-37012.9, -17629.1, 17026.8" \
+            "1808.41, 2408.61, 3535.46", \
+            "117.938, 4966.85, 13714.1", \
+            "-36778.1, -17472, 17270.4" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("9415.32, 75322.6, 301290");
+          index_1 ("9415.41, 75323.2, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1080.38, 1187.77, 1308.18", \
-            "8914.44, 9464.35, 9993.98", \
-            "35857.4, 37797.6, 39370.5" \
+            "1061.63, 1169.13, 1295.1", \
+            "8824.69, 9328.79, 9910.24", \
+            "35769, 37542.8, 39212.8" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("9415.32, 75322.6, 301290");
+          index_1 ("9415.41, 75323.2, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.473034, 0.477586, 0.220562", \
-            "0.465883, 0.468389, 0.472665", \
-            "0.473053, 0.471604, 0.470803" \
+            "0.47304, 0.477763, 0.485328", \
+            "0.466209, 0.469131, 0.474781", \
+            "0.472519, 0.470651, 0.470274" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("9415.32, 75322.6, 301290");
+          index_1 ("9415.41, 75323.2, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0302494, -0.0288541, -0.0280174", \
-            "-0.0364809, -0.0339276, -0.0304107", \
-            "-0.0348413, -0.0343041, -0.0328544" \
+            "-0.0300722, -0.028793, -0.0279971", \
+            "-0.0363945, -0.0333705, -0.029775", \
+            "-0.0345884, -0.0346951, -0.0324018" \
           );
         }
       }
@@ -478,28 +478,28 @@ library (on12_sf_n40C_0v50) {
     }
     pin (A0) {
       direction : input;
-      /* rise_capacitance with A1&!S, fall_capacitance with !A1&!S */
-      capacitance : 5.72859;
-      rise_capacitance : 5.72718;
-      fall_capacitance : 5.72859;
+      /* rise_capacitance with A1&!S, fall_capacitance with A1&!S */
+      capacitance : 5.72781;
+      rise_capacitance : 5.72781;
+      fall_capacitance : 5.7158;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 5.89702;
+      capacitance : 5.89382;
       rise_capacitance : 5.89382;
-      fall_capacitance : 5.89702;
+      fall_capacitance : 5.89126;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 5.37853;
-      rise_capacitance : 5.37853;
-      fall_capacitance : 5.37175;
+      capacitance : 5.3735;
+      rise_capacitance : 5.37258;
+      fall_capacitance : 5.3735;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -535,18 +535,18 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.31, 75322.5, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "41633.2, 44322.4, 49340.7", \
-            "87081.8, 89772.8, 94889.1", \
-            "245551, 248868, 254597" \
+            "41677, 44346.4, 49411.3", \
+            "87241.1, 89910.3, 94983.3", \
+            "245682, 249020, 254673" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("9415.31, 75322.5, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "6559.02, 7154.7, 8031.11", \
-            "6566.4, 7135.59, 8053.73", \
-            "8760.28, 8776.22, 8645.21" \
+            "6457.48, 7032.08, 7908.99", \
+            "6482.15, 7054.79, 7910.44", \
+            "8706.96, 8640.61, 8514.85" \
           );
         }
       }
@@ -556,18 +556,18 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.31, 75322.5, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.110158, 0.115182, 0.123276", \
-            "0.0983708, 0.103138, 0.110578", \
-            "0.0889486, 0.0936326, 0.100612" \
+            "0.110159, 0.115199, 0.123349", \
+            "0.0983729, 0.103151, 0.110645", \
+            "0.0889512, 0.0936452, 0.100679" \
           );
         }
         fall_power (energy_template) {
           index_1 ("9415.31, 75322.5, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.48389, 1.48788, 1.48947", \
-            "1.45843, 1.46194, 1.46513", \
-            "1.44982, 1.45229, 1.45651" \
+            "1.48244, 1.48651, 1.48821", \
+            "1.45981, 1.46324, 1.46664", \
+            "1.45092, 1.45356, 1.45773" \
           );
         }
       }
@@ -597,18 +597,18 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.42, 75323.3, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "41557.2, 44248.7, 49328.4", \
-            "87080.3, 89693.6, 94780.9", \
-            "245385, 248857, 254528" \
+            "41654.6, 44325.9, 49389.6", \
+            "87134.3, 89805.5, 94879.4", \
+            "245582, 248924, 254587" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("9415.42, 75323.3, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "6504.97, 7131.4, 7998.24", \
-            "6580.31, 7168.02, 8009.26", \
-            "8857.46, 8743.44, 8621.04" \
+            "6457.52, 7031.48, 7908.58", \
+            "6481.3, 7054.07, 7910.19", \
+            "8725.83, 8655.46, 8523.95" \
           );
         }
       }
@@ -618,18 +618,18 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.42, 75323.3, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.271301, 0.2764, 0.28417", \
-            "0.260408, 0.26495, 0.27255", \
-            "0.25141, 0.256146, 0.262881" \
+            "0.271303, 0.276413, 0.284238", \
+            "0.26041, 0.264963, 0.272617", \
+            "0.251412, 0.256159, 0.262948" \
           );
         }
         fall_power (energy_template) {
           index_1 ("9415.42, 75323.3, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.32258, 1.32826, 1.32625", \
-            "1.29611, 1.29907, 1.30251", \
-            "1.28679, 1.28922, 1.29343" \
+            "1.32217, 1.32603, 1.32775", \
+            "1.29646, 1.2995, 1.30285", \
+            "1.28789, 1.29038, 1.29456" \
           );
         }
       }
@@ -641,36 +641,36 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.42, 75323.4, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "98017.3, 116449, 211609", \
-            "143918, 162344, 257504", \
-            "304048, 322502, 417598" \
+            "98021.5, 116446, 211607", \
+            "143926, 162345, 257501", \
+            "304048, 322500, 417603" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("9415.42, 75323.4, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "22939.4, 49524.3, 188304", \
-            "22929.3, 49533.5, 188308", \
-            "23088.5, 49498.6, 188297" \
+            "22942.5, 49520.5, 188306", \
+            "22914.5, 49532.7, 188304", \
+            "23088.3, 49504.8, 188312" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("9415.42, 75323.4, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "75547.6, 78261.2, 83347.4", \
-            "121657, 124321, 129384", \
-            "280604, 283371, 288423" \
+            "75695, 78361.2, 83426.2", \
+            "121743, 124410, 129475", \
+            "280792, 283458, 288522" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("9415.42, 75323.4, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "6544.98, 7145.75, 8018.75", \
-            "6554.28, 7139.07, 8019.29", \
-            "6544.37, 7138.25, 8004.56" \
+            "6458.99, 7037.03, 7910.84", \
+            "6458.65, 7036.42, 7910.82", \
+            "6459.24, 7037.54, 7909.77" \
           );
         }
       }
@@ -680,18 +680,18 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.42, 75323.4, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.22207, 1.22694, 1.23493", \
-            "1.20718, 1.21188, 1.2196", \
-            "1.20406, 1.20857, 1.21684" \
+            "1.22194, 1.22715, 1.23507", \
+            "1.20657, 1.21175, 1.21957", \
+            "1.20411, 1.20867, 1.21705" \
           );
         }
         fall_power (energy_template) {
           index_1 ("9415.42, 75323.4, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.22725, 2.23101, 2.23228", \
-            "2.21412, 2.21759, 2.21899", \
-            "2.21244, 2.21634, 2.2178" \
+            "2.22775, 2.23159, 2.23281", \
+            "2.21434, 2.21796, 2.21944", \
+            "2.21355, 2.21735, 2.21863" \
           );
         }
       }

@@ -117,28 +117,28 @@ library (on12_ss_n40C_0v50) {
     }
     pin (A0) {
       direction : input;
-      /* rise_capacitance with !A1&!S, fall_capacitance with A1&!S */
-      capacitance : 8.86845;
-      rise_capacitance : 8.86845;
-      fall_capacitance : 4.87475;
+      /* rise_capacitance with !A1&!S, fall_capacitance with !A1&!S */
+      capacitance : 8.85605;
+      rise_capacitance : 8.85605;
+      fall_capacitance : 4.87204;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 6.73931;
-      rise_capacitance : 6.21117;
-      fall_capacitance : 6.73931;
+      capacitance : 9.56536;
+      rise_capacitance : 6.22789;
+      fall_capacitance : 9.56536;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 7.77587;
-      rise_capacitance : 7.77587;
-      fall_capacitance : 7.73033;
+      capacitance : 7.77213;
+      rise_capacitance : 7.77213;
+      fall_capacitance : 7.73575;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -153,72 +153,72 @@ library (on12_ss_n40C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("40723.4, 122170, 325787, 651575, 1.30315e+06");
+          index_1 ("40732.5, 122198, 325860, 651720, 1.30344e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "62658.1, 64835.4, 70437.3, 82910.8, 110745", \
-            "119218, 121408, 127022, 139427, 167415", \
-            "257812, 260082, 267288, 279454, 307076", \
-            "463093, 465708, 473736, 486514, 513644", \
-            "805961, 809672, 819279, 831173, 858131" \
+            "64020.3, 66216, 71834.6, 84238.5, 112037", \
+            "121760, 123968, 129579, 141980, 169773", \
+            "262526, 264739, 270296, 282674, 310461", \
+            "460951, 463148, 468758, 481136, 508921", \
+            "807492, 809902, 815669, 828078, 855827" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("40723.4, 122170, 325787, 651575, 1.30315e+06");
+          index_1 ("40732.5, 122198, 325860, 651720, 1.30344e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "9413.13, 12483.9, 20939.5, 38757.8, 75480.8", \
-            "9464.98, 12425.1, 20738.1, 39568.2, 75688.1", \
-            "28951.4, 26918.3, 28233.3, 39983.8, 75968.8", \
-            "20027.8, 22898.4, 29012.6, 41736.4, 75342.8", \
-            "23403, 29675.8, 32163.9, 43110.5, 76511.5" \
+            "9417.2, 12383.2, 20040.5, 37082.9, 75436", \
+            "9445.01, 12417.8, 20064, 37087.6, 75434.2", \
+            "9578.92, 12446.6, 20102.2, 37110.6, 75443.8", \
+            "10183.1, 12937.4, 20366.7, 37317.4, 75593.8", \
+            "12457, 14724, 21540.4, 37857.4, 75967.2" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("40723.4, 122170, 325787, 651575, 1.30315e+06");
+          index_1 ("40732.5, 122198, 325860, 651720, 1.30344e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "5.38794e+06, 5.48652e+06, 5.67242e+06, 5.92847e+06, 6.24372e+06", \
-            "5.37506e+06, 5.47299e+06, 5.65886e+06, 5.91486e+06, 6.23021e+06", \
-            "5.36044e+06, 5.45962e+06, 5.64468e+06, 5.90096e+06, 6.21584e+06", \
-            "5.35553e+06, 5.45472e+06, 5.63964e+06, 5.89563e+06, 6.21093e+06", \
-            "5.37481e+06, 5.47335e+06, 5.65882e+06, 5.91494e+06, 6.23022e+06" \
+            "5.38813e+06, 5.48709e+06, 5.67244e+06, 5.92841e+06, 6.24372e+06", \
+            "5.37482e+06, 5.47365e+06, 5.65918e+06, 5.91502e+06, 6.23061e+06", \
+            "5.36085e+06, 5.4595e+06, 5.64498e+06, 5.90091e+06, 6.21638e+06", \
+            "5.35607e+06, 5.45474e+06, 5.64019e+06, 5.89609e+06, 6.21159e+06", \
+            "5.37575e+06, 5.47444e+06, 5.65988e+06, 5.9158e+06, 6.23143e+06" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("40723.4, 122170, 325787, 651575, 1.30315e+06");
+          index_1 ("40732.5, 122198, 325860, 651720, 1.30344e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "655911, 685365, 729846, 774993, 814605", \
-            "656506, 685279, 730038, 774939, 814645", \
-            "656444, 685623, 730137, 775118, 814730", \
-            "656405, 685843, 729784, 774968, 814398", \
-            "656446, 686167, 730020, 774938, 814638" \
+            "656350, 685133, 729933, 774985, 814545", \
+            "656502, 685535, 730025, 774997, 814432", \
+            "656592, 685561, 730101, 774866, 814513", \
+            "656582, 685474, 729891, 775088, 814659", \
+            "656657, 685487, 729992, 775055, 814609" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
         rise_power (energy_template) {
-          index_1 ("40723.4, 122170, 325787, 651575, 1.30315e+06");
+          index_1 ("40732.5, 122198, 325860, 651720, 1.30344e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.00604387, 0.00717494, 0.0653551, 0.0113456, 0.0576416", \
-            "0.0245908, 0.0934774, -0.0426294, 0.031456, 0.061912", \
-            "0.0447049, 0.041699, 0.0086127, 0.0425272, -0.0793522", \
-            "0.00310203, 0.00232862, 0.0029279, 0.00285335, 0.00528431", \
-            "-0.0298986, -0.0847245, -0.104547, -0.0305467, -0.0291858" \
+            "0.0151679, 0.00315763, 0.0159069, 0.0164082, 0.0205342", \
+            "0.00852805, -0.000581654, -0.0179435, 0.00880366, 0.0136497", \
+            "-0.0151661, -0.0141226, -0.00897621, -0.0100006, -0.00566414", \
+            "-0.0281028, -0.0211762, -0.0204204, -0.0142497, -0.0219033", \
+            "-0.0340519, -0.0370093, -0.0270955, -0.0240798, -0.0223684" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("40723.4, 122170, 325787, 651575, 1.30315e+06");
+          index_1 ("40732.5, 122198, 325860, 651720, 1.30344e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "2.62995, 2.62314, 2.61082, 2.60208, 2.5883", \
-            "2.68112, 2.67389, 2.66374, 2.65327, 2.63834", \
-            "2.80219, 2.79619, 2.78569, 2.77387, 2.7613", \
-            "2.98767, 2.98203, 2.971, 2.95897, 2.94729", \
-            "3.32889, 3.32251, 3.31246, 3.30023, 3.28874" \
+            "2.62998, 2.62395, 2.61346, 2.60078, 2.58812", \
+            "2.68094, 2.6749, 2.66438, 2.65222, 2.63973", \
+            "2.80161, 2.79555, 2.78529, 2.77302, 2.76106", \
+            "2.98695, 2.981, 2.97097, 2.95878, 2.9472", \
+            "3.32789, 3.32212, 3.31232, 3.30022, 3.28904" \
           );
         }
       }
@@ -230,44 +230,44 @@ library (on12_ss_n40C_0v50) {
           index_1 ("6124.08, 18372.2, 48992.6, 97985.2, 195970");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "796590, 809394, 832934, 865891, 910979", \
-            "793274, 806052, 829634, 862553, 907742", \
-            "786671, 799450, 823085, 855952, 901152", \
-            "779838, 792565, 816098, 849048, 894252", \
-            "769457, 782226, 805821, 838681, 883885" \
+            "796950, 809749, 833281, 866201, 911350", \
+            "793533, 806321, 829864, 862815, 907540", \
+            "787417, 800215, 823749, 856676, 901794", \
+            "780219, 793004, 816554, 849498, 894616", \
+            "769733, 782530, 806069, 839009, 884120" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("6124.08, 18372.2, 48992.6, 97985.2, 195970");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "82199.1, 84918.4, 90271.9, 99706.3, 122430", \
-            "82215.7, 84935.5, 90294.8, 99824.1, 122490", \
-            "82325.1, 85004.9, 90300.4, 99844.4, 122448", \
-            "82399.3, 85029.3, 90371.8, 99788.8, 122562", \
-            "82344.2, 84942.1, 90450.1, 99775.7, 122537" \
+            "82109.5, 84795.3, 90126, 99621, 122368", \
+            "82145.9, 84823, 90089.2, 99678.3, 122369", \
+            "82104.3, 84804.8, 90119.5, 99671, 122374", \
+            "82175.6, 84835.7, 90123.2, 99679.4, 122358", \
+            "82135.1, 84824.2, 90109.4, 99680, 122373" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("6124.08, 18372.2, 48992.6, 97985.2, 195970");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "358103, 367212, 383477, 407687, 440140", \
-            "366749, 375263, 391808, 415459, 448204", \
-            "388252, 397426, 413975, 437869, 470353", \
-            "422838, 431975, 449034, 472839, 505469", \
-            "493003, 502293, 519058, 542926, 575556" \
+            "367043, 376169, 391078, 438080, 447633", \
+            "390069, 399201, 416113, 418559, 472848", \
+            "395806, 404646, 420807, 442698, 477344", \
+            "426974, 436086, 452957, 476877, 509480", \
+            "494639, 503747, 520613, 544511, 577106" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("6124.08, 18372.2, 48992.6, 97985.2, 195970");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "59414.7, 61628.3, 66248.1, 74045.7, 86424.5", \
-            "59360.6, 61736.1, 66266.8, 74051, 86412.8", \
-            "59499.7, 61778, 66345, 74125.8, 86384.3", \
-            "59648.7, 61922.4, 66294.6, 74273.8, 86456.4", \
-            "59752.9, 61826.1, 66322.4, 74095.7, 86612.3" \
+            "59342.7, 61440.4, 66044.9, 74294.7, 86414", \
+            "59428.3, 61645.6, 66269.7, 73922.6, 86749.2", \
+            "59337.1, 61527.2, 66082.2, 73975.5, 86423.2", \
+            "59302.7, 61501.5, 66074.7, 73946.3, 86350.4", \
+            "59285.4, 61480.1, 66055, 73918.1, 86315.9" \
           );
         }
       }
@@ -277,22 +277,22 @@ library (on12_ss_n40C_0v50) {
           index_1 ("6124.08, 18372.2, 48992.6, 97985.2, 195970");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.519211, 0.522354, 0.525681, 0.528311, 0.528619", \
-            "0.517196, 0.519684, 0.523405, 0.52273, 0.529778", \
-            "0.516096, 0.513504, 0.520691, 0.517946, 0.528989", \
-            "0.510493, 0.510601, 0.514367, 0.520517, 0.525405", \
-            "0.50239, 0.506893, 0.509905, 0.518674, 0.517562" \
+            "0.518641, 0.51872, 0.522556, 0.523586, 0.525535", \
+            "0.516591, 0.517264, 0.518115, 0.520135, 0.523259", \
+            "0.512171, 0.512914, 0.514686, 0.519036, 0.519394", \
+            "0.509243, 0.510016, 0.513157, 0.514442, 0.516936", \
+            "0.50222, 0.503053, 0.5062, 0.507225, 0.509823" \
           );
         }
         fall_power (energy_template) {
           index_1 ("6124.08, 18372.2, 48992.6, 97985.2, 195970");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.51655, 1.5168, 1.51922, 1.51411, 1.52928", \
-            "1.51687, 1.51793, 1.51723, 1.52742, 1.52455", \
-            "1.5167, 1.47107, 1.51926, 1.47006, 1.48236", \
-            "1.51458, 1.50922, 1.51292, 1.55259, 1.5602", \
-            "1.5326, 1.52374, 1.53044, 1.52542, 1.53934" \
+            "1.84908, 1.87346, 1.78725, 1.83714, 1.79337", \
+            "1.67833, 1.68125, 1.68277, 1.73775, 1.69339", \
+            "1.77552, 1.77481, 1.79707, 1.74557, 1.8039", \
+            "1.76713, 1.76687, 1.76925, 1.76896, 1.77635", \
+            "1.76336, 1.76404, 1.76628, 1.76881, 1.77278" \
           );
         }
       }
@@ -301,72 +301,72 @@ library (on12_ss_n40C_0v50) {
         timing_sense : non_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("40701.2, 122104, 325610, 651220, 1.30244e+06");
+          index_1 ("40724.1, 122172, 325793, 651586, 1.30317e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "836379, 848338, 872814, 906270, 951606", \
-            "888267, 901078, 924963, 958576, 1.00427e+06", \
-            "1.0297e+06, 1.04151e+06, 1.06514e+06, 1.09814e+06, 1.14454e+06", \
-            "1.25508e+06, 1.26663e+06, 1.28974e+06, 1.32317e+06, 1.3699e+06", \
-            "1.69744e+06, 1.70985e+06, 1.73528e+06, 1.76838e+06, 1.81634e+06" \
+            "839739, 852518, 876078, 908963, 954096", \
+            "892640, 905409, 928968, 961862, 1.00699e+06", \
+            "1.03246e+06, 1.04526e+06, 1.0688e+06, 1.10174e+06, 1.14685e+06", \
+            "1.25748e+06, 1.27027e+06, 1.29384e+06, 1.32675e+06, 1.37189e+06", \
+            "1.70299e+06, 1.71578e+06, 1.73937e+06, 1.77231e+06, 1.81746e+06" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("40701.2, 122104, 325610, 651220, 1.30244e+06");
+          index_1 ("40724.1, 122172, 325793, 651586, 1.30317e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "86586.2, 88361.2, 95621.2, 104757, 125783", \
-            "87281.5, 88730.3, 95140.7, 105380, 126160", \
-            "85830, 90184.3, 94727.1, 103360, 124674", \
-            "85344.8, 88466.9, 97974.8, 107128, 126444", \
-            "92531, 99770.9, 98622.1, 108998, 129920" \
+            "82119.3, 84761.1, 90125.3, 99599.6, 122338", \
+            "82124.3, 84762.1, 90137.2, 99619.1, 122350", \
+            "82132.5, 84819.4, 90098.4, 99677.8, 122374", \
+            "82206.1, 84844.5, 90184.4, 99656.2, 122338", \
+            "82321.6, 84950, 90259.8, 99720.6, 122329" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("40701.2, 122104, 325610, 651220, 1.30244e+06");
+          index_1 ("40724.1, 122172, 325793, 651586, 1.30317e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "4.09164e+06, 4.19059e+06, 4.37581e+06, 4.63125e+06, 4.94698e+06", \
-            "4.16074e+06, 4.2589e+06, 4.44404e+06, 4.7004e+06, 5.01572e+06", \
-            "4.34396e+06, 4.44157e+06, 4.62808e+06, 4.8846e+06, 5.20043e+06", \
-            "4.64324e+06, 4.74191e+06, 4.9271e+06, 5.18348e+06, 5.49883e+06", \
-            "5.23856e+06, 5.33744e+06, 5.52257e+06, 5.7787e+06, 6.09433e+06" \
+            "5.41639e+06, 5.51486e+06, 5.70015e+06, 5.95605e+06, 6.27156e+06", \
+            "5.4717e+06, 5.57054e+06, 5.75582e+06, 6.01189e+06, 6.32718e+06", \
+            "5.6119e+06, 5.71096e+06, 5.89609e+06, 6.15219e+06, 6.46724e+06", \
+            "5.83889e+06, 5.93771e+06, 6.12328e+06, 6.37912e+06, 6.6943e+06", \
+            "6.2954e+06, 6.39408e+06, 6.58054e+06, 6.83548e+06, 7.15124e+06" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("40701.2, 122104, 325610, 651220, 1.30244e+06");
+          index_1 ("40724.1, 122172, 325793, 651586, 1.30317e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "654968, 684051, 729081, 774260, 814080", \
-            "655537, 684615, 729208, 774467, 814256", \
-            "655886, 684871, 729700, 774772, 814071", \
-            "656501, 685266, 729722, 775032, 814735", \
-            "656853, 685305, 730409, 775563, 815012" \
+            "656088, 685364, 729999, 774927, 814606", \
+            "656358, 685420, 729913, 774882, 814600", \
+            "656352, 685164, 730022, 775059, 814671", \
+            "656391, 685281, 729760, 775080, 814694", \
+            "656618, 685573, 729952, 774863, 814692" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         rise_power (energy_template) {
-          index_1 ("40701.2, 122104, 325610, 651220, 1.30244e+06");
+          index_1 ("40724.1, 122172, 325793, 651586, 1.30317e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.0342916, 0.0335605, 0.068431, 0.072603, 0.11756", \
-            "0.0284748, 0.0231015, 0.03953, 0.0208618, 0.0861485", \
-            "0.00553147, 0.0320656, 0.0113793, 0.0218666, 0.0238527", \
-            "-0.00154264, -0.00167583, -0.0063582, 0.0496988, 0.0283646", \
-            "-0.00624184, -0.00709074, 0.0164449, -0.00287779, 0.025612" \
+            "0.0723258, 0.0727117, 0.07629, 0.0792976, 0.0793953", \
+            "0.0551321, 0.056246, 0.0569133, 0.059486, 0.0615636", \
+            "0.0386176, 0.0401464, 0.0409777, 0.0430353, 0.045938", \
+            "0.0262536, 0.0271379, 0.0298447, 0.0337723, 0.0337849", \
+            "0.0139843, 0.0158841, 0.0167775, 0.0195651, 0.0211127" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("40701.2, 122104, 325610, 651220, 1.30244e+06");
+          index_1 ("40724.1, 122172, 325793, 651586, 1.30317e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "2.95289, 2.94637, 2.9364, 2.92525, 2.91298", \
-            "2.98337, 2.97847, 2.96731, 2.95669, 2.9437", \
-            "3.07514, 3.0706, 3.05912, 3.04755, 3.03632", \
-            "3.22545, 3.22044, 3.2092, 3.19765, 3.18679", \
-            "3.51172, 3.50511, 3.49566, 3.48331, 3.47191" \
+            "3.01409, 3.00867, 2.9979, 2.98485, 2.97235", \
+            "3.04678, 3.04078, 3.03037, 3.0178, 3.00522", \
+            "3.13376, 3.12857, 3.11858, 3.10548, 3.09399", \
+            "3.26566, 3.25994, 3.24944, 3.23762, 3.22564", \
+            "3.51509, 3.50918, 3.49924, 3.48714, 3.47561" \
           );
         }
       }
@@ -393,9 +393,9 @@ library (on12_ss_n40C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 2.30984;
-      rise_capacitance : 2.30984;
-      fall_capacitance : 2.30938;
+      capacitance : 2.3099;
+      rise_capacitance : 2.3099;
+      fall_capacitance : 2.3097;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -410,72 +410,72 @@ library (on12_ss_n40C_0v50) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("3767.03, 11301.1, 30136.3, 60272.5, 120545");
+          index_1 ("3767.01, 11301, 30136.1, 60272.1, 120544");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "10414.5, 12610.8, 18210.8, 30614.1, 58398.3", \
-            "15579.5, 17766, 23369, 35756.2, 63545.9", \
-            "28675.5, 30856.3, 36444, 48821.2, 76601.5", \
-            "49680.5, 51894.9, 57472.5, 69828.1, 97598.3", \
-            "88486.1, 92365.3, 99569.6, 111944, 139685" \
+            "10412.3, 12606.7, 18215.3, 30609.9, 58397.4", \
+            "15578.6, 17763.9, 23365.8, 35753.4, 63545.8", \
+            "28673.9, 30853.1, 36439.1, 48818.1, 76602.8", \
+            "49681.6, 51894.3, 57462.8, 69827.5, 97597.6", \
+            "88489.7, 92394.1, 99554.8, 111951, 139686" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("3767.03, 11301.1, 30136.3, 60272.5, 120545");
+          index_1 ("3767.01, 11301, 30136.1, 60272.1, 120544");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "9290.69, 12277, 19942, 36988.5, 75340.9", \
-            "9289.3, 12274.8, 19941.2, 36987.7, 75340.3", \
-            "9410.71, 12283.3, 19946.7, 36986, 75338.9", \
-            "11723.7, 13786.1, 20270.7, 36989.1, 75338.6", \
-            "20710.6, 21605.2, 25137.7, 38146.7, 75340.2" \
+            "9286.56, 12273.8, 19944, 36988.2, 75340.7", \
+            "9291.01, 12270.8, 19945.1, 36988.8, 75340.4", \
+            "9444.7, 12281.6, 19940.6, 36985.6, 75340.3", \
+            "11705.7, 13786.2, 20265.9, 36992.2, 75337.5", \
+            "20704.5, 21614.8, 25113, 38154.4, 75340.2" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("3767.03, 11301.1, 30136.3, 60272.5, 120545");
+          index_1 ("3767.01, 11301, 30136.1, 60272.1, 120544");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "2322.69, 2399.8, 2552.93, 2759.12, 3010.08", \
-            "5812.65, 6061.96, 6498.35, 7098.68, 7832.66", \
-            "12793.7, 13464.5, 14669.3, 16215.4, 18081.8", \
-            "21876, 23149.6, 25561, 28691.7, 32379.3", \
-            "36236.1, 38897.8, 43710.9, 49999.7, 57364.8" \
+            "2325.16, 2407.69, 2559.39, 2765.11, 3017.85", \
+            "5824.2, 6071.01, 6518.84, 7117.28, 7841.36", \
+            "12838.3, 13501, 14693.3, 16268.1, 18150.1", \
+            "21912, 23246.6, 25636.1, 28772.7, 32495.2", \
+            "36350.8, 39040.6, 43836.1, 50098.7, 57490.5" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("3767.03, 11301.1, 30136.3, 60272.5, 120545");
+          index_1 ("3767.01, 11301, 30136.1, 60272.1, 120544");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "420.143, 445.666, 479.63, 516.74, 560.701", \
-            "1266.76, 1326.12, 1401.82, 1501.3, 1579.26", \
-            "3443.78, 3573.79, 3761.55, 3894.46, 4086.19", \
-            "7009.17, 7127.06, 7514.95, 7798.99, 8050.35", \
-            "14198.3, 14548.7, 15040.7, 15465.9, 15929.1" \
+            "417.191, 439.424, 473.739, 510.231, 554.362", \
+            "1256.27, 1310.67, 1393.65, 1480.14, 1561.98", \
+            "3406.57, 3524.46, 3701.47, 3883.03, 4050.91", \
+            "6919.49, 7121.81, 7421.94, 7724.21, 7998.84", \
+            "14070.9, 14413.4, 14918.3, 15420, 15865.4" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("3767.03, 11301.1, 30136.3, 60272.5, 120545");
+          index_1 ("3767.01, 11301, 30136.1, 60272.1, 120544");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.49775, 0.499655, 0.50244, 0.505721, 0.509988", \
-            "0.492409, 0.493924, 0.496794, 0.49987, 0.503762", \
-            "0.488131, 0.489482, 0.492417, 0.495108, 0.498479", \
-            "0.485092, 0.486138, 0.488423, 0.491094, 0.49394", \
-            "0.482624, 0.48356, 0.48573, 0.488706, 0.490807" \
+            "0.497685, 0.49957, 0.502465, 0.505676, 0.509944", \
+            "0.492389, 0.493939, 0.496949, 0.49979, 0.503523", \
+            "0.488246, 0.489527, 0.492472, 0.494953, 0.498485", \
+            "0.485252, 0.486148, 0.488343, 0.491109, 0.494371", \
+            "0.482604, 0.48356, 0.48615, 0.488756, 0.490798" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("3767.03, 11301.1, 30136.3, 60272.5, 120545");
+          index_1 ("3767.01, 11301, 30136.1, 60272.1, 120544");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "-0.0243251, -0.0235916, -0.0227091, -0.022073, -0.0217061", \
-            "-0.0280669, -0.026847, -0.0249393, -0.0233946, -0.0223491", \
-            "-0.0326903, -0.0311348, -0.0293669, -0.0259812, -0.023878", \
-            "-0.0356997, -0.0343534, -0.0322192, -0.0288664, -0.0255717", \
-            "-0.038726, -0.0375458, -0.0355148, -0.0323358, -0.0290821" \
+            "-0.0240889, -0.0234926, -0.0225219, -0.0219174, -0.0217133", \
+            "-0.0279522, -0.0266764, -0.0248923, -0.0233659, -0.0223643", \
+            "-0.0324662, -0.0309854, -0.0285446, -0.025937, -0.0238577", \
+            "-0.0356158, -0.0342108, -0.031757, -0.0287313, -0.0258013", \
+            "-0.0384145, -0.0371494, -0.0348906, -0.0319272, -0.028546" \
           );
         }
       }
@@ -527,27 +527,27 @@ library (on12_ss_n40C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with A1&!S, fall_capacitance with A1&!S */
-      capacitance : 5.61808;
-      rise_capacitance : 5.61808;
-      fall_capacitance : 5.61722;
+      capacitance : 5.61809;
+      rise_capacitance : 5.61809;
+      fall_capacitance : 5.61237;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 5.78394;
+      capacitance : 5.78365;
       rise_capacitance : 5.78365;
-      fall_capacitance : 5.78394;
+      fall_capacitance : 5.78289;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 5.1235;
-      rise_capacitance : 5.12304;
-      fall_capacitance : 5.1235;
+      capacitance : 5.12314;
+      rise_capacitance : 5.12252;
+      fall_capacitance : 5.12314;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -587,22 +587,22 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.8, 60285.5, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "25738.6, 26141.9, 26929.5, 28014.5, 29327.8", \
-            "30884.8, 31287.8, 32079.2, 33153.2, 34484.2", \
-            "43956.6, 44396.3, 45168.1, 46222.5, 47537.8", \
-            "65012.4, 65457.8, 66249.8, 67316.7, 68629.5", \
-            "107200, 107634, 108451, 109532, 110848" \
+            "25737.2, 26170.5, 26958.1, 28021.8, 29337.4", \
+            "30893.3, 31326, 32114, 33179.5, 34498", \
+            "43993.7, 44426.3, 45214.3, 46279.6, 47599.2", \
+            "65051.1, 65484, 66273.6, 67341.1, 68662.8", \
+            "107264, 107700, 108492, 109564, 110888" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("3767.84, 11303.5, 30142.8, 60285.5, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "3048.68, 3145.91, 3322.59, 3567.21, 3832.4", \
-            "3049.94, 3152.97, 3340.72, 3581.56, 3816.96", \
-            "3030.19, 3168.15, 3335.74, 3593.68, 3848.54", \
-            "3031.54, 3173.74, 3357.4, 3564.38, 3824.45", \
-            "3067.2, 3165.93, 3379.58, 3563.4, 3818.15" \
+            "2990.32, 3107.04, 3299.11, 3528.44, 3792.27", \
+            "2990.35, 3105.83, 3298.95, 3528.33, 3791.55", \
+            "2992.92, 3110.41, 3301.38, 3529.8, 3790.26", \
+            "3004.29, 3120.77, 3310.76, 3536.01, 3793.02", \
+            "3027.73, 3141.05, 3324.56, 3543.67, 3797.03" \
           );
         }
       }
@@ -612,22 +612,22 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.8, 60285.5, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.166201, 0.168216, 0.170947, 0.174287, 0.178472", \
-            "0.160841, 0.162539, 0.165964, 0.169369, 0.173484", \
-            "0.15356, 0.155315, 0.158895, 0.161885, 0.16578", \
-            "0.147414, 0.149138, 0.152147, 0.155892, 0.159467", \
-            "0.141003, 0.142614, 0.145249, 0.149924, 0.152354" \
+            "0.166201, 0.168217, 0.170948, 0.174288, 0.178476", \
+            "0.160842, 0.162541, 0.165964, 0.169369, 0.173485", \
+            "0.15356, 0.155316, 0.158896, 0.161886, 0.165781", \
+            "0.147414, 0.149137, 0.152147, 0.155892, 0.159467", \
+            "0.141003, 0.142614, 0.145244, 0.149924, 0.15235" \
           );
         }
         fall_power (energy_template) {
           index_1 ("3767.84, 11303.5, 30142.8, 60285.5, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.4557, 1.45639, 1.46063, 1.46272, 1.46348", \
-            "1.44623, 1.44892, 1.45342, 1.45461, 1.45535", \
-            "1.43977, 1.44112, 1.44429, 1.44674, 1.44873", \
-            "1.43342, 1.43497, 1.43745, 1.44007, 1.44286", \
-            "1.42612, 1.42774, 1.42974, 1.43249, 1.4358" \
+            "1.45412, 1.456, 1.4592, 1.46155, 1.46229", \
+            "1.44739, 1.44933, 1.45226, 1.45509, 1.45611", \
+            "1.4406, 1.4425, 1.44516, 1.44818, 1.44987", \
+            "1.43424, 1.43561, 1.43796, 1.44085, 1.44353", \
+            "1.42676, 1.42823, 1.4305, 1.43338, 1.43664" \
           );
         }
       }
@@ -661,22 +661,22 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "25547.8, 25970.7, 26752.3, 27809.6, 29124.4", \
-            "30735.6, 31160.7, 31955.8, 33015.3, 34324.3", \
-            "43874.8, 44316.5, 45085.1, 46177.6, 47477", \
-            "64957.7, 65387.3, 66140, 67251.6, 68546.7", \
-            "107147, 107609, 108374, 109479, 110784" \
+            "25550.4, 25982.3, 26769.9, 27831.6, 29150.6", \
+            "30764.9, 31197.5, 31985.6, 33050.8, 34369.4", \
+            "43910.1, 44341.7, 45129.3, 46195.9, 47515.7", \
+            "64988.9, 65421.3, 66210.7, 67279.1, 68600.6", \
+            "107214, 107650, 108443, 109514, 110838" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "3049.98, 3164.97, 3355.3, 3589.3, 3843.62", \
-            "3048.56, 3139.83, 3344.89, 3587.75, 3849.37", \
-            "3039.44, 3170.49, 3368.94, 3575.46, 3834.57", \
-            "3049.79, 3173.85, 3343.7, 3565.34, 3836.1", \
-            "3066.46, 3190.86, 3360.79, 3562.25, 3827.95" \
+            "2989.63, 3106.24, 3297.98, 3529.37, 3792.15", \
+            "2990.65, 3106.38, 3299.02, 3528.77, 3791.66", \
+            "2992.15, 3109.57, 3302.83, 3530.39, 3791.56", \
+            "3003.91, 3120.01, 3311.59, 3535.93, 3793.64", \
+            "3028.14, 3141.09, 3325.08, 3544.76, 3797.32" \
           );
         }
       }
@@ -686,22 +686,22 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.30285, 0.304971, 0.307626, 0.311106, 0.315236", \
-            "0.298671, 0.300484, 0.303699, 0.306719, 0.310909", \
+            "0.30285, 0.304976, 0.307627, 0.311107, 0.315245", \
+            "0.298671, 0.300485, 0.3037, 0.306725, 0.31091", \
             "0.291565, 0.293245, 0.29677, 0.299805, 0.303485", \
-            "0.285636, 0.287357, 0.290477, 0.293817, 0.297557", \
-            "0.279412, 0.281096, 0.283611, 0.288426, 0.290821" \
+            "0.285636, 0.287357, 0.290477, 0.293817, 0.297558", \
+            "0.279413, 0.281096, 0.283611, 0.288421, 0.290822" \
           );
         }
         fall_power (energy_template) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.31898, 1.3197, 1.3226, 1.32531, 1.32712", \
-            "1.30977, 1.3116, 1.31454, 1.31745, 1.31846", \
-            "1.30189, 1.30358, 1.30616, 1.30909, 1.31113", \
-            "1.29526, 1.29677, 1.29883, 1.30169, 1.30419", \
-            "1.28816, 1.28893, 1.29086, 1.29473, 1.29715" \
+            "1.31783, 1.31991, 1.32296, 1.3255, 1.32613", \
+            "1.30991, 1.31188, 1.31516, 1.31759, 1.31885", \
+            "1.30249, 1.30453, 1.30706, 1.31001, 1.31168", \
+            "1.29584, 1.29737, 1.29969, 1.30252, 1.30536", \
+            "1.28824, 1.28944, 1.29197, 1.2949, 1.29798" \
           );
         }
       }
@@ -713,44 +713,44 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "46114.1, 48300.2, 53896.1, 66274.7, 94068.7", \
-            "50964.5, 53147.9, 58742.5, 71128.6, 98928", \
-            "63468.5, 65651.4, 71244.1, 83626.9, 111424", \
-            "83629.8, 85818.1, 91407.3, 103803, 131593", \
-            "124125, 126309, 131906, 144298, 172082" \
+            "46113.9, 48299.3, 53895.7, 66281.1, 94068.3", \
+            "50964.9, 53145, 58746.9, 71131.2, 98928.2", \
+            "63456.2, 65652.7, 71243.4, 83632.9, 111426", \
+            "83625.2, 85816.7, 91408.1, 103798, 131593", \
+            "124119, 126308, 131905, 144298, 172086" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "9327.9, 12296.4, 19959.7, 37002.3, 75356.1", \
-            "9325.44, 12295.2, 19960.2, 37003.2, 75355.7", \
-            "9331.62, 12295.7, 19960.9, 37003.7, 75355.7", \
-            "9336.18, 12290.8, 19965.6, 37002.7, 75355.4", \
-            "9337.32, 12295.9, 19971.6, 37013.9, 75356" \
+            "9327.9, 12296.4, 19959.7, 37003.2, 75356.2", \
+            "9325.91, 12294.8, 19960.2, 37003.2, 75355.9", \
+            "9327.85, 12295.3, 19961.2, 37006.8, 75355.3", \
+            "9343.36, 12292.5, 19965.7, 37004.5, 75356.2", \
+            "9337.3, 12295.9, 19971.6, 37013.9, 75358.5" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "46889.3, 47298.2, 48088.1, 49149.9, 50471", \
-            "51955.6, 52384.9, 53170.5, 54224.8, 55546.4", \
-            "64990.2, 65420.3, 66211.3, 67257.8, 68575.9", \
-            "85990.7, 86425.2, 87223.4, 88280.1, 89589.9", \
-            "128169, 128612, 129379, 130481, 131758" \
+            "46927.8, 47360, 48147.9, 49213.2, 50531.9", \
+            "52025.5, 52457.6, 53245.6, 54310.4, 55629.1", \
+            "65059.6, 65492.7, 66280.5, 67344.8, 68663.4", \
+            "86067.2, 86500.3, 87288, 88352.4, 89670.9", \
+            "128233, 128666, 129454, 130518, 131837" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "3049.02, 3143.71, 3319.59, 3573.55, 3848.97", \
-            "3031.16, 3166, 3341.68, 3576.44, 3849.69", \
-            "3027.11, 3159, 3366.66, 3570.6, 3844.97", \
-            "3028.39, 3153.53, 3337.57, 3589.31, 3844.64", \
-            "3021.36, 3159.43, 3313.74, 3553.48, 3850.51" \
+            "2990.32, 3106.28, 3299.08, 3528.67, 3791.77", \
+            "2990.1, 3106.34, 3299.05, 3529, 3791.85", \
+            "2990.32, 3107.1, 3298.03, 3527.88, 3790.38", \
+            "2990.2, 3107.06, 3298.2, 3527.67, 3790.61", \
+            "2990.48, 3107.15, 3297.75, 3528.17, 3790.68" \
           );
         }
       }
@@ -760,22 +760,22 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.29454, 1.29657, 1.29921, 1.30269, 1.30677", \
-            "1.28533, 1.28687, 1.29029, 1.29346, 1.29752", \
-            "1.27565, 1.27735, 1.28101, 1.28398, 1.28811", \
-            "1.26773, 1.26938, 1.27244, 1.27631, 1.2799", \
-            "1.25866, 1.26045, 1.26322, 1.26821, 1.27098" \
+            "1.2945, 1.29654, 1.2992, 1.30273, 1.30674", \
+            "1.28531, 1.28695, 1.29033, 1.29341, 1.29752", \
+            "1.2758, 1.27741, 1.28101, 1.28404, 1.28801", \
+            "1.26763, 1.26937, 1.27241, 1.27609, 1.27985", \
+            "1.25867, 1.26029, 1.2633, 1.26822, 1.27103" \
           );
         }
         fall_power (energy_template) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "2.24166, 2.24364, 2.24621, 2.24871, 2.24952", \
-            "2.23131, 2.23509, 2.23627, 2.24062, 2.24083", \
-            "2.22375, 2.22562, 2.22858, 2.23129, 2.23221", \
-            "2.2184, 2.22037, 2.2235, 2.22633, 2.22699", \
-            "2.21333, 2.21516, 2.21854, 2.22116, 2.22176" \
+            "2.24108, 2.24303, 2.24617, 2.2488, 2.2498", \
+            "2.23209, 2.23451, 2.23766, 2.23997, 2.24117", \
+            "2.2249, 2.22642, 2.22965, 2.23252, 2.23319", \
+            "2.21952, 2.22126, 2.22438, 2.22715, 2.22802", \
+            "2.21452, 2.21625, 2.21948, 2.22214, 2.22302" \
           );
         }
       }

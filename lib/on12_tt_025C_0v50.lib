@@ -118,27 +118,27 @@ library (on12_tt_025C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with !A1&!S, fall_capacitance with A1&!S */
-      capacitance : 9.279;
-      rise_capacitance : 9.279;
-      fall_capacitance : 5.3219;
+      capacitance : 9.23879;
+      rise_capacitance : 9.23879;
+      fall_capacitance : 5.32232;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 7.76021;
-      rise_capacitance : 6.91768;
-      fall_capacitance : 7.76021;
+      capacitance : 10.2311;
+      rise_capacitance : 6.93566;
+      fall_capacitance : 10.2311;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 8.5752;
-      rise_capacitance : 8.5752;
-      fall_capacitance : 8.41667;
+      capacitance : 8.57754;
+      rise_capacitance : 8.57754;
+      fall_capacitance : 8.46542;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -153,72 +153,72 @@ library (on12_tt_025C_0v50) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("28.1768, 84.5305, 225.415, 450.829, 901.659");
+          index_1 ("28.1742, 84.5227, 225.394, 450.788, 901.575");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "503.509, 521.658, 564.88, 658.68, 868.04", \
-            "539.177, 557.062, 600.302, 694.078, 903.851", \
-            "634.596, 652.534, 695.657, 789.407, 999.056", \
-            "784.699, 802.866, 845.99, 939.836, 1149.33", \
-            "1083.7, 1101.95, 1144.98, 1238.98, 1448.14" \
+            "504.419, 522.308, 565.648, 659.453, 869.121", \
+            "542.248, 560.134, 603.478, 697.264, 906.935", \
+            "635.901, 653.813, 697.103, 790.917, 1000.57", \
+            "785.284, 803.195, 846.47, 940.257, 1149.9", \
+            "1084.11, 1102.1, 1145.29, 1239.11, 1448.73" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("28.1768, 84.5305, 225.415, 450.829, 901.659");
+          index_1 ("28.1742, 84.5227, 225.394, 450.788, 901.575");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "83.4793, 102.831, 154.858, 278.286, 563.428", \
-            "84.0584, 102.027, 154.651, 278.257, 563.5", \
-            "83.6439, 102.298, 155.342, 278.143, 563.518", \
-            "83.651, 102.781, 155.548, 278.406, 563.551", \
-            "83.5721, 102.769, 155.749, 278.457, 563.612" \
+            "82.525, 101.376, 153.932, 278.169, 563.468", \
+            "82.5102, 101.348, 153.932, 278.173, 563.484", \
+            "82.8519, 101.562, 153.958, 278.171, 563.481", \
+            "83.1995, 101.665, 154.077, 278.197, 563.506", \
+            "83.3171, 102.373, 154.443, 278.162, 563.512" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("28.1768, 84.5305, 225.415, 450.829, 901.659");
+          index_1 ("28.1742, 84.5227, 225.394, 450.788, 901.575");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "3917.02, 3992.16, 4129.92, 4316.02, 4544.71", \
-            "3894.79, 3969.82, 4107.47, 4293.66, 4522.49", \
-            "3844.12, 3918.9, 4056.63, 4243.09, 4471.7", \
-            "3777.27, 3852.4, 3990.1, 4176.58, 4405.19", \
-            "3678.05, 3752.79, 3890.65, 4077.47, 4306.01" \
+            "3917.79, 3992.73, 4130.37, 4316.68, 4545.27", \
+            "3895.53, 3970.55, 4108.12, 4294.38, 4523.04", \
+            "3844.8, 3919.91, 4057.57, 4243.82, 4472.5", \
+            "3778.12, 3853.08, 3990.83, 4177.31, 4405.9", \
+            "3678.65, 3753.7, 3891.56, 4078.2, 4306.91" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("28.1768, 84.5305, 225.415, 450.829, 901.659");
+          index_1 ("28.1742, 84.5227, 225.394, 450.788, 901.575");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "451.386, 468.405, 494.75, 524.21, 556.497", \
-            "451.528, 468.359, 494.951, 524.481, 556.594", \
-            "451.611, 468.534, 495.034, 524.561, 556.713", \
-            "451.391, 468.925, 495.366, 524.437, 557.108", \
-            "452.609, 469.695, 496.019, 525.555, 557.757" \
+            "451.192, 468.279, 494.593, 524.132, 556.463", \
+            "451.212, 468.084, 494.645, 524.151, 556.48", \
+            "451.284, 468.27, 494.693, 524.243, 556.525", \
+            "451.187, 468.482, 494.946, 524.454, 556.516", \
+            "451.714, 468.879, 495.382, 524.855, 556.807" \
           );
         }
       }
       internal_power () {
         related_pin : "A0";
         rise_power (energy_template) {
-          index_1 ("28.1768, 84.5305, 225.415, 450.829, 901.659");
+          index_1 ("28.1742, 84.5227, 225.394, 450.788, 901.575");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "-0.0261011, -0.0231477, -0.0123197, 0.00237551, -0.00382722", \
-            "-0.0203631, -0.0172768, -0.00975531, -0.00417518, 0.00197817", \
-            "-0.0244327, -0.0218848, -0.0112216, -0.00860654, -0.00211852", \
-            "-0.0217517, -0.0202887, -0.0109165, -0.00910621, -0.000133577", \
-            "-0.0452639, -0.0313642, -0.0427007, -0.0235, -0.0189283" \
+            "-0.0165649, -0.0129969, -0.00780006, -0.00086356, 0.00716121", \
+            "-0.0147192, -0.0112817, -0.00706435, 0.000202093, 0.00749328", \
+            "-0.0185429, -0.0156238, -0.0109001, -0.00503856, 0.00311717", \
+            "-0.0243631, -0.0220416, -0.0167574, -0.0117109, -0.00349", \
+            "-0.0391434, -0.0328011, -0.0300117, -0.0236898, -0.0155843" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("28.1768, 84.5305, 225.415, 450.829, 901.659");
+          index_1 ("28.1742, 84.5227, 225.394, 450.788, 901.575");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.86853, 1.86597, 1.86208, 1.85961, 1.85938", \
-            "1.87388, 1.87139, 1.86785, 1.86509, 1.86493", \
-            "1.88399, 1.88191, 1.87875, 1.87555, 1.87554", \
-            "1.90134, 1.89874, 1.89515, 1.89365, 1.89279", \
-            "1.93351, 1.93025, 1.92723, 1.92487, 1.92456" \
+            "1.86819, 1.866, 1.86269, 1.86017, 1.85986", \
+            "1.87333, 1.87093, 1.86756, 1.86495, 1.86475", \
+            "1.88426, 1.88196, 1.8787, 1.87599, 1.87579", \
+            "1.90149, 1.89908, 1.89565, 1.89324, 1.89294", \
+            "1.93321, 1.93078, 1.92721, 1.92463, 1.92429" \
           );
         }
       }
@@ -230,44 +230,44 @@ library (on12_tt_025C_0v50) {
           index_1 ("53.76, 161.28, 430.08, 860.161, 1720.32");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "5607.09, 5728.77, 5959.46, 6285.46, 6714.26", \
-            "5569.78, 5692.12, 5919.06, 6246.98, 6676.18", \
-            "5502.59, 5624.18, 5854.22, 6180.82, 6608.7", \
-            "5424.21, 5544.82, 5775.24, 6101.7, 6530.18", \
-            "5310.41, 5431.36, 5661.42, 5989.02, 6416.9" \
+            "5608.29, 5730.72, 5960.42, 6287.22, 6715.79", \
+            "5570.17, 5691.28, 5922.24, 6248.09, 6676.49", \
+            "5505.44, 5626.75, 5857.14, 6183.27, 6611.38", \
+            "5425.56, 5546.8, 5777.26, 6103.77, 6531.89", \
+            "5311.82, 5432.93, 5663.31, 5989.98, 6418.49" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("53.76, 161.28, 430.08, 860.161, 1720.32");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "723.111, 766.317, 837.451, 927.373, 1074.48", \
-            "724.105, 766.502, 837.699, 928.127, 1075.27", \
-            "723.999, 766.081, 838.161, 928.587, 1075.22", \
-            "724.569, 766.704, 838.156, 929.069, 1076.16", \
-            "726.68, 768.906, 840.235, 929.86, 1076.35" \
+            "723.538, 766.029, 837.299, 927.65, 1074.32", \
+            "723.078, 765.97, 837.082, 927.228, 1074.68", \
+            "723.702, 766.19, 837.371, 927.768, 1074.34", \
+            "724.026, 766.338, 837.825, 928.098, 1074.88", \
+            "724.335, 767.018, 838.408, 928.644, 1075.5" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("53.76, 161.28, 430.08, 860.161, 1720.32");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "3125.1, 3246.34, 3478, 3786.24, 4159.73", \
-            "3190.19, 3316.69, 3544.03, 3847.62, 4216.75", \
-            "3369.58, 3492.48, 3717.43, 4028.71, 4399.99", \
-            "3645.35, 3767.75, 3995.81, 4305.06, 4675.57", \
-            "4200.47, 4323.03, 4550.58, 4859.19, 5230.48" \
+            "3096.34, 3218.63, 3446.33, 3753.45, 4125.02", \
+            "3145.45, 3267.16, 3494.82, 3802.29, 4173.86", \
+            "3247.35, 3368.76, 3596.02, 3903.24, 4274", \
+            "3493.55, 3615.01, 3841.97, 4148.8, 4519.52", \
+            "4027.21, 4148.72, 4375.41, 4682.05, 5052.75" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("53.76, 161.28, 430.08, 860.161, 1720.32");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "699.405, 739.826, 796.141, 840.386, 875.081", \
-            "698.686, 739.581, 795.304, 840.485, 875.33", \
-            "698.838, 739.894, 795.911, 840.606, 874.981", \
-            "699.297, 739.649, 796.205, 840.981, 875.149", \
-            "699.981, 741.22, 796.608, 841.795, 875.356" \
+            "695.396, 736.278, 792.201, 837.484, 873.786", \
+            "694.832, 736.082, 792.1, 837.707, 873.623", \
+            "692.753, 733.96, 790.319, 836.345, 872.896", \
+            "691.686, 732.932, 789.423, 835.87, 872.631", \
+            "690.974, 732.047, 788.748, 835.444, 872.442" \
           );
         }
       }
@@ -277,22 +277,22 @@ library (on12_tt_025C_0v50) {
           index_1 ("53.76, 161.28, 430.08, 860.161, 1720.32");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.650932, 0.649766, 0.645546, 0.642542, 0.634868", \
-            "0.648792, 0.644436, 0.641908, 0.63668, 0.631532", \
-            "0.643013, 0.639147, 0.634151, 0.630712, 0.629923", \
-            "0.634859, 0.630223, 0.626057, 0.627848, 0.617474", \
-            "0.622017, 0.615795, 0.61595, 0.604386, 0.602387" \
+            "0.650063, 0.647413, 0.642768, 0.637705, 0.632805", \
+            "0.647392, 0.644391, 0.640367, 0.635063, 0.629333", \
+            "0.64188, 0.638669, 0.634314, 0.628661, 0.624761", \
+            "0.63441, 0.63134, 0.62566, 0.622307, 0.617117", \
+            "0.620983, 0.617772, 0.614092, 0.607459, 0.603669" \
           );
         }
         fall_power (energy_template) {
           index_1 ("53.76, 161.28, 430.08, 860.161, 1720.32");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.63224, 1.64087, 1.63689, 1.62856, 1.63018", \
-            "1.64437, 1.64097, 1.6344, 1.63067, 1.62756", \
-            "1.61545, 1.6384, 1.63366, 1.62408, 1.61974", \
-            "1.63276, 1.62983, 1.62571, 1.61838, 1.6216", \
-            "1.6551, 1.64503, 1.64032, 1.63549, 1.63195" \
+            "1.85384, 1.84342, 1.84469, 1.84589, 1.82934", \
+            "1.75173, 1.74795, 1.74239, 1.7377, 1.73576", \
+            "1.8215, 1.81754, 1.81193, 1.80684, 1.80426", \
+            "1.81528, 1.81107, 1.80545, 1.80019, 1.79773", \
+            "1.81336, 1.80955, 1.80373, 1.79873, 1.79616" \
           );
         }
       }
@@ -304,44 +304,44 @@ library (on12_tt_025C_0v50) {
           index_1 ("53.6815, 161.044, 429.452, 858.904, 1717.81");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "5814.34, 5935.08, 6164.84, 6491.15, 6921.53", \
-            "5821.21, 5941.83, 6172.08, 6497.63, 6924.79", \
-            "5938.49, 6059.65, 6289.64, 6615.98, 7043.83", \
-            "6186.31, 6307.05, 6537.24, 6863.61, 7292.18", \
-            "6720.52, 6842.33, 7072.3, 7398.81, 7827.97" \
+            "5817.41, 5938.33, 6167.89, 6494.27, 6921.86", \
+            "5821.3, 5942.25, 6172.23, 6498.24, 6927", \
+            "5940.95, 6062.03, 6292.23, 6618.48, 7046.22", \
+            "6188.2, 6309.51, 6539.86, 6866.12, 7294.1", \
+            "6723, 6844.31, 7074.88, 7401.5, 7829.74" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("53.6815, 161.044, 429.452, 858.904, 1717.81");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "721.797, 764.524, 835.884, 926.5, 1073.37", \
-            "722.043, 765.321, 836.125, 926.941, 1074.34", \
-            "722.673, 766.022, 837.541, 927.847, 1074.94", \
-            "723.694, 766.178, 838.176, 928.836, 1075.37", \
-            "725.273, 767.959, 838.486, 929.03, 1077.18" \
+            "721.163, 764.101, 835.231, 925.81, 1073.03", \
+            "722.352, 764.564, 836.275, 926.634, 1073.62", \
+            "723.115, 765.365, 836.989, 927.31, 1074.25", \
+            "723.666, 766.161, 837.317, 927.662, 1074.29", \
+            "724.385, 766.696, 838.154, 928.419, 1075.24" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("53.6815, 161.044, 429.452, 858.904, 1717.81");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "2791.48, 2835.31, 3095.65, 3404.23, 3774.8", \
-            "2737, 2856.44, 3090.65, 3387.11, 3755.28", \
-            "2828.66, 2948.33, 3172.2, 3476.8, 3846.18", \
-            "2953.59, 3072.7, 3296.45, 3600, 3969.27", \
-            "3172.57, 3276.27, 3498.81, 3801.61, 4169.69" \
+            "3833.12, 3907.39, 4045.3, 4230.91, 4459.4", \
+            "3875.48, 3950.54, 4088.16, 4274.27, 4502.85", \
+            "4015.73, 4090.57, 4228.23, 4414.56, 4643.08", \
+            "4258.17, 4333.03, 4470.73, 4657.07, 4885.65", \
+            "4755.38, 4830.33, 4968.04, 5154.39, 5383.09" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("53.6815, 161.044, 429.452, 858.904, 1717.81");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "684.615, 722.678, 781.884, 830.263, 869.236", \
-            "680.433, 721.718, 780.414, 829.566, 869.012", \
-            "678.991, 720.507, 778.748, 828.628, 868.445", \
-            "676.665, 718.209, 776.743, 827.424, 867.818", \
-            "439.174, 713.107, 772.748, 824.455, 866.399" \
+            "450.703, 467.709, 494.162, 523.626, 556.085", \
+            "450.882, 467.823, 494.363, 523.937, 556.203", \
+            "450.912, 468.173, 494.561, 524.097, 556.325", \
+            "451.032, 468.3, 494.697, 524.223, 556.421", \
+            "451.382, 468.497, 494.755, 524.271, 556.645" \
           );
         }
       }
@@ -351,22 +351,22 @@ library (on12_tt_025C_0v50) {
           index_1 ("53.6815, 161.044, 429.452, 858.904, 1717.81");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.161621, 0.157299, 0.153125, 0.146806, 0.145866", \
-            "0.137221, 0.133628, 0.129542, 0.122728, 0.120776", \
-            "0.115764, 0.112124, 0.107478, 0.101999, 0.0997929", \
-            "0.0983968, 0.0939148, 0.089989, 0.0911654, 0.0797746", \
-            "0.0808405, 0.0794523, 0.0771377, 0.0671192, 0.0649438" \
+            "0.159748, 0.157011, 0.151318, 0.147786, 0.142837", \
+            "0.135705, 0.132591, 0.127679, 0.123476, 0.119124", \
+            "0.113008, 0.110788, 0.105596, 0.100718, 0.0960905", \
+            "0.0970977, 0.0937559, 0.0895818, 0.0840747, 0.0802418", \
+            "0.0801023, 0.0772465, 0.0726206, 0.0678986, 0.0630959" \
           );
         }
         fall_power (energy_template) {
           index_1 ("53.6815, 161.044, 429.452, 858.904, 1717.81");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.40877, 1.40062, 1.38728, 1.38282, 1.36226", \
-            "1.3573, 1.3528, 1.34978, 1.3426, 1.33941", \
-            "1.34126, 1.33737, 1.33153, 1.32631, 1.32389", \
-            "1.32204, 1.31819, 1.31254, 1.30755, 1.30515", \
-            "2.21598, 1.31735, 1.31099, 1.30664, 1.30399" \
+            "2.26686, 2.26454, 2.2611, 2.26014, 2.26038", \
+            "2.26571, 2.2635, 2.26024, 2.25813, 2.25833", \
+            "2.27765, 2.27523, 2.27207, 2.2698, 2.26999", \
+            "2.30277, 2.3005, 2.29743, 2.29527, 2.29528", \
+            "2.35586, 2.35359, 2.3505, 2.34828, 2.34829" \
           );
         }
       }
@@ -393,9 +393,9 @@ library (on12_tt_025C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 2.4539;
-      rise_capacitance : 2.4539;
-      fall_capacitance : 2.44936;
+      capacitance : 2.45632;
+      rise_capacitance : 2.45632;
+      fall_capacitance : 2.44888;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -410,72 +410,72 @@ library (on12_tt_025C_0v50) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("28.016, 84.0481, 224.128, 448.256, 896.513");
+          index_1 ("28.016, 84.0481, 224.128, 448.257, 896.513");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "78.6711, 95.4543, 138.093, 231.915, 441.427", \
-            "112.288, 128.953, 171.462, 265.158, 474.814", \
-            "198.958, 215.447, 257.693, 351.12, 560.607", \
-            "328.701, 352.288, 397.065, 490.208, 699.431", \
-            "531.921, 576.625, 658.574, 769.582, 978.27" \
+            "78.6553, 95.4269, 138.124, 231.897, 441.456", \
+            "112.323, 128.966, 171.467, 265.16, 474.814", \
+            "198.962, 215.435, 257.676, 351.113, 560.607", \
+            "328.784, 352.251, 397.065, 490.175, 699.42", \
+            "531.931, 576.658, 658.417, 769.558, 978.254" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("28.016, 84.0481, 224.128, 448.256, 896.513");
+          index_1 ("28.016, 84.0481, 224.128, 448.257, 896.513");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "67.8328, 90.0964, 147.252, 274.36, 560.324", \
-            "67.8686, 90.0423, 147.27, 274.36, 560.324", \
-            "75.1224, 93.0913, 147.269, 274.38, 560.324", \
-            "120.282, 128.733, 164.358, 275.166, 560.323", \
-            "231.955, 241.87, 257.87, 321.518, 562.56" \
+            "67.85, 90.0802, 147.291, 274.36, 560.321", \
+            "67.8687, 90.0486, 147.269, 274.36, 560.324", \
+            "75.0999, 93.3113, 147.311, 274.339, 560.322", \
+            "120.591, 128.803, 164.253, 275.374, 560.337", \
+            "231.942, 241.785, 258.095, 321.491, 562.765" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("28.016, 84.0481, 224.128, 448.256, 896.513");
+          index_1 ("28.016, 84.0481, 224.128, 448.257, 896.513");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "23.0104, 23.9464, 26.2867, 31.4629, 43.0335", \
-            "55.8566, 58.4748, 63.3966, 70.0966, 81.653", \
-            "119.412, 126.404, 139.055, 156.26, 176.929", \
-            "198.925, 212.805, 237.947, 271.295, 311.653", \
-            "321.793, 349.238, 398.506, 464.131, 542.486" \
+            "23.0047, 23.9512, 26.2871, 31.4329, 42.9982", \
+            "55.9638, 58.6297, 63.5199, 70.1681, 81.7312", \
+            "119.718, 126.778, 139.532, 156.582, 177.374", \
+            "199.566, 213.537, 238.66, 272.006, 312.301", \
+            "322.547, 350.001, 399.331, 464.554, 542.907" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("28.016, 84.0481, 224.128, 448.256, 896.513");
+          index_1 ("28.016, 84.0481, 224.128, 448.257, 896.513");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "4.43121, 5.23436, 7.81014, 14.2747, 29.3031", \
-            "12.595, 13.3907, 14.5442, 17.3643, 29.6101", \
-            "33.8264, 35.582, 37.7671, 40.643, 44.2578", \
-            "68.5852, 70.7683, 74.7768, 79.22, 83.8929", \
-            "136.38, 141.094, 147.524, 154.976, 162.915" \
+            "4.44001, 5.25294, 7.78201, 14.2316, 29.0252", \
+            "12.5132, 13.2032, 14.3417, 17.279, 29.2684", \
+            "33.6638, 35.0763, 37.4074, 40.1383, 43.682", \
+            "67.9124, 70.2712, 74.0856, 78.5478, 83.3648", \
+            "136.128, 140.305, 146.853, 154.274, 162.206" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
-          index_1 ("28.016, 84.0481, 224.128, 448.256, 896.513");
+          index_1 ("28.016, 84.0481, 224.128, 448.257, 896.513");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.519937, 0.523472, 0.529266, 0.536025, 0.542828", \
-            "0.511345, 0.513864, 0.518539, 0.524608, 0.531995", \
-            "0.504416, 0.506666, 0.51074, 0.515419, 0.522402", \
-            "0.502166, 0.503591, 0.50723, 0.511189, 0.516232", \
-            "0.504328, 0.504752, 0.505881, 0.508745, 0.512042" \
+            "0.519677, 0.523957, 0.529302, 0.535988, 0.542935", \
+            "0.510985, 0.51383, 0.51842, 0.524605, 0.531941", \
+            "0.504401, 0.506496, 0.510341, 0.515431, 0.522397", \
+            "0.502111, 0.504061, 0.507306, 0.511042, 0.516227", \
+            "0.504403, 0.504912, 0.505942, 0.509112, 0.512142" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("28.016, 84.0481, 224.128, 448.256, 896.513");
+          index_1 ("28.016, 84.0481, 224.128, 448.257, 896.513");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "-0.0348356, -0.0328514, -0.0303638, -0.0285124, -0.0267758", \
-            "-0.0443374, -0.0412978, -0.036558, -0.0322579, -0.0292473", \
-            "-0.0535467, -0.0506241, -0.0454304, -0.039206, -0.0336414", \
-            "-0.0580703, -0.0559486, -0.0518413, -0.0458226, -0.0390592", \
-            "-0.0582354, -0.0573956, -0.0547525, -0.0506463, -0.0441843" \
+            "-0.0353289, -0.0329405, -0.0303234, -0.028336, -0.0272516", \
+            "-0.0440402, -0.0412685, -0.0366843, -0.0322484, -0.0293558", \
+            "-0.0532656, -0.0504841, -0.0453032, -0.0390709, -0.0336228", \
+            "-0.0576558, -0.0555321, -0.0513463, -0.0453485, -0.0385597", \
+            "-0.0580439, -0.0570156, -0.0545885, -0.0503462, -0.0441887" \
           );
         }
       }
@@ -526,28 +526,28 @@ library (on12_tt_025C_0v50) {
     }
     pin (A0) {
       direction : input;
-      /* rise_capacitance with !A1&!S, fall_capacitance with A1&!S */
-      capacitance : 5.87289;
-      rise_capacitance : 5.872;
-      fall_capacitance : 5.87289;
+      /* rise_capacitance with !A1&!S, fall_capacitance with !A1&!S */
+      capacitance : 5.87196;
+      rise_capacitance : 5.87196;
+      fall_capacitance : 5.86713;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 6.03994;
-      rise_capacitance : 6.03741;
-      fall_capacitance : 6.03994;
+      capacitance : 6.03747;
+      rise_capacitance : 6.03747;
+      fall_capacitance : 6.03272;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 5.39026;
-      rise_capacitance : 5.39026;
-      fall_capacitance : 5.38894;
+      capacitance : 5.3883;
+      rise_capacitance : 5.388;
+      fall_capacitance : 5.3883;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -587,22 +587,22 @@ library (on12_tt_025C_0v50) {
           index_1 ("28.0363, 84.109, 224.291, 448.581, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "231.672, 236.731, 245.843, 258.96, 277.52", \
-            "266.011, 270.775, 280.115, 293.163, 311.636", \
-            "356.981, 361.854, 371.003, 384.058, 402.706", \
-            "500.839, 505.664, 515.007, 528.143, 546.834", \
-            "786.582, 791.68, 801.006, 814.1, 832.96" \
+            "231.919, 236.856, 246.024, 259.058, 277.547", \
+            "266.142, 271.075, 280.241, 293.271, 311.756", \
+            "357.246, 362.177, 371.332, 384.369, 402.857", \
+            "501.358, 506.285, 515.445, 528.51, 547.029", \
+            "786.84, 791.849, 801.138, 814.309, 832.916" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("28.0363, 84.109, 224.291, 448.581, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "28.8425, 30.1873, 33.4869, 38.4431, 48.9188", \
-            "28.8599, 30.5638, 33.2948, 38.6099, 49.1243", \
-            "28.9364, 30.5449, 33.6662, 38.4411, 48.8953", \
-            "29.0354, 30.4719, 33.4795, 38.7674, 49.0536", \
-            "29.6235, 30.959, 33.9802, 38.8832, 49.5126" \
+            "28.3612, 29.9571, 32.9999, 37.9767, 48.5311", \
+            "28.3723, 29.9687, 33.004, 37.9804, 48.5323", \
+            "28.3603, 29.9871, 33.0304, 37.9836, 48.5349", \
+            "28.4679, 30.1123, 33.1531, 38.0652, 48.5602", \
+            "29.2949, 30.7881, 33.6522, 38.3848, 48.6929" \
           );
         }
       }
@@ -612,22 +612,22 @@ library (on12_tt_025C_0v50) {
           index_1 ("28.0363, 84.109, 224.291, 448.581, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.137172, 0.138896, 0.143989, 0.149514, 0.155419", \
-            "0.125848, 0.128649, 0.134287, 0.140202, 0.147167", \
-            "0.113828, 0.116451, 0.122353, 0.127748, 0.134678", \
-            "0.106837, 0.110008, 0.115796, 0.121031, 0.127181", \
-            "0.103854, 0.106488, 0.110836, 0.116591, 0.121946" \
+            "0.137157, 0.138889, 0.143995, 0.149501, 0.155492", \
+            "0.125854, 0.128655, 0.134288, 0.140214, 0.147187", \
+            "0.113833, 0.116457, 0.122359, 0.12775, 0.134684", \
+            "0.10684, 0.109999, 0.115797, 0.121033, 0.127191", \
+            "0.103861, 0.106501, 0.110852, 0.116603, 0.121951" \
           );
         }
         fall_power (energy_template) {
           index_1 ("28.0363, 84.109, 224.291, 448.581, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.51984, 1.52545, 1.53115, 1.53852, 1.5437", \
-            "1.51102, 1.51649, 1.52119, 1.52945, 1.53219", \
-            "1.5001, 1.50516, 1.51048, 1.51822, 1.52186", \
-            "1.49141, 1.49452, 1.50032, 1.50675, 1.51216", \
-            "1.48189, 1.48494, 1.4903, 1.49657, 1.50328" \
+            "1.52126, 1.52568, 1.53241, 1.53927, 1.54296", \
+            "1.51059, 1.51471, 1.52124, 1.528, 1.53158", \
+            "1.50094, 1.50466, 1.51122, 1.51785, 1.52187", \
+            "1.49227, 1.49544, 1.50097, 1.50776, 1.51282", \
+            "1.483, 1.48578, 1.49081, 1.49756, 1.50392" \
           );
         }
       }
@@ -661,22 +661,22 @@ library (on12_tt_025C_0v50) {
           index_1 ("28.0363, 84.109, 224.291, 448.581, 897.162");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "224.921, 229.987, 239.111, 252.248, 270.745", \
-            "262.298, 267.241, 276.349, 289.57, 308.062", \
-            "354.803, 359.542, 368.966, 381.974, 400.527", \
-            "499.646, 504.361, 513.676, 526.885, 545.423", \
-            "785.441, 790.366, 799.907, 812.852, 831.948" \
+            "225.135, 230.072, 239.241, 252.272, 270.764", \
+            "262.562, 267.501, 276.668, 289.689, 308.181", \
+            "355.104, 360.034, 369.196, 382.214, 400.715", \
+            "499.964, 504.888, 514.053, 527.104, 545.635", \
+            "785.967, 790.979, 800.264, 813.43, 832.045" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("28.0363, 84.109, 224.291, 448.581, 897.162");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "28.9114, 30.1277, 33.4714, 38.4843, 48.907", \
-            "28.8529, 30.1971, 33.5787, 38.6253, 49.1726", \
-            "28.9273, 30.1944, 33.5025, 38.5216, 48.9635", \
-            "28.9788, 30.461, 33.8996, 38.792, 49.0669", \
-            "29.6628, 31.1953, 33.9776, 39.0033, 49.3162" \
+            "28.3564, 29.9589, 33.0131, 37.9852, 48.5267", \
+            "28.3498, 29.9722, 32.9956, 37.9788, 48.5207", \
+            "28.3796, 29.9733, 33.0192, 38.0059, 48.5215", \
+            "28.4925, 30.1041, 33.1385, 38.0784, 48.5469", \
+            "29.2916, 30.8229, 33.6608, 38.3804, 48.6782" \
           );
         }
       }
@@ -686,22 +686,22 @@ library (on12_tt_025C_0v50) {
           index_1 ("28.0363, 84.109, 224.291, 448.581, 897.162");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.299379, 0.303598, 0.308053, 0.313443, 0.320703", \
-            "0.290943, 0.294515, 0.299519, 0.305069, 0.311804", \
-            "0.279476, 0.282425, 0.287455, 0.293175, 0.29995", \
-            "0.273284, 0.275729, 0.281618, 0.287224, 0.293294", \
-            "0.270472, 0.272532, 0.277357, 0.283092, 0.288373" \
+            "0.29937, 0.303614, 0.308074, 0.313455, 0.320752", \
+            "0.290951, 0.294515, 0.299515, 0.305072, 0.31182", \
+            "0.279475, 0.282425, 0.287456, 0.293182, 0.299961", \
+            "0.273288, 0.275739, 0.281619, 0.287226, 0.293299", \
+            "0.270465, 0.272527, 0.277358, 0.283104, 0.288378" \
           );
         }
         fall_power (energy_template) {
           index_1 ("28.0363, 84.109, 224.291, 448.581, 897.162");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.3588, 1.36324, 1.37009, 1.37745, 1.38098", \
-            "1.34713, 1.35094, 1.35782, 1.36594, 1.36845", \
-            "1.33544, 1.33924, 1.34674, 1.35358, 1.3575", \
-            "1.32611, 1.32936, 1.33496, 1.34149, 1.34667", \
-            "1.31668, 1.3198, 1.32507, 1.33145, 1.33814" \
+            "1.35927, 1.3628, 1.36994, 1.37689, 1.3807", \
+            "1.34664, 1.35025, 1.3583, 1.36491, 1.36851", \
+            "1.33609, 1.3402, 1.34645, 1.35311, 1.35722", \
+            "1.3274, 1.3308, 1.33626, 1.34282, 1.34797", \
+            "1.31775, 1.32077, 1.32575, 1.33235, 1.33876" \
           );
         }
       }
@@ -710,72 +710,72 @@ library (on12_tt_025C_0v50) {
         timing_sense : non_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
-          index_1 ("28.0364, 84.1091, 224.291, 448.582, 897.163");
+          index_1 ("28.0363, 84.109, 224.291, 448.582, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "420.649, 437.401, 479.841, 573.454, 782.983", \
-            "451.692, 468.412, 510.863, 604.443, 813.985", \
-            "534.813, 551.508, 593.925, 687.521, 897.041", \
-            "670.268, 686.988, 729.45, 823.025, 1032.56", \
-            "943.562, 960.275, 1002.68, 1096.31, 1305.79" \
+            "420.684, 437.392, 479.872, 573.434, 782.992", \
+            "451.728, 468.414, 510.881, 604.445, 813.992", \
+            "534.826, 551.502, 593.914, 687.522, 897.027", \
+            "670.32, 687.01, 729.458, 823.049, 1032.56", \
+            "943.569, 960.298, 1002.69, 1096.32, 1305.79" \
           );
         }
         rise_transition (delay_template) {
-          index_1 ("28.0364, 84.1091, 224.291, 448.582, 897.163");
+          index_1 ("28.0363, 84.109, 224.291, 448.582, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "68.7051, 90.7929, 147.81, 274.796, 560.73", \
-            "68.7136, 90.8325, 147.821, 274.797, 560.721", \
-            "68.773, 90.7921, 147.803, 274.791, 560.723", \
-            "68.7342, 90.8388, 147.838, 274.834, 560.741", \
-            "68.7511, 90.7904, 147.966, 274.844, 560.771" \
+            "68.7478, 90.8208, 147.832, 274.796, 560.721", \
+            "68.7633, 90.8364, 147.817, 274.797, 560.728", \
+            "68.7739, 90.8049, 147.845, 274.791, 560.725", \
+            "68.7058, 90.8298, 147.875, 274.8, 560.745", \
+            "68.7497, 90.8154, 147.954, 274.847, 560.771" \
           );
         }
         cell_fall (delay_template) {
-          index_1 ("28.0364, 84.1091, 224.291, 448.582, 897.163");
+          index_1 ("28.0363, 84.109, 224.291, 448.582, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "402.259, 407.305, 416.402, 429.455, 448.023", \
-            "435.157, 440.063, 449.202, 462.347, 480.885", \
-            "521.241, 526.018, 535.23, 548.299, 567.03", \
-            "660.85, 665.484, 674.673, 687.749, 706.733", \
-            "938.445, 943.056, 952.301, 965.156, 984.326" \
+            "402.828, 407.766, 416.927, 429.962, 448.447", \
+            "435.7, 440.626, 449.795, 462.813, 481.312", \
+            "521.707, 526.639, 535.803, 548.837, 567.324", \
+            "661.216, 666.155, 675.315, 688.35, 706.835", \
+            "938.794, 943.734, 952.904, 965.921, 984.42" \
           );
         }
         fall_transition (delay_template) {
-          index_1 ("28.0364, 84.1091, 224.291, 448.582, 897.163");
+          index_1 ("28.0363, 84.109, 224.291, 448.582, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "28.847, 30.1593, 33.4977, 38.4932, 48.9184", \
-            "28.8441, 30.1724, 33.5869, 38.2214, 48.9902", \
-            "28.8817, 30.146, 33.5842, 38.6378, 49.3572", \
-            "28.9373, 30.1682, 33.5999, 38.6011, 49.2062", \
-            "28.8994, 30.1799, 33.7429, 38.3342, 49.3986" \
+            "28.3544, 29.977, 33.0152, 37.98, 48.5346", \
+            "28.3677, 29.9722, 32.9985, 37.9947, 48.5111", \
+            "28.3532, 29.9797, 33.0178, 37.9782, 48.5346", \
+            "28.3471, 29.9769, 33.0163, 37.9762, 48.5344", \
+            "28.3555, 29.9754, 33.0027, 37.9943, 48.5096" \
           );
         }
       }
       internal_power () {
         related_pin : "S";
         rise_power (energy_template) {
-          index_1 ("28.0364, 84.1091, 224.291, 448.582, 897.163");
+          index_1 ("28.0363, 84.109, 224.291, 448.582, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.3174, 1.31859, 1.32531, 1.33115, 1.3377", \
-            "1.30152, 1.30547, 1.31019, 1.31599, 1.32325", \
-            "1.2891, 1.29232, 1.2976, 1.30316, 1.31021", \
-            "1.27967, 1.28271, 1.28805, 1.29418, 1.3003", \
-            "1.27082, 1.27375, 1.27914, 1.28622, 1.29113" \
+            "1.31734, 1.32024, 1.32525, 1.33054, 1.3381", \
+            "1.30216, 1.30527, 1.31047, 1.31611, 1.323", \
+            "1.28956, 1.2924, 1.2976, 1.30307, 1.31037", \
+            "1.28011, 1.28302, 1.28854, 1.29369, 1.30066", \
+            "1.27115, 1.27449, 1.27859, 1.28579, 1.29129" \
           );
         }
         fall_power (energy_template) {
-          index_1 ("28.0364, 84.1091, 224.291, 448.582, 897.163");
+          index_1 ("28.0363, 84.109, 224.291, 448.582, 897.163");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "2.33796, 2.34157, 2.34848, 2.35597, 2.35947", \
-            "2.32278, 2.3263, 2.33302, 2.34065, 2.34451", \
-            "2.31084, 2.31545, 2.32155, 2.32963, 2.33347", \
-            "2.30609, 2.3101, 2.31676, 2.32355, 2.32729", \
-            "2.30226, 2.30604, 2.31284, 2.31958, 2.32368" \
+            "2.33853, 2.34253, 2.34948, 2.35615, 2.35971", \
+            "2.32379, 2.32779, 2.33456, 2.34127, 2.34507", \
+            "2.31271, 2.31644, 2.32376, 2.33004, 2.33384", \
+            "2.30687, 2.31053, 2.31745, 2.32423, 2.32793", \
+            "2.30294, 2.30684, 2.31354, 2.32036, 2.32412" \
           );
         }
       }

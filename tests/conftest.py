@@ -126,3 +126,23 @@ def gdi_study():
         sys.modules["gdi_study"] = module
         spec.loader.exec_module(module)
     return sys.modules["gdi_study"]
+
+
+def gdi_cell():
+    """benches/gdi/cell.py, whose own 'import study' must find the GDI study and not the inverter study."""
+    import importlib.util
+    if "gdi_cell" not in sys.modules:
+        path, modules = list(sys.path), dict(sys.modules)
+        sys.modules["study"] = gdi_study()
+        try:
+            spec = importlib.util.spec_from_file_location("gdi_cell", ROOT / "benches" / "gdi" / "cell.py")
+            module = importlib.util.module_from_spec(spec)
+            spec.loader.exec_module(module)
+        finally:
+            sys.path[:] = path
+            if "study" in modules:
+                sys.modules["study"] = modules["study"]
+            else:
+                del sys.modules["study"]
+        sys.modules["gdi_cell"] = module
+    return sys.modules["gdi_cell"]

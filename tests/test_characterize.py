@@ -91,7 +91,7 @@ def settings(root):
 ])
 def test_gmin_repeat_limit(settings, first, listed, verdict):
     again = 1.0
-    check = [("probe at ss", (first, again, abs(first - again) / again))]
+    check = [("probe at ss", (first, again, results.repeat_difference(first, again)))]
     if verdict == "error":
         with pytest.raises(cli.RunError):
             cli.gmin_verdict(check, settings, listed)
@@ -99,6 +99,27 @@ def test_gmin_repeat_limit(settings, first, listed, verdict):
     lines, missed = cli.gmin_verdict(check, settings, listed)
     assert missed == (verdict == "open")
     assert "apart" in lines[0]
+
+
+@pytest.mark.parametrize("first, again, apart", [
+    (1.0, 1.0102, True), (1.0102, 1.0, True), (1.0, 0.9898, True), (0.9898, 1.0, True),
+    (1.0, 1.0098, False), (1.0098, 1.0, False), (1.0, 0.9902, False), (0.9902, 1.0, False),
+])
+def test_gmin_repeat_apart_in_either_direction(settings, first, again, apart):
+    """The repeat reads above and below the first figure, just past and just inside the limit."""
+    difference = results.repeat_difference(first, again)
+    assert difference >= 0
+    assert (difference > settings.gmin_agreement) == apart, difference
+    check = [("probe at ss", (first, again, difference))]
+    if apart:
+        with pytest.raises(cli.RunError, match="repeated leakage points disagree"):
+            cli.gmin_verdict(check, settings, set())
+    else:
+        cli.gmin_verdict(check, settings, set())
+
+
+def test_gmin_repeat_of_nothing_is_no_agreement():
+    assert results.repeat_difference(1e-17, 0.0) == float("inf")
 
 
 # set-up errors
@@ -163,35 +184,35 @@ RC_OHMS = 650e6
 RC_LOAD = 2e-15
 
 
-@pytest.mark.parametrize("doublings, recorded", [(2, True), (1, False), (1, True)])
+@pytest.mark.parametrize("doublings, recorded", [(3, True), (2, False), (2, True)])
 def test_pilot_of_an_rc_starts_at_r_times_c(root, tmp_path, doublings, recorded):
-    """The pilot starts at C V/2 over (V/2)/R, which is RC, and 90% of the swing needs 2.3 RC of 2.15 fF,
-    so the window that settles is the second doubling, and a limit of one doubling fails. Where the caller
+    """The pilot starts at C V/2 over (V/2)/R, which is RC, and 99% of the swing needs 4.6 RC of 2.1 fF,
+    so the window that settles is the third doubling, and a limit of two doublings fails. Where the caller
     records unswitched cells, that cell is listed with its last window and left out of the Liberty."""
     settings = settings_with(root, tmp_path, pilot_doublings=doublings)
     record = tmp_path / "unswitched.toml" if recorded else None
     result = characterize(root, tmp_path, "rc_buf", settings=settings, unswitched=record)
     log = tmp_path / "runs" / "rc_buf" / "tt_025C_0v50" / "deck.log"
     assert log_figure(log, "p0_start") == pytest.approx(RC_OHMS * RC_LOAD, rel=1e-3)
-    if doublings == 1 and not recorded:
+    if doublings == 2 and not recorded:
         assert result.returncode == 1
-        assert "rc_buf at tt_025C_0v50" in result.stderr and "within 1 doublings of 1300 ns" in result.stderr
-        assert "(last window 2600 ns)" in result.stderr
+        assert "rc_buf at tt_025C_0v50" in result.stderr and "within 2 doublings of 1300 ns" in result.stderr
+        assert "(last window 5200 ns)" in result.stderr
         assert not (tmp_path / "lib").exists()
         return
     assert result.returncode == 0, result.stderr
     found = tomllib.loads(record.read_text()).get("unswitched", []) if recorded else []
     liberty = (tmp_path / "lib" / "probe_tt_025C_0v50.lib").read_text()
-    if doublings == 1:
-        assert found == [{"cell": "rc_buf", "corner": "tt_025C_0v50", "arc": "A>Y", "doublings": 1,
-                          "last_window_ns": pytest.approx(2 * RC_OHMS * RC_LOAD * 1e9, rel=1e-3)}]
+    if doublings == 2:
+        assert found == [{"cell": "rc_buf", "corner": "tt_025C_0v50", "arc": "A>Y", "doublings": 2,
+                          "last_window_ns": pytest.approx(4 * RC_OHMS * RC_LOAD * 1e9, rel=1e-3)}]
         assert "cell (rc_buf)" not in liberty
         return
     assert found == []
     assert "cell (rc_buf)" in liberty
     card = (tmp_path / "cards" / "rc_buf" / "card.toml").read_text()
     window = float(re.search(r"^tt_025C_0v50 = (\S+)$", card, re.M).group(1))
-    assert window == pytest.approx(4 * RC_OHMS * RC_LOAD * 1e9, rel=1e-3), card
+    assert window == pytest.approx(8 * RC_OHMS * RC_LOAD * 1e9, rel=1e-3), card
 
 
 def test_pilot_against_its_path_has_no_start(root, tmp_path):
@@ -251,12 +272,12 @@ def test_inverter_run_collects(inverter_run):
 
 @pytest.mark.parametrize("name, value, message", [
     ("p0_crossed", 0.0, "did not settle within 12 doublings"),
-    ("g0_01_1_v", 0.0501, "not near 0 V"),
-    ("g0_01_2_v", 0.4499, "not near 0.5 V"),
+    ("g0_01_1_v", 0.00501, "not within 1% of 0 V"),
+    ("g1_01_1_v", 0.49499, "not within 1% of 0.5 V"),
     ("l1_vpwr", 1e-30, "negative leakage"),
     ("g0_00_1_c", 1e-16, "pin A takes"),
     ("p0_1_on", 0.0, "drives 0.000e[+]00 A toward its fall at VDD/2"),
-    ("p0_2_on", -1e-15, "drives -1.000e-15 A toward its rise at VDD/2"),
+    ("p1_1_on", -1e-15, "drives -1.000e-15 A toward its rise at VDD/2"),
 ])
 def test_spoiled_figure(inverter_run, name, value, message):
     cell, corner, settings, experiments, points, figures = inverter_run
@@ -267,7 +288,7 @@ def test_spoiled_figure(inverter_run, name, value, message):
         collect(cell, corner, settings, experiments, points, spoiled)
 
 
-@pytest.mark.parametrize("name, value", [("g0_01_1_v", 0.0499), ("g0_01_2_v", 0.4501), ("p0_1_on", 1e-30)])
+@pytest.mark.parametrize("name, value", [("g0_01_1_v", 0.00499), ("g1_01_1_v", 0.49501), ("p0_1_on", 1e-30)])
 def test_settled_just_inside(inverter_run, name, value):
     cell, corner, settings, experiments, points, figures = inverter_run
     spoiled = {**figures, name: value}
@@ -401,7 +422,7 @@ def test_inverter_start_within_one_doubling_of_its_crossing(root, tmp_path, corn
     cell = library.cell(root / "cells" / "on12_inv_1" / "card.toml", root / "build" / "extracted" / "on12_inv_1.spice")
     experiments, points, text, described = deck.write(cell, corner, settings)
     figures = ngspice.run(text, tmp_path, corner.models, points=described)
-    slowest = max(figures["p0_1_d"], figures["p0_2_d"])
+    slowest = max(figures["p0_1_d"], figures["p1_1_d"])
     assert 0.5 < figures["p0_start"] / slowest < 2.0, (figures["p0_start"], slowest)
     assert figures["p0_doublings"] <= 2
 
@@ -477,7 +498,7 @@ def test_a_cards_own_options_follow_the_librarys(root, settings, tmp_path):
     cell = library.cell(tmp_path / "card.toml", root / CASES / "netlists" / "rc_buf.spice")
     corner = next(item for item in library.corners(root / settings.config, root) if item.name == "tt_025C_0v50")
     lines = deck.write(cell, corner, settings)[2].splitlines()
-    assert f".option {settings.options} reltol=1e-3 gminsteps=0" in lines
+    assert ".option gmin=1e-18 abstol=1e-18 chgtol=1e-18 reltol=1e-3 method=trap gminsteps=0" in lines
     ops = [index for index, line in enumerate(lines) if line == "op"]
     assert ops and all(lines[index + 1] == "option reltol=0.001" for index in ops)
 

@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -25,6 +26,8 @@ INPUT, OUTPUT, POWER, GROUND = "A", "Y", "VPWR", "VGND"
 DELAY_TOLERANCE = 0.10
 LEAKAGE_TOLERANCE = 0.01
 ENERGY_TOLERANCE = 0.15
+
+TABLES = ("cell_rise", "cell_fall", "rise_power", "fall_power", "rise_transition", "fall_transition")
 
 # points of the device sweeps
 GATE_STEPS = 100
@@ -169,6 +172,8 @@ class Liberty:
     slew_share: float
     tables: dict
     leakage: dict       # when: pW
+    slew_low: float = 0.2
+    slew_high: float = 0.8
 
 
 def liberty(path):
@@ -199,11 +204,11 @@ def liberty(path):
     for group in pin.get_groups("timing") + pin.get_groups("internal_power"):
         if str(group["related_pin"]).strip('"') != INPUT:
             continue
-        for name in ("cell_rise", "cell_fall", "rise_power", "fall_power"):
+        for name in TABLES:
             for found in group.get_groups(name):
                 tables[name] = Table(found.get_array("index_1")[0].tolist(), found.get_array("index_2")[0].tolist(),
                                      found.get_array("values").tolist())
-    for name in ("cell_rise", "cell_fall", "rise_power", "fall_power"):
+    for name in TABLES:
         if name not in tables:
             raise FigureError(f"{path}: {CELL} has no {name} table from {INPUT} to {OUTPUT}")
 
@@ -213,11 +218,26 @@ def liberty(path):
     vdd = library["nom_voltage"]
     if not vdd:
         raise FigureError(f"{path}: no nom_voltage")
-    return Liberty(path, vdd, (share[2] - share[0]) / 100, tables, leakage)
+    return Liberty(path, vdd, (share[2] - share[0]) / 100, tables, leakage, share[0] / 100, share[2] / 100)
 
 
 def committed(name):
     return liberty(ROOT / "lib" / f"on12_{name}.lib")
+
+
+def characterised(name):
+    """on12_inv_1 characterised afresh at one corner, so a slip in the characteriser shows before any view
+    is regenerated."""
+    folder = SCRATCH / f"fresh_{name}"
+    shutil.rmtree(folder, ignore_errors=True)
+    command = [sys.executable, "-m", "characterize", "--settings", "characterize/settings.toml", "--cards", "cells",
+               "--netlists", str(NETLIST.parent), "--lef", "lef/on12.lef", "--cells", CELL, "--corners", name,
+               "--out", str(folder / "lib"), "--runs", str(folder / "runs")]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                            env={**os.environ, "PYTHONPATH": str(ROOT)})
+    if result.returncode:
+        raise FigureError(f"the characteriser stopped at {name}:\n{result.stderr}")
+    return liberty(folder / "lib" / f"on12_{name}.lib")
 
 
 # ngspice
@@ -472,8 +492,9 @@ def test_delay_against_device_current(netlist, devices, name):
 
 # delay against one direct ramp
 
-def ramp_delay_run(entry, netlist, table, slew, load, share):
-    """The extracted cell alone with one straight input ramp (0 to 100% in slew / share) and the load."""
+def ramp_delay_run(entry, netlist, table, slew, load, share, thresholds=(0.2, 0.8)):
+    """The extracted cell alone with one straight input ramp (0 to 100% in slew / share) and the load: the
+    50% delay, and the output's transition between the given shares of the swing, in ns."""
     vdd = entry["vdd"]
     ramp = slew * 1e-9 / share
     rising = table == "cell_fall"
@@ -495,11 +516,14 @@ def ramp_delay_run(entry, netlist, table, slew, load, share):
         f"tran {ramp / 100:.6g} {stop:.6g} 0 {ramp / 100:.6g}",
         f"meas tran ramp_delay trig v(a) val={vdd / 2:g} {'rise' if rising else 'fall'}=1 "
         f"targ v(y) val={vdd / 2:g} {'fall' if rising else 'rise'}=1",
+        f"meas tran ramp_slew trig v(y) val={(1 - thresholds[0] if rising else thresholds[0]) * vdd:g} "
+        f"{'fall' if rising else 'rise'}=1 targ v(y) val={(1 - thresholds[1] if rising else thresholds[1]) * vdd:g} "
+        f"{'fall' if rising else 'rise'}=1",
         ".endc", ".end"]) + "\n"
     printed = simulate(deck, SCRATCH / f"ramp_{entry['name']}_{table}")
-    if "ramp_delay" not in printed:
-        raise FigureError(f"{entry['name']}: the direct ramp printed no delay")
-    return printed["ramp_delay"] * 1e9
+    if "ramp_delay" not in printed or "ramp_slew" not in printed:
+        raise FigureError(f"{entry['name']}: the direct ramp printed no delay or no transition")
+    return printed["ramp_delay"] * 1e9, printed["ramp_slew"] * 1e9
 
 
 @pytest.mark.parametrize("name, table", [("sf_n40C_0v50", "cell_fall"), ("fs_n40C_0v50", "cell_rise")])
@@ -509,13 +533,65 @@ def test_delay_against_a_direct_ramp(netlist, name, table):
     figures = committed(name)
     grid = figures.tables[table]
     found = grid.values[0][-1]
-    direct = ramp_delay_run(corner(name), netlist, table, grid.slews[0], grid.loads[-1], figures.slew_share)
+    direct, _ = ramp_delay_run(corner(name), netlist, table, grid.slews[0], grid.loads[-1], figures.slew_share)
     compare(f"{name} {table}", found, direct, tolerance=0.02)
 
     other = "cell_rise" if table == "cell_fall" else "cell_fall"
     for wrong in (2 * found, found / 2, figures.tables[other].values[0][-1]):
         with pytest.raises(Disagreement):
             compare(f"{name} {table}", wrong, direct, tolerance=0.02)
+
+
+# transition against one direct ramp, by the library's own thresholds
+
+@pytest.fixture(scope="module")
+def fresh():
+    try:
+        return characterised("tt_025C_0v50")
+    except FigureError as error:
+        pytest.fail(str(error))
+
+
+@pytest.mark.parametrize("source, name, table", [("committed", "sf_n40C_0v50", "fall_transition"),
+                                                 ("committed", "fs_n40C_0v50", "rise_transition"),
+                                                 ("fresh", "tt_025C_0v50", "fall_transition"),
+                                                 ("fresh", "tt_025C_0v50", "rise_transition")])
+def test_transition_against_a_direct_ramp(request, netlist, source, name, table):
+    """One transition at the smallest slew and the largest load, measured directly between the shares that
+    the Liberty names; slews taken 10 to 90% read a third long."""
+    figures = committed(name) if source == "committed" else request.getfixturevalue("fresh")
+    grid = figures.tables[table]
+    found = grid.values[0][-1]
+    delay = "cell_fall" if table == "fall_transition" else "cell_rise"
+    _, direct = ramp_delay_run(corner(name), netlist, delay, grid.slews[0], grid.loads[-1], figures.slew_share,
+                               (figures.slew_low, figures.slew_high))
+    compare(f"{source} {name} {table}", found, direct, tolerance=0.02)
+
+    _, wide = ramp_delay_run(corner(name), netlist, delay, grid.slews[0], grid.loads[-1], figures.slew_share,
+                             (0.1, 0.9))
+    with pytest.raises(Disagreement):
+        compare(f"{source} {name} {table}", wide, direct, tolerance=0.02)
+
+
+# each edge's internal energy against its hand calculation
+
+@pytest.mark.parametrize("source", ["committed", "fresh"])
+def test_energy_of_each_edge(request, netlist, devices, source):
+    """At the fastest slew and the largest load the rising output draws nearly all of a cycle's switched
+    energy and the falling one almost none, so the load's CV^2 taken off the wrong edge is 4 fJ off each."""
+    name = "tt_025C_0v50"
+    figures = committed(name) if source == "committed" else request.getfixturevalue("fresh")
+    rise, fall = figures.tables["rise_power"], figures.tables["fall_power"]
+    low, high = energy_estimate(netlist, devices(name), rise.slews[0], figures.slew_share)
+    compare(f"{source} {name} rise_power", rise.values[0][-1], low, high, tolerance=ENERGY_TOLERANCE)
+    if abs(fall.values[0][-1]) > ENERGY_TOLERANCE * low:
+        raise Disagreement(f"{source} {name} fall_power: Liberty gives {fall.values[0][-1]:.4g} fJ, more than "
+                           f"{ENERGY_TOLERANCE:.0%} of the cycle's {low:.4g} fJ from either side of zero")
+
+    load = rise.loads[-1] * figures.vdd ** 2
+    with pytest.raises(Disagreement):
+        compare(f"{source} {name} rise_power", rise.values[0][-1] + load, low, high, tolerance=ENERGY_TOLERANCE)
+    assert abs(fall.values[0][-1] - load) > ENERGY_TOLERANCE * low
 
 
 # leakage against a settled transient

@@ -163,3 +163,20 @@ def test_node_table_needs_every_row_at_every_corner():
     del values[(rows[-1], CORNERS[-1])]
     with pytest.raises(datasheet.DatasheetError, match=f"no {rows[-1]} at {CORNERS[-1]}"):
         datasheet.node_table("on12_gdimux2_1", values, CORNERS)
+
+
+# on12_gdimux2_1's hold table from make gdi-hold
+
+def test_hold_table_follows_the_node_table(libraries):
+    name = "on12_gdimux2_1"
+    card = tomllib.loads((ROOT / "cells" / name / "card.toml").read_text())
+    search = {name: record()["on12_inv_1"]}
+    values = {(key, corner): 1.0 for key, _ in datasheet.NODE_ROWS[name] for corner in CORNERS}
+    hold = datasheet.read_hold(ROOT / "tests" / "cases" / "gdi_hold" / "hold.csv")
+    text = datasheet.write({name: card}, [name], libraries, CORNERS, VDD, search, 3.0, values=values, hold=hold)
+    node = text.index("Inner node and DC margins (make gdi-figures):")
+    caption = text.index("against the time S was held high before it (make gdi-hold):\n\n.. list-table::")
+    assert node < caption
+    assert text.endswith(datasheet.hold_table(hold))
+    assert "make gdi-hold" not in datasheet.write({name: card}, [name], libraries, CORNERS, VDD, search, 3.0,
+                                                  values=values)

@@ -4,10 +4,11 @@ import sys
 from pathlib import Path
 
 import pytest
-from conftest import gdi_study
+from conftest import gdi_cell, gdi_study
 
 ROOT = Path(__file__).resolve().parents[1]
 study = gdi_study()
+cell = gdi_cell()
 
 BENCH = ROOT / "benches" / "gdi" / "cell.py"
 SCRATCH = ROOT / "build" / "scratch" / "gdi_cell"
@@ -39,6 +40,46 @@ def run(bench, env):
         figures[name] = float(value)
     return result, figures
 
+
+# the least of the four margins
+
+MARGINS = {"m_weak0_mv": 271.2, "m_strong1_mv": 181.4, "m_weak1_mv": 278.0, "m_strong0_mv": 154.8}
+
+
+@pytest.mark.parametrize("least", cell.MARGINS)
+def test_least_margin_is_found_in_every_place(least):
+    figures = {key: 200.0 + 10 * index for index, key in enumerate(cell.MARGINS)} | {least: 199.5}
+    assert cell.least_margin(figures) == 199.5
+
+
+@pytest.mark.parametrize("first, second", [(120.0, 121.0), (121.0, 120.0)])
+def test_least_of_two_unequal_margins_in_either_order(first, second):
+    figures = MARGINS | {"m_weak0_mv": first, "m_strong0_mv": second}
+    assert cell.least_margin(figures) == 120.0
+
+
+def test_equal_margins():
+    assert cell.least_margin({key: 150.0 for key in cell.MARGINS}) == 150.0
+
+
+def test_other_figures_are_not_margins():
+    assert cell.least_margin(MARGINS | {"vm0_mv": 10.0, "weak1_mv": -5.0}) == 154.8
+
+
+@pytest.mark.parametrize("key", cell.MARGINS)
+def test_missing_margin_is_refused(key):
+    figures = {name: value for name, value in MARGINS.items() if name != key}
+    with pytest.raises(cell.BenchError, match=f"no {key}"):
+        cell.least_margin(figures)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("-inf"), None, "154.8", True])
+def test_garbled_margin_is_refused(value):
+    with pytest.raises(cell.BenchError, match="m_weak1_mv reads"):
+        cell.least_margin(MARGINS | {"m_weak1_mv": value})
+
+
+# the bench under signoff
 
 def test_outside_signoff_the_bench_fails():
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}

@@ -1,6 +1,7 @@
 """on12_gdimux2_1 under signoff: DC margins by forced-node crossings, and the transient swing of N."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -25,6 +26,7 @@ WINDOW = 10e-6
 DOUBLINGS = 24
 SETTLE = 0.1
 SETTLE_DELAYS = 20
+MARGINS = ("m_weak0_mv", "m_strong1_mv", "m_weak1_mv", "m_strong0_mv")
 
 
 class BenchError(Exception):
@@ -72,8 +74,20 @@ def margins(env, models, settings, cell):
     found |= {"m_weak0": own["weak0"] - found["weak0"], "m_strong1": found["strong1"] - own["strong1"],
               "m_weak1": found["weak1"] - own["weak1"], "m_strong0": own["strong0"] - found["strong0"]}
     figures = {f"{key}_mv": value * 1e3 for key, value in found.items()}
-    figures["margin_mv"] = min(figures[key] for key in ("m_weak0_mv", "m_strong1_mv", "m_weak1_mv", "m_strong0_mv"))
+    figures["margin_mv"] = least_margin(figures)
     return figures
+
+
+def least_margin(figures):
+    values = []
+    for key in MARGINS:
+        if key not in figures:
+            raise BenchError(f"no {key} among the margins")
+        value = figures[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"{key} reads {value!r}, not a finite number")
+        values.append(value)
+    return min(values)
 
 
 def arc_deck(env, arc, window, settings, cell):
@@ -84,7 +98,7 @@ def arc_deck(env, arc, window, settings, cell):
     low, high = (0, vdd) if edge == "rise" else (vdd, 0)
     levels = {name: vdd * level for name, level in held.items()}
     lines = [f"* {CELL} {arc} arc", f".include {env['HEADER']}", f".include {env['NETLIST']}",
-             f".options {settings.options} {cell.options}", f"vpwr vpwr 0 {vdd:g}",
+             f".options {library.merged_options(settings.options, cell.options)}", f"vpwr vpwr 0 {vdd:g}",
              f"vin in 0 pwl(0 {low:g} {start:g} {low:g} {start + EDGE:g} {high:g})"]
     lines += [f"v{name.lower()} {name.lower()} 0 {level:g}" for name, level in levels.items()]
     nets = {name: name.lower() for name in held} | {pin: "in"}

@@ -23,4 +23,18 @@ MACRO bad_model
   SITE on12site ;
 END bad_model
 
+MACRO creep_inv
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.380 BY 4.080 ;
+  SITE on12site ;
+END creep_inv
+
+MACRO asym_inv
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.380 BY 4.080 ;
+  SITE on12site ;
+END asym_inv
+
 END LIBRARY

@@ -17,6 +17,7 @@ delay_share = 0.5
 slew_low = 0.2
 slew_high = 0.8
 settle_share = 0.1
+energy_share = 0.01
 
 [spice]
 options = "gmin=1e-18 abstol=1e-18 chgtol=1e-18 reltol=1e-4 method=trap"
