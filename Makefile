@@ -16,6 +16,9 @@ GDI_VALUES := build/signoff/on12.sim.gdi/spec/values.csv build/signoff/on12.sim.
 GDI_HOLD := build/gdi_hold/hold.csv
 TYPICAL := build/lib/on12_tt_025C_0v50.lib
 MATPLOTLIB := matplotlib==3.9.2
+XDIST := pytest-xdist==3.6.1
+# pytest's workers, one per core that this run may use
+JOBS := $(shell nproc)
 DEVICE_SOURCES := benches/devices/table.py benches/devices/devices.toml $(wildcard characterize/*.py) \
 	characterize/settings.toml rules/on12.toml signoff/on12.toml signoff/on12.limits.toml
 
@@ -28,7 +31,7 @@ all: gds lef lib verilog
 # one Python for the project, with klayout from the system where it has one
 $(PYTHON):
 	python3 -m venv --system-site-packages $(VENV)
-	$(PYTHON) -m pip install --no-cache-dir --quiet pytest==8.3.4 liberty-parser==0.0.29 $(MATPLOTLIB)
+	$(PYTHON) -m pip install --no-cache-dir --quiet pytest==8.3.4 $(XDIST) liberty-parser==0.0.29 $(MATPLOTLIB)
 	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet klayout==0.30.12
 
 gds: $(GDS)
@@ -205,8 +208,11 @@ gdi-study-doc: build/gdi/study.rst
 signoff: all decks inverters
 	signoff run signoff/on12.toml
 
+# each test file stays on one worker, so its module fixtures and scratch folders are its own;
+# a venv made before the workers were added has no xdist
 test: | $(PYTHON)
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(PYTHON) -c "import xdist" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet $(XDIST)
+	$(PYTHON) -m pytest -q -p no:cacheprovider -n $(JOBS) --dist loadfile tests
 
 clean:
 	rm -rf build/gds build/lef build/extracted build/lib build/cards build/characterize build/verilog build/qa build/decks \

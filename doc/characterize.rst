@@ -20,8 +20,16 @@ Arcs and side states
 --------------------
 
 The arcs come from the card's functions. For each output and input, every
-state of the other inputs under which the input changes the output gives one
-transient with the input rising and then falling. A three-state output adds
+state of the other inputs under which the input changes the output gives two
+transients, one with the input rising and one with it falling. Each starts
+from the DC operating point of the state before its edge, because a weak
+inner node creeps toward its level for many delays and an edge taken straight
+after the last one reads fast. In on12_gdimux2_1 the weak 1 of N after S
+rises (A0 low, A1 high) takes about 1000 delays to settle, and the S to X fall
+taken 10 delays after S rose is a fifth shorter than from the DC point at
+tt_025C_0v50. The datasheet gives that delay against the time S was held.
+signoff's arcs check wants the slowest start that an arc's ``when`` allows,
+and the DC point is that start. A three-state output adds
 enable and disable arcs from each pin of its ``three_state`` condition. Every
 side state is simulated at every grid point, and each point of a table takes
 the side state with the longest delay, so a table is the slowest state that
@@ -43,11 +51,14 @@ time that the output's own path takes to carry the largest load to VDD/2:
 
 where I\ :sub:`on` is the current that the cell drives into its output when
 the output is held at VDD/2 by the clamp, in the input state after the edge.
-It is a DC operating point at the corner, taken in the same ngspice run, and
-the slowest measured edge of a transient sets its start. A path that drives no
+It is a DC operating point at the corner, taken in the same ngspice run. The
+rise and the fall of one side state start from the slower of the two, because
+an edge whose output stage is strong can still wait on a slow inner node (the
+weak 0 of on12_gdimux2_1's N at ss_n40C_0v50 is one). A path that drives no
 current toward its edge, or the wrong way, is an error. The window is then
-doubled until every measured output ends its segment within 10% of its new
-rail, at most 12 times. A pilot that still has not settled is an error that
+doubled until the output ends its segment within 1% of its new rail, so that
+all of the edge's energy falls in the window, at most 12 times. A disable
+edge needs only to leave its driven rail by 10%. A pilot that still has not settled is an error that
 names the arc and corner, and no Liberty is written. The window found is
 written into the card under ``[window."A>Y"]`` in ns, and ``make views``
 copies it back to ``cells/``.
@@ -55,9 +66,9 @@ copies it back to ``cells/``.
 The start is close to the 50% delay at the largest load, so a pilot settles at
 its first or second doubling. For on12_inv_1, in the run of ``make lib`` that
 wrote the committed Liberty, the start was 140 us at
-sf_n40C_0v50 against a slowest 50% delay of 132 us, and 26.0 ns at
+sf_n40C_0v50 against a slowest 50% delay of 133 us, and 26.0 ns at
 fs_100C_0v50 against 29.4 ns. A resistor of 650 Mohm into the largest test load of 2 fF
-starts at exactly RC, 1.3 us, and settles at the second doubling
+starts at exactly RC, 1.3 us, and reaches 1% of its rail at the third doubling
 (``tests/test_characterize.py``).
 
 Tables
@@ -84,7 +95,11 @@ Tables
    * - energy
      - charge from VPWR over the edge's segment times VDD, less the leakage
        of the old state until the output's 50% crossing and of the new state
-       after it, less C V\ :sup:`2` of the load on a rising output
+       after it, less the load's charge on a rising output (C\ :sub:`load`
+       V\ :sub:`DD` times the output's own swing over the segment)
+   * - time step
+     - at most a twentieth of the output transition of the edge's own pilot,
+       and at most a two-hundredth of the segment
    * - pin capacitance
      - charge over swing at the fastest slew and the least load, the larger
        of the pin's edges in every side state that switches the output, less
@@ -98,14 +113,16 @@ Tables
      - 1 ns, 1 fF, 1 fJ and 1 pW
 
 Transients run at gmin 1e-18 S, abstol 1e-18 A, chgtol 1e-18 C and reltol
-1e-4 with trapezoidal integration. With Gear integration the first pilot of
+1e-4 with trapezoidal integration, and every option is written once in a
+deck, because ngspice keeps the first of two values on one line. With Gear integration the first pilot of
 on12_inv_1 at fs_n40C_0v50 stopped with "timestep too small" 3 ps into the
 run, on the input source's branch, and with trapezoidal integration the same
 deck ran and gave delays within 0.05% of Gear's at abstol 1e-17 A.
 
 A cell whose inner node settles on femtoampere currents may set its own
 solver options in a ``[spice]`` table of its card, with the reason for them:
-``options`` follow the library's for its transients, and ``op_reltol`` is the
+``options`` replace the library's options of the same name for its
+transients, and ``op_reltol`` is the
 reltol of its DC operating points, which otherwise run at the library's
 ``op_reltol`` (1e-4, as the transients). Each operating point sets its reltol
 and the transient's is restored after it. on12_gdimux2_1 is the only such
@@ -116,14 +133,15 @@ from 1e-3 with gmin stepping left out. The GDI mux study gives the figures.
 Three-state outputs and pass inputs
 -----------------------------------
 
-An enable arc is one transient of eight segments. Z is held at the other rail
-by a strong clamp while the driver is off, so an enabled output always starts
-from the far rail. The clamp is released as the enable pin starts to move,
-and the delay runs from the enable's 50% point to Z's. After each enable the
-driver is turned off again with a weak pull towards the other rail, of
+Each enable and disable edge is a transient of its own from the DC point of
+the state before it. Before an enable, Z is held at the other rail by a strong
+clamp while the driver is off, so an enabled output always starts from the far
+rail. The clamp is released as the enable pin starts to move, and the delay
+runs from the enable's 50% point to Z's. A disable edge turns the driver off
+from its driven state with a weak pull towards the other rail, of
 conductance C\ :sub:`max` / (2 W) for the largest load C\ :sub:`max` and the
 pilot's window W, and the disable delay runs from the enable's 50% point to
-Z moving 10% of the swing. The last two segments step Z through the clamp
+Z moving 10% of the swing. A last transient steps Z twice through the clamp
 while the driver is off, with a conductance that lets Z settle within a
 hundredth of the ramp, and the charge over swing, less the load's and less
 the steady leakage at Z's new level, is Z's capacitance. The step keeps the

@@ -177,56 +177,56 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
    * - tt_025C_0v50
      - A0 to X
      - 225.4
-     - 695.7
-     - 4057
-     - 155.3
-     - 495
+     - 697.1
+     - 4058
+     - 154
+     - 494.7
      - 2.62
      - 0.213 to 2.83
    * - tt_025C_0v50
      - A1 to X
      - 430.1
-     - 5854
-     - 3717
-     - 838.2
-     - 795.9
-     - 3.02
+     - 5857
+     - 3596
+     - 837.4
+     - 790.3
+     - 3.2
      - 0.213 to 2.83
    * - tt_025C_0v50
      - S to X
      - 429.5
-     - 6290
-     - 3172
-     - 837.5
-     - 778.7
-     - 2.19
+     - 6292
+     - 4228
+     - 837
+     - 494.6
+     - 3.13
      - 0.213 to 2.83
    * - ss_n40C_0v50
      - A0 to X
-     - 3.258e+05
-     - 2.673e+05
+     - 3.259e+05
+     - 2.703e+05
      - 5.645e+06
-     - 2.823e+04
+     - 2.01e+04
      - 7.301e+05
-     - 3.54
+     - 3.53
      - 0.000109 to 0.00095
    * - ss_n40C_0v50
      - A1 to X
      - 4.899e+04
-     - 8.231e+05
-     - 4.14e+05
-     - 9.03e+04
-     - 6.634e+04
-     - 2.79
+     - 8.237e+05
+     - 4.208e+05
+     - 9.012e+04
+     - 6.608e+04
+     - 3.06
      - 0.000109 to 0.00095
    * - ss_n40C_0v50
      - S to X
-     - 3.256e+05
-     - 1.065e+06
-     - 4.628e+06
-     - 9.473e+04
-     - 7.297e+05
-     - 3.82
+     - 3.258e+05
+     - 1.069e+06
+     - 5.896e+06
+     - 9.01e+04
+     - 7.3e+05
+     - 3.91
      - 0.000109 to 0.00095
    * - ff_100C_0v50
      - A0 to X
@@ -234,17 +234,17 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
      - 40.43
      - 57.79
      - 9.359
-     - 7.504
+     - 7.507
      - 2.67
      - 215 to 2.01e+03
    * - ff_100C_0v50
      - A1 to X
      - 18.05
      - 218.6
-     - 132.8
+     - 131.8
      - 34.35
-     - 26.26
-     - 3.67
+     - 26.23
+     - 3.73
      - 215 to 2.01e+03
    * - ff_100C_0v50
      - S to X
@@ -257,102 +257,102 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
      - 215 to 2.01e+03
    * - sf_n40C_0v50
      - A0 to X
-     - 1.031e+07
-     - 5.122e+06
-     - 3.516e+08
-     - 2.114e+05
-     - 2.372e+07
+     - 1.032e+07
+     - 5.104e+06
+     - 3.52e+08
+     - 6.933e+04
+     - 2.369e+07
      - 296
      - 0.00251 to 0.0686
    * - sf_n40C_0v50
      - A1 to X
-     - 1.967e+05
-     - 6.884e+04
-     - 1.416e+06
-     - 5.011e+04
-     - 4.199e+05
-     - 2.44
+     - 1.996e+05
+     - 6.79e+04
+     - 1.55e+06
+     - 5.003e+04
+     - 4.247e+05
+     - 2.81
      - 0.00251 to 0.0686
    * - sf_n40C_0v50
      - S to X
-     - 1.03e+07
-     - 4.595e+06
-     - 3.579e+08
-     - 8.094e+04
-     - 2.377e+07
+     - 1.032e+07
+     - 4.606e+06
+     - 3.581e+08
+     - 5.962e+04
+     - 2.368e+07
      - 295
      - 0.00251 to 0.0686
    * - fs_n40C_0v50
      - A0 to X
      - 2756
-     - 1.331e+04
-     - 5.968e+04
-     - 2356
-     - 6170
-     - 2.47
+     - 1.335e+04
+     - 5.971e+04
+     - 2331
+     - 6157
+     - 2.43
      - 0.000584 to 0.0507
    * - fs_n40C_0v50
      - A1 to X
      - 6.937e+04
-     - 1.132e+06
-     - 8.632e+04
-     - 1.429e+05
-     - 6060
-     - 2.96
+     - 1.133e+06
+     - 8.576e+04
+     - 1.427e+05
+     - 5427
+     - 3.17
      - 0.000584 to 0.0507
    * - fs_n40C_0v50
      - S to X
      - 6.938e+04
-     - 1.208e+06
-     - 6.684e+04
-     - 1.428e+05
-     - 5448
-     - 2.15
+     - 1.209e+06
+     - 9.705e+04
+     - 1.427e+05
+     - 6223
+     - 3
      - 0.000584 to 0.0507
    * - sf_100C_0v50
      - A0 to X
-     - 35.19
-     - 107.4
-     - 547.5
-     - 24.13
-     - 71.01
+     - 35.18
+     - 107.6
+     - 547.6
+     - 24.09
+     - 70.95
      - 3.62
      - 30 to 93.6
    * - sf_100C_0v50
      - A1 to X
-     - 68.26
-     - 174
-     - 478.4
-     - 34.01
-     - 119.7
-     - 3.38
+     - 68
+     - 174.1
+     - 452.6
+     - 33.7
+     - 118.4
+     - 3.51
      - 30 to 93.6
    * - sf_100C_0v50
      - S to X
      - 67.23
      - 221.5
-     - 454.7
+     - 577
      - 33.76
-     - 70.55
-     - 3.6
+     - 70.96
+     - 4.18
      - 30 to 93.6
    * - fs_100C_0v50
      - A0 to X
      - 20.91
      - 126.1
-     - 44.66
+     - 45.02
      - 35.35
-     - 10.97
-     - 2.73
+     - 10.96
+     - 2.74
      - 251 to 2.75e+03
    * - fs_100C_0v50
      - A1 to X
      - 156
      - 2065
-     - 196.7
+     - 197.9
      - 258.2
-     - 20.01
-     - 8.04
+     - 19.04
+     - 8.1
      - 251 to 2.75e+03
    * - fs_100C_0v50
      - S to X
@@ -360,7 +360,7 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
      - 2206
      - 177.6
      - 258.2
-     - 19.21
+     - 19.04
      - 6.6
      - 251 to 2.75e+03
 
@@ -374,25 +374,25 @@ Lowest working supply (make supply):
      - first failing supply V
    * - tt_025C_0v50
      - 0.14
-     - 0.13: an output does not cross half its swing within 4 doublings of the slot, at last 6.011e+08 ns
+     - 0.13: an output does not cross half its swing within 4 doublings of the slot, at last 6e+08 ns
    * - ss_n40C_0v50
      - 0.23
-     - 0.22: an output does not cross half its swing within 4 doublings of the slot, at last 1.786e+12 ns
+     - 0.22: an output does not cross half its swing within 4 doublings of the slot, at last 1.757e+12 ns
    * - ff_100C_0v50
      - 0.28
-     - 0.27: an output does not cross half its swing within 4 doublings of the slot, at last 1.648e+06 ns
+     - 0.27: an output does not cross half its swing within 4 doublings of the slot, at last 1.63e+06 ns
    * - sf_n40C_0v50
      - 0.39
-     - 0.38: an output does not cross half its swing within 4 doublings of the slot, at last 1.464e+12 ns
+     - 0.38: an output does not cross half its swing within 4 doublings of the slot, at last 1.321e+12 ns
    * - fs_n40C_0v50
      - 0.21
-     - 0.20: an output does not cross half its swing within 4 doublings of the slot, at last 1.445e+11 ns
+     - 0.20: an output does not cross half its swing within 4 doublings of the slot, at last 1.412e+11 ns
    * - sf_100C_0v50
      - 0.15
-     - 0.14: X with A0&A1&!S is 125.8 mV, 14.2 mV from its rail against 14.0 mV, 20 delays (3.403e+05 ns) after the edge
+     - 0.14: X with A0&A1&!S is 125.8 mV, 14.2 mV from its rail against 14.0 mV, 20 delays (3.408e+05 ns) after the edge
    * - fs_100C_0v50
      - 0.43
-     - 0.42: an output does not cross half its swing within 4 doublings of the slot, at last 8.367e+06 ns
+     - 0.42: an output does not cross half its swing within 4 doublings of the slot, at last 8.158e+06 ns
 
 Inner node and DC margins (make gdi-figures):
 
@@ -410,7 +410,7 @@ Inner node and DC margins (make gdi-figures):
    * - tt_025C_0v50
      - 130.1
      - 374.8
-     - 244.7
+     - 244.8
      - 271.2
      - 181.4
      - 278.0
@@ -456,7 +456,7 @@ Inner node and DC margins (make gdi-figures):
      - 345.5
      - 110.9
    * - fs_100C_0v50
-     - 44.6
+     - 44.7
      - 343.6
      - 299.0
      - 434.0
@@ -550,62 +550,62 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
      - A to Y
      - 224.1
      - 257.7
-     - 139.1
+     - 139.5
      - 147.3
-     - 37.77
+     - 37.41
      - 1.22
      - 0.0884 to 0.1
    * - ss_n40C_0v50
      - A to Y
      - 3.014e+04
      - 3.644e+04
-     - 1.467e+04
-     - 1.995e+04
-     - 3762
+     - 1.469e+04
+     - 1.994e+04
+     - 3701
      - 1.21
      - 6.29e-06 to 6.72e-05
    * - ff_100C_0v50
      - A to Y
      - 5.925
      - 6.594
-     - 5.122
-     - 3.87
-     - 1.609
+     - 5.125
+     - 3.873
+     - 1.6
      - 1.24
      - 15 to 199
    * - sf_n40C_0v50
      - A to Y
      - 7.532e+04
-     - 8.832e+04
-     - 4836
+     - 8.83e+04
+     - 4967
      - 4.948e+04
-     - 9464
-     - 1.18
+     - 9329
+     - 1.19
      - 5.2e-06 to 0.00364
    * - fs_n40C_0v50
      - A to Y
      - 2162
-     - 2526
-     - 1746
+     - 2525
+     - 1749
      - 1408
-     - 281.3
+     - 278.9
      - 1.2
      - 3.62e-05 to 0.00051
    * - sf_100C_0v50
      - A to Y
      - 35.02
-     - 39.69
-     - 16.61
-     - 23.22
-     - 7.517
+     - 39.68
+     - 16.7
+     - 23.24
+     - 7.487
      - 1.24
      - 7.33 to 21.5
    * - fs_100C_0v50
      - A to Y
      - 13.88
-     - 10.05
+     - 10.07
      - 17.39
-     - 4.671
+     - 4.651
      - 9.146
      - 1.24
      - 1.6 to 246
@@ -633,7 +633,7 @@ Lowest working supply (make supply):
      - 0.14
    * - sf_n40C_0v50
      - 0.27
-     - 0.26: Y with !A is 231.0 mV, 29.0 mV from its rail against 26.0 mV, 20 delays (2.588e+09 ns) after the edge
+     - 0.26: Y with !A is 231.0 mV, 29.0 mV from its rail against 26.0 mV, 20 delays (2.578e+09 ns) after the edge
      - 0.27
    * - fs_n40C_0v50
      - 0.09
@@ -683,73 +683,73 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
      - A0 to X
      - 224.3
      - 482.2
-     - 371
+     - 371.3
      - 147.8
-     - 33.67
+     - 33.03
      - 2.38
      - 0.277 to 0.289
    * - tt_025C_0v50
      - A1 to X
      - 224.3
      - 484.5
-     - 369
+     - 369.2
      - 147.9
-     - 33.5
+     - 33.02
      - 2.38
      - 0.277 to 0.289
    * - tt_025C_0v50
      - S to X
      - 224.3
      - 593.9
-     - 535.2
+     - 535.8
      - 147.8
-     - 33.58
+     - 33.02
      - 4.37
      - 0.277 to 0.289
    * - ss_n40C_0v50
      - A0 to X
      - 3.014e+04
      - 5.773e+04
-     - 4.517e+04
+     - 4.521e+04
      - 1.996e+04
-     - 3336
+     - 3301
      - 2.35
      - 7.81e-05 to 0.000137
    * - ss_n40C_0v50
      - A1 to X
      - 3.014e+04
      - 5.795e+04
-     - 4.509e+04
+     - 4.513e+04
      - 1.996e+04
-     - 3369
+     - 3303
      - 2.35
      - 7.81e-05 to 0.000137
    * - ss_n40C_0v50
      - S to X
      - 3.014e+04
      - 7.124e+04
-     - 6.621e+04
+     - 6.628e+04
      - 1.996e+04
-     - 3367
+     - 3298
      - 4.26
      - 7.81e-05 to 0.000137
    * - ff_100C_0v50
      - A0 to X
      - 5.961
      - 16.3
-     - 13.35
+     - 13.36
      - 3.982
-     - 1.963
+     - 1.952
      - 2.51
      - 229 to 414
    * - ff_100C_0v50
      - A1 to X
      - 5.961
      - 16.44
-     - 13.15
+     - 13.16
      - 3.982
-     - 1.964
-     - 2.51
+     - 1.952
+     - 2.52
      - 229 to 414
    * - ff_100C_0v50
      - S to X
@@ -757,88 +757,88 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
      - 19.68
      - 18.14
      - 3.983
-     - 1.959
+     - 1.96
      - 3.58
      - 229 to 414
    * - sf_n40C_0v50
      - A0 to X
      - 7.532e+04
      - 5.779e+04
-     - 8.977e+04
+     - 8.991e+04
      - 4.967e+04
-     - 7136
+     - 7055
      - 2.32
      - 0.00364 to 0.00728
    * - sf_n40C_0v50
      - A1 to X
      - 7.532e+04
      - 5.841e+04
-     - 8.969e+04
+     - 8.981e+04
      - 4.968e+04
-     - 7168
+     - 7054
      - 2.31
      - 0.00364 to 0.00728
    * - sf_n40C_0v50
      - S to X
      - 7.532e+04
      - 1.623e+05
-     - 1.243e+05
+     - 1.244e+05
      - 4.953e+04
-     - 7139
+     - 7036
      - 4.18
      - 0.00364 to 0.00728
    * - fs_n40C_0v50
      - A0 to X
      - 2165
      - 3787
-     - 4077
+     - 4078
      - 1416
-     - 366.8
+     - 362.9
      - 2.33
      - 0.000578 to 0.00105
    * - fs_n40C_0v50
      - A1 to X
      - 2165
      - 3798
-     - 4037
+     - 4039
      - 1416
-     - 368.4
+     - 363.2
      - 2.33
      - 0.000578 to 0.00105
    * - fs_n40C_0v50
      - S to X
      - 2165
      - 4266
-     - 5709
+     - 5711
      - 1416
-     - 368.4
+     - 363.3
      - 3.29
      - 0.000578 to 0.00105
    * - sf_100C_0v50
      - A0 to X
      - 35.08
      - 79.67
-     - 54.84
+     - 54.86
      - 23.62
-     - 5.963
+     - 5.883
      - 2.49
      - 36.2 to 51.6
    * - sf_100C_0v50
      - A1 to X
      - 35.08
      - 80.42
-     - 54.52
+     - 54.57
      - 23.62
-     - 5.988
+     - 5.883
      - 2.49
      - 36.2 to 51.6
    * - sf_100C_0v50
      - S to X
      - 35.08
      - 117.8
-     - 80.05
+     - 80.13
      - 23.61
-     - 5.974
+     - 5.876
      - 4.49
      - 36.2 to 51.6
    * - fs_100C_0v50
@@ -846,17 +846,17 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
      - 13.96
      - 28.84
      - 30.31
-     - 4.229
+     - 4.211
      - 9.371
      - 2.51
      - 249 to 495
    * - fs_100C_0v50
      - A1 to X
      - 13.96
-     - 29.07
-     - 30.17
-     - 4.23
-     - 9.367
+     - 29.08
+     - 30.18
+     - 4.212
+     - 9.369
      - 2.51
      - 249 to 495
    * - fs_100C_0v50
@@ -864,7 +864,7 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
      - 13.96
      - 41.58
      - 35.85
-     - 4.233
+     - 4.209
      - 9.37
      - 2.2
      - 249 to 495

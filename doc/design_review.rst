@@ -307,9 +307,58 @@ The three cases below are the characteriser's, and each is covered now.
        the on-current of its path, a DC point with the output held at VDD/2,
        within the same 12 doublings.
      - ``tests/test_characterize.py``: an RC case starts at exactly RC and
-       settles at its second doubling, and a path that drives the wrong way
+       reaches 1% of its rail at its third doubling, and a path that drives the wrong way
        has no start. on12_inv_1's start lies within one doubling of its
        slowest 50% delay at sf_n40C and fs_100C, in the same file.
+
+Cases of the fourth round
+-------------------------
+
+The fourth round came after both muxes had landed, when signoff's arcs check
+failed 17 points of on12_gdimux2_1. Two of the points were traced by running
+signoff's decks beside the characteriser's, and both causes lay in the
+characteriser.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - F6
+     - The falling edge of each arc was the second edge of one transient,
+       so it started from a state that had not settled. In on12_gdimux2_1
+       at tt_025C_0v50, S falling with A0 low and A1 high read 3173 ns
+       16.3 us after S rose, with N at 311 mV, against 4752 ns from the DC
+       point with N at 433 mV. signoff's arcs check takes the slow start and
+       failed by 12 to 20%.
+     - high
+     - Every edge is a transient of its own that starts from the DC
+       operating point of the state before it. The datasheet gives the GDI
+       mux's S to X delay against the time S was held.
+     - ``tests/test_characterize_edges.py``: a cell of our own with an inner
+       node that follows its input through 100 us, whose rise one segment
+       after the input rose reads more than 10% fast, while the Liberty
+       equals a run from the DC point within 2%. ``make gdi-hold`` and its
+       tests. signoff's arcs check passes every point of on12_gdimux2_1.
+   * - F7
+     - The largest time step was a two-hundredth of the segment, 41.5 us
+       for A0 rising with S low at ss_n40C_0v50, and one step crossed a
+       9.5 us output edge, so the Liberty slew read 28.95 us. The deck also
+       set reltol twice, and ngspice kept the first, so the point ran at
+       another reltol than its copy.
+     - high
+     - A grid point's step is at most a twentieth of the output transition
+       of its edge's own pilot. Each option is written once, the card's
+       value in place of the library's.
+     - ``tests/test_characterize_edges.py``: that point at the
+       characteriser's bound against a run at a tenth of it within 2%, the
+       committed slew against the same run, the old bound reading at least
+       twice as long, and every deck of every cell and corner read for a
+       repeated option.
 
 Case of the GDI study
 ---------------------

@@ -68,7 +68,11 @@ def pytest_collection_modifyitems(config, items):
     misses = {entry["test"]: entry["reason"]
               for entry in tomllib.loads((ROOT / "tests" / "misses.toml").read_text()).get("miss", [])}
     collected = {item.nodeid for item in items}
-    files = {name.split("::")[0] for name in collected}
+    # a run of single tests leaves the rest of their files out, so only whole files are held to the list
+    whole = [(config.invocation_params.dir / arg).resolve() for arg in config.args if "::" not in arg]
+    files = {name.split("::")[0] for name in collected
+             if any(path == (ROOT / name.split("::")[0]).resolve() or path in (ROOT / name).parents
+                    for path in whole)}
     stale = [name for name in misses if name.split("::")[0] in files and name not in collected]
     if stale:
         raise pytest.UsageError(f"tests/misses.toml lists tests that do not exist: {', '.join(stale)}")

@@ -108,7 +108,7 @@ def test_gmin_repeat_limit(settings, first, listed, verdict):
 def test_gmin_repeat_apart_in_either_direction(settings, first, again, apart):
     """The repeat reads above and below the first figure, just past and just inside the limit."""
     difference = results.repeat_difference(first, again)
-    assert difference >= 0
+    assert difference >= 0, f"the repeat of {first} at {again} reads {difference:.4f} apart, a negative share"
     assert (difference > settings.gmin_agreement) == apart, difference
     check = [("probe at ss", (first, again, difference))]
     if apart:

@@ -91,8 +91,8 @@ def test_edge_starts_from_the_state_before_it(tmp_path):
     found = creep_bench(corner(TYPICAL), ramp, loads[0] * 1e-15, window, SCRATCH / "creep")
     written = values[0][0] * 1e-9
     assert found["short"] < 0.9 * found["held"], found
-    assert written == pytest.approx(found["held"], rel=0.02), (written, found)
-    assert written != pytest.approx(found["short"], rel=0.02)
+    assert written == pytest.approx(found["held"], rel=0.02, abs=0), (written, found)
+    assert written != pytest.approx(found["short"], rel=0.02, abs=0)
 
 
 # a fast output edge in a long window
@@ -144,8 +144,8 @@ def test_fast_edge_in_a_long_window():
     with ThreadPoolExecutor(max_workers=3) as pool:
         old, new, fine = pool.map(lambda pair: gdi_run(SCRATCH / f"gdi_{pair[0]}", pair[1], point),
                                   [("old", None), ("new", pilot), ("fine", pilot / 10)])
-    assert new == pytest.approx(fine, rel=0.02), (new, fine)
-    assert written == pytest.approx(fine, rel=0.02), (written, fine)
+    assert new == pytest.approx(fine, rel=0.02, abs=0), (new, fine)
+    assert written == pytest.approx(fine, rel=0.02, abs=0), (written, fine)
     assert old >= 2 * fine, (old, fine)
 
 
@@ -219,7 +219,9 @@ def test_rise_and_fall_capacitance_each_against_its_own_charge(tmp_path):
     own = charge_bench(corner(TYPICAL), ramp, loads[0] * 1e-15, window, SCRATCH / "asym")
     assert own["rise"] > own["fall"] + 3e-15, own
     for direction in ("rise", "fall"):
-        assert written[direction] == pytest.approx(own[direction], rel=0.03), (direction, written, own)
+        assert written[direction] == pytest.approx(own[direction], rel=0.03, abs=0), \
+            f"{direction}_capacitance of asym_inv's A: Liberty gives {written[direction] * 1e15:.3f} fF, " \
+            f"its own charge over swing {own[direction] * 1e15:.3f} fF"
 
 
 # energy once the output is at its rail
@@ -264,4 +266,4 @@ def test_energy_of_an_output_still_short_of_its_rail(tmp_path):
     ramp = slews[0] * 1e-9 / (0.8 - 0.2)
     found = energy_bench(corner(TYPICAL), ramp, loads[-1] * 1e-15, window, leakage, SCRATCH / "energy")
     assert abs(found["short"] - found["long"]) > 0.1 * abs(found["long"]), found
-    assert written == pytest.approx(found["long"], rel=0.02), (written, found)
+    assert written == pytest.approx(found["long"], rel=0.02, abs=0), (written, found)

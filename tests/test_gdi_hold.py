@@ -158,7 +158,8 @@ def test_x_must_have_risen_before_s_fell():
 @pytest.mark.parametrize("case", ["ascending", "descending"])
 def test_least_slew_and_load_in_either_order(case):
     point = hold.table_point(CASES / f"{case}.lib", TYPICAL)
-    assert point == pytest.approx({"slew": 50e-9, "load": 0.5e-15, "delay": 2000e-9, "transition": 600e-9})
+    assert point == pytest.approx({"slew": 50e-9, "load": 0.5e-15, "delay": 2000e-9, "transition": 600e-9},
+                                  rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("case, message", [("no_transition", "no fall_transition"), ("no_arc", "0 timing groups")])

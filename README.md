@@ -101,8 +101,10 @@ NLDM on 5 slews by 5 loads at tt_025C_0v50 and ss_n40C_0v50, the published
 corners, and on 3 by 3 (the first, middle and last of each) at ff_100C,
 sf_n40C, fs_n40C, sf_100C and fs_100C, to keep CI short. Loads run from 0.5
 to 16 fF at every corner, and each arc's slews are scaled from its own pilot
-run, because a cell's speed changes by two orders of magnitude between corners. The
-units are 1 ns, 1 fF, 1 fJ and 1 pW. The Verilog models take their specify
+run, because a cell's speed changes by two orders of magnitude between corners. Every
+edge starts from the DC operating point of the state before it, since the GDI
+mux's inner node creeps for about a thousand delays, and its energy is taken
+once the output is within 1% of its rail. The units are 1 ns, 1 fF, 1 fJ and 1 pW. The Verilog models take their specify
 delays from the typical tables. doc/characterize.rst describes the method.
 
 `make supply` finds each cell's lowest working supply at every corner, by
