@@ -292,15 +292,14 @@ class Writer:
             name = f"{tag}_{index}_v"
             self.line(f"meas tran {name} find v({node(measure.output)}) at=$&edge{index + 1}")
             if measure.kind == "delay":
-                # near enough to its rail that the edge's energy is all in the window
-                share = self.settings.energy_share
-                high, low = (1 - share) * self.vdd, share * self.vdd
-                bound = f"gt {high:.6g}" if measure.direction == "rise" else f"lt {low:.6g}"
-            else:
-                # a disabled Z has left its driven rail
-                share = self.settings.settle_share
-                high, low = (1 - share) * self.vdd, share * self.vdd
-                bound = f"lt {high:.6g}" if measure.direction == "fall" else f"gt {low:.6g}"
+                # near enough to its DC level that the edge's energy is all in the window
+                level = f"p{experiment.index}_level"
+                conditions.append(f"(abs({name} - {level}) lt {self.settings.energy_share * self.vdd:.6g})")
+                continue
+            # a disabled Z has left its driven rail
+            share = self.settings.settle_share
+            high, low = (1 - share) * self.vdd, share * self.vdd
+            bound = f"lt {high:.6g}" if measure.direction == "fall" else f"gt {low:.6g}"
             conditions.append(f"({name} {bound})")
         return " & ".join(conditions)
 
@@ -357,7 +356,7 @@ class Writer:
         """Each pilot's first window: the largest load taken to VDD/2 by the on-current of the output's path.
 
         The on-current is the current into the output held at VDD/2 in the state after each measured edge,
-        and the slowest edge of an experiment sets its start."""
+        and the slowest edge of the experiments cut from one input sequence sets the start of them all."""
         charge = self.settings.loads[-1] * self.vdd * self.settings.delay_share
         self.line("let refused = 0")
         for experiment in self.timed:
@@ -387,7 +386,9 @@ class Writer:
                 self.line("else")
                 self.line("let refused = 1")
                 self.line("end")
-            self.line(f"print {' '.join(currents)}")
+            if currents:
+                self.line(f"print {' '.join(currents)}")
+            self.level(experiment)
         # a slow inner node shows in no output current, so each edge starts from the slowest of its sequence
         for sequence in sorted({experiment.sequence for experiment in self.timed}):
             members = [f"p{experiment.index}_start" for experiment in self.timed if experiment.sequence == sequence]
@@ -401,6 +402,19 @@ class Writer:
         self.line("if refused gt 0")
         self.line("quit")
         self.line("end")
+
+    def level(self, experiment):
+        """The level that a driven output settles at after the experiment's edge, with every clamp off."""
+        segment = experiment.segments[0]
+        measure = segment.measure
+        if measure.kind != "delay":
+            return
+        tag = f"p{experiment.index}"
+        self.operating_point(Point(f"{tag}_free", segment.levels, {},
+                                   f"settled level of {measure.output} with {when(segment.levels)}"))
+        self.kept.append(f"{tag}_level")
+        self.line(f"let {tag}_level = v({node(measure.output)})")
+        self.line(f"print {tag}_level")
 
     def pilot(self, experiment):
         tag = f"p{experiment.index}"
@@ -453,7 +467,9 @@ class Writer:
         if not timed(experiment):
             # a pin's charge is taken at the fastest slew and the least load alone
             slews, loads = slews[:1], loads[:1]
-        bound = f"{tag}_slew" if timed(experiment) else None
+        # a disable edge has no transition to bound its step
+        delays = [segment for segment in experiment.segments if segment.measure and segment.measure.kind == "delay"]
+        bound = f"{tag}_slew" if delays else None
         for slew in slews:
             for load in loads:
                 self.line(f"let ramp = {family}_slew * {self.settings.slew_factors[slew]:.6g} / {span:.6g}")

@@ -95,6 +95,14 @@ def repeat_difference(first, again):
     return abs(first - again) / abs(again) if again else float("inf")
 
 
+def described(experiment):
+    """An experiment's edge in words, for messages."""
+    segment = experiment.segments[0]
+    measure = segment.measure
+    sense = "rises" if segment.levels[measure.related] else "falls"
+    return f"{measure.output} after {measure.related} {sense} with {when(segment.levels)}"
+
+
 def state_key(state):
     return tuple(sorted(state.items()))
 
@@ -248,11 +256,15 @@ def collect(cell, corner, settings, experiments, figures, points, readings):
                         rows[names["slew"]].append(_figure(figures, f"{prefix}_t", where))
                         rows[names["energy"]].append(energy(experiment, index, slew, load))
                         settled = _figure(figures, f"{prefix}_v", where)
+                        level = _figure(figures, f"p{experiment.index}_level", where)
                         target = vdd if direction == "rise" else 0.0
-                        if abs(settled - target) > settings.energy_share * vdd:
-                            raise ResultError(f"{where}: {prefix} ends at {settled * 1e3:.1f} mV, not within "
-                                              f"{settings.energy_share:.0%} of {target:g} V, so its energy is "
-                                              "not all in its window")
+                        if abs(level - target) > settings.settle_share * vdd:
+                            raise ResultError(f"{where}: {described(experiment)} settles at {level * 1e3:.1f} mV, "
+                                              f"not within {settings.settle_share:.0%} of {target:g} V")
+                        if abs(settled - level) > settings.energy_share * vdd:
+                            raise ResultError(f"{where}: {prefix} ends at {settled * 1e3:.2f} mV, not within "
+                                              f"{settings.energy_share:.0%} of VDD of its settled "
+                                              f"{level * 1e3:.2f} mV, so its energy is not all in its window")
                     picks.append(when(experiment.segments[index - 1].levels))
                 for name in tables:
                     tables[name].append(rows[name])

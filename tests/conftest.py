@@ -33,6 +33,18 @@ def python(root, *arguments, cwd=None):
                           env={**os.environ, "PYTHONPATH": str(root)})
 
 
+def built(*targets):
+    """make's targets from the project's root, one make at a time across pytest's workers: two makes of a
+    target that is out of date would write the same run folders."""
+    import fcntl
+    import subprocess
+    lock = ROOT / "build" / "make.lock"
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        return subprocess.run(["make", "-s", *targets], cwd=ROOT, capture_output=True, text=True)
+
+
 @pytest.fixture
 def fake_ngspice(tmp_path):
     """A folder to put ahead on PATH, with an ngspice that only prints the lines given."""

@@ -9,6 +9,7 @@ import pytest
 
 from characterize import cli, deck, library, ngspice, results
 from characterize.logic import Function, LogicError, arcs
+from conftest import built
 
 CASES = "tests/cases/characterize_cli"
 SETTINGS = f"{CASES}/settings.toml"
@@ -250,7 +251,7 @@ def test_unknown_corner_refused(root, tmp_path):
 def inverter_run(root, tmp_path_factory):
     settings = library.settings(root / SETTINGS)
     corner = next(item for item in library.corners(root / settings.config, root) if item.name == "tt_025C_0v50")
-    subprocess.run(["make", "-s", "extract"], cwd=root, check=True, capture_output=True)
+    assert built("extract").returncode == 0
     cell = library.cell(root / "cells" / "on12_inv_1" / "card.toml", root / "build" / "extracted" / "on12_inv_1.spice")
     experiments, points, text, described = deck.write(cell, corner, settings)
     figures = ngspice.run(text, tmp_path_factory.mktemp("inverter"), corner.models, points=described)
@@ -272,26 +273,38 @@ def test_inverter_run_collects(inverter_run):
 
 @pytest.mark.parametrize("name, value, message", [
     ("p0_crossed", 0.0, "did not settle within 12 doublings"),
-    ("g0_01_1_v", 0.00501, "not within 1% of 0 V"),
-    ("g1_01_1_v", 0.49499, "not within 1% of 0.5 V"),
+    ("g0_01_1_v", 0.00501, "not within 1% of VDD of its settled"),
+    ("g1_01_1_v", 0.49499, "not within 1% of VDD of its settled"),
+    ("p0_level", 0.0501, "Y after A rises with A settles at 50.1 mV, not within 10% of 0 V"),
+    ("p1_level", 0.4499, "Y after A falls with !A settles at 449.9 mV, not within 10% of 0.5 V"),
     ("l1_vpwr", 1e-30, "negative leakage"),
     ("g0_00_1_c", 1e-16, "pin A takes"),
     ("p0_1_on", 0.0, "drives 0.000e[+]00 A toward its fall at VDD/2"),
     ("p1_1_on", -1e-15, "drives -1.000e-15 A toward its rise at VDD/2"),
 ])
 def test_spoiled_figure(inverter_run, name, value, message):
+    """An edge's end is judged against its own settled level, which the inverter holds within a millivolt
+    of its rail, so the ends here are set that far from the level."""
     cell, corner, settings, experiments, points, figures = inverter_run
     spoiled = copy.deepcopy(figures)
     assert name in spoiled
-    spoiled[name] = value
+    spoiled[name] = value + (figures[f"p{name[1]}_level"] - round(figures[f"p{name[1]}_level"] * 2) / 2
+                             if name.endswith("_v") else 0.0)
     with pytest.raises(results.ResultError, match=message):
         collect(cell, corner, settings, experiments, points, spoiled)
 
 
-@pytest.mark.parametrize("name, value", [("g0_01_1_v", 0.00499), ("g1_01_1_v", 0.49501), ("p0_1_on", 1e-30)])
+@pytest.mark.parametrize("name, value", [("g0_01_1_v", 0.00499), ("g1_01_1_v", 0.49501), ("p0_1_on", 1e-30),
+                                         ("p0_level", 0.0499), ("p1_level", 0.4501)])
 def test_settled_just_inside(inverter_run, name, value):
     cell, corner, settings, experiments, points, figures = inverter_run
+    if name.endswith("_v"):
+        value += figures[f"p{name[1]}_level"] - round(figures[f"p{name[1]}_level"] * 2) / 2
     spoiled = {**figures, name: value}
+    if name.endswith("_level"):
+        # the edge ends where its level now is
+        for key in [key for key in figures if re.fullmatch(rf"g{name[1]}_\d\d_1_v", key)]:
+            spoiled[key] = value
     collect(cell, corner, settings, experiments, points, spoiled)
 
 
@@ -418,7 +431,7 @@ def test_inverter_start_within_one_doubling_of_its_crossing(root, tmp_path, corn
     of the pilot's slowest delay at two corners whose speeds differ by about 5,000 times."""
     settings = library.settings(root / "characterize" / "settings.toml")
     corner = next(item for item in library.corners(root / settings.config, root) if item.name == corner_name)
-    subprocess.run(["make", "-s", "extract"], cwd=root, check=True, capture_output=True)
+    assert built("extract").returncode == 0
     cell = library.cell(root / "cells" / "on12_inv_1" / "card.toml", root / "build" / "extracted" / "on12_inv_1.spice")
     experiments, points, text, described = deck.write(cell, corner, settings)
     figures = ngspice.run(text, tmp_path, corner.models, points=described)

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from characterize import library, supply
+from conftest import built
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "supply"
@@ -350,7 +351,7 @@ def test_three_state_buffer_in_ngspice(tmp_path):
 
 @pytest.fixture(scope="module")
 def built():
-    result = subprocess.run(["make", "-s", "supply"], cwd=ROOT, capture_output=True, text=True)
+    result = built("supply")
     assert result.returncode == 0, result.stdout + result.stderr
     return tomllib.loads((ROOT / "build" / "supply" / "lowest.toml").read_text())
 
