@@ -33,7 +33,7 @@ def python(root, *arguments, cwd=None):
                           env={**os.environ, "PYTHONPATH": str(root)})
 
 
-def built(*targets):
+def make_targets(*targets):
     """make's targets from the project's root, one make at a time across pytest's workers: two makes of a
     target that is out of date would write the same run folders."""
     import fcntl

@@ -9,7 +9,7 @@ import pytest
 
 from characterize import cli, deck, library, ngspice, results
 from characterize.logic import Function, LogicError, arcs
-from conftest import built
+from conftest import make_targets
 
 CASES = "tests/cases/characterize_cli"
 SETTINGS = f"{CASES}/settings.toml"
@@ -251,7 +251,7 @@ def test_unknown_corner_refused(root, tmp_path):
 def inverter_run(root, tmp_path_factory):
     settings = library.settings(root / SETTINGS)
     corner = next(item for item in library.corners(root / settings.config, root) if item.name == "tt_025C_0v50")
-    assert built("extract").returncode == 0
+    assert make_targets("extract").returncode == 0
     cell = library.cell(root / "cells" / "on12_inv_1" / "card.toml", root / "build" / "extracted" / "on12_inv_1.spice")
     experiments, points, text, described = deck.write(cell, corner, settings)
     figures = ngspice.run(text, tmp_path_factory.mktemp("inverter"), corner.models, points=described)
@@ -431,7 +431,7 @@ def test_inverter_start_within_one_doubling_of_its_crossing(root, tmp_path, corn
     of the pilot's slowest delay at two corners whose speeds differ by about 5,000 times."""
     settings = library.settings(root / "characterize" / "settings.toml")
     corner = next(item for item in library.corners(root / settings.config, root) if item.name == corner_name)
-    assert built("extract").returncode == 0
+    assert make_targets("extract").returncode == 0
     cell = library.cell(root / "cells" / "on12_inv_1" / "card.toml", root / "build" / "extracted" / "on12_inv_1.spice")
     experiments, points, text, described = deck.write(cell, corner, settings)
     figures = ngspice.run(text, tmp_path, corner.models, points=described)

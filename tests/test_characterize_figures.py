@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import select_cell, select_pin
-from conftest import built
+from conftest import make_targets
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "on12_inv_1"
@@ -449,7 +449,7 @@ def settled_power(entry, netlist, level):
 @pytest.fixture(scope="module")
 def netlist():
     if not NETLIST.is_file():
-        result = built("extract")
+        result = make_targets("extract")
         if result.returncode or not NETLIST.is_file():
             pytest.fail(f"{NETLIST} is missing and make -s extract did not write it "
                         f"(status {result.returncode}):\n{result.stdout}{result.stderr}")

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from characterize import datasheet, liberty, rst
-from conftest import built
+from conftest import make_targets
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt_025C_0v50", "ss_n40C_0v50", "ff_100C_0v50", "sf_n40C_0v50", "fs_n40C_0v50", "sf_100C_0v50",
@@ -124,7 +124,7 @@ def test_splice_needs_its_markers(tmp_path, text):
 # the committed datasheet against a fresh run
 
 def test_committed_datasheet_is_the_build():
-    result = built("datasheet")
+    result = make_targets("datasheet")
     assert result.returncode == 0, result.stdout + result.stderr
     assert rst.spliced(ROOT / "doc" / "datasheet.rst") == (ROOT / "build" / "datasheet" / "tables.rst").read_text()
 

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from conftest import built, gdi_cell, gdi_study
+from conftest import gdi_cell, gdi_study, make_targets
 
 ROOT = Path(__file__).resolve().parents[1]
 study = gdi_study()
@@ -130,7 +130,7 @@ def test_weak_arc_delays_against_the_liberty(root):
     """The swing bench's weak arcs on the netlist that the Liberty was characterised from, against the
     typical tables (ns) at their least input slew and 3 fF, and against the opposite edges."""
     from characterize import datasheet, liberty
-    assert built("build/extracted/on12_gdimux2_1.spice").returncode == 0
+    assert make_targets("build/extracted/on12_gdimux2_1.spice").returncode == 0
     env, found, _ = signoff_env(SCRATCH / "liberty", TYPICAL)
     env["SIGNOFF_NETLIST"] = str(root / "build" / "extracted" / "on12_gdimux2_1.spice")
     result, figures = run("swing", env)

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches" / "inverters"))
 import study  # noqa: E402
 from characterize import fo4  # noqa: E402
 from liberty_tables import chain_figures  # noqa: E402
-from conftest import built  # noqa: E402
+from conftest import make_targets  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "inverters"
 OUT = ROOT / "build" / "inverters"
@@ -168,7 +168,7 @@ def test_fo4_figure_missing():
 
 @pytest.fixture(scope="module")
 def built():
-    result = built("inverters")
+    result = make_targets("inverters")
     assert result.returncode == 0, result.stdout + result.stderr
     report = (OUT / "candidates.rst").read_text()
     chosen = re.search(r"^   \* - (\S+) \(chosen\)$", report, re.M).group(1)

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches" / "kit"))
 import compare  # noqa: E402
 import supply  # noqa: E402
 from characterize import fo4, kit  # noqa: E402
-from conftest import built  # noqa: E402
+from conftest import make_targets  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "kit"
 OUT = ROOT / "build" / "kit"
@@ -359,7 +359,7 @@ def test_sweep_results_read_and_unswitched():
 
 @pytest.fixture(scope="module")
 def built():
-    result = built("kit", "fo4-supply")
+    result = make_targets("kit", "fo4-supply")
     assert result.returncode == 0, result.stdout + result.stderr
     with open(OUT / "fo4_supply.csv", newline="") as handle:
         sweep = list(csv.DictReader(line for line in handle if not line.startswith("#")))

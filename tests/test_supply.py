@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from characterize import library, supply
-from conftest import built
+from conftest import make_targets
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "supply"
@@ -351,7 +351,7 @@ def test_three_state_buffer_in_ngspice(tmp_path):
 
 @pytest.fixture(scope="module")
 def built():
-    result = built("supply")
+    result = make_targets("supply")
     assert result.returncode == 0, result.stdout + result.stderr
     return tomllib.loads((ROOT / "build" / "supply" / "lowest.toml").read_text())
 
