@@ -56,8 +56,13 @@ rise and the fall of one side state start from the slower of the two, because
 an edge whose output stage is strong can still wait on a slow inner node (the
 weak 0 of on12_gdimux2_1's N at ss_n40C_0v50 is one). A path that drives no
 current toward its edge, or the wrong way, is an error. The window is then
-doubled until the output ends its segment within 1% of its new rail, so that
-all of the edge's energy falls in the window, at most 12 times. A disable
+doubled until the output ends its segment within 1% of VDD of the level that
+it settles at, so that all of the edge's energy falls in the window, at most
+12 times. That level is a DC point of the state after the edge, and it must
+lie within 10% of the rail. The library's cells hold it within 0.3 mV of the rail
+at every corner in the run of ``make lib`` that wrote the committed Liberty,
+but the test netlist ``ts_buf`` sits 15 mV off its rail at fs_100C_0v50,
+which a window judged against the rail itself could never reach. A disable
 edge needs only to leave its driven rail by 10%. A pilot that still has not settled is an error that
 names the arc and corner, and no Liberty is written. The window found is
 written into the card under ``[window."A>Y"]`` in ns, and ``make views``

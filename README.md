@@ -104,7 +104,8 @@ to 16 fF at every corner, and each arc's slews are scaled from its own pilot
 run, because a cell's speed changes by two orders of magnitude between corners. Every
 edge starts from the DC operating point of the state before it, since the GDI
 mux's inner node creeps for about a thousand delays, and its energy is taken
-once the output is within 1% of its rail. The units are 1 ns, 1 fF, 1 fJ and 1 pW. The Verilog models take their specify
+once the output is within 1% of VDD of its settled level. The units are 1 ns, 1 fF,
+1 fJ and 1 pW. The Verilog models take their specify
 delays from the typical tables. doc/characterize.rst describes the method.
 
 `make supply` finds each cell's lowest working supply at every corner, by
