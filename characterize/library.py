@@ -105,7 +105,7 @@ class Settings:
     slew_low: float
     slew_high: float
     settle_share: float
-    energy_share: float     # of the swing, from its rail, that an edge's output must reach in its window
+    energy_share: float     # of VDD, how near its settled level an edge's output must end its window
     options: str
     leakage_options: str
     op_reltol: float        # for every DC operating point; transients go back to the options' own
@@ -149,7 +149,7 @@ def settings(path):
             full_grid=list(table["full_grid"]), reduced=list(table["reduced"]),
             pilot_doublings=int(table["pilot_doublings"]),
             delay_share=table["delay_share"], slew_low=table["slew_low"], slew_high=table["slew_high"],
-            settle_share=table["settle_share"], energy_share=table["energy_share"],
+            settle_share=table["settle_share"], energy_share=float(table["energy_share"]),
             options=spice["options"], leakage_options=spice["leakage"], op_reltol=float(spice["op_reltol"]),
             gmin_check_corner=spice["gmin_check_corner"], gmin_check=spice["gmin_check"],
             gmin_agreement=spice["gmin_agreement"],
@@ -157,6 +157,8 @@ def settings(path):
             rounds=int(spice["parallel_rounds"]))
     except KeyError as error:
         raise SetupError(f"{path}: no {error.args[0]}") from None
+    except (TypeError, ValueError) as error:
+        raise SetupError(f"{path}: {error}") from None
     if sorted(result.loads) != result.loads or sorted(result.slew_factors) != result.slew_factors:
         raise SetupError(f"{path}: loads and slews must rise")
     if not re.search(r"\breltol=", result.options):

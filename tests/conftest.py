@@ -82,9 +82,11 @@ def pytest_collection_modifyitems(config, items):
     collected = {item.nodeid for item in items}
     # a run of single tests leaves the rest of their files out, so only whole files are held to the list
     whole = [(config.invocation_params.dir / arg).resolve() for arg in config.args if "::" not in arg]
-    files = {name.split("::")[0] for name in collected
-             if any(path == (ROOT / name.split("::")[0]).resolve() or path in (ROOT / name).parents
-                    for path in whole)}
+    files = set()
+    for name in collected:
+        file = (ROOT / name.split("::")[0]).resolve()
+        if any(path == file or path in file.parents for path in whole):
+            files.add(name.split("::")[0])
     stale = [name for name in misses if name.split("::")[0] in files and name not in collected]
     if stale:
         raise pytest.UsageError(f"tests/misses.toml lists tests that do not exist: {', '.join(stale)}")

@@ -439,6 +439,13 @@ def test_inverter_start_within_one_doubling_of_its_crossing(root, tmp_path, corn
     assert 0.5 < figures["p0_start"] / slowest < 2.0, (figures["p0_start"], slowest)
     assert figures["p0_doublings"] <= 2
 
+    # both edges start from the slower of their own starts: the rise at sf_n40C, the fall at fs_100C
+    charge = settings.loads[-1] * corner.vdd * settings.delay_share
+    own = {"fall": charge / figures["p0_1_on"], "rise": charge / figures["p1_1_on"]}
+    slower = {"sf_n40C_0v50": "rise", "fs_100C_0v50": "fall"}[corner_name]
+    assert max(own, key=own.get) == slower, own
+    assert figures["p0_start"] == figures["p1_start"] == pytest.approx(own[slower], rel=1e-5, abs=0), (own, figures)
+
 
 # parallel rounds, on readings of our own
 
@@ -470,6 +477,18 @@ def test_rounds_stop_once_resolved(settings):
 
     left = cli.rounds(settings, ["b", "a"], lambda key: readings[key], lambda key: 1, measure)
     assert calls[0] == ["b", "a"] and left == ["b"]
+
+
+@pytest.mark.parametrize("value, refused", [("0.0", True), ("1e-9", False), ("0.1", False), ("0.1001", True),
+                                            ('"one"', True)])
+def test_energy_share_limits(root, tmp_path, value, refused):
+    """The energy's settling share lies above zero and no wider than the share that settles a pilot."""
+    path = settings_with(root, tmp_path, energy_share=value)
+    if refused:
+        with pytest.raises(library.SetupError):
+            library.settings(path)
+    else:
+        assert library.settings(path).energy_share == float(value)
 
 
 @pytest.mark.parametrize("key, value, refused", [

@@ -263,7 +263,8 @@ def test_energy_of_an_output_still_short_of_its_rail(tmp_path):
     written = power.get_array("values").tolist()[0][-1] * 1e-15
     leakage = next(float(group["value"]) for group in cell.get_groups("leakage_power")
                    if str(group["when"]).strip('"') == "!A") * 1e-12
-    ramp = slews[0] * 1e-9 / (0.8 - 0.2)
+    thresholds = library.settings(settings)
+    ramp = slews[0] * 1e-9 / (thresholds.slew_high - thresholds.slew_low)
     found = energy_bench(corner(TYPICAL), ramp, loads[-1] * 1e-15, window, leakage, SCRATCH / "energy")
     assert abs(found["short"] - found["long"]) > 0.1 * abs(found["long"]), found
     assert written == pytest.approx(found["long"], rel=0.02, abs=0), (written, found)

@@ -13,6 +13,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from characterize import datasheet, library, liberty, ngspice  # noqa: E402
+from characterize.deck import STEPS_PER_SLEW  # noqa: E402
 
 GENERATOR = "benches/gdi/hold.py"
 CELL = "on12_gdimux2_1"
@@ -22,7 +23,6 @@ NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 LIBERTY = ROOT / "build" / "lib"
 CORNERS = ("tt_025C_0v50", "ss_n40C_0v50")
 HOLDS = (10, 100, 1000)
-STEPS_PER_SLEW = 20
 # The pilot's window runs ten of the Liberty's delay and transition past the fall, in case the Liberty
 # took this edge after a shorter hold than the DC point, and every later window twice the pilot's own.
 # A held edge is faster than the DC point's, so it fits the same window.
