@@ -10,8 +10,14 @@ from characterize.logic import states, when
 HOLD_SIEMENS = 1e-3
 SETTLE_AFTER_RAMP = 0.1     # of the ramp, for a driven Z that settles in picoseconds
 MAX_SEGMENTS = 8
-STEPS_PER_SLEW = 20         # the largest time step of a grid point, in its pilot's output slews
+# the largest time step of a grid point
 STEPS_PER_SEGMENT = 200
+STEPS_PER_SLEW = 20         # of its pilot's output slew
+STEPS_PER_RAMP = 40         # of its own input ramp
+STEPS_PER_DELAY = 4         # of its own delay, once a first run has read it
+DELAY_SLACK = 2             # a step up to twice that share of the delay stands
+REFINEMENTS = 2
+FINEST = 100                # a refined step is never below the first one over this
 
 
 def transient_reltol(options):
@@ -173,7 +179,7 @@ class Writer:
         self.vdd = corner.vdd
         self.lines = []
         self.kept = ["w", "ramp", "eps", "seglen", "tend", "tstop", "tmax", "gpull", "gdrive", "doubling", "crossed",
-                     "pick", "refused", "bound"]
+                     "pick", "refused", "bound", "coarse", "fine"]
         self.kept += [f"edge{index}" for index in range(1, MAX_SEGMENTS + 2)]
         self.kept += [f"ramp_end{index}" for index in range(1, MAX_SEGMENTS + 1)]
         self.kept += [f"step_end{index}" for index in range(1, MAX_SEGMENTS + 1)]
@@ -190,8 +196,8 @@ class Writer:
 
     # one transient of an experiment, with w and ramp already set
 
-    def run(self, experiment, load, bound=None):
-        """bound names a vector that the largest step may not exceed."""
+    def run(self, experiment, load, bounds=()):
+        """bounds are expressions that the largest step may not exceed."""
         count = len(experiment.segments)
         self.line("let eps = w / 10000")
         self.line("let seglen = w + ramp")
@@ -208,9 +214,8 @@ class Writer:
         self.line(f"let tend = edge{count + 1}")
         self.line("let tstop = tend + eps")
         self.line(f"let tmax = seglen / {STEPS_PER_SEGMENT}")
-        if bound:
-            # a fast output edge in a long window is otherwise crossed in one step
-            self.line(f"let bound = {bound} / {STEPS_PER_SLEW}")
+        for bound in bounds:
+            self.line(f"let bound = {bound}")
             self.line("if bound lt tmax")
             self.line("let tmax = bound")
             self.line("end")
@@ -239,7 +244,40 @@ class Writer:
         for output in self.cell.outputs:
             value = load if output == experiment.output else self.settings.loads[0]
             self.line(f"alter cl_{node(output)} = {value:.6g}")
+        self.transient()
+
+    def transient(self):
         self.line("tran $&tmax $&tstop 0 $&tmax")
+
+    def refine(self, tag, experiment, passes=REFINEMENTS):
+        """Runs the transient again with a finer step while the step is long against the delay it read.
+
+        A delay much shorter than the output's transition moves by several percent at a step that resolves
+        the output edge well."""
+        delays = [index for index, segment in enumerate(experiment.segments, start=1)
+                  if segment.measure and segment.measure.kind == "delay"]
+        if not delays:
+            return
+        if len(delays) > 1:
+            raise ValueError("an experiment measures one delay")
+        self.line("let coarse = tmax")
+        for count in range(1, passes + 1):
+            name = f"{tag}_r{count}_{delays[0]}_d"
+            self.line(self._delay(name, experiment, delays[0]))
+            self.line(f"let fine = abs({name}) / {STEPS_PER_DELAY}")
+            # a delay near zero would ask for no step at all
+            self.line(f"if fine lt coarse / {FINEST}")
+            self.line(f"let fine = coarse / {FINEST}")
+            self.line("end")
+            self.line(f"if tmax gt fine * {DELAY_SLACK}")
+            self.line("let tmax = fine")
+            self.transient()
+        for count in range(passes):
+            self.line("end")
+        self.kept += [f"{tag}_coarse", f"{tag}_step"]
+        self.line(f"let {tag}_coarse = coarse")
+        self.line(f"let {tag}_step = tmax")
+        self.line(f"print {tag}_coarse {tag}_step")
 
     def _siemens(self, mode):
         if not mode:
@@ -322,8 +360,7 @@ class Writer:
             related = node(measure.related)
             out = measure.direction
             if measure.kind == "delay":
-                self.line(f"meas tran {name}_d trig v({related}) val={half:.6g} {edge}=1 {start} "
-                          f"targ v({output}) val={half:.6g} {out}=1 {start}")
+                self.line(self._delay(f"{name}_d", experiment, index))
                 first, second = (low, high) if out == "rise" else (high, low)
                 self.line(f"meas tran {name}_t trig v({output}) val={first:.6g} {out}=1 {start} "
                           f"targ v({output}) val={second:.6g} {out}=1 {start}")
@@ -340,6 +377,16 @@ class Writer:
                         self.line(f"meas tran {name}_e_{node(pin.name)} integ i(vs_{node(pin.name)}) "
                                   f"from=$&edge{index} to=$&edge{index + 1}")
                 self.charge(name, "c", f"vi_{related}", index, f"edge{index + 1}")
+
+    def _delay(self, name, experiment, index):
+        segment = experiment.segments[index - 1]
+        measure = segment.measure
+        previous = experiment.segments[index - 2].levels if index > 1 else experiment.initial
+        edge = "rise" if segment.levels[measure.related] > previous[measure.related] else "fall"
+        half = self.settings.delay_share * self.vdd
+        start = f"td=$&edge{index}"
+        return (f"meas tran {name} trig v({node(measure.related)}) val={half:.6g} {edge}=1 {start} "
+                f"targ v({node(measure.output)}) val={half:.6g} {measure.direction}=1 {start}")
 
     def charge(self, name, kind, source, index, end):
         """A source's charge from the segment's edge to end, and its steady current before and after.
@@ -467,15 +514,17 @@ class Writer:
         if not timed(experiment):
             # a pin's charge is taken at the fastest slew and the least load alone
             slews, loads = slews[:1], loads[:1]
-        # a disable edge has no transition to bound its step
-        delays = [segment for segment in experiment.segments if segment.measure and segment.measure.kind == "delay"]
-        bound = f"{tag}_slew" if delays else None
+        bounds = [f"ramp / {STEPS_PER_RAMP}"]
+        # a fast output edge in a long window is otherwise crossed in one step; a disable edge has no transition
+        if any(segment.measure and segment.measure.kind == "delay" for segment in experiment.segments):
+            bounds.append(f"{tag}_slew / {STEPS_PER_SLEW}")
         for slew in slews:
             for load in loads:
                 self.line(f"let ramp = {family}_slew * {self.settings.slew_factors[slew]:.6g} / {span:.6g}")
                 self.line(f"let w = {tag}_window + ramp")
-                self.run(experiment, self.settings.loads[load], bound)
+                self.run(experiment, self.settings.loads[load], bounds)
                 point = f"g{experiment.index}_{slew}{load}"
+                self.refine(point, experiment)
                 self.settle(point, experiment)
                 self.edges(point, experiment, ("energy", "charge"))
 

@@ -95,6 +95,14 @@ def repeat_difference(first, again):
     return abs(first - again) / abs(again) if again else float("inf")
 
 
+def step_judged(prefix, delay, coarse, step):
+    """Refuses a grid point whose last transient still stepped long against its delay."""
+    allowed = max(deck.DELAY_SLACK * abs(delay) / deck.STEPS_PER_DELAY, coarse / deck.FINEST)
+    if not 0 < step <= allowed * (1 + 1e-6):
+        raise ResultError(f"{prefix} stepped {step * 1e9:.4g} ns against a delay of {delay * 1e9:.4g} ns after "
+                          f"{deck.REFINEMENTS} refinements")
+
+
 def described(experiment):
     """An experiment's edge in words, for messages."""
     segment = experiment.segments[0]
@@ -219,6 +227,17 @@ def collect(cell, corner, settings, experiments, figures, points, readings):
             swing = _figure(figures, f"{prefix}_v", where) - _figure(figures, f"{prefix}_v0", where)
             supplied -= settings.loads[load] * vdd * swing
         return supplied
+
+    for experiment in experiments:
+        indexes = [index for index, segment in enumerate(experiment.segments, start=1)
+                   if segment.measure and segment.measure.kind == "delay"]
+        if not indexes or not deck.timed(experiment):
+            continue
+        for slew in slews:
+            for load in loads:
+                prefix = point(experiment, slew, load)
+                step_judged(f"{where}: {prefix}", _figure(figures, f"{prefix}_{indexes[0]}_d", where),
+                            _figure(figures, f"{prefix}_coarse", where), _figure(figures, f"{prefix}_step", where))
 
     results = []
     for number, arc in enumerate(arcs):

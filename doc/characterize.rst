@@ -104,7 +104,8 @@ Tables
        V\ :sub:`DD` times the output's own swing over the segment)
    * - time step
      - at most a twentieth of the output transition of the edge's own pilot,
-       and at most a two-hundredth of the segment
+       a fortieth of the point's input ramp and a two-hundredth of the
+       segment, and then a quarter of the point's own delay (see below)
    * - pin capacitance
      - charge over swing at the fastest slew and the least load, the larger
        of the pin's edges in every side state that switches the output, less
@@ -123,6 +124,23 @@ deck, because ngspice keeps the first of two values on one line. With Gear integ
 on12_inv_1 at fs_n40C_0v50 stopped with "timestep too small" 3 ps into the
 run, on the input source's branch, and with trapezoidal integration the same
 deck ran and gave delays within 0.05% of Gear's at abstol 1e-17 A.
+
+The delay bound needs the delay, so a grid point runs once at the other
+bounds and reads it. Where that step is longer than half the delay, the point
+runs again at a quarter of the delay, and once more if the new delay still
+asks for it. No step is taken below a hundredth of the first, so that a delay
+near zero does not ask for no step at all, and the characteriser refuses a
+point whose last step is longer than that allows. The ramp bound matters where
+an output waits on a slow inner node. For on12_gdimux2_1's A1 fall at
+sf_n40C_0v50, X falls only when NB, rising at about 0.1 V per ms, reaches the
+output inverter's threshold, so a small error in NB, such as two steps across
+the input ramp leave, moves the crossing by hundreds of microseconds. The delay
+bound matters at the largest slews, where the output crosses a few
+microseconds after the input on an edge hundreds of microseconds long.
+``tests/test_characterize_steps.py`` holds four such points against
+transients at reltol 1e-4 and a tenth of the step that the segment and the
+pilot's transition allow, and one of them against a run at half the
+characteriser's step.
 
 A cell whose inner node settles on femtoampere currents may set its own
 solver options in a ``[spice]`` table of its card, with the reason for them:

@@ -177,124 +177,124 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
    * - tt_025C_0v50
      - A0 to X
      - 225.4
-     - 697.1
-     - 4058
-     - 154
-     - 494.7
+     - 697.2
+     - 4059
+     - 153.9
+     - 494.4
      - 2.62
      - 0.213 to 2.83
    * - tt_025C_0v50
      - A1 to X
      - 430.1
-     - 5857
-     - 3596
-     - 837.4
-     - 790.3
-     - 3.2
+     - 5861
+     - 3598
+     - 836.9
+     - 789.8
+     - 3.21
      - 0.213 to 2.83
    * - tt_025C_0v50
      - S to X
      - 429.5
-     - 6292
-     - 4228
-     - 837
-     - 494.6
+     - 6296
+     - 4229
+     - 836.3
+     - 494.2
      - 3.13
      - 0.213 to 2.83
    * - ss_n40C_0v50
      - A0 to X
      - 3.259e+05
      - 2.703e+05
-     - 5.645e+06
+     - 5.647e+06
      - 2.01e+04
-     - 7.301e+05
+     - 7.296e+05
      - 3.53
      - 0.000109 to 0.00095
    * - ss_n40C_0v50
      - A1 to X
      - 4.899e+04
-     - 8.237e+05
-     - 4.208e+05
-     - 9.012e+04
-     - 6.608e+04
-     - 3.06
+     - 8.242e+05
+     - 4.215e+05
+     - 9.003e+04
+     - 6.603e+04
+     - 3.04
      - 0.000109 to 0.00095
    * - ss_n40C_0v50
      - S to X
      - 3.258e+05
      - 1.069e+06
-     - 5.896e+06
+     - 5.899e+06
      - 9.01e+04
-     - 7.3e+05
+     - 7.296e+05
      - 3.91
      - 0.000109 to 0.00095
    * - ff_100C_0v50
      - A0 to X
      - 6.942
-     - 40.43
-     - 57.79
-     - 9.359
-     - 7.507
+     - 40.45
+     - 57.8
+     - 9.354
+     - 7.499
      - 2.67
      - 215 to 2.01e+03
    * - ff_100C_0v50
      - A1 to X
      - 18.05
-     - 218.6
+     - 218.7
      - 131.8
-     - 34.35
-     - 26.23
-     - 3.73
+     - 34.34
+     - 26.22
+     - 3.72
      - 215 to 2.01e+03
    * - ff_100C_0v50
      - S to X
      - 18.02
-     - 234.6
+     - 234.7
      - 120.4
-     - 34.35
-     - 26.24
-     - 2.5
+     - 34.33
+     - 26.21
+     - 2.52
      - 215 to 2.01e+03
    * - sf_n40C_0v50
      - A0 to X
      - 1.032e+07
      - 5.104e+06
-     - 3.52e+08
+     - 3.519e+08
      - 6.933e+04
-     - 2.369e+07
+     - 2.365e+07
      - 296
      - 0.00251 to 0.0686
    * - sf_n40C_0v50
      - A1 to X
      - 1.996e+05
      - 6.79e+04
-     - 1.55e+06
+     - 1.551e+06
      - 5.003e+04
-     - 4.247e+05
-     - 2.81
+     - 4.244e+05
+     - 2.86
      - 0.00251 to 0.0686
    * - sf_n40C_0v50
      - S to X
      - 1.032e+07
      - 4.606e+06
-     - 3.581e+08
+     - 3.582e+08
      - 5.962e+04
-     - 2.368e+07
+     - 2.365e+07
      - 295
      - 0.00251 to 0.0686
    * - fs_n40C_0v50
      - A0 to X
      - 2756
-     - 1.335e+04
-     - 5.971e+04
-     - 2331
-     - 6157
-     - 2.43
+     - 1.336e+04
+     - 5.973e+04
+     - 2328
+     - 6152
+     - 2.44
      - 0.000584 to 0.0507
    * - fs_n40C_0v50
      - A1 to X
      - 6.937e+04
-     - 1.133e+06
+     - 1.134e+06
      - 8.576e+04
      - 1.427e+05
      - 5427
@@ -305,7 +305,7 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
      - 6.938e+04
      - 1.209e+06
      - 9.705e+04
-     - 1.427e+05
+     - 1.426e+05
      - 6223
      - 3
      - 0.000584 to 0.0507
@@ -313,27 +313,27 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
      - A0 to X
      - 35.18
      - 107.6
-     - 547.6
-     - 24.09
-     - 70.95
+     - 547.7
+     - 24.08
+     - 70.92
      - 3.62
      - 30 to 93.6
    * - sf_100C_0v50
      - A1 to X
      - 68
      - 174.1
-     - 452.6
+     - 452.5
      - 33.7
-     - 118.4
-     - 3.51
+     - 118.3
+     - 3.53
      - 30 to 93.6
    * - sf_100C_0v50
      - S to X
      - 67.23
      - 221.5
-     - 577
-     - 33.76
-     - 70.96
+     - 577.1
+     - 33.69
+     - 70.93
      - 4.18
      - 30 to 93.6
    * - fs_100C_0v50
@@ -341,25 +341,25 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
      - 20.91
      - 126.1
      - 45.02
-     - 35.35
-     - 10.96
-     - 2.74
+     - 35.34
+     - 10.94
+     - 2.75
      - 251 to 2.75e+03
    * - fs_100C_0v50
      - A1 to X
      - 156
-     - 2065
+     - 2067
      - 197.9
-     - 258.2
+     - 257.9
      - 19.04
      - 8.1
      - 251 to 2.75e+03
    * - fs_100C_0v50
      - S to X
      - 156.1
-     - 2206
+     - 2208
      - 177.6
-     - 258.2
+     - 257.9
      - 19.04
      - 6.6
      - 251 to 2.75e+03
@@ -492,7 +492,7 @@ S to X fall with A0 low and A1 high, at the least input slew and load of the S t
    * - tt_025C_0v50
      - 1000 delays (3.833e+06 ns)
      - 432.7
-     - 3832
+     - 3833
      - 1.000
    * - ss_n40C_0v50
      - from its DC point
@@ -502,16 +502,16 @@ S to X fall with A0 low and A1 high, at the least input slew and load of the S t
    * - ss_n40C_0v50
      - 10 delays (5.418e+07 ns)
      - 372.4
-     - 5.19e+06
+     - 5.189e+06
      - 0.958
    * - ss_n40C_0v50
      - 100 delays (5.418e+08 ns)
-     - 422.1
+     - 422.0
      - 5.386e+06
      - 0.994
    * - ss_n40C_0v50
      - 1000 delays (5.418e+09 ns)
-     - 463.6
+     - 463.2
      - 5.417e+06
      - 1.000
 
@@ -558,7 +558,7 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
    * - ss_n40C_0v50
      - A to Y
      - 3.014e+04
-     - 3.644e+04
+     - 3.645e+04
      - 1.469e+04
      - 1.994e+04
      - 3701
@@ -567,25 +567,25 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
    * - ff_100C_0v50
      - A to Y
      - 5.925
-     - 6.594
+     - 6.595
      - 5.125
-     - 3.873
+     - 3.871
      - 1.6
      - 1.24
      - 15 to 199
    * - sf_n40C_0v50
      - A to Y
      - 7.532e+04
-     - 8.83e+04
+     - 8.831e+04
      - 4967
-     - 4.948e+04
+     - 4.947e+04
      - 9329
      - 1.19
      - 5.2e-06 to 0.00364
    * - fs_n40C_0v50
      - A to Y
      - 2162
-     - 2525
+     - 2526
      - 1749
      - 1408
      - 278.9
@@ -594,9 +594,9 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
    * - sf_100C_0v50
      - A to Y
      - 35.02
-     - 39.68
+     - 39.69
      - 16.7
-     - 23.24
+     - 23.22
      - 7.487
      - 1.24
      - 7.33 to 21.5
@@ -604,9 +604,9 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
      - A to Y
      - 13.88
      - 10.07
-     - 17.39
+     - 17.4
      - 4.651
-     - 9.146
+     - 9.142
      - 1.24
      - 1.6 to 246
 
@@ -682,7 +682,7 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
    * - tt_025C_0v50
      - A0 to X
      - 224.3
-     - 482.2
+     - 482.3
      - 371.3
      - 147.8
      - 33.03
@@ -691,16 +691,16 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
    * - tt_025C_0v50
      - A1 to X
      - 224.3
-     - 484.5
+     - 484.6
      - 369.2
-     - 147.9
+     - 147.8
      - 33.02
      - 2.38
      - 0.277 to 0.289
    * - tt_025C_0v50
      - S to X
      - 224.3
-     - 593.9
+     - 594
      - 535.8
      - 147.8
      - 33.02
@@ -709,7 +709,7 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
    * - ss_n40C_0v50
      - A0 to X
      - 3.014e+04
-     - 5.773e+04
+     - 5.775e+04
      - 4.521e+04
      - 1.996e+04
      - 3301
@@ -718,7 +718,7 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
    * - ss_n40C_0v50
      - A1 to X
      - 3.014e+04
-     - 5.795e+04
+     - 5.797e+04
      - 4.513e+04
      - 1.996e+04
      - 3303
@@ -727,7 +727,7 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
    * - ss_n40C_0v50
      - S to X
      - 3.014e+04
-     - 7.124e+04
+     - 7.125e+04
      - 6.628e+04
      - 1.996e+04
      - 3298
@@ -747,7 +747,7 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
      - 5.961
      - 16.44
      - 13.16
-     - 3.982
+     - 3.981
      - 1.952
      - 2.52
      - 229 to 414
@@ -756,8 +756,8 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
      - 5.961
      - 19.68
      - 18.14
-     - 3.983
-     - 1.96
+     - 3.982
+     - 1.958
      - 3.58
      - 229 to 414
    * - sf_n40C_0v50
@@ -765,7 +765,7 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
      - 7.532e+04
      - 5.779e+04
      - 8.991e+04
-     - 4.967e+04
+     - 4.969e+04
      - 7055
      - 2.32
      - 0.00364 to 0.00728
@@ -781,16 +781,16 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
    * - sf_n40C_0v50
      - S to X
      - 7.532e+04
-     - 1.623e+05
+     - 1.624e+05
      - 1.244e+05
-     - 4.953e+04
+     - 4.952e+04
      - 7036
      - 4.18
      - 0.00364 to 0.00728
    * - fs_n40C_0v50
      - A0 to X
      - 2165
-     - 3787
+     - 3788
      - 4078
      - 1416
      - 362.9
@@ -799,7 +799,7 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
    * - fs_n40C_0v50
      - A1 to X
      - 2165
-     - 3798
+     - 3799
      - 4039
      - 1416
      - 363.2
@@ -808,7 +808,7 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
    * - fs_n40C_0v50
      - S to X
      - 2165
-     - 4266
+     - 4267
      - 5711
      - 1416
      - 363.3
@@ -817,7 +817,7 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
    * - sf_100C_0v50
      - A0 to X
      - 35.08
-     - 79.67
+     - 79.69
      - 54.86
      - 23.62
      - 5.883
@@ -826,7 +826,7 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
    * - sf_100C_0v50
      - A1 to X
      - 35.08
-     - 80.42
+     - 80.44
      - 54.57
      - 23.62
      - 5.883
@@ -845,9 +845,9 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
      - A0 to X
      - 13.96
      - 28.84
-     - 30.31
+     - 30.32
      - 4.211
-     - 9.371
+     - 9.369
      - 2.51
      - 249 to 495
    * - fs_100C_0v50
@@ -865,7 +865,7 @@ Timing, switching energy and leakage at 3 fF and the middle input slew of each c
      - 41.58
      - 35.85
      - 4.209
-     - 9.37
+     - 9.368
      - 2.2
      - 249 to 495
 

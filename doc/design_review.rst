@@ -359,6 +359,12 @@ characteriser.
        committed slew against the same run, the old bound reading at least
        twice as long, and every deck of every cell and corner read for a
        repeated option.
+   * - F8
+     - on12_gdimux2_1's A1 to X delays at sf_n40C_0v50 read 6 to 16% slow,
+       with two steps across the input ramp or steps longer than the delay.
+     - high
+     - Steps are also bounded by the ramp and the delay.
+     - ``tests/test_characterize_steps.py``
 
 Case of the GDI study
 ---------------------

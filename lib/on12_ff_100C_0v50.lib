@@ -118,27 +118,27 @@ library (on12_ff_100C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with !A1&!S, fall_capacitance with A1&!S */
-      capacitance : 10.125;
-      rise_capacitance : 10.125;
-      fall_capacitance : 6.04333;
+      capacitance : 10.1289;
+      rise_capacitance : 10.1289;
+      fall_capacitance : 6.05129;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 11.5521;
-      rise_capacitance : 8.05339;
-      fall_capacitance : 11.5521;
+      capacitance : 11.5469;
+      rise_capacitance : 8.08175;
+      fall_capacitance : 11.5469;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 9.68023;
-      rise_capacitance : 9.68023;
-      fall_capacitance : 9.55926;
+      capacitance : 9.71351;
+      rise_capacitance : 9.71351;
+      fall_capacitance : 9.55286;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -156,8 +156,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.867757, 6.94205, 27.7682");
           index_2 ("0.5, 3, 16");
           values ( \
-            "32.3938, 36.6623, 47.2033", \
-            "36.1632, 40.4312, 50.9709", \
+            "32.4382, 36.7086, 47.2438", \
+            "36.1804, 40.4498, 50.9865", \
             "48.7596, 53.0271, 63.5703" \
           );
         }
@@ -165,8 +165,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.867757, 6.94205, 27.7682");
           index_2 ("0.5, 3, 16");
           values ( \
-            "7.52826, 9.35869, 17.3527", \
-            "7.53238, 9.35894, 17.3571", \
+            "7.5245, 9.3528, 17.3518", \
+            "7.52664, 9.35402, 17.3534", \
             "7.53884, 9.35854, 17.3679" \
           );
         }
@@ -174,8 +174,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.867757, 6.94205, 27.7682");
           index_2 ("0.5, 3, 16");
           values ( \
-            "56.4482, 59.893, 67.3528", \
-            "54.3374, 57.7885, 65.2545", \
+            "56.4662, 59.9137, 67.3695", \
+            "54.3437, 57.7954, 65.2588", \
             "48.6657, 52.155, 59.6723" \
           );
         }
@@ -183,8 +183,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.867757, 6.94205, 27.7682");
           index_2 ("0.5, 3, 16");
           values ( \
-            "6.51731, 7.49323, 10.2479", \
-            "6.5247, 7.50712, 10.2601", \
+            "6.50784, 7.48629, 10.2411", \
+            "6.52019, 7.49866, 10.2512", \
             "6.62086, 7.59298, 10.3231" \
           );
         }
@@ -195,8 +195,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.867757, 6.94205, 27.7682");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.030882, -0.0201973, 0.0124958", \
-            "-0.0352079, -0.0239041, 0.00838118", \
+            "-0.0315369, -0.0207542, 0.0120885", \
+            "-0.0367711, -0.0260156, 0.00691919", \
             "-0.0765694, -0.0657177, -0.0334962" \
           );
         }
@@ -204,8 +204,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.867757, 6.94205, 27.7682");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.92508, 1.91591, 1.91085", \
-            "1.95416, 1.94477, 1.93963", \
+            "1.92598, 1.9168, 1.9117", \
+            "1.955, 1.9457, 1.94056", \
             "2.0274, 2.01734, 2.01028" \
           );
         }
@@ -218,8 +218,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("2.25569, 18.0455, 72.182");
           index_2 ("0.5, 3, 16");
           values ( \
-            "210.82, 224.039, 255.338", \
-            "205.364, 218.578, 249.882", \
+            "210.964, 224.183, 255.476", \
+            "205.432, 218.655, 249.964", \
             "195.468, 208.712, 240.072" \
           );
         }
@@ -227,8 +227,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("2.25569, 18.0455, 72.182");
           index_2 ("0.5, 3, 16");
           values ( \
-            "27.2669, 34.3413, 45.1149", \
-            "27.2926, 34.3476, 45.1339", \
+            "27.2379, 34.3232, 45.0929", \
+            "27.252, 34.3391, 45.1106", \
             "27.3658, 34.4502, 45.2187" \
           );
         }
@@ -236,8 +236,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("2.25569, 18.0455, 72.182");
           index_2 ("0.5, 3, 16");
           values ( \
-            "113.783, 124.705, 149.809", \
-            "120.866, 131.772, 156.845", \
+            "114.024, 124.96, 150.084", \
+            "120.913, 131.792, 156.856", \
             "150.51, 161.401, 186.471" \
           );
         }
@@ -245,8 +245,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("2.25569, 18.0455, 72.182");
           index_2 ("0.5, 3, 16");
           values ( \
-            "21.7983, 26.2315, 33.4921", \
-            "21.7972, 26.2349, 33.4812", \
+            "21.7965, 26.2329, 33.486", \
+            "21.7791, 26.2205, 33.4654", \
             "21.8204, 26.2338, 33.4913" \
           );
         }
@@ -257,8 +257,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("2.25569, 18.0455, 72.182");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.05883, 1.03169, 0.980372", \
-            "1.04954, 1.0224, 0.971359", \
+            "1.05854, 1.03151, 0.980318", \
+            "1.04915, 1.02214, 0.970967", \
             "1.02444, 0.99742, 0.945952" \
           );
         }
@@ -266,8 +266,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("2.25569, 18.0455, 72.182");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.17389, 2.12409, 2.03824", \
-            "2.01304, 1.96077, 1.86646", \
+            "2.17329, 2.12349, 2.03443", \
+            "2.00222, 1.9498, 1.85594", \
             "1.99308, 1.94091, 1.84825" \
           );
         }
@@ -280,8 +280,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("2.2525, 18.02, 72.0801");
           index_2 ("0.5, 3, 16");
           values ( \
-            "217.188, 230.6, 261.688", \
-            "221.38, 234.603, 265.908", \
+            "217.355, 230.554, 261.808", \
+            "221.474, 234.695, 265.998", \
             "250.514, 263.757, 295.102" \
           );
         }
@@ -289,8 +289,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("2.2525, 18.02, 72.0801");
           index_2 ("0.5, 3, 16");
           values ( \
-            "27.2059, 34.2859, 45.0487", \
-            "27.2806, 34.3521, 45.1295", \
+            "27.1879, 34.2646, 45.0324", \
+            "27.2505, 34.3279, 45.1039", \
             "27.3538, 34.429, 45.2127" \
           );
         }
@@ -298,8 +298,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("2.2525, 18.02, 72.0801");
           index_2 ("0.5, 3, 16");
           values ( \
-            "100.115, 111.644, 136.548", \
-            "109.522, 120.428, 145.526", \
+            "101.642, 112.603, 137.766", \
+            "109.545, 120.434, 145.502", \
             "120.746, 131.652, 156.753" \
           );
         }
@@ -307,8 +307,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("2.2525, 18.02, 72.0801");
           index_2 ("0.5, 3, 16");
           values ( \
-            "21.7713, 26.2234, 33.4394", \
-            "21.7978, 26.2356, 33.4761", \
+            "21.7882, 26.2223, 33.4676", \
+            "21.7714, 26.2052, 33.4373", \
             "21.8109, 26.2142, 33.4395" \
           );
         }
@@ -319,8 +319,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("2.2525, 18.02, 72.0801");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.43136, 0.405673, 0.353355", \
-            "0.389699, 0.36252, 0.311633", \
+            "0.429398, 0.402601, 0.35191", \
+            "0.388535, 0.361625, 0.310712", \
             "0.353488, 0.326666, 0.275211" \
           );
         }
@@ -328,8 +328,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("2.2525, 18.02, 72.0801");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.44483, 1.38464, 1.25992", \
-            "1.45217, 1.38777, 1.26778", \
+            "1.44964, 1.38582, 1.2673", \
+            "1.46963, 1.40541, 1.28562", \
             "1.47744, 1.41416, 1.29769" \
           );
         }
@@ -357,9 +357,9 @@ library (on12_ff_100C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 2.76872;
-      rise_capacitance : 2.75773;
-      fall_capacitance : 2.76872;
+      capacitance : 2.77546;
+      rise_capacitance : 2.77546;
+      fall_capacitance : 2.77188;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -377,8 +377,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.740619, 5.92495, 23.6998");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.15301, 3.70499, 11.5056", \
-            "5.06886, 6.59417, 14.4265", \
+            "2.15996, 3.71364, 11.5168", \
+            "5.07014, 6.59527, 14.4284", \
             "11.5276, 15.6277, 24.5693" \
           );
         }
@@ -386,8 +386,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.740619, 5.92495, 23.6998");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.7559, 3.85932, 14.8124", \
-            "2.07676, 3.87307, 14.8125", \
+            "1.75378, 3.85998, 14.8123", \
+            "2.07709, 3.87113, 14.8124", \
             "7.53738, 8.49214, 15.219" \
           );
         }
@@ -395,7 +395,7 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.740619, 5.92495, 23.6998");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.23638, 1.86266, 5.03164", \
+            "1.23942, 1.86618, 5.0354", \
             "4.35874, 5.12486, 8.32596", \
             "11.5829, 14.291, 19.6749" \
           );
@@ -404,7 +404,7 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.740619, 5.92495, 23.6998");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.662272, 1.43193, 5.4488", \
+            "0.658049, 1.43057, 5.44851", \
             "1.17165, 1.60029, 5.44962", \
             "4.52879, 5.12878, 6.67962" \
           );
@@ -416,8 +416,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.740619, 5.92495, 23.6998");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.593591, 0.603616, 0.608598", \
-            "0.56885, 0.578174, 0.596539", \
+            "0.595275, 0.606049, 0.612398", \
+            "0.569065, 0.578849, 0.597184", \
             "0.584987, 0.582032, 0.582843" \
           );
         }
@@ -425,7 +425,7 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.740619, 5.92495, 23.6998");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.058853, -0.0514076, -0.044286", \
+            "-0.0623865, -0.0514873, -0.044593", \
             "-0.100572, -0.0838574, -0.0580151", \
             "-0.0962813, -0.0941533, -0.0773441" \
           );
@@ -479,27 +479,27 @@ library (on12_ff_100C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with A1&!S, fall_capacitance with A1&!S */
-      capacitance : 6.39549;
-      rise_capacitance : 6.39226;
-      fall_capacitance : 6.39549;
+      capacitance : 6.3953;
+      rise_capacitance : 6.39357;
+      fall_capacitance : 6.3953;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 6.55928;
-      rise_capacitance : 6.55816;
-      fall_capacitance : 6.55928;
+      capacitance : 6.55996;
+      rise_capacitance : 6.55904;
+      fall_capacitance : 6.55996;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 5.8999;
-      rise_capacitance : 5.89143;
-      fall_capacitance : 5.8999;
+      capacitance : 5.89646;
+      rise_capacitance : 5.89646;
+      fall_capacitance : 5.89024;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -517,8 +517,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745139, 5.96111, 23.8444");
           index_2 ("0.5, 3, 16");
           values ( \
-            "12.4452, 14.0254, 21.8802", \
-            "14.7187, 16.295, 24.1473", \
+            "12.454, 14.0321, 21.8886", \
+            "14.7205, 16.2973, 24.1489", \
             "25.1859, 26.7584, 34.5943" \
           );
         }
@@ -526,8 +526,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745139, 5.96111, 23.8444");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.93599, 3.98144, 14.9029", \
-            "1.94288, 3.98154, 14.9025", \
+            "1.93383, 3.98046, 14.9026", \
+            "1.93908, 3.98161, 14.9027", \
             "1.94236, 3.98992, 14.904" \
           );
         }
@@ -535,7 +535,7 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745139, 5.96111, 23.8444");
           index_2 ("0.5, 3, 16");
           values ( \
-            "9.64746, 10.5248, 13.896", \
+            "9.64951, 10.5273, 13.8985", \
             "12.4817, 13.3587, 16.7269", \
             "23.279, 24.1511, 27.5222" \
           );
@@ -544,7 +544,7 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745139, 5.96111, 23.8444");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.25704, 1.94846, 5.75183", \
+            "1.2534, 1.94594, 5.7514", \
             "1.26413, 1.95201, 5.75305", \
             "1.28396, 1.96883, 5.7551" \
           );
@@ -556,8 +556,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745139, 5.96111, 23.8444");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.112559, 0.125815, 0.146394", \
-            "0.0915399, 0.104156, 0.124189", \
+            "0.111918, 0.125595, 0.145922", \
+            "0.0908254, 0.104291, 0.123895", \
             "0.0843415, 0.0978469, 0.113286" \
           );
         }
@@ -565,7 +565,7 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745139, 5.96111, 23.8444");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.65554, 1.67711, 1.70187", \
+            "1.65542, 1.67717, 1.70179", \
             "1.63624, 1.65714, 1.68057", \
             "1.64063, 1.65747, 1.67965" \
           );
@@ -579,8 +579,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745128, 5.96102, 23.8441");
           index_2 ("0.5, 3, 16");
           values ( \
-            "12.7469, 14.3273, 22.1811", \
-            "14.8636, 16.4393, 24.2909", \
+            "12.753, 14.331, 22.1867", \
+            "14.8655, 16.442, 24.2933", \
             "25.2811, 26.8527, 34.6899" \
           );
         }
@@ -588,8 +588,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745128, 5.96102, 23.8441");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.93877, 3.98158, 14.9029", \
-            "1.93845, 3.98239, 14.9031", \
+            "1.93425, 3.98065, 14.9025", \
+            "1.9398, 3.98111, 14.9027", \
             "1.948, 3.9862, 14.904" \
           );
         }
@@ -597,7 +597,7 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745128, 5.96102, 23.8441");
           index_2 ("0.5, 3, 16");
           values ( \
-            "9.18186, 10.0603, 13.4312", \
+            "9.18436, 10.0628, 13.4338", \
             "12.2784, 13.1561, 16.5238", \
             "23.2026, 24.0768, 27.4477" \
           );
@@ -606,7 +606,7 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745128, 5.96102, 23.8441");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.25658, 1.94713, 5.7517", \
+            "1.25332, 1.9457, 5.75142", \
             "1.26522, 1.95206, 5.75312", \
             "1.28051, 1.9719, 5.75633" \
           );
@@ -618,8 +618,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745128, 5.96102, 23.8441");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.309266, 0.322656, 0.342727", \
-            "0.290384, 0.303006, 0.323083", \
+            "0.308827, 0.322491, 0.342466", \
+            "0.29052, 0.303071, 0.322993", \
             "0.283373, 0.294943, 0.311852" \
           );
         }
@@ -627,7 +627,7 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745128, 5.96102, 23.8441");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.46381, 1.48557, 1.5103", \
+            "1.46362, 1.48568, 1.5104", \
             "1.44186, 1.46265, 1.48588", \
             "1.44466, 1.46147, 1.48378" \
           );
@@ -641,8 +641,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745144, 5.96115, 23.8446");
           index_2 ("0.5, 3, 16");
           values ( \
-            "14.9376, 16.5162, 24.3709", \
-            "18.1025, 19.6799, 27.5336", \
+            "14.9431, 16.5211, 24.3768", \
+            "18.1048, 19.681, 27.5355", \
             "28.4927, 30.0714, 37.922" \
           );
         }
@@ -650,8 +650,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745144, 5.96115, 23.8446");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.93845, 3.98056, 14.9025", \
-            "1.93983, 3.98299, 14.9028", \
+            "1.93395, 3.98052, 14.9026", \
+            "1.93794, 3.98154, 14.9028", \
             "1.9374, 3.98896, 14.9038" \
           );
         }
@@ -659,8 +659,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745144, 5.96115, 23.8446");
           index_2 ("0.5, 3, 16");
           values ( \
-            "14.3737, 15.2526, 18.6221", \
-            "17.2562, 18.1361, 21.5053", \
+            "14.3854, 15.2622, 18.6314", \
+            "17.258, 18.1363, 21.5064", \
             "27.3506, 28.2302, 31.5996" \
           );
         }
@@ -668,8 +668,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745144, 5.96115, 23.8446");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.26495, 1.95503, 5.7531", \
-            "1.27322, 1.96039, 5.75453", \
+            "1.25379, 1.94672, 5.75168", \
+            "1.26989, 1.95764, 5.7535", \
             "1.26975, 1.96132, 5.75436" \
           );
         }
@@ -680,8 +680,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745144, 5.96115, 23.8446");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.41088, 1.42216, 1.44165", \
-            "0.262586, 0.276109, 0.296795", \
+            "1.40852, 1.42162, 1.43964", \
+            "0.26246, 0.274959, 0.297992", \
             "0.242064, 0.257429, 0.278817" \
           );
         }
@@ -689,8 +689,8 @@ library (on12_ff_100C_0v50) {
           index_1 ("0.745144, 5.96115, 23.8446");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.57479, 2.59842, 2.61669", \
-            "2.53479, 2.55526, 2.5781", \
+            "2.57431, 2.59539, 2.619", \
+            "2.53507, 2.55487, 2.57888", \
             "2.53538, 2.55632, 2.57923" \
           );
         }

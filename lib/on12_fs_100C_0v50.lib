@@ -118,27 +118,27 @@ library (on12_fs_100C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with !A1&!S, fall_capacitance with A1&!S */
-      capacitance : 9.28686;
-      rise_capacitance : 9.28686;
-      fall_capacitance : 7.13309;
+      capacitance : 9.28361;
+      rise_capacitance : 9.28361;
+      fall_capacitance : 7.13762;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 12.1677;
-      rise_capacitance : 9.61362;
-      fall_capacitance : 12.1677;
+      capacitance : 12.1305;
+      rise_capacitance : 9.61211;
+      fall_capacitance : 12.1305;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 9.2869;
-      rise_capacitance : 9.17337;
-      fall_capacitance : 9.2869;
+      capacitance : 9.28253;
+      rise_capacitance : 9.14298;
+      fall_capacitance : 9.28253;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -156,8 +156,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("2.61347, 20.9077, 83.631");
           index_2 ("0.5, 3, 16");
           values ( \
-            "102.558, 117.772, 155.091", \
-            "110.888, 126.085, 163.362", \
+            "102.776, 117.984, 155.305", \
+            "110.914, 126.112, 163.381", \
             "146.856, 162.049, 199.294" \
           );
         }
@@ -165,8 +165,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("2.61347, 20.9077, 83.631");
           index_2 ("0.5, 3, 16");
           values ( \
-            "28.3745, 35.3737, 52.2672", \
-            "28.3524, 35.3492, 52.2058", \
+            "28.3757, 35.3771, 52.2672", \
+            "28.3382, 35.3399, 52.2039", \
             "28.3633, 35.3482, 52.2003" \
           );
         }
@@ -174,8 +174,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("2.61347, 20.9077, 83.631");
           index_2 ("0.5, 3, 16");
           values ( \
-            "45.5432, 50.2613, 71.2249", \
-            "40.3048, 45.0228, 65.9699", \
+            "45.576, 50.2894, 71.2579", \
+            "40.2995, 45.0211, 65.9698", \
             "24.7735, 29.7509, 50.8149" \
           );
         }
@@ -183,8 +183,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("2.61347, 20.9077, 83.631");
           index_2 ("0.5, 3, 16");
           values ( \
-            "6.56713, 10.9247, 35.8516", \
-            "6.64061, 10.9633, 35.8484", \
+            "6.50726, 10.8987, 35.8479", \
+            "6.58178, 10.9365, 35.8479", \
             "7.43041, 11.5668, 36.0573" \
           );
         }
@@ -195,8 +195,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("2.61347, 20.9077, 83.631");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0131581, 0.0140107, 0.0958679", \
-            "-0.0189138, 0.00899258, 0.0917779", \
+            "-0.0122811, 0.0148718, 0.0967387", \
+            "-0.0166391, 0.0109253, 0.0941804", \
             "-0.0485533, -0.0206395, 0.0620061" \
           );
         }
@@ -204,8 +204,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("2.61347, 20.9077, 83.631");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.97543, 1.97408, 1.94701", \
-            "1.98625, 1.98487, 1.95653", \
+            "1.9759, 1.97475, 1.94784", \
+            "1.98645, 1.98484, 1.95653", \
             "2.00564, 1.99781, 1.96347" \
           );
         }
@@ -218,8 +218,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("19.5048, 156.038, 624.154");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2031.99, 2102.66, 2318.68", \
-            "1994.85, 2065.18, 2281.41", \
+            "2033.82, 2104.32, 2320.52", \
+            "1996.05, 2066.78, 2283.3", \
             "1961, 2031.54, 2247.73" \
           );
         }
@@ -227,8 +227,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("19.5048, 156.038, 624.154");
           index_2 ("0.5, 3, 16");
           values ( \
-            "208.67, 258.137, 390.132", \
-            "208.823, 258.244, 390.225", \
+            "208.365, 257.947, 390.015", \
+            "208.323, 257.923, 390.025", \
             "208.749, 258.235, 390.154" \
           );
         }
@@ -236,7 +236,7 @@ library (on12_fs_100C_0v50) {
           index_1 ("19.5048, 156.038, 624.154");
           index_2 ("0.5, 3, 16");
           values ( \
-            "101.59, 110.185, 135.668", \
+            "101.592, 110.182, 135.667", \
             "189.308, 197.904, 223.388", \
             "452.827, 464.525, 494.303" \
           );
@@ -245,7 +245,7 @@ library (on12_fs_100C_0v50) {
           index_1 ("19.5048, 156.038, 624.154");
           index_2 ("0.5, 3, 16");
           values ( \
-            "14.9037, 19.0139, 40.0072", \
+            "14.881, 18.993, 40.0007", \
             "14.9439, 19.0367, 40.0132", \
             "22.3365, 26.3944, 44.7473" \
           );
@@ -257,8 +257,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("19.5048, 156.038, 624.154");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5.27693, 5.2653, 5.26328", \
-            "5.38967, 5.37831, 5.37781", \
+            "5.27757, 5.26628, 5.26432", \
+            "5.39027, 5.38035, 5.38003", \
             "5.59, 5.57864, 5.5785" \
           );
         }
@@ -266,7 +266,7 @@ library (on12_fs_100C_0v50) {
           index_1 ("19.5048, 156.038, 624.154");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.03144, 2.01716, 2.00181", \
+            "2.03076, 2.02038, 2.00509", \
             "1.98626, 1.97375, 1.95694", \
             "1.96969, 1.94379, 1.89768" \
           );
@@ -280,8 +280,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("19.5073, 156.058, 624.232");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2051.53, 2122.8, 2340.12", \
-            "2135.9, 2206.28, 2422.83", \
+            "2053.45, 2123.91, 2340.14", \
+            "2137.23, 2208.05, 2424.12", \
             "2437.2, 2507.57, 2723.87" \
           );
         }
@@ -289,8 +289,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("19.5073, 156.058, 624.232");
           index_2 ("0.5, 3, 16");
           values ( \
-            "208.724, 258.167, 390.139", \
-            "208.882, 258.248, 390.134", \
+            "208.378, 257.941, 390.018", \
+            "208.341, 257.921, 390.025", \
             "208.914, 258.272, 390.203" \
           );
         }
@@ -298,7 +298,7 @@ library (on12_fs_100C_0v50) {
           index_1 ("19.5073, 156.058, 624.232");
           index_2 ("0.5, 3, 16");
           values ( \
-            "97.1171, 105.702, 131.195", \
+            "97.1257, 105.721, 131.209", \
             "169.022, 177.639, 203.136", \
             "343.247, 351.287, 375.851" \
           );
@@ -307,7 +307,7 @@ library (on12_fs_100C_0v50) {
           index_1 ("19.5073, 156.058, 624.232");
           index_2 ("0.5, 3, 16");
           values ( \
-            "14.9142, 19.0134, 40.0011", \
+            "14.8844, 18.9953, 39.9967", \
             "14.9412, 19.0412, 40.0144", \
             "13.8891, 17.8782, 39.1123" \
           );
@@ -319,8 +319,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("19.5073, 156.058, 624.232");
           index_2 ("0.5, 3, 16");
           values ( \
-            "4.57323, 4.56374, 4.56374", \
-            "4.65758, 4.64563, 4.6461", \
+            "4.5722, 4.56076, 4.55922", \
+            "4.65831, 4.64778, 4.64698", \
             "4.82078, 4.80903, 4.80919" \
           );
         }
@@ -328,7 +328,7 @@ library (on12_fs_100C_0v50) {
           index_1 ("19.5073, 156.058, 624.232");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.2498, 1.22492, 1.1687", \
+            "1.24938, 1.22339, 1.16744", \
             "1.22732, 1.20178, 1.14626", \
             "1.29892, 1.27477, 1.21628" \
           );
@@ -357,9 +357,9 @@ library (on12_fs_100C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 2.69086;
-      rise_capacitance : 2.69032;
-      fall_capacitance : 2.69086;
+      capacitance : 2.6891;
+      rise_capacitance : 2.6891;
+      fall_capacitance : 2.6886;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -377,7 +377,7 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7345, 13.876, 55.5041");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.31366, 3.41301, 9.03973", \
+            "2.31538, 3.41574, 9.04275", \
             "7.67777, 10.0669, 16.0078", \
             "10.9863, 20.1049, 37.8598" \
           );
@@ -386,7 +386,7 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7345, 13.876, 55.5041");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.24862, 2.7011, 10.2582", \
+            "1.24789, 2.70083, 10.258", \
             "4.21989, 4.65062, 10.2835", \
             "16.2346, 18.5959, 20.7754" \
           );
@@ -395,8 +395,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7345, 13.876, 55.5041");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5.73691, 9.81486, 30.0708", \
-            "13.3865, 17.3919, 37.7876", \
+            "5.757, 9.84003, 30.0992", \
+            "13.3881, 17.3953, 37.7938", \
             "39.0214, 45.0297, 65.2692" \
           );
         }
@@ -404,8 +404,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7345, 13.876, 55.5041");
           index_2 ("0.5, 3, 16");
           values ( \
-            "4.2317, 9.14342, 34.69", \
-            "4.27658, 9.14619, 34.6909", \
+            "4.22685, 9.14008, 34.6895", \
+            "4.27021, 9.14239, 34.6901", \
             "10.4317, 12.2388, 34.6927" \
           );
         }
@@ -416,7 +416,7 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7345, 13.876, 55.5041");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.614907, 0.619137, 0.619919", \
+            "0.614656, 0.618987, 0.620481", \
             "0.596557, 0.603302, 0.611637", \
             "0.607484, 0.601984, 0.59769" \
           );
@@ -425,8 +425,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7345, 13.876, 55.5041");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.088059, -0.067771, -0.0462661", \
-            "-0.129009, -0.115091, -0.0813079", \
+            "-0.0880156, -0.0681775, -0.0469999", \
+            "-0.129052, -0.115201, -0.0812889", \
             "-0.119384, -0.119083, -0.106466" \
           );
         }
@@ -479,27 +479,27 @@ library (on12_fs_100C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with !A1&!S, fall_capacitance with !A1&!S */
-      capacitance : 6.4299;
-      rise_capacitance : 6.41625;
-      fall_capacitance : 6.4299;
+      capacitance : 6.43421;
+      rise_capacitance : 6.42033;
+      fall_capacitance : 6.43421;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with !A0&S, fall_capacitance with !A0&S */
-      capacitance : 6.60274;
-      rise_capacitance : 6.58342;
-      fall_capacitance : 6.60274;
+      capacitance : 6.59966;
+      rise_capacitance : 6.58648;
+      fall_capacitance : 6.59966;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 5.73924;
-      rise_capacitance : 5.73868;
-      fall_capacitance : 5.73924;
+      capacitance : 5.74218;
+      rise_capacitance : 5.74162;
+      fall_capacitance : 5.74218;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -517,7 +517,7 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "20.19, 22.0337, 28.1441", \
+            "20.1996, 22.0418, 28.1528", \
             "26.9991, 28.8442, 34.9509", \
             "53.4928, 55.3437, 61.4592" \
           );
@@ -526,7 +526,7 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "3.15964, 4.19561, 10.8514", \
+            "3.15426, 4.1901, 10.8502", \
             "3.17603, 4.21113, 10.8549", \
             "3.27057, 4.27797, 10.8632" \
           );
@@ -535,8 +535,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "20.2646, 24.3647, 44.7831", \
-            "26.2297, 30.3139, 50.6818", \
+            "20.2858, 24.3852, 44.8002", \
+            "26.236, 30.3205, 50.6893", \
             "50.8586, 54.8571, 75.1335" \
           );
         }
@@ -544,8 +544,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "4.48623, 9.36823, 34.9056", \
-            "4.48659, 9.37136, 34.9068", \
+            "4.47932, 9.36505, 34.9053", \
+            "4.48967, 9.36866, 34.906", \
             "4.5717, 9.41012, 34.9101" \
           );
         }
@@ -556,7 +556,7 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.155205, 0.166527, 0.180994", \
+            "0.154448, 0.166347, 0.180635", \
             "0.126695, 0.139234, 0.150117", \
             "0.10074, 0.109272, 0.119839" \
           );
@@ -565,8 +565,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.6133, 1.63218, 1.66155", \
-            "1.59844, 1.61582, 1.64208", \
+            "1.6135, 1.63207, 1.66126", \
+            "1.59822, 1.61598, 1.64148", \
             "1.58326, 1.59338, 1.61085" \
           );
         }
@@ -579,7 +579,7 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "20.6729, 22.5164, 28.6279", \
+            "20.6819, 22.5238, 28.6345", \
             "27.2373, 29.0795, 35.1856", \
             "53.5376, 55.3877, 61.503" \
           );
@@ -588,7 +588,7 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "3.16309, 4.19618, 10.8515", \
+            "3.15462, 4.19062, 10.8503", \
             "3.17461, 4.21241, 10.8554", \
             "3.27204, 4.27872, 10.8627" \
           );
@@ -597,8 +597,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "19.9241, 24.0138, 44.4291", \
-            "26.0914, 30.1753, 50.5406", \
+            "19.9411, 24.0406, 44.4544", \
+            "26.0959, 30.1806, 50.5478", \
             "50.8309, 54.8297, 75.1021" \
           );
         }
@@ -606,8 +606,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "4.48758, 9.36581, 34.906", \
-            "4.49527, 9.36924, 34.9068", \
+            "4.47889, 9.36487, 34.9053", \
+            "4.48309, 9.36906, 34.9059", \
             "4.57307, 9.39525, 34.907" \
           );
         }
@@ -618,7 +618,7 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.32805, 0.339588, 0.353564", \
+            "0.327426, 0.339233, 0.353429", \
             "0.301724, 0.313728, 0.325251", \
             "0.275938, 0.284378, 0.294905" \
           );
@@ -627,8 +627,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.7453, 13.9624, 55.8495");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.44239, 1.46091, 1.4907", \
-            "1.42608, 1.44273, 1.46909", \
+            "1.4422, 1.46086, 1.48989", \
+            "1.4264, 1.44396, 1.46887", \
             "1.41077, 1.42138, 1.4385" \
           );
         }
@@ -641,7 +641,7 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.74527, 13.9622, 55.8487");
           index_2 ("0.5, 3, 16");
           values ( \
-            "32.3005, 34.1484, 40.2565", \
+            "32.3168, 34.1576, 40.2644", \
             "39.7406, 41.5831, 47.6931", \
             "67.5937, 69.4347, 75.5445" \
           );
@@ -650,7 +650,7 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.74527, 13.9622, 55.8487");
           index_2 ("0.5, 3, 16");
           values ( \
-            "3.17106, 4.21747, 10.8546", \
+            "3.15518, 4.19183, 10.851", \
             "3.18685, 4.20929, 10.8562", \
             "3.18504, 4.20939, 10.8549" \
           );
@@ -659,8 +659,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.74527, 13.9622, 55.8487");
           index_2 ("0.5, 3, 16");
           values ( \
-            "24.0942, 28.1934, 48.6057", \
-            "31.7498, 35.8495, 56.2581", \
+            "24.1067, 28.2072, 48.6204", \
+            "31.7516, 35.8512, 56.2616", \
             "59.6112, 63.7063, 84.0926" \
           );
         }
@@ -668,8 +668,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.74527, 13.9622, 55.8487");
           index_2 ("0.5, 3, 16");
           values ( \
-            "4.48749, 9.36723, 34.906", \
-            "4.48876, 9.36963, 34.9064", \
+            "4.47863, 9.36482, 34.9052", \
+            "4.48191, 9.36804, 34.9059", \
             "4.4986, 9.38003, 34.9086" \
           );
         }
@@ -680,7 +680,7 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.74527, 13.9622, 55.8487");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.295559, 0.305726, 0.314145", \
+            "0.291098, 0.303733, 0.318202", \
             "0.228233, 0.242261, 0.254006", \
             "0.219849, 0.232241, 0.24564" \
           );
@@ -689,8 +689,8 @@ library (on12_fs_100C_0v50) {
           index_1 ("1.74527, 13.9622, 55.8487");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.2529, 1.27433, 1.2988", \
-            "1.18403, 1.20365, 1.23759", \
+            "1.25201, 1.27112, 1.30417", \
+            "1.18412, 1.20298, 1.23781", \
             "1.16847, 1.18746, 1.21939" \
           );
         }

@@ -118,9 +118,9 @@ library (on12_fs_n40C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with !A1&!S, fall_capacitance with A1&!S */
-      capacitance : 8.85886;
-      rise_capacitance : 8.85886;
-      fall_capacitance : 5.23441;
+      capacitance : 8.85046;
+      rise_capacitance : 8.85046;
+      fall_capacitance : 5.24836;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -128,7 +128,7 @@ library (on12_fs_n40C_0v50) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
       capacitance : 9.82853;
-      rise_capacitance : 6.00754;
+      rise_capacitance : 6.02077;
       fall_capacitance : 9.82853;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -156,8 +156,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("344.553, 2756.42, 11025.7");
           index_2 ("0.5, 3, 16");
           values ( \
-            "10700.4, 11704, 14767", \
-            "12350.3, 13354.2, 16419", \
+            "10741.7, 11744.5, 14806.6", \
+            "12356.1, 13359, 16421.5", \
             "17974.9, 18980.3, 22044.9" \
           );
         }
@@ -165,8 +165,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("344.553, 2756.42, 11025.7");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1882.32, 2328.1, 5659.02", \
-            "1881.9, 2331.34, 5659.57", \
+            "1879.84, 2325.98, 5658.52", \
+            "1880.71, 2327.63, 5658.6", \
             "1887.14, 2335.7, 5661.38" \
           );
         }
@@ -174,8 +174,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("344.553, 2756.42, 11025.7");
           index_2 ("0.5, 3, 16");
           values ( \
-            "57966.3, 60586.1, 65475.5", \
-            "57090.8, 59713.6, 64603.8", \
+            "57994.7, 60616, 65505.9", \
+            "57108.9, 59731, 64621.1", \
             "55211.1, 57834.8, 62731.1" \
           );
         }
@@ -183,8 +183,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("344.553, 2756.42, 11025.7");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5719.32, 6155.06, 6882.55", \
-            "5721.98, 6156.9, 6883.76", \
+            "5715.59, 6150.78, 6878.5", \
+            "5716.35, 6152, 6879.16", \
             "5729.07, 6161.56, 6888.22" \
           );
         }
@@ -195,8 +195,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("344.553, 2756.42, 11025.7");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.0120008, 0.0169566, 0.0238101", \
-            "0.000276151, 0.00410745, 0.016261", \
+            "0.0131648, 0.0183336, 0.027107", \
+            "0.00184994, 0.00699269, 0.0158012", \
             "-0.0258004, -0.0202675, -0.014269" \
           );
         }
@@ -204,8 +204,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("344.553, 2756.42, 11025.7");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.67893, 1.68345, 1.69192", \
-            "1.67452, 1.67862, 1.68718", \
+            "1.68069, 1.68481, 1.69339", \
+            "1.67531, 1.67949, 1.68807", \
             "1.67058, 1.67481, 1.68309" \
           );
         }
@@ -218,8 +218,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("8671.83, 69374.6, 277499");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.1109e+06, 1.16177e+06, 1.27426e+06", \
-            "1.08218e+06, 1.13311e+06, 1.24573e+06", \
+            "1.1115e+06, 1.1624e+06, 1.27495e+06", \
+            "1.08296e+06, 1.13386e+06, 1.24652e+06", \
             "1.0452e+06, 1.09617e+06, 1.20889e+06" \
           );
         }
@@ -227,8 +227,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("8671.83, 69374.6, 277499");
           index_2 ("0.5, 3, 16");
           values ( \
-            "121611, 142675, 173485", \
-            "121763, 142748, 173631", \
+            "121552, 142573, 173394", \
+            "121642, 142690, 173506", \
             "121913, 142917, 173776" \
           );
         }
@@ -257,8 +257,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("8671.83, 69374.6, 277499");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.790306, 0.766386, 0.724278", \
-            "0.771059, 0.74639, 0.704318", \
+            "0.789459, 0.764355, 0.721976", \
+            "0.770129, 0.744925, 0.702468", \
             "0.750988, 0.726249, 0.684024" \
           );
         }
@@ -280,8 +280,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("8672.67, 69381.4, 277526");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.1301e+06, 1.18098e+06, 1.29337e+06", \
-            "1.15763e+06, 1.20854e+06, 1.3211e+06", \
+            "1.13057e+06, 1.18144e+06, 1.29394e+06", \
+            "1.15825e+06, 1.20912e+06, 1.32173e+06", \
             "1.29555e+06, 1.34648e+06, 1.45914e+06" \
           );
         }
@@ -289,8 +289,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("8672.67, 69381.4, 277526");
           index_2 ("0.5, 3, 16");
           values ( \
-            "121553, 142596, 173397", \
-            "121682, 142674, 173541", \
+            "121476, 142490, 173315", \
+            "121569, 142603, 173424", \
             "121804, 142795, 173670" \
           );
         }
@@ -319,8 +319,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("8672.67, 69381.4, 277526");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.209421, 0.184141, 0.146306", \
-            "0.190169, 0.165538, 0.123545", \
+            "0.2081, 0.183022, 0.140558", \
+            "0.188135, 0.162956, 0.120563", \
             "0.172194, 0.146822, 0.105669" \
           );
         }
@@ -357,9 +357,9 @@ library (on12_fs_n40C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 2.3217;
-      rise_capacitance : 2.3217;
-      fall_capacitance : 2.32142;
+      capacitance : 2.32164;
+      rise_capacitance : 2.32134;
+      fall_capacitance : 2.32164;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -377,8 +377,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.267, 2162.14, 8648.56");
           index_2 ("0.5, 3, 16");
           values ( \
-            "736.044, 1291.57, 4139.57", \
-            "1972.48, 2525.15, 5376.16", \
+            "737.841, 1293.75, 4142.1", \
+            "1973.72, 2526.16, 5377.18", \
             "5678.55, 6732.25, 9650.02" \
           );
         }
@@ -386,8 +386,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.267, 2162.14, 8648.56");
           index_2 ("0.5, 3, 16");
           values ( \
-            "638.914, 1408.03, 5405.36", \
-            "673.603, 1408.41, 5405.37", \
+            "639.411, 1408.12, 5405.36", \
+            "670.694, 1408.1, 5405.34", \
             "1927.03, 2156.2, 5405.73" \
           );
         }
@@ -395,7 +395,7 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.267, 2162.14, 8648.56");
           index_2 ("0.5, 3, 16");
           values ( \
-            "284.815, 366.232, 786.089", \
+            "284.892, 366.335, 786.22", \
             "1605.34, 1749.29, 2176.88", \
             "5280.78, 5851.49, 6898.71" \
           );
@@ -404,7 +404,7 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.267, 2162.14, 8648.56");
           index_2 ("0.5, 3, 16");
           values ( \
-            "88.3197, 193.712, 743.119", \
+            "88.0248, 193.643, 743.101", \
             "241.817, 278.879, 743.189", \
             "988.614, 1075.22, 1196.48" \
           );
@@ -416,8 +416,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.267, 2162.14, 8648.56");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.523344, 0.528854, 0.534067", \
-            "0.511442, 0.516542, 0.524051", \
+            "0.523569, 0.528854, 0.534077", \
+            "0.511637, 0.516482, 0.524271", \
             "0.505757, 0.510597, 0.515945" \
           );
         }
@@ -425,7 +425,7 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.267, 2162.14, 8648.56");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0558033, -0.0528508, -0.0509601", \
+            "-0.0559858, -0.0529583, -0.0509336", \
             "-0.0695756, -0.0634801, -0.0551874", \
             "-0.0779344, -0.0727171, -0.0632076" \
           );
@@ -478,28 +478,28 @@ library (on12_fs_n40C_0v50) {
     }
     pin (A0) {
       direction : input;
-      /* rise_capacitance with A1&!S, fall_capacitance with A1&!S */
-      capacitance : 5.59192;
-      rise_capacitance : 5.58938;
-      fall_capacitance : 5.59192;
+      /* rise_capacitance with !A1&!S, fall_capacitance with !A1&!S */
+      capacitance : 5.58823;
+      rise_capacitance : 5.58823;
+      fall_capacitance : 5.58693;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 5.7552;
-      rise_capacitance : 5.7552;
-      fall_capacitance : 5.75336;
+      capacitance : 5.75558;
+      rise_capacitance : 5.75418;
+      fall_capacitance : 5.75558;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 5.14738;
-      rise_capacitance : 5.14663;
-      fall_capacitance : 5.14738;
+      capacitance : 5.14775;
+      rise_capacitance : 5.14775;
+      fall_capacitance : 5.14728;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -517,8 +517,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1986.17, 2544.41, 5399.02", \
-            "3230.34, 3786.93, 6640.44", \
+            "1990.74, 2548.08, 5402.1", \
+            "3230.45, 3787.66, 6641.29", \
             "7687.83, 8244.36, 11097" \
           );
         }
@@ -526,8 +526,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "648.041, 1416.01, 5413.31", \
-            "648.647, 1415.94, 5413.19", \
+            "647.562, 1416.11, 5413.27", \
+            "647.313, 1416.24, 5413.28", \
             "651.697, 1417.66, 5413.17" \
           );
         }
@@ -535,7 +535,7 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2639.16, 2779.54, 3250.89", \
+            "2639.67, 2779.98, 3251.33", \
             "3937.88, 4078.33, 4549.7", \
             "8524.35, 8664.63, 9136.47" \
           );
@@ -544,7 +544,7 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "273.325, 362.418, 860.18", \
+            "273.022, 362.233, 860.16", \
             "274.069, 362.909, 860.311", \
             "275.305, 364.163, 860.515" \
           );
@@ -556,8 +556,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.17582, 0.18186, 0.190357", \
-            "0.156784, 0.162781, 0.170601", \
+            "0.176451, 0.18204, 0.190702", \
+            "0.156909, 0.162566, 0.170606", \
             "0.141428, 0.146804, 0.154499" \
           );
         }
@@ -565,7 +565,7 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.42034, 1.42838, 1.43651", \
+            "1.42026, 1.42828, 1.43653", \
             "1.40608, 1.41386, 1.42177", \
             "1.39615, 1.40309, 1.41188" \
           );
@@ -579,8 +579,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2009.14, 2566.19, 5421.04", \
-            "3240.49, 3797.68, 6650.62", \
+            "2012.44, 2569.75, 5423.65", \
+            "3241.58, 3798.51, 6651.9", \
             "7695.41, 8252.12, 11104" \
           );
         }
@@ -588,8 +588,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "648.032, 1416.24, 5413.3", \
-            "647.401, 1416.33, 5413.32", \
+            "647.561, 1416.11, 5413.28", \
+            "648.174, 1416.02, 5413.28", \
             "650.59, 1416.95, 5413.17" \
           );
         }
@@ -597,7 +597,7 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2533.44, 2673.78, 3145.01", \
+            "2533.8, 2674.11, 3145.32", \
             "3898.41, 4038.81, 4509.8", \
             "8506.44, 8646.93, 9118.81" \
           );
@@ -606,7 +606,7 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "273.322, 362.393, 860.196", \
+            "273.036, 362.218, 860.174", \
             "273.838, 363.223, 860.182", \
             "275.003, 364.01, 860.288" \
           );
@@ -618,8 +618,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.311752, 0.317877, 0.326199", \
-            "0.295106, 0.30121, 0.308635", \
+            "0.312532, 0.318177, 0.326729", \
+            "0.294586, 0.30029, 0.308365", \
             "0.27971, 0.284948, 0.292768" \
           );
         }
@@ -627,7 +627,7 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.26");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.2846, 1.29283, 1.30033", \
+            "1.28478, 1.29279, 1.30054", \
             "1.26882, 1.2766, 1.2843", \
             "1.25858, 1.26529, 1.27413" \
           );
@@ -641,8 +641,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.25");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2322.12, 2879.12, 5732.95", \
-            "3709.85, 4266.44, 7121.17", \
+            "2323.55, 2880.85, 5734.7", \
+            "3709.6, 4266.88, 7121.17", \
             "8040.55, 8596.87, 11450.6" \
           );
         }
@@ -650,8 +650,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.25");
           index_2 ("0.5, 3, 16");
           values ( \
-            "648.027, 1415.87, 5413.3", \
-            "648.61, 1416.01, 5413.19", \
+            "647.573, 1416.12, 5413.28", \
+            "647.638, 1415.79, 5413.28", \
             "652.607, 1417.54, 5413.16" \
           );
         }
@@ -659,7 +659,7 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.25");
           index_2 ("0.5, 3, 16");
           values ( \
-            "4340.34, 4480.75, 4952.06", \
+            "4342.23, 4482.48, 4953.69", \
             "5570.11, 5710.59, 6181.84", \
             "9858.15, 9998.58, 10469.9" \
           );
@@ -668,7 +668,7 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.25");
           index_2 ("0.5, 3, 16");
           values ( \
-            "274.027, 363.235, 860.261", \
+            "273.042, 362.266, 860.183", \
             "273.88, 363.331, 860.185", \
             "273.991, 362.974, 860.362" \
           );
@@ -680,8 +680,8 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.25");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.314418, 0.319963, 0.328108", \
-            "0.290586, 0.296623, 0.305555", \
+            "0.315024, 0.320643, 0.329148", \
+            "0.290697, 0.296553, 0.305725", \
             "0.270075, 0.275925, 0.284071" \
           );
         }
@@ -689,7 +689,7 @@ library (on12_fs_n40C_0v50) {
           index_1 ("270.664, 2165.31, 8661.25");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.2592, 2.26747, 2.27509", \
+            "2.25975, 2.2676, 2.27535", \
             "2.24039, 2.24835, 2.25605", \
             "2.22871, 2.2367, 2.24423" \
           );

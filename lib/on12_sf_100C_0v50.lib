@@ -118,27 +118,27 @@ library (on12_sf_100C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with !A1&!S, fall_capacitance with !A1&!S */
-      capacitance : 9.83944;
-      rise_capacitance : 9.83944;
-      fall_capacitance : 5.92501;
+      capacitance : 9.84818;
+      rise_capacitance : 9.84818;
+      fall_capacitance : 5.92994;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 10.9005;
-      rise_capacitance : 8.06544;
-      fall_capacitance : 10.9005;
+      capacitance : 10.8724;
+      rise_capacitance : 8.13922;
+      fall_capacitance : 10.8724;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 9.42632;
-      rise_capacitance : 9.42632;
-      fall_capacitance : 9.2455;
+      capacitance : 9.47425;
+      rise_capacitance : 9.47425;
+      fall_capacitance : 9.25418;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -156,8 +156,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.39812, 35.1849, 140.74");
           index_2 ("0.5, 3, 16");
           values ( \
-            "78.0784, 87.83, 136.124", \
-            "97.8398, 107.589, 155.877", \
+            "78.176, 87.9303, 136.23", \
+            "97.844, 107.594, 155.888", \
             "165.257, 174.989, 223.269" \
           );
         }
@@ -165,8 +165,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.39812, 35.1849, 140.74");
           index_2 ("0.5, 3, 16");
           values ( \
-            "12.5751, 24.0831, 87.9544", \
-            "12.5885, 24.0929, 87.9549", \
+            "12.5392, 24.0728, 87.9644", \
+            "12.5666, 24.0849, 87.959", \
             "12.6519, 24.1378, 87.9679" \
           );
         }
@@ -174,8 +174,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.39812, 35.1849, 140.74");
           index_2 ("0.5, 3, 16");
           values ( \
-            "530.827, 558.976, 621.352", \
-            "519.442, 547.614, 609.961", \
+            "531.067, 559.261, 621.62", \
+            "519.519, 547.714, 610.083", \
             "493.538, 521.676, 584.038" \
           );
         }
@@ -183,8 +183,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.39812, 35.1849, 140.74");
           index_2 ("0.5, 3, 16");
           values ( \
-            "60.8393, 70.9464, 84.7842", \
-            "60.8498, 70.9507, 84.7862", \
+            "60.8243, 70.9151, 84.7309", \
+            "60.8213, 70.9173, 84.7249", \
             "60.8662, 70.9921, 84.7705" \
           );
         }
@@ -195,8 +195,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.39812, 35.1849, 140.74");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0474254, -0.0363138, -0.0119", \
-            "-0.0461842, -0.0356573, -0.0124146", \
+            "-0.0454672, -0.0345724, -0.0116339", \
+            "-0.0461849, -0.035562, -0.012494", \
             "-0.0605468, -0.050987, -0.0286669" \
           );
         }
@@ -204,8 +204,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.39812, 35.1849, 140.74");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.89027, 2.85386, 2.79028", \
-            "2.94458, 2.90843, 2.84469", \
+            "2.89047, 2.85447, 2.79081", \
+            "2.94485, 2.90887, 2.84525", \
             "3.10839, 3.07208, 3.00818" \
           );
         }
@@ -218,8 +218,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("8.4997, 67.9976, 271.99");
           index_2 ("0.5, 3, 16");
           values ( \
-            "168.046, 181.97, 232.849", \
-            "160.167, 174.09, 224.908", \
+            "168.354, 182.244, 233.055", \
+            "160.193, 174.108, 224.919", \
             "151.174, 165.59, 216.631" \
           );
         }
@@ -227,8 +227,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("8.4997, 67.9976, 271.99");
           index_2 ("0.5, 3, 16");
           values ( \
-            "24.8571, 33.6606, 91.3217", \
-            "24.9733, 33.702, 91.3285", \
+            "24.7945, 33.5798, 91.3197", \
+            "24.8843, 33.7022, 91.3162", \
             "26.3666, 34.8739, 91.5239" \
           );
         }
@@ -236,8 +236,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("8.4997, 67.9976, 271.99");
           index_2 ("0.5, 3, 16");
           values ( \
-            "406.816, 457.226, 575.335", \
-            "408.492, 452.56, 570.256", \
+            "408.916, 453.595, 572.486", \
+            "408.481, 452.513, 570.173", \
             "521.617, 565.508, 682.756" \
           );
         }
@@ -245,8 +245,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("8.4997, 67.9976, 271.99");
           index_2 ("0.5, 3, 16");
           values ( \
-            "93.5457, 120, 170.062", \
-            "92.4381, 118.427, 168.632", \
+            "93.5338, 119.81, 169.983", \
+            "92.3671, 118.34, 168.546", \
             "92.1648, 117.979, 168.213" \
           );
         }
@@ -257,8 +257,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("8.4997, 67.9976, 271.99");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.606337, 0.601077, 0.603345", \
-            "0.58492, 0.582945, 0.58619", \
+            "0.601789, 0.599635, 0.603021", \
+            "0.58586, 0.58298, 0.58646", \
             "0.555596, 0.551665, 0.551241" \
           );
         }
@@ -266,8 +266,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("8.4997, 67.9976, 271.99");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.26531, 2.21948, 2.10599", \
-            "2.23533, 2.17898, 2.06933", \
+            "2.27633, 2.21943, 2.1072", \
+            "2.25078, 2.19448, 2.08453", \
             "2.2468, 2.19126, 2.08229" \
           );
         }
@@ -280,8 +280,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("8.40325, 67.226, 268.904");
           index_2 ("0.5, 3, 16");
           values ( \
-            "176.29, 190.182, 241.019", \
-            "207.519, 221.457, 272.285", \
+            "176.493, 190.368, 241.183", \
+            "207.564, 221.483, 272.298", \
             "321.933, 335.991, 386.797" \
           );
         }
@@ -289,8 +289,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("8.40325, 67.226, 268.904");
           index_2 ("0.5, 3, 16");
           values ( \
-            "24.84, 33.6221, 91.3172", \
-            "24.9386, 33.7584, 91.3291", \
+            "24.7505, 33.5502, 91.3244", \
+            "24.9141, 33.6852, 91.3208", \
             "25.3686, 34.0335, 91.3043" \
           );
         }
@@ -298,8 +298,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("8.40325, 67.226, 268.904");
           index_2 ("0.5, 3, 16");
           values ( \
-            "518.174, 545.863, 608.221", \
-            "548.869, 577.039, 639.375", \
+            "518.183, 546.375, 608.735", \
+            "548.922, 577.113, 639.466", \
             "659.893, 688.057, 750.404" \
           );
         }
@@ -307,8 +307,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("8.40325, 67.226, 268.904");
           index_2 ("0.5, 3, 16");
           values ( \
-            "60.8389, 70.9793, 84.7613", \
-            "60.8423, 70.9622, 84.7821", \
+            "60.8265, 70.9181, 84.734", \
+            "60.8152, 70.9284, 84.7301", \
             "60.8233, 70.9403, 84.7813" \
           );
         }
@@ -319,8 +319,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("8.40325, 67.226, 268.904");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.141593, 0.139102, 0.141514", \
-            "0.0744115, 0.0721458, 0.0741708", \
+            "0.14039, 0.138061, 0.140702", \
+            "0.0753666, 0.0721355, 0.0744857", \
             "0.0474185, 0.0455683, 0.0444922" \
           );
         }
@@ -328,8 +328,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("8.40325, 67.226, 268.904");
           index_2 ("0.5, 3, 16");
           values ( \
-            "3.31997, 3.28459, 3.22351", \
-            "3.39079, 3.35561, 3.29449", \
+            "3.31942, 3.28457, 3.22348", \
+            "3.39068, 3.35585, 3.29478", \
             "3.62357, 3.58845, 3.52713" \
           );
         }
@@ -357,9 +357,9 @@ library (on12_sf_100C_0v50) {
     }
     pin (A) {
       direction : input;
-      capacitance : 2.63791;
-      rise_capacitance : 2.63738;
-      fall_capacitance : 2.63791;
+      capacitance : 2.63702;
+      rise_capacitance : 2.63618;
+      fall_capacitance : 2.63702;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -377,8 +377,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.37761, 35.0209, 140.084");
           index_2 ("0.5, 3, 16");
           values ( \
-            "12.7172, 22.2597, 70.5285", \
-            "30.4355, 39.6834, 87.7098", \
+            "12.7388, 22.2911, 70.5846", \
+            "30.4425, 39.6923, 87.7205", \
             "77.4278, 97.6819, 149.397" \
           );
         }
@@ -386,8 +386,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.37761, 35.0209, 140.084");
           index_2 ("0.5, 3, 16");
           values ( \
-            "10.8329, 23.2014, 87.5529", \
-            "12.5042, 23.239, 87.5529", \
+            "10.8226, 23.1981, 87.5518", \
+            "12.4814, 23.2234, 87.5525", \
             "36.807, 43.7225, 88.7554" \
           );
         }
@@ -395,7 +395,7 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.37761, 35.0209, 140.084");
           index_2 ("0.5, 3, 16");
           values ( \
-            "3.27673, 3.83878, 6.34823", \
+            "3.28034, 3.83973, 6.34936", \
             "12.7896, 16.7031, 24.4105", \
             "21.419, 35.289, 63.3709" \
           );
@@ -404,7 +404,7 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.37761, 35.0209, 140.084");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.870956, 1.28071, 4.36871", \
+            "0.87468, 1.27844, 4.3674", \
             "6.71984, 7.48697, 8.90096", \
             "24.8342, 28.2135, 32.3905" \
           );
@@ -416,8 +416,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.37761, 35.0209, 140.084");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.528172, 0.54185, 0.564226", \
-            "0.515338, 0.520097, 0.533808", \
+            "0.528077, 0.542291, 0.564761", \
+            "0.515633, 0.519967, 0.534108", \
             "0.564458, 0.554213, 0.540785" \
           );
         }
@@ -425,7 +425,7 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.37761, 35.0209, 140.084");
           index_2 ("0.5, 3, 16");
           values ( \
-            "-0.0169648, -0.00912911, -0.00589801", \
+            "-0.0160549, -0.0102714, -0.00536159", \
             "-0.035521, -0.0280072, -0.0140686", \
             "0.00201604, -0.00659937, -0.0135455" \
           );
@@ -479,27 +479,27 @@ library (on12_sf_100C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with A1&!S, fall_capacitance with A1&!S */
-      capacitance : 6.23872;
-      rise_capacitance : 6.23872;
-      fall_capacitance : 6.23197;
+      capacitance : 6.23893;
+      rise_capacitance : 6.23893;
+      fall_capacitance : 6.22367;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 6.4069;
-      rise_capacitance : 6.4069;
-      fall_capacitance : 6.39313;
+      capacitance : 6.40508;
+      rise_capacitance : 6.40508;
+      fall_capacitance : 6.39223;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 5.70954;
-      rise_capacitance : 5.70954;
-      fall_capacitance : 5.708;
+      capacitance : 5.71007;
+      rise_capacitance : 5.70566;
+      fall_capacitance : 5.71007;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -517,8 +517,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.38503, 35.0802, 140.321");
           index_2 ("0.5, 3, 16");
           values ( \
-            "59.9375, 69.4025, 117.551", \
-            "70.2258, 79.6733, 127.767", \
+            "60.0141, 69.4776, 117.608", \
+            "70.2439, 79.6877, 127.788", \
             "115.591, 125.131, 172.878" \
           );
         }
@@ -526,8 +526,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.38503, 35.0802, 140.321");
           index_2 ("0.5, 3, 16");
           values ( \
-            "11.5203, 23.6, 87.7004", \
-            "11.5811, 23.6167, 87.7024", \
+            "11.509, 23.6, 87.6998", \
+            "11.5609, 23.6193, 87.7037", \
             "14.5772, 24.6423, 87.7959" \
           );
         }
@@ -535,7 +535,7 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.38503, 35.0802, 140.321");
           index_2 ("0.5, 3, 16");
           values ( \
-            "34.4288, 37.071, 42.8087", \
+            "34.4393, 37.0801, 42.8162", \
             "52.2269, 54.8568, 60.595", \
             "113.356, 116.555, 122.791" \
           );
@@ -544,7 +544,7 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.38503, 35.0802, 140.321");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5.06557, 5.87128, 8.21074", \
+            "5.0601, 5.86611, 8.20392", \
             "5.07106, 5.88301, 8.21644", \
             "6.75668, 7.14246, 8.63979" \
           );
@@ -556,8 +556,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.38503, 35.0802, 140.321");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.109162, 0.118026, 0.136222", \
-            "0.0963075, 0.104633, 0.12155", \
+            "0.108897, 0.118146, 0.135933", \
+            "0.0971524, 0.104988, 0.12175", \
             "0.154329, 0.156372, 0.163545" \
           );
         }
@@ -565,7 +565,7 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.38503, 35.0802, 140.321");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.65029, 1.66322, 1.67793", \
+            "1.64903, 1.66215, 1.67701", \
             "1.62203, 1.63383, 1.64824", \
             "1.61618, 1.62206, 1.6361" \
           );
@@ -579,8 +579,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.3851, 35.0808, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "61.954, 71.4268, 119.558", \
-            "70.9748, 80.4197, 128.515", \
+            "62.014, 71.4763, 119.603", \
+            "70.9898, 80.4377, 128.536", \
             "116.322, 125.852, 173.594" \
           );
         }
@@ -588,8 +588,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.3851, 35.0808, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "11.5298, 23.6067, 87.7004", \
-            "11.5837, 23.6243, 87.7044", \
+            "11.5129, 23.6016, 87.7005", \
+            "11.5662, 23.6214, 87.7038", \
             "14.4902, 24.6439, 87.7916" \
           );
         }
@@ -597,7 +597,7 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.3851, 35.0808, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "33.5592, 36.1991, 41.9348", \
+            "33.5641, 36.2049, 41.9402", \
             "51.9356, 54.5664, 60.3046", \
             "113.21, 116.417, 122.666" \
           );
@@ -606,7 +606,7 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.3851, 35.0808, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5.06797, 5.87106, 8.20958", \
+            "5.05926, 5.8659, 8.2042", \
             "5.07165, 5.88346, 8.21316", \
             "6.77768, 7.16148, 8.64765" \
           );
@@ -618,8 +618,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.3851, 35.0808, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.304794, 0.313823, 0.331544", \
-            "0.295999, 0.304701, 0.320918", \
+            "0.304952, 0.314128, 0.331795", \
+            "0.295955, 0.304446, 0.320943", \
             "0.35466, 0.357486, 0.363745" \
           );
         }
@@ -627,7 +627,7 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.3851, 35.0808, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.45579, 1.46871, 1.48333", \
+            "1.45544, 1.46855, 1.48325", \
             "1.42425, 1.43582, 1.45035", \
             "1.41742, 1.42317, 1.43712" \
           );
@@ -641,8 +641,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.38509, 35.0807, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "91.3259, 100.781, 148.907", \
-            "108.345, 117.8, 165.917", \
+            "91.3466, 100.807, 148.928", \
+            "108.345, 117.8, 165.924", \
             "169.886, 179.353, 227.453" \
           );
         }
@@ -650,8 +650,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.38509, 35.0807, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "11.539, 23.6104, 87.7024", \
-            "11.5513, 23.6121, 87.7015", \
+            "11.522, 23.6049, 87.7013", \
+            "11.538, 23.6106, 87.702", \
             "11.6005, 23.6378, 87.706" \
           );
         }
@@ -659,7 +659,7 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.38509, 35.0807, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "60.0996, 62.7356, 68.4709", \
+            "60.113, 62.7483, 68.4821", \
             "77.4899, 80.1257, 85.8611", \
             "137.952, 140.585, 146.32" \
           );
@@ -668,7 +668,7 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.38509, 35.0807, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "5.06901, 5.87619, 8.21129", \
+            "5.06083, 5.86835, 8.2068", \
             "5.06907, 5.87596, 8.21243", \
             "5.06716, 5.87873, 8.21434" \
           );
@@ -680,8 +680,8 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.38509, 35.0807, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.32258, 1.33137, 1.35119", \
-            "1.29406, 1.30286, 1.32072", \
+            "1.32304, 1.33185, 1.34957", \
+            "1.294, 1.30266, 1.32062", \
             "1.32982, 1.33911, 1.35644" \
           );
         }
@@ -689,7 +689,7 @@ library (on12_sf_100C_0v50) {
           index_1 ("4.38509, 35.0807, 140.323");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.45576, 2.46929, 2.48287", \
+            "2.45503, 2.46867, 2.4822", \
             "2.42824, 2.44063, 2.45505", \
             "2.45968, 2.47199, 2.4862" \
           );

@@ -120,16 +120,16 @@ library (on12_sf_n40C_0v50) {
       /* rise_capacitance with !A1&!S, fall_capacitance with !A1&!S */
       capacitance : 8.92735;
       rise_capacitance : 8.92735;
-      fall_capacitance : 5.80206;
+      fall_capacitance : 5.80814;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with !A0&S, fall_capacitance with !A0&S */
-      capacitance : 9.6459;
-      rise_capacitance : 7.14746;
-      fall_capacitance : 9.6459;
+      capacitance : 9.59577;
+      rise_capacitance : 7.15268;
+      fall_capacitance : 9.59577;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -174,8 +174,8 @@ library (on12_sf_n40C_0v50) {
           index_1 ("1.29016e+06, 1.03213e+07, 4.12851e+07");
           index_2 ("0.5, 3, 16");
           values ( \
-            "3.49568e+08, 3.50787e+08, 3.56664e+08", \
-            "3.50718e+08, 3.5197e+08, 3.5781e+08", \
+            "3.4948e+08, 3.50735e+08, 3.56566e+08", \
+            "3.50611e+08, 3.51869e+08, 3.57691e+08", \
             "3.56272e+08, 3.57567e+08, 3.63408e+08" \
           );
         }
@@ -183,8 +183,8 @@ library (on12_sf_n40C_0v50) {
           index_1 ("1.29016e+06, 1.03213e+07, 4.12851e+07");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.3588e+07, 2.3688e+07, 2.5683e+07", \
-            "2.35856e+07, 2.3691e+07, 2.56896e+07", \
+            "2.3533e+07, 2.36466e+07, 2.56796e+07", \
+            "2.35326e+07, 2.3649e+07, 2.56766e+07", \
             "2.3571e+07, 2.36865e+07, 2.56951e+07" \
           );
         }
@@ -204,8 +204,8 @@ library (on12_sf_n40C_0v50) {
           index_1 ("1.29016e+06, 1.03213e+07, 4.12851e+07");
           index_2 ("0.5, 3, 16");
           values ( \
-            "287.576, 287.255, 285.821", \
-            "295.363, 295.047, 293.605", \
+            "287.43, 287.114, 285.668", \
+            "295.277, 294.966, 293.512", \
             "320.824, 320.517, 319.084" \
           );
         }
@@ -218,26 +218,26 @@ library (on12_sf_n40C_0v50) {
           index_1 ("24945.3, 199562, 798250");
           index_2 ("0.5, 3, 16");
           values ( \
-            "56033.1, 74461.1, 169599", \
+            "56091.2, 74528.8, 169685", \
             "49514.2, 67901.5, 162967", \
-            "-14692.7, 3646.65, 98538" \
+            "-14973.6, 3419.16, 98538" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("24945.3, 199562, 798250");
           index_2 ("0.5, 3, 16");
           values ( \
-            "23409.3, 49929.9, 188541", \
+            "23415.8, 49921.8, 188544", \
             "23721.2, 50029.8, 188558", \
-            "26729, 51245.9, 189101" \
+            "25875.9, 51184.7, 189101" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("24945.3, 199562, 798250");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.66159e+06, 1.81112e+06, 2.13367e+06", \
-            "1.40389e+06, 1.55037e+06, 1.8679e+06", \
+            "1.44451e+06, 1.59324e+06, 1.90883e+06", \
+            "1.40405e+06, 1.55133e+06, 1.86856e+06", \
             "1.85837e+06, 2.00579e+06, 2.32344e+06" \
           );
         }
@@ -245,8 +245,8 @@ library (on12_sf_n40C_0v50) {
           index_1 ("24945.3, 199562, 798250");
           index_2 ("0.5, 3, 16");
           values ( \
-            "379952, 433046, 500153", \
-            "372014, 424652, 491772", \
+            "376116, 428786, 495506", \
+            "371884, 424368, 491410", \
             "372830, 425373, 492403" \
           );
         }
@@ -257,17 +257,17 @@ library (on12_sf_n40C_0v50) {
           index_1 ("24945.3, 199562, 798250");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.356699, 0.360759, 0.366869", \
+            "0.354809, 0.359364, 0.366864", \
             "0.344157, 0.347173, 0.353953", \
-            "0.334907, 0.347386, 0.350631" \
+            "0.338841, 0.341347, 0.350631" \
           );
         }
         fall_power (energy_template) {
           index_1 ("24945.3, 199562, 798250");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.85593, 1.77186, 1.7139", \
-            "1.76553, 1.71317, 1.4631", \
+            "1.80367, 1.75409, 1.66732", \
+            "1.80821, 1.75933, 1.68804", \
             "1.86607, 1.81705, 1.74581" \
           );
         }
@@ -298,8 +298,8 @@ library (on12_sf_n40C_0v50) {
           index_1 ("1.28961e+06, 1.03169e+07, 4.12674e+07");
           index_2 ("0.5, 3, 16");
           values ( \
-            "3.50374e+08, 3.51607e+08, 3.57453e+08", \
-            "3.56784e+08, 3.5807e+08, 3.63907e+08", \
+            "3.50816e+08, 3.52072e+08, 3.57907e+08", \
+            "3.56901e+08, 3.58171e+08, 3.63998e+08", \
             "3.79108e+08, 3.80357e+08, 3.86203e+08" \
           );
         }
@@ -307,8 +307,8 @@ library (on12_sf_n40C_0v50) {
           index_1 ("1.28961e+06, 1.03169e+07, 4.12674e+07");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.35534e+07, 2.36628e+07, 2.56791e+07", \
-            "2.35579e+07, 2.36778e+07, 2.57082e+07", \
+            "2.3583e+07, 2.36955e+07, 2.57246e+07", \
+            "2.35404e+07, 2.36531e+07, 2.56853e+07", \
             "2.35567e+07, 2.36769e+07, 2.56982e+07" \
           );
         }
@@ -328,8 +328,8 @@ library (on12_sf_n40C_0v50) {
           index_1 ("1.28961e+06, 1.03169e+07, 4.12674e+07");
           index_2 ("0.5, 3, 16");
           values ( \
-            "287.703, 287.376, 285.938", \
-            "293.479, 293.167, 291.738", \
+            "287.736, 287.42, 285.973", \
+            "293.448, 293.136, 291.69", \
             "312.747, 312.429, 310.988" \
           );
         }
@@ -359,7 +359,7 @@ library (on12_sf_n40C_0v50) {
       direction : input;
       capacitance : 2.448;
       rise_capacitance : 2.448;
-      fall_capacitance : 2.4471;
+      fall_capacitance : 2.4473;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -377,8 +377,8 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.41, 75323.2, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "23711.5, 42165.3, 137398", \
-            "69976.5, 88304.3, 183407", \
+            "23720.7, 42193, 137432", \
+            "69988.2, 88314.7, 183422", \
             "221646, 248262, 342922" \
           );
         }
@@ -386,8 +386,8 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.41, 75323.2, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "22745.8, 49472.2, 188306", \
-            "23539.9, 49477.9, 188305", \
+            "22781, 49479, 188306", \
+            "23351.5, 49466.3, 188306", \
             "52975.9, 63556.7, 188301" \
           );
         }
@@ -416,8 +416,8 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.41, 75323.2, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.47304, 0.477763, 0.485328", \
-            "0.466209, 0.469131, 0.474781", \
+            "0.473155, 0.477643, 0.485373", \
+            "0.465674, 0.468441, 0.474086", \
             "0.472519, 0.470651, 0.470274" \
           );
         }
@@ -479,27 +479,27 @@ library (on12_sf_n40C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with A1&!S, fall_capacitance with A1&!S */
-      capacitance : 5.72781;
-      rise_capacitance : 5.72781;
-      fall_capacitance : 5.7158;
+      capacitance : 5.72837;
+      rise_capacitance : 5.72837;
+      fall_capacitance : 5.71652;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 5.89382;
-      rise_capacitance : 5.89382;
-      fall_capacitance : 5.89126;
+      capacitance : 5.89422;
+      rise_capacitance : 5.89422;
+      fall_capacitance : 5.89162;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 5.3735;
-      rise_capacitance : 5.37258;
-      fall_capacitance : 5.3735;
+      capacitance : 5.37242;
+      rise_capacitance : 5.37208;
+      fall_capacitance : 5.37242;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -517,8 +517,8 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.31, 75322.5, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "35178.3, 53607.3, 148796", \
-            "39419.5, 57785.5, 152850", \
+            "35210.3, 53652.5, 148842", \
+            "39399, 57791.5, 152849", \
             "21156.2, 39513, 134536" \
           );
         }
@@ -526,8 +526,8 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.31, 75322.5, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "22922.8, 49515.6, 188306", \
-            "23182.4, 49668.5, 188304", \
+            "22923.8, 49525.9, 188306", \
+            "23189, 49685.5, 188304", \
             "23659.9, 50040.6, 188457" \
           );
         }
@@ -535,7 +535,7 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.31, 75322.5, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "41677, 44346.4, 49411.3", \
+            "41674.8, 44346.4, 49411.4", \
             "87241.1, 89910.3, 94983.3", \
             "245682, 249020, 254673" \
           );
@@ -544,7 +544,7 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.31, 75322.5, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "6457.48, 7032.08, 7908.99", \
+            "6454.35, 7032.16, 7907.99", \
             "6482.15, 7054.79, 7910.44", \
             "8706.96, 8640.61, 8514.85" \
           );
@@ -556,8 +556,8 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.31, 75322.5, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.110159, 0.115199, 0.123349", \
-            "0.0983729, 0.103151, 0.110645", \
+            "0.110217, 0.115264, 0.123519", \
+            "0.0984774, 0.103026, 0.110655", \
             "0.0889512, 0.0936452, 0.100679" \
           );
         }
@@ -565,7 +565,7 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.31, 75322.5, 301290");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.48244, 1.48651, 1.48821", \
+            "1.48252, 1.4865, 1.48817", \
             "1.45981, 1.46324, 1.46664", \
             "1.45092, 1.45356, 1.45773" \
           );
@@ -579,8 +579,8 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.42, 75323.3, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "37604.1, 56020.2, 151225", \
-            "40031.4, 58411.7, 153452", \
+            "37687.5, 56123.8, 151304", \
+            "40020.9, 58408, 153454", \
             "21253.2, 39631.9, 134604" \
           );
         }
@@ -588,8 +588,8 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.42, 75323.3, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "22923.1, 49527.2, 188309", \
-            "23213.6, 49678.3, 188298", \
+            "22927.2, 49527, 188306", \
+            "23191.9, 49684.6, 188302", \
             "23654.1, 50027.3, 188467" \
           );
         }
@@ -597,7 +597,7 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.42, 75323.3, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "41654.6, 44325.9, 49389.6", \
+            "41652.7, 44321.7, 49386.2", \
             "87134.3, 89805.5, 94879.4", \
             "245582, 248924, 254587" \
           );
@@ -606,7 +606,7 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.42, 75323.3, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "6457.52, 7031.48, 7908.58", \
+            "6454.62, 7031.56, 7907.78", \
             "6481.3, 7054.07, 7910.19", \
             "8725.83, 8655.46, 8523.95" \
           );
@@ -618,8 +618,8 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.42, 75323.3, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "0.271303, 0.276413, 0.284238", \
-            "0.26041, 0.264963, 0.272617", \
+            "0.271362, 0.276323, 0.284473", \
+            "0.260274, 0.264948, 0.272377", \
             "0.251412, 0.256159, 0.262948" \
           );
         }
@@ -627,7 +627,7 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.42, 75323.3, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.32217, 1.32603, 1.32775", \
+            "1.32225, 1.32587, 1.3275", \
             "1.29646, 1.2995, 1.30285", \
             "1.28789, 1.29038, 1.29456" \
           );
@@ -641,8 +641,8 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.42, 75323.4, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "98021.5, 116446, 211607", \
-            "143926, 162345, 257501", \
+            "98068.2, 116499, 211669", \
+            "143937, 162351, 257508", \
             "304048, 322500, 417603" \
           );
         }
@@ -650,8 +650,8 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.42, 75323.4, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "22942.5, 49520.5, 188306", \
-            "22914.5, 49532.7, 188304", \
+            "22928.3, 49527.3, 188306", \
+            "22941.6, 49523.1, 188306", \
             "23088.3, 49504.8, 188312" \
           );
         }
@@ -659,7 +659,7 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.42, 75323.4, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "75695, 78361.2, 83426.2", \
+            "75694.8, 78362.8, 83428.2", \
             "121743, 124410, 129475", \
             "280792, 283458, 288522" \
           );
@@ -668,7 +668,7 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.42, 75323.4, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "6458.99, 7037.03, 7910.84", \
+            "6456.14, 7036.73, 7909.14", \
             "6458.65, 7036.42, 7910.82", \
             "6459.24, 7037.54, 7909.77" \
           );
@@ -680,8 +680,8 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.42, 75323.4, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "1.22194, 1.22715, 1.23507", \
-            "1.20657, 1.21175, 1.21957", \
+            "1.22232, 1.22727, 1.23552", \
+            "1.20638, 1.21148, 1.21952", \
             "1.20411, 1.20867, 1.21705" \
           );
         }
@@ -689,7 +689,7 @@ library (on12_sf_n40C_0v50) {
           index_1 ("9415.42, 75323.4, 301293");
           index_2 ("0.5, 3, 16");
           values ( \
-            "2.22775, 2.23159, 2.23281", \
+            "2.22792, 2.23156, 2.23305", \
             "2.21434, 2.21796, 2.21944", \
             "2.21355, 2.21735, 2.21863" \
           );

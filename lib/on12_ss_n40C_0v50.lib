@@ -118,27 +118,27 @@ library (on12_ss_n40C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with !A1&!S, fall_capacitance with !A1&!S */
-      capacitance : 8.85605;
-      rise_capacitance : 8.85605;
-      fall_capacitance : 4.87204;
+      capacitance : 8.85963;
+      rise_capacitance : 8.85963;
+      fall_capacitance : 4.88516;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 9.56536;
-      rise_capacitance : 6.22789;
-      fall_capacitance : 9.56536;
+      capacitance : 9.52491;
+      rise_capacitance : 6.25751;
+      fall_capacitance : 9.52491;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 7.77213;
-      rise_capacitance : 7.77213;
-      fall_capacitance : 7.73575;
+      capacitance : 7.8065;
+      rise_capacitance : 7.8065;
+      fall_capacitance : 7.74438;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -156,7 +156,7 @@ library (on12_ss_n40C_0v50) {
           index_1 ("40732.5, 122198, 325860, 651720, 1.30344e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "64020.3, 66216, 71834.6, 84238.5, 112037", \
+            "64061.7, 66251, 71853.2, 84249, 112054", \
             "121760, 123968, 129579, 141980, 169773", \
             "262526, 264739, 270296, 282674, 310461", \
             "460951, 463148, 468758, 481136, 508921", \
@@ -167,7 +167,7 @@ library (on12_ss_n40C_0v50) {
           index_1 ("40732.5, 122198, 325860, 651720, 1.30344e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "9417.2, 12383.2, 20040.5, 37082.9, 75436", \
+            "9416, 12382.9, 20044.1, 37085.3, 75435.7", \
             "9445.01, 12417.8, 20064, 37087.6, 75434.2", \
             "9578.92, 12446.6, 20102.2, 37110.6, 75443.8", \
             "10183.1, 12937.4, 20366.7, 37317.4, 75593.8", \
@@ -178,10 +178,10 @@ library (on12_ss_n40C_0v50) {
           index_1 ("40732.5, 122198, 325860, 651720, 1.30344e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "5.38813e+06, 5.48709e+06, 5.67244e+06, 5.92841e+06, 6.24372e+06", \
-            "5.37482e+06, 5.47365e+06, 5.65918e+06, 5.91502e+06, 6.23061e+06", \
-            "5.36085e+06, 5.4595e+06, 5.64498e+06, 5.90091e+06, 6.21638e+06", \
-            "5.35607e+06, 5.45474e+06, 5.64019e+06, 5.89609e+06, 6.21159e+06", \
+            "5.39109e+06, 5.48975e+06, 5.67522e+06, 5.93122e+06, 6.24666e+06", \
+            "5.37778e+06, 5.47645e+06, 5.66191e+06, 5.9179e+06, 6.23334e+06", \
+            "5.36273e+06, 5.46141e+06, 5.64684e+06, 5.90286e+06, 6.21828e+06", \
+            "5.35727e+06, 5.45594e+06, 5.64144e+06, 5.89738e+06, 6.21285e+06", \
             "5.37575e+06, 5.47444e+06, 5.65988e+06, 5.9158e+06, 6.23143e+06" \
           );
         }
@@ -189,10 +189,10 @@ library (on12_ss_n40C_0v50) {
           index_1 ("40732.5, 122198, 325860, 651720, 1.30344e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "656350, 685133, 729933, 774985, 814545", \
-            "656502, 685535, 730025, 774997, 814432", \
-            "656592, 685561, 730101, 774866, 814513", \
-            "656582, 685474, 729891, 775088, 814659", \
+            "656182, 685212, 729657, 774654, 814263", \
+            "656177, 685216, 729642, 774644, 814245", \
+            "656102, 685253, 729648, 774658, 814250", \
+            "656185, 685072, 729466, 774614, 814206", \
             "656657, 685487, 729992, 775055, 814609" \
           );
         }
@@ -203,7 +203,7 @@ library (on12_ss_n40C_0v50) {
           index_1 ("40732.5, 122198, 325860, 651720, 1.30344e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.0151679, 0.00315763, 0.0159069, 0.0164082, 0.0205342", \
+            "0.00865823, 0.010423, 0.0126673, 0.0163578, 0.0210042", \
             "0.00852805, -0.000581654, -0.0179435, 0.00880366, 0.0136497", \
             "-0.0151661, -0.0141226, -0.00897621, -0.0100006, -0.00566414", \
             "-0.0281028, -0.0211762, -0.0204204, -0.0142497, -0.0219033", \
@@ -214,10 +214,10 @@ library (on12_ss_n40C_0v50) {
           index_1 ("40732.5, 122198, 325860, 651720, 1.30344e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "2.62998, 2.62395, 2.61346, 2.60078, 2.58812", \
-            "2.68094, 2.6749, 2.66438, 2.65222, 2.63973", \
-            "2.80161, 2.79555, 2.78529, 2.77302, 2.76106", \
-            "2.98695, 2.981, 2.97097, 2.95878, 2.9472", \
+            "2.6305, 2.62442, 2.61394, 2.60131, 2.58861", \
+            "2.68086, 2.67483, 2.66442, 2.65195, 2.6395", \
+            "2.80158, 2.7957, 2.78539, 2.77317, 2.76112", \
+            "2.98744, 2.98157, 2.97144, 2.95935, 2.94766", \
             "3.32789, 3.32212, 3.31232, 3.30022, 3.28904" \
           );
         }
@@ -230,10 +230,10 @@ library (on12_ss_n40C_0v50) {
           index_1 ("6124.08, 18372.2, 48992.6, 97985.2, 195970");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "796950, 809749, 833281, 866201, 911350", \
-            "793533, 806321, 829864, 862815, 907540", \
-            "787417, 800215, 823749, 856676, 901794", \
-            "780219, 793004, 816554, 849498, 894616", \
+            "797548, 810335, 833884, 866798, 911897", \
+            "794180, 806966, 830514, 863428, 908523", \
+            "787878, 800671, 824218, 857129, 902226", \
+            "780400, 793166, 816713, 849618, 894719", \
             "769733, 782530, 806069, 839009, 884120" \
           );
         }
@@ -241,10 +241,10 @@ library (on12_ss_n40C_0v50) {
           index_1 ("6124.08, 18372.2, 48992.6, 97985.2, 195970");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "82109.5, 84795.3, 90126, 99621, 122368", \
-            "82145.9, 84823, 90089.2, 99678.3, 122369", \
-            "82104.3, 84804.8, 90119.5, 99671, 122374", \
-            "82175.6, 84835.7, 90123.2, 99679.4, 122358", \
+            "82066.3, 84726.3, 90048.7, 99569.9, 122261", \
+            "82052.6, 84715.7, 90039.8, 99561.2, 122252", \
+            "82048.2, 84704.3, 90026.9, 99548.2, 122259", \
+            "82052.7, 84705, 90051.1, 99596.4, 122313", \
             "82135.1, 84824.2, 90109.4, 99680, 122373" \
           );
         }
@@ -252,10 +252,10 @@ library (on12_ss_n40C_0v50) {
           index_1 ("6124.08, 18372.2, 48992.6, 97985.2, 195970");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "367043, 376169, 391078, 438080, 447633", \
-            "390069, 399201, 416113, 418559, 472848", \
-            "395806, 404646, 420807, 442698, 477344", \
-            "426974, 436086, 452957, 476877, 509480", \
+            "375869, 385008, 401922, 425885, 458605", \
+            "378770, 387894, 404774, 428705, 461380", \
+            "395542, 404661, 421533, 445446, 478086", \
+            "427074, 436187, 453060, 476959, 509577", \
             "494639, 503747, 520613, 544511, 577106" \
           );
         }
@@ -263,10 +263,10 @@ library (on12_ss_n40C_0v50) {
           index_1 ("6124.08, 18372.2, 48992.6, 97985.2, 195970");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "59342.7, 61440.4, 66044.9, 74294.7, 86414", \
-            "59428.3, 61645.6, 66269.7, 73922.6, 86749.2", \
-            "59337.1, 61527.2, 66082.2, 73975.5, 86423.2", \
-            "59302.7, 61501.5, 66074.7, 73946.3, 86350.4", \
+            "59357.5, 61579.8, 66151.2, 74098, 86606", \
+            "59302.5, 61521.5, 66085.1, 74015.1, 86486.8", \
+            "59250.4, 61462.7, 66028.1, 73959.6, 86392.2", \
+            "59275.1, 61499.5, 66065, 73957.4, 86372.9", \
             "59285.4, 61480.1, 66055, 73918.1, 86315.9" \
           );
         }
@@ -277,10 +277,10 @@ library (on12_ss_n40C_0v50) {
           index_1 ("6124.08, 18372.2, 48992.6, 97985.2, 195970");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.518641, 0.51872, 0.522556, 0.523586, 0.525535", \
-            "0.516591, 0.517264, 0.518115, 0.520135, 0.523259", \
-            "0.512171, 0.512914, 0.514686, 0.519036, 0.519394", \
-            "0.509243, 0.510016, 0.513157, 0.514442, 0.516936", \
+            "0.516166, 0.516889, 0.518371, 0.520596, 0.523494", \
+            "0.515286, 0.516014, 0.5175, 0.51972, 0.522604", \
+            "0.512766, 0.513524, 0.515011, 0.517181, 0.520059", \
+            "0.509118, 0.509726, 0.511027, 0.513337, 0.516206", \
             "0.50222, 0.503053, 0.5062, 0.507225, 0.509823" \
           );
         }
@@ -288,10 +288,10 @@ library (on12_ss_n40C_0v50) {
           index_1 ("6124.08, 18372.2, 48992.6, 97985.2, 195970");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.84908, 1.87346, 1.78725, 1.83714, 1.79337", \
-            "1.67833, 1.68125, 1.68277, 1.73775, 1.69339", \
-            "1.77552, 1.77481, 1.79707, 1.74557, 1.8039", \
-            "1.76713, 1.76687, 1.76925, 1.76896, 1.77635", \
+            "1.80728, 1.80827, 1.81021, 1.81304, 1.81667", \
+            "1.77598, 1.78606, 1.80266, 1.80531, 1.80793", \
+            "1.77253, 1.77353, 1.77545, 1.77829, 1.78206", \
+            "1.77956, 1.781, 1.78256, 1.78552, 1.78892", \
             "1.76336, 1.76404, 1.76628, 1.76881, 1.77278" \
           );
         }
@@ -304,8 +304,8 @@ library (on12_ss_n40C_0v50) {
           index_1 ("40724.1, 122172, 325793, 651586, 1.30317e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "839739, 852518, 876078, 908963, 954096", \
-            "892640, 905409, 928968, 961862, 1.00699e+06", \
+            "840306, 853089, 876628, 909533, 954626", \
+            "892738, 905489, 929036, 961939, 1.00706e+06", \
             "1.03246e+06, 1.04526e+06, 1.0688e+06, 1.10174e+06, 1.14685e+06", \
             "1.25748e+06, 1.27027e+06, 1.29384e+06, 1.32675e+06, 1.37189e+06", \
             "1.70299e+06, 1.71578e+06, 1.73937e+06, 1.77231e+06, 1.81746e+06" \
@@ -315,8 +315,8 @@ library (on12_ss_n40C_0v50) {
           index_1 ("40724.1, 122172, 325793, 651586, 1.30317e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "82119.3, 84761.1, 90125.3, 99599.6, 122338", \
-            "82124.3, 84762.1, 90137.2, 99619.1, 122350", \
+            "82002.1, 84669, 89996.2, 99529.7, 122245", \
+            "82069.8, 84748.3, 90091.6, 99627.5, 122330", \
             "82132.5, 84819.4, 90098.4, 99677.8, 122374", \
             "82206.1, 84844.5, 90184.4, 99656.2, 122338", \
             "82321.6, 84950, 90259.8, 99720.6, 122329" \
@@ -326,10 +326,10 @@ library (on12_ss_n40C_0v50) {
           index_1 ("40724.1, 122172, 325793, 651586, 1.30317e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "5.41639e+06, 5.51486e+06, 5.70015e+06, 5.95605e+06, 6.27156e+06", \
-            "5.4717e+06, 5.57054e+06, 5.75582e+06, 6.01189e+06, 6.32718e+06", \
-            "5.6119e+06, 5.71096e+06, 5.89609e+06, 6.15219e+06, 6.46724e+06", \
-            "5.83889e+06, 5.93771e+06, 6.12328e+06, 6.37912e+06, 6.6943e+06", \
+            "5.41945e+06, 5.51811e+06, 5.70364e+06, 5.95962e+06, 6.27503e+06", \
+            "5.47471e+06, 5.57334e+06, 5.75883e+06, 6.01482e+06, 6.33022e+06", \
+            "5.61455e+06, 5.71329e+06, 5.89873e+06, 6.15471e+06, 6.47013e+06", \
+            "5.84027e+06, 5.9389e+06, 6.12431e+06, 6.38044e+06, 6.69572e+06", \
             "6.2954e+06, 6.39408e+06, 6.58054e+06, 6.83548e+06, 7.15124e+06" \
           );
         }
@@ -337,10 +337,10 @@ library (on12_ss_n40C_0v50) {
           index_1 ("40724.1, 122172, 325793, 651586, 1.30317e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "656088, 685364, 729999, 774927, 814606", \
-            "656358, 685420, 729913, 774882, 814600", \
-            "656352, 685164, 730022, 775059, 814671", \
-            "656391, 685281, 729760, 775080, 814694", \
+            "656180, 685210, 729655, 774654, 814261", \
+            "656192, 685215, 729639, 774642, 814246", \
+            "656118, 685228, 729640, 774650, 814241", \
+            "656130, 685096, 729608, 774491, 814363", \
             "656618, 685573, 729952, 774863, 814692" \
           );
         }
@@ -351,8 +351,8 @@ library (on12_ss_n40C_0v50) {
           index_1 ("40724.1, 122172, 325793, 651586, 1.30317e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.0723258, 0.0727117, 0.07629, 0.0792976, 0.0793953", \
-            "0.0551321, 0.056246, 0.0569133, 0.059486, 0.0615636", \
+            "0.0701809, 0.0709057, 0.0723895, 0.0745372, 0.0773948", \
+            "0.0549826, 0.0559464, 0.0573633, 0.0589909, 0.0616985", \
             "0.0386176, 0.0401464, 0.0409777, 0.0430353, 0.045938", \
             "0.0262536, 0.0271379, 0.0298447, 0.0337723, 0.0337849", \
             "0.0139843, 0.0158841, 0.0167775, 0.0195651, 0.0211127" \
@@ -362,10 +362,10 @@ library (on12_ss_n40C_0v50) {
           index_1 ("40724.1, 122172, 325793, 651586, 1.30317e+06");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "3.01409, 3.00867, 2.9979, 2.98485, 2.97235", \
-            "3.04678, 3.04078, 3.03037, 3.0178, 3.00522", \
-            "3.13376, 3.12857, 3.11858, 3.10548, 3.09399", \
-            "3.26566, 3.25994, 3.24944, 3.23762, 3.22564", \
+            "3.01513, 3.00918, 2.99845, 2.98591, 2.97323", \
+            "3.04951, 3.04356, 3.03308, 3.02055, 3.00814", \
+            "3.13387, 3.12797, 3.11767, 3.10533, 3.09316", \
+            "3.26586, 3.25994, 3.24973, 3.23766, 3.2258", \
             "3.51509, 3.50918, 3.49924, 3.48714, 3.47561" \
           );
         }
@@ -395,7 +395,7 @@ library (on12_ss_n40C_0v50) {
       direction : input;
       capacitance : 2.3099;
       rise_capacitance : 2.3099;
-      fall_capacitance : 2.3097;
+      fall_capacitance : 2.30938;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -413,9 +413,9 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.01, 11301, 30136.1, 60272.1, 120544");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "10412.3, 12606.7, 18215.3, 30609.9, 58397.4", \
-            "15578.6, 17763.9, 23365.8, 35753.4, 63545.8", \
-            "28673.9, 30853.1, 36439.1, 48818.1, 76602.8", \
+            "10427.3, 12624.1, 18234.4, 30632.3, 58434.3", \
+            "15585.4, 17777.3, 23380.4, 35769.6, 63562.7", \
+            "28674.4, 30855.8, 36445.9, 48824.1, 76609.2", \
             "49681.6, 51894.3, 57462.8, 69827.5, 97597.6", \
             "88489.7, 92394.1, 99554.8, 111951, 139686" \
           );
@@ -424,9 +424,9 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.01, 11301, 30136.1, 60272.1, 120544");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "9286.56, 12273.8, 19944, 36988.2, 75340.7", \
-            "9291.01, 12270.8, 19945.1, 36988.8, 75340.4", \
-            "9444.7, 12281.6, 19940.6, 36985.6, 75340.3", \
+            "9290, 12273, 19943.3, 36988.6, 75340.5", \
+            "9288.94, 12273, 19943.6, 36988.5, 75340.4", \
+            "9381.64, 12278.9, 19943.4, 36988.4, 75340.4", \
             "11705.7, 13786.2, 20265.9, 36992.2, 75337.5", \
             "20704.5, 21614.8, 25113, 38154.4, 75340.2" \
           );
@@ -460,9 +460,9 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.01, 11301, 30136.1, 60272.1, 120544");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.497685, 0.49957, 0.502465, 0.505676, 0.509944", \
-            "0.492389, 0.493939, 0.496949, 0.49979, 0.503523", \
-            "0.488246, 0.489527, 0.492472, 0.494953, 0.498485", \
+            "0.497725, 0.49939, 0.502245, 0.505881, 0.510099", \
+            "0.492339, 0.493914, 0.496419, 0.499685, 0.503563", \
+            "0.487816, 0.489512, 0.491897, 0.494618, 0.4986", \
             "0.485252, 0.486148, 0.488343, 0.491109, 0.494371", \
             "0.482604, 0.48356, 0.48615, 0.488756, 0.490798" \
           );
@@ -527,27 +527,27 @@ library (on12_ss_n40C_0v50) {
     pin (A0) {
       direction : input;
       /* rise_capacitance with A1&!S, fall_capacitance with A1&!S */
-      capacitance : 5.61809;
-      rise_capacitance : 5.61809;
-      fall_capacitance : 5.61237;
+      capacitance : 5.61741;
+      rise_capacitance : 5.61741;
+      fall_capacitance : 5.61521;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (A1) {
       direction : input;
       /* rise_capacitance with A0&S, fall_capacitance with A0&S */
-      capacitance : 5.78365;
-      rise_capacitance : 5.78365;
-      fall_capacitance : 5.78289;
+      capacitance : 5.78335;
+      rise_capacitance : 5.78335;
+      fall_capacitance : 5.78269;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (S) {
       direction : input;
       /* rise_capacitance with A0&!A1, fall_capacitance with A0&!A1 */
-      capacitance : 5.12314;
+      capacitance : 5.12294;
       rise_capacitance : 5.12252;
-      fall_capacitance : 5.12314;
+      fall_capacitance : 5.12294;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
@@ -565,9 +565,9 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.8, 60285.5, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "33499.2, 35683.7, 41281.9, 53668.4, 81448", \
-            "37780.8, 39963.4, 45565.5, 57953.9, 85743.9", \
-            "49946.9, 52140.1, 57734.8, 70120.1, 97912.6", \
+            "33547.5, 35736.7, 41335.5, 53723.8, 81517.1", \
+            "37809, 39997.9, 45596.5, 57985, 85777.8", \
+            "49967.3, 52154.3, 57750.9, 70131.1, 97926.5", \
             "70475.9, 72661.2, 78255.9, 90646.9, 118433", \
             "112341, 114512, 120102, 132481, 160269" \
           );
@@ -576,9 +576,9 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.8, 60285.5, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "9327.78, 12296.4, 19959.5, 37004.4, 75356", \
-            "9324.54, 12295.5, 19960.4, 37003.3, 75355.3", \
-            "9325.9, 12295.4, 19961.2, 37005.6, 75356.8", \
+            "9323.85, 12297.8, 19960, 37003.8, 75356", \
+            "9323.69, 12297.6, 19959.8, 37003.6, 75356.4", \
+            "9330.17, 12292, 19958.8, 37003.6, 75356.3", \
             "9343.2, 12291.7, 19965.4, 37002.1, 75357.6", \
             "9327.95, 12295, 19975.2, 37013.6, 75356.7" \
           );
@@ -587,7 +587,7 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.8, 60285.5, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "25737.2, 26170.5, 26958.1, 28021.8, 29337.4", \
+            "25738.7, 26171, 26959, 28023.9, 29342.2", \
             "30893.3, 31326, 32114, 33179.5, 34498", \
             "43993.7, 44426.3, 45214.3, 46279.6, 47599.2", \
             "65051.1, 65484, 66273.6, 67341.1, 68662.8", \
@@ -598,7 +598,7 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.8, 60285.5, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "2990.32, 3107.04, 3299.11, 3528.44, 3792.27", \
+            "2989.76, 3105.95, 3297.65, 3527.9, 3791.3", \
             "2990.35, 3105.83, 3298.95, 3528.33, 3791.55", \
             "2992.92, 3110.41, 3301.38, 3529.8, 3790.26", \
             "3004.29, 3120.77, 3310.76, 3536.01, 3793.02", \
@@ -612,9 +612,9 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.8, 60285.5, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.166201, 0.168217, 0.170948, 0.174288, 0.178476", \
-            "0.160842, 0.162541, 0.165964, 0.169369, 0.173485", \
-            "0.15356, 0.155316, 0.158896, 0.161886, 0.165781", \
+            "0.166773, 0.168514, 0.171398, 0.174968, 0.179076", \
+            "0.161148, 0.162823, 0.166134, 0.169319, 0.17333", \
+            "0.153473, 0.15557, 0.158366, 0.161656, 0.165701", \
             "0.147414, 0.149137, 0.152147, 0.155892, 0.159467", \
             "0.141003, 0.142614, 0.145244, 0.149924, 0.15235" \
           );
@@ -623,7 +623,7 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.8, 60285.5, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.45412, 1.456, 1.4592, 1.46155, 1.46229", \
+            "1.45444, 1.45624, 1.45943, 1.46195, 1.46253", \
             "1.44739, 1.44933, 1.45226, 1.45509, 1.45611", \
             "1.4406, 1.4425, 1.44516, 1.44818, 1.44987", \
             "1.43424, 1.43561, 1.43796, 1.44085, 1.44353", \
@@ -639,9 +639,9 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "34034.8, 36223.2, 41820, 54157.6, 82018.2", \
-            "38068.8, 40255.7, 45857.5, 58238.2, 86015.7", \
-            "50173.1, 52358.7, 57951.6, 70339.8, 98129.4", \
+            "34173.8, 36362.8, 41961.5, 54349.6, 82142.7", \
+            "38135.3, 40323.4, 45921.6, 58311.1, 86103.5", \
+            "50186.3, 52372.4, 57968.9, 70354.7, 98138.8", \
             "70680, 72857.5, 78448.3, 90833.9, 118625", \
             "112521, 114700, 120286, 132672, 160452" \
           );
@@ -650,9 +650,9 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "9327.84, 12296.4, 19959.9, 37002.7, 75356.8", \
-            "9324.74, 12295.3, 19960.5, 37003.4, 75355.7", \
-            "9330.81, 12289.7, 19962.4, 37002.9, 75357.3", \
+            "9323.83, 12297.9, 19960, 37003.8, 75356", \
+            "9324.1, 12298, 19960.1, 37003.6, 75356.4", \
+            "9329.93, 12296.1, 19959, 37003.9, 75356.3", \
             "9325.31, 12292.3, 19956.6, 37005.5, 75356.7", \
             "9322.69, 12293.9, 19968.5, 37013.5, 75357.1" \
           );
@@ -661,7 +661,7 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "25550.4, 25982.3, 26769.9, 27831.6, 29150.6", \
+            "25550, 25982.5, 26768.4, 27833.6, 29151.7", \
             "30764.9, 31197.5, 31985.6, 33050.8, 34369.4", \
             "43910.1, 44341.7, 45129.3, 46195.9, 47515.7", \
             "64988.9, 65421.3, 66210.7, 67279.1, 68600.6", \
@@ -672,7 +672,7 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "2989.63, 3106.24, 3297.98, 3529.37, 3792.15", \
+            "2989.13, 3105.51, 3298.04, 3528.32, 3791.53", \
             "2990.65, 3106.38, 3299.02, 3528.77, 3791.66", \
             "2992.15, 3109.57, 3302.83, 3530.39, 3791.56", \
             "3003.91, 3120.01, 3311.59, 3535.93, 3793.64", \
@@ -686,9 +686,9 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "0.30285, 0.304976, 0.307627, 0.311107, 0.315245", \
-            "0.298671, 0.300485, 0.3037, 0.306725, 0.31091", \
-            "0.291565, 0.293245, 0.29677, 0.299805, 0.303485", \
+            "0.303616, 0.305366, 0.308252, 0.311817, 0.31589", \
+            "0.298665, 0.300215, 0.303145, 0.30688, 0.310715", \
+            "0.29111, 0.2932, 0.29598, 0.29925, 0.303135", \
             "0.285636, 0.287357, 0.290477, 0.293817, 0.297558", \
             "0.279413, 0.281096, 0.283611, 0.288421, 0.290822" \
           );
@@ -697,7 +697,7 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.31783, 1.31991, 1.32296, 1.3255, 1.32613", \
+            "1.31787, 1.3197, 1.32285, 1.32527, 1.32602", \
             "1.30991, 1.31188, 1.31516, 1.31759, 1.31885", \
             "1.30249, 1.30453, 1.30706, 1.31001, 1.31168", \
             "1.29584, 1.29737, 1.29969, 1.30252, 1.30536", \
@@ -713,9 +713,9 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "46113.9, 48299.3, 53895.7, 66281.1, 94068.3", \
-            "50964.9, 53145, 58746.9, 71131.2, 98928.2", \
-            "63456.2, 65652.7, 71243.4, 83632.9, 111426", \
+            "46147.1, 48336, 53934.5, 66322.5, 94115.5", \
+            "50989.9, 53178.1, 58777.4, 71165.1, 98957.3", \
+            "63466.3, 65649.7, 71248.7, 83640.3, 111428", \
             "83625.2, 85816.7, 91408.1, 103798, 131593", \
             "124119, 126308, 131905, 144298, 172086" \
           );
@@ -724,9 +724,9 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "9327.9, 12296.4, 19959.7, 37003.2, 75356.2", \
-            "9325.91, 12294.8, 19960.2, 37003.2, 75355.9", \
-            "9327.85, 12295.3, 19961.2, 37006.8, 75355.3", \
+            "9323.93, 12297.8, 19960.1, 37003.8, 75356", \
+            "9323.74, 12298, 19960.4, 37004, 75356.4", \
+            "9326.92, 12293.1, 19957, 37003.4, 75356.3", \
             "9343.36, 12292.5, 19965.7, 37004.5, 75356.2", \
             "9337.3, 12295.9, 19971.6, 37013.9, 75358.5" \
           );
@@ -735,7 +735,7 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "46927.8, 47360, 48147.9, 49213.2, 50531.9", \
+            "46930.3, 47362.6, 48150.6, 49215.2, 50534", \
             "52025.5, 52457.6, 53245.6, 54310.4, 55629.1", \
             "65059.6, 65492.7, 66280.5, 67344.8, 68663.4", \
             "86067.2, 86500.3, 87288, 88352.4, 89670.9", \
@@ -746,7 +746,7 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "2990.32, 3106.28, 3299.08, 3528.67, 3791.77", \
+            "2989.19, 3106.3, 3298.28, 3528.1, 3790.88", \
             "2990.1, 3106.34, 3299.05, 3529, 3791.85", \
             "2990.32, 3107.1, 3298.03, 3527.88, 3790.38", \
             "2990.2, 3107.06, 3298.2, 3527.67, 3790.61", \
@@ -760,9 +760,9 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "1.2945, 1.29654, 1.2992, 1.30273, 1.30674", \
-            "1.28531, 1.28695, 1.29033, 1.29341, 1.29752", \
-            "1.2758, 1.27741, 1.28101, 1.28404, 1.28801", \
+            "1.2951, 1.29683, 1.29972, 1.30329, 1.30734", \
+            "1.2855, 1.28721, 1.29057, 1.29394, 1.29757", \
+            "1.27587, 1.27792, 1.28076, 1.28407, 1.28831", \
             "1.26763, 1.26937, 1.27241, 1.27609, 1.27985", \
             "1.25867, 1.26029, 1.2633, 1.26822, 1.27103" \
           );
@@ -771,7 +771,7 @@ library (on12_ss_n40C_0v50) {
           index_1 ("3767.84, 11303.5, 30142.7, 60285.4, 120571");
           index_2 ("0.5, 1.2, 3, 7, 16");
           values ( \
-            "2.24108, 2.24303, 2.24617, 2.2488, 2.2498", \
+            "2.24115, 2.24308, 2.24619, 2.24883, 2.24966", \
             "2.23209, 2.23451, 2.23766, 2.23997, 2.24117", \
             "2.2249, 2.22642, 2.22965, 2.23252, 2.23319", \
             "2.21952, 2.22126, 2.22438, 2.22715, 2.22802", \

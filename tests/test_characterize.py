@@ -315,6 +315,56 @@ def test_missing_figure(inverter_run):
         collect(cell, corner, settings, experiments, points, spoiled)
 
 
+# step against delay
+
+@pytest.mark.parametrize("delay", [4e-6, -4e-6])
+@pytest.mark.parametrize("share, refused", [(0.999999, False), (1.00001, True)])
+def test_step_against_its_delay(delay, share, refused):
+    """A step just inside and just past the delay's allowance, for a delay of either sign."""
+    allowed = deck.DELAY_SLACK * abs(delay) / deck.STEPS_PER_DELAY
+    if refused:
+        with pytest.raises(results.ResultError, match="after 2 refinements"):
+            results.step_judged("probe", delay, 1e-5, allowed * share)
+    else:
+        results.step_judged("probe", delay, 1e-5, allowed * share)
+
+
+@pytest.mark.parametrize("delay", [0.0, 1e-12, -1e-12])
+@pytest.mark.parametrize("share, refused", [(0.999999, False), (1.00001, True)])
+def test_step_of_a_delay_near_zero_against_the_finest(delay, share, refused):
+    """A delay near zero leaves the first step over FINEST as the bound."""
+    coarse = 1e-5
+    step = coarse / deck.FINEST * share
+    if refused:
+        with pytest.raises(results.ResultError, match="stepped"):
+            results.step_judged("probe", delay, coarse, step)
+    else:
+        results.step_judged("probe", delay, coarse, step)
+
+
+@pytest.mark.parametrize("step", [0.0, -1e-9, float("nan")])
+def test_garbled_step_refused(step):
+    with pytest.raises(results.ResultError, match="stepped"):
+        results.step_judged("probe", 4e-6, 1e-5, step)
+
+
+def test_grid_point_stepped_long_refused(inverter_run):
+    cell, corner, settings, experiments, points, figures = inverter_run
+    allowed = max(deck.DELAY_SLACK * abs(figures["g0_01_1_d"]) / deck.STEPS_PER_DELAY,
+                  figures["g0_01_coarse"] / deck.FINEST)
+    collect(cell, corner, settings, experiments, points, {**figures, "g0_01_step": allowed * 0.999})
+    with pytest.raises(results.ResultError, match="g0_01 stepped"):
+        collect(cell, corner, settings, experiments, points, {**figures, "g0_01_step": allowed * 1.001})
+
+
+@pytest.mark.parametrize("name", ["g0_01_step", "g1_00_coarse"])
+def test_grid_point_without_its_step_refused(inverter_run, name):
+    cell, corner, settings, experiments, points, figures = inverter_run
+    spoiled = {key: value for key, value in figures.items() if key != name}
+    with pytest.raises(results.ResultError, match=f"printed no {name}"):
+        collect(cell, corner, settings, experiments, points, spoiled)
+
+
 # leakage in parallel
 
 def test_parallel_reading_agrees_with_single(inverter_run, tmp_path):

@@ -114,36 +114,38 @@ def gdi_point():
     return slews[2] * 1e-9, loads[0] * 1e-15, window, pilot, transitions[2][0] * 1e-9
 
 
-def gdi_run(folder, output_slew, point):
-    """One grid point as the characteriser writes it, from A0, A1 and S low, with the step bound by the
-    given output slew, or by the segment alone."""
+def gdi_run(folder, share, point):
+    """One grid point as the characteriser writes it, from A0, A1 and S low, with the characteriser's bounds
+    by the pilot's slew and the input ramp times share, or with the segment's bound alone."""
     settings = library.settings(ROOT / "characterize" / "settings.toml")
     where = corner(SLOW, settings)
     cell = library.cell(ROOT / "cells" / GDI / "card.toml", ROOT / "build" / "extracted" / f"{GDI}.spice")
     experiment = next(item for item in deck.experiments(cell)
                       if item.family == "A0>X" and item.initial == {"A0": 0, "A1": 0, "S": 0})
-    slew, load, window, _, _ = point
+    slew, load, window, pilot, _ = point
     writer = deck.Writer(cell, where, settings, [experiment])
     ramp = slew / (settings.slew_high - settings.slew_low)
     writer.kept += ["slew"]
     writer.line(f"let ramp = {ramp:.6g}")
     writer.line(f"let w = {window + ramp:.6g}")
     writer.line(f"let gpull = {settings.loads[-1]:.6g} / (2 * {window:.6g})")
-    writer.line(f"let slew = {output_slew or 0:.6g}")
-    writer.run(experiment, load, "slew" if output_slew else None)
+    writer.line(f"let slew = {pilot:.6g}")
+    bounds = [f"slew / {deck.STEPS_PER_SLEW} * {share:g}", f"ramp / {deck.STEPS_PER_RAMP} * {share:g}"] \
+        if share else []
+    writer.run(experiment, load, bounds)
     writer.edges("s0", experiment, ())
     figures = ngspice.run("\n".join(writer.deck("one grid point")) + "\n", folder, where.models)
     return figures["s0_1_t"]
 
 
 def test_fast_edge_in_a_long_window():
-    """The committed slew, a run at the characteriser's bound and one at a tenth of it agree within 2%; the
-    old bound of a two-hundredth of the segment steps across the output edge and reads at least twice."""
+    """The committed slew, a run at the characteriser's bounds and one at a tenth of them agree within 2%;
+    the old bound of a two-hundredth of the segment steps across the output edge and reads at least twice."""
     point = gdi_point()
-    pilot, written = point[3], point[4]
+    written = point[4]
     with ThreadPoolExecutor(max_workers=3) as pool:
         old, new, fine = pool.map(lambda pair: gdi_run(SCRATCH / f"gdi_{pair[0]}", pair[1], point),
-                                  [("old", None), ("new", pilot), ("fine", pilot / 10)])
+                                  [("old", None), ("new", 1), ("fine", 0.1)])
     assert new == pytest.approx(fine, rel=0.02, abs=0), (new, fine)
     assert written == pytest.approx(fine, rel=0.02, abs=0), (written, fine)
     assert old >= 2 * fine, (old, fine)

@@ -8,7 +8,7 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import select_cell, select_pin
 
-from characterize import library, ngspice
+from characterize import deck, library, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "on12_gdimux2_1"
@@ -44,7 +44,7 @@ def window():
     return card["window"]["A1>X"][CORNER] * 1e-9
 
 
-def deck(where, side, points):
+def fine_deck(where, side, points):
     """Every point's A1 edge with S high and A0 at side, each its own transient from the DC point."""
     vdd = where.vdd
     half = SETTINGS.delay_share * vdd
@@ -71,7 +71,7 @@ def deck(where, side, points):
 def simulate(where, side, points):
     """The delays of one side state; ngspice's dynamic gmin stepping may fail where true gmin stepping then
     finds the operating point, but never a transient op."""
-    text, log = ngspice.run_log(deck(where, side, points), SCRATCH / f"a0_{side}", where.models)
+    text, log = ngspice.run_log(fine_deck(where, side, points), SCRATCH / f"a0_{side}", where.models)
     trouble = [line for tag, line in ngspice.troubled(text) if "dynamic gmin stepping failed" not in line.lower()]
     if trouble:
         raise ngspice.SimulationError(f"{trouble[0].strip()} ({log})")
@@ -107,3 +107,42 @@ def test_gdi_a1_delay_against_fine_steps(fine, point):
     assert abs(written - simulated) <= max(SHARE * abs(simulated), FLOOR), \
         f"{point}: Liberty gives {written * 1e9:.6g} ns, the fine transient {simulated * 1e9:.6g} ns " \
         f"({written / simulated - 1:+.1%})"
+
+
+# half the characteriser's step at one point
+
+def half_step(where, side, slew, load, length, step):
+    """The least-slew A1 fall as the characteriser writes its grid point, at half the given step."""
+    cell = library.cell(ROOT / "cells" / CELL / "card.toml", ROOT / "build" / "extracted" / f"{CELL}.spice")
+    experiment = next(item for item in deck.experiments(cell)
+                      if item.family == "A1>X" and item.initial == {"A0": side, "A1": 1, "S": 1})
+    writer = deck.Writer(cell, where, SETTINGS, [experiment])
+    ramp = slew / (SETTINGS.slew_high - SETTINGS.slew_low)
+    writer.line(f"let ramp = {ramp:.6g}")
+    writer.line(f"let w = {length + ramp:.6g}")
+    writer.line(f"let gpull = {SETTINGS.loads[-1]:.6g} / (2 * {length:.6g})")
+    writer.run(experiment, load, [f"{step / 2:.6g}"])
+    writer.refine("s0", experiment)
+    writer.edges("s0", experiment, ())
+    text = "\n".join(writer.deck("one grid point at half its step")) + "\n"
+    return ngspice.run(text, SCRATCH / f"half_{side}", where.models)["s0_1_d"]
+
+
+def test_half_the_step_moves_the_gdi_fall_by_under_one_percent():
+    """The committed cell_fall of A1 at the least slew and load, where the input ramp sets the step,
+    against the same grid point at half that step in both side states."""
+    where = next(item for item in library.corners(ROOT / SETTINGS.config, ROOT) if item.name == CORNER)
+    group = timing()
+    slews, loads, values = table(group, "cell_fall")
+    transitions = table(group, "fall_transition")[2]
+    length = window()
+    ramp = slews[0] / (SETTINGS.slew_high - SETTINGS.slew_low)
+    step = ramp / deck.STEPS_PER_RAMP
+    # the pilot's own slew is not in the Liberty, so the table's slowest transition stands for it
+    assert step < min((length + 2 * ramp) / deck.STEPS_PER_SEGMENT,
+                      max(map(max, transitions)) / deck.STEPS_PER_SLEW), "the ramp does not set this point's step"
+    with ThreadPoolExecutor(max_workers=len(SIDES)) as pool:
+        halved = max(pool.map(lambda side: half_step(where, side, slews[0], loads[0], length, step), SIDES))
+    written = values[0][0]
+    assert abs(written - halved) < 0.01 * halved, \
+        f"Liberty gives {written * 1e9:.6g} ns, half its step {halved * 1e9:.6g} ns ({written / halved - 1:+.2%})"

@@ -13,7 +13,7 @@ module on12_inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (257.676, 139.532);
+        (A => Y) = (257.746, 139.532);
     endspecify
 endmodule
 

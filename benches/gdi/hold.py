@@ -92,6 +92,8 @@ def deck(corner, netlist, settings, cell, point, holds=HOLDS, span=SPAN):
               f"let tstop = drop + {PILOT_SPAN} * {point['delay'] + point['transition']:.6g}",
               f"alter @vs[pwl] = [ 0 {vdd:g} $&fall {vdd:g} $&drop 0 ]"]
     lines += edge("p0", f"{point['transition'] / STEPS_PER_SLEW:.6g}")
+    # The characteriser's ramp bound would hold every step of a hold of 1000 delays to a fortieth of the
+    # ramp. It moved the DC point's fall by 0.06% at tt and 0.03% at ss, so only the slew bound is taken.
     lines += [f"let bound = p0_slew / {STEPS_PER_SLEW}", f"let tail = ramp + {span} * (p0_delay + p0_slew)",
               "print bound"]
 
