@@ -78,7 +78,8 @@ def _figure(figures, name, where):
 def operating_points(cell, corner, points, figures, instances=1):
     """Each leakage point's powers, divided by the instances that it was measured on.
 
-    Every source's delivered power is booked: the supplies at VDD, and each hold at its node's voltage."""
+    The supplies' power at VDD and each hold's at its node's voltage are booked, and the input sources' is
+    not."""
     where = f"{cell.name} at {corner.name}"
     powers = [pin.name.lower() for pin in cell.supplies if pin.use == "power"]
     found = {}

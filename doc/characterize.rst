@@ -194,13 +194,14 @@ points run at gmin 1e-22 S, far under the 1e-18 S of the transients. At
 2.42e-17 W, because most of the difference was current through gmin itself
 from nodes held at 0.5 V.
 
-Every power source is booked. A disabled three-state output has no DC path,
-so left open its level, and the leakage booked to it, would be wherever the
-solver lands. In each disabled state the output is held through the clamp at
-0 and then at VDD, the power of the supplies and of the hold is added up, and
-the larger of the two is the state's leakage. An off transmission gate leaks
-toward its stored bit, so with the bit at 0 the hold at VDD is the larger and
-with the bit at 1 the hold at 0. The test netlist ``ts_buf`` shows this at
+Every supply and every hold is booked, and the input sources are not. A
+disabled three-state output has no DC path, so left open its level, and the
+leakage booked to it, would be wherever the solver lands. In each disabled
+state the output is held through the clamp at 0 and then at VDD, the power of
+the supplies and of the hold is added up, and the larger of the two is the
+state's leakage. An off transmission gate leaks toward its stored bit, so
+with the bit at 0 the hold at VDD is the larger and with the bit at 1 the hold
+at 0. The test netlist ``ts_buf`` shows this at
 tt_025C_0v50, where the difference between its two holds matches the off gate
 alone within 2%. The energy of an enable edge takes off the supply's leakage
 with Z where its clamp left it.

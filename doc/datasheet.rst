@@ -37,12 +37,18 @@ Conditions
    * - energy a cycle
      - the supply's energy over one rise and one fall into the load, which is
        both edges' internal energy from the Liberty and C V\ :sup:`2` of the
-       load
+       load. Each edge is taken in the side state with the slowest delay. For
+       the S arcs of the muxes the rise and the fall can then be two edges of
+       S in the same sense, and the figure is not that of S rising and
+       falling in one side state.
    * - leakage
-     - the least and the greatest over the input states, from DC operating
-       points at gmin 1e-22 S
+     - the power that VPWR delivers, the least and the greatest over the
+       input states, from DC operating points at gmin 1e-22 S. With A0 and A1
+       of a mux at different levels, a further current flows through the cell
+       from one input's driver to the other's, and it is not included.
    * - lowest working supply
-     - the highest of the seven corners' figures, with its corner
+     - the highest of the seven corners' figures, with its corner, from the
+       corner models without mismatch
 
 Lowest working supply of on12_inv_1
 -----------------------------------
@@ -90,8 +96,9 @@ GDI mux
 on12_gdimux2_1 selects with a GDI stage onto its inner node N and restores N
 with a stage steered by S, as the GDI mux study explains. A 1 from A1 and a
 0 from A0 reach N as weak levels, so its own table gives, per corner, where
-N stands 20 delays after each weak arc (A0 falling with S low, A1 rising
-with S high), the swing between the two, and the DC margins of the
+N stands 20 delays after each weak arc (A0 falling with S low and A1 high,
+A1 rising with S high and A0 low, each input edge 1 ns long, 3 fF on X), the
+swing between the two, and the DC margins of the
 restoring stage against the weak and the strong level in each S state.
 These come from the extracted cell through ``make gdi-figures``, which runs
 ``signoff sim`` on the benches ``gdi`` and ``gdi_swing``, and the spec rows
