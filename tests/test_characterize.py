@@ -348,6 +348,15 @@ def test_garbled_step_refused(step):
         results.step_judged("probe", 4e-6, 1e-5, step)
 
 
+def test_refinement_of_two_delays_refused(inverter_run):
+    cell, corner, settings, experiments, points, figures = inverter_run
+    rise, fall = [experiment for experiment in experiments if deck.timed(experiment)][:2]
+    both = deck.Experiment(0, rise.family, rise.output, rise.initial, rise.initial_clamps,
+                           rise.segments + fall.segments)
+    with pytest.raises(ValueError, match="one delay"):
+        deck.Writer(cell, corner, settings, [both]).refine("g0_00", both)
+
+
 def test_grid_point_stepped_long_refused(inverter_run):
     cell, corner, settings, experiments, points, figures = inverter_run
     allowed = max(deck.DELAY_SLACK * abs(figures["g0_01_1_d"]) / deck.STEPS_PER_DELAY,
