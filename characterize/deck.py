@@ -145,6 +145,15 @@ def timed(experiment):
     return any(segment.measure and segment.measure.kind != "charge" for segment in experiment.segments)
 
 
+def delay_segment(experiment):
+    """The index of the experiment's delay segment, or None where it measures no delay."""
+    found = [index for index, segment in enumerate(experiment.segments, start=1)
+             if segment.measure and segment.measure.kind == "delay"]
+    if len(found) > 1:
+        raise ValueError("an experiment measures one delay")
+    return found[0] if found else None
+
+
 def leakage_points(cell, settings, corner):
     """Every input state, with each disabled three-state output held at 0 and at VDD in turn.
 
@@ -254,16 +263,13 @@ class Writer:
 
         A delay much shorter than the output's transition moves by several percent at a step that resolves
         the output edge well."""
-        delays = [index for index, segment in enumerate(experiment.segments, start=1)
-                  if segment.measure and segment.measure.kind == "delay"]
-        if not delays:
+        index = delay_segment(experiment)
+        if index is None:
             return
-        if len(delays) > 1:
-            raise ValueError("an experiment measures one delay")
         self.line("let coarse = tmax")
         for count in range(1, passes + 1):
-            name = f"{tag}_r{count}_{delays[0]}_d"
-            self.line(self._delay(name, experiment, delays[0]))
+            name = f"{tag}_r{count}_{index}_d"
+            self.line(self._delay(name, experiment, index))
             self.line(f"let fine = abs({name}) / {STEPS_PER_DELAY}")
             # a delay near zero would ask for no step at all
             self.line(f"if fine lt coarse / {FINEST}")
@@ -516,7 +522,7 @@ class Writer:
             slews, loads = slews[:1], loads[:1]
         bounds = [f"ramp / {STEPS_PER_RAMP}"]
         # a fast output edge in a long window is otherwise crossed in one step; a disable edge has no transition
-        if any(segment.measure and segment.measure.kind == "delay" for segment in experiment.segments):
+        if delay_segment(experiment) is not None:
             bounds.append(f"{tag}_slew / {STEPS_PER_SLEW}")
         for slew in slews:
             for load in loads:

@@ -230,14 +230,13 @@ def collect(cell, corner, settings, experiments, figures, points, readings):
         return supplied
 
     for experiment in experiments:
-        indexes = [index for index, segment in enumerate(experiment.segments, start=1)
-                   if segment.measure and segment.measure.kind == "delay"]
-        if not indexes or not deck.timed(experiment):
+        index = deck.delay_segment(experiment)
+        if index is None:
             continue
         for slew in slews:
             for load in loads:
                 prefix = point(experiment, slew, load)
-                step_judged(f"{where}: {prefix}", _figure(figures, f"{prefix}_{indexes[0]}_d", where),
+                step_judged(f"{where}: {prefix}", _figure(figures, f"{prefix}_{index}_d", where),
                             _figure(figures, f"{prefix}_coarse", where), _figure(figures, f"{prefix}_step", where))
 
     results = []

@@ -89,7 +89,7 @@ def fine():
         slews, loads, values = table(group, name)
         transitions = table(group, name.replace("cell_", "") + "_transition")[2]
         ramp = slews[slew] / (SETTINGS.slew_high - SETTINGS.slew_low)
-        bound = min((length + ramp) / SEGMENT_STEPS, max(map(max, transitions)) / SLEW_STEPS)
+        bound = min((length + 2 * ramp) / SEGMENT_STEPS, max(map(max, transitions)) / SLEW_STEPS)
         key = f"{name}_{slew}{load}"
         points[key] = {"edge": name.replace("cell_", ""), "ramp": ramp, "load": loads[load], "window": length,
                        "step": bound / FINER}
